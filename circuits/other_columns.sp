@@ -1,0 +1,64 @@
+* The other fifteen columns of the macro, as load on the shared wordlines and VCLAMP
+.subckt other_columns WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VCLAMP PDL PDR PRE_N VDD VSS
+
+* Each device below stands for fifteen columns in parallel (ng=15), so it carries
+* their gate and junction charge and their current. Every cell of those columns is
+* taken to store 0 on its BL side, which gives the same charge on the shared nets.
+
+* access gates, two per cell on every wordline
+XMA0 BLO WL0 QO VSS sg13_lv_nmos w=2.25u l=0.7u ng=15 as=0.77p ad=0.77p ps=14.7u pd=14.7u
+XMB0 BLOB WL0 QBO VSS sg13_lv_nmos w=2.25u l=0.7u ng=15 as=0.77p ad=0.77p ps=14.7u pd=14.7u
+XMA1 BLO WL1 QO VSS sg13_lv_nmos w=2.25u l=0.7u ng=15 as=0.77p ad=0.77p ps=14.7u pd=14.7u
+XMB1 BLOB WL1 QBO VSS sg13_lv_nmos w=2.25u l=0.7u ng=15 as=0.77p ad=0.77p ps=14.7u pd=14.7u
+XMA2 BLO WL2 QO VSS sg13_lv_nmos w=2.25u l=0.7u ng=15 as=0.77p ad=0.77p ps=14.7u pd=14.7u
+XMB2 BLOB WL2 QBO VSS sg13_lv_nmos w=2.25u l=0.7u ng=15 as=0.77p ad=0.77p ps=14.7u pd=14.7u
+XMA3 BLO WL3 QO VSS sg13_lv_nmos w=2.25u l=0.7u ng=15 as=0.77p ad=0.77p ps=14.7u pd=14.7u
+XMB3 BLOB WL3 QBO VSS sg13_lv_nmos w=2.25u l=0.7u ng=15 as=0.77p ad=0.77p ps=14.7u pd=14.7u
+XMA4 BLO WL4 QO VSS sg13_lv_nmos w=2.25u l=0.7u ng=15 as=0.77p ad=0.77p ps=14.7u pd=14.7u
+XMB4 BLOB WL4 QBO VSS sg13_lv_nmos w=2.25u l=0.7u ng=15 as=0.77p ad=0.77p ps=14.7u pd=14.7u
+XMA5 BLO WL5 QO VSS sg13_lv_nmos w=2.25u l=0.7u ng=15 as=0.77p ad=0.77p ps=14.7u pd=14.7u
+XMB5 BLOB WL5 QBO VSS sg13_lv_nmos w=2.25u l=0.7u ng=15 as=0.77p ad=0.77p ps=14.7u pd=14.7u
+XMA6 BLO WL6 QO VSS sg13_lv_nmos w=2.25u l=0.7u ng=15 as=0.77p ad=0.77p ps=14.7u pd=14.7u
+XMB6 BLOB WL6 QBO VSS sg13_lv_nmos w=2.25u l=0.7u ng=15 as=0.77p ad=0.77p ps=14.7u pd=14.7u
+XMA7 BLO WL7 QO VSS sg13_lv_nmos w=2.25u l=0.7u ng=15 as=0.77p ad=0.77p ps=14.7u pd=14.7u
+XMB7 BLOB WL7 QBO VSS sg13_lv_nmos w=2.25u l=0.7u ng=15 as=0.77p ad=0.77p ps=14.7u pd=14.7u
+XMA8 BLO WL8 QO VSS sg13_lv_nmos w=2.25u l=0.7u ng=15 as=0.77p ad=0.77p ps=14.7u pd=14.7u
+XMB8 BLOB WL8 QBO VSS sg13_lv_nmos w=2.25u l=0.7u ng=15 as=0.77p ad=0.77p ps=14.7u pd=14.7u
+XMA9 BLO WL9 QO VSS sg13_lv_nmos w=2.25u l=0.7u ng=15 as=0.77p ad=0.77p ps=14.7u pd=14.7u
+XMB9 BLOB WL9 QBO VSS sg13_lv_nmos w=2.25u l=0.7u ng=15 as=0.77p ad=0.77p ps=14.7u pd=14.7u
+XMA10 BLO WL10 QO VSS sg13_lv_nmos w=2.25u l=0.7u ng=15 as=0.77p ad=0.77p ps=14.7u pd=14.7u
+XMB10 BLOB WL10 QBO VSS sg13_lv_nmos w=2.25u l=0.7u ng=15 as=0.77p ad=0.77p ps=14.7u pd=14.7u
+XMA11 BLO WL11 QO VSS sg13_lv_nmos w=2.25u l=0.7u ng=15 as=0.77p ad=0.77p ps=14.7u pd=14.7u
+XMB11 BLOB WL11 QBO VSS sg13_lv_nmos w=2.25u l=0.7u ng=15 as=0.77p ad=0.77p ps=14.7u pd=14.7u
+XMA12 BLO WL12 QO VSS sg13_lv_nmos w=2.25u l=0.7u ng=15 as=0.77p ad=0.77p ps=14.7u pd=14.7u
+XMB12 BLOB WL12 QBO VSS sg13_lv_nmos w=2.25u l=0.7u ng=15 as=0.77p ad=0.77p ps=14.7u pd=14.7u
+XMA13 BLO WL13 QO VSS sg13_lv_nmos w=2.25u l=0.7u ng=15 as=0.77p ad=0.77p ps=14.7u pd=14.7u
+XMB13 BLOB WL13 QBO VSS sg13_lv_nmos w=2.25u l=0.7u ng=15 as=0.77p ad=0.77p ps=14.7u pd=14.7u
+XMA14 BLO WL14 QO VSS sg13_lv_nmos w=2.25u l=0.7u ng=15 as=0.77p ad=0.77p ps=14.7u pd=14.7u
+XMB14 BLOB WL14 QBO VSS sg13_lv_nmos w=2.25u l=0.7u ng=15 as=0.77p ad=0.77p ps=14.7u pd=14.7u
+XMA15 BLO WL15 QO VSS sg13_lv_nmos w=2.25u l=0.7u ng=15 as=0.77p ad=0.77p ps=14.7u pd=14.7u
+XMB15 BLOB WL15 QBO VSS sg13_lv_nmos w=2.25u l=0.7u ng=15 as=0.77p ad=0.77p ps=14.7u pd=14.7u
+
+* the selected cells' storage nodes
+XMPD QO VDD VSS VSS sg13_lv_nmos w=10.5u l=0.13u ng=15 as=3.57p ad=3.57p ps=31.2u pd=31.2u
+XMPU QBO VSS VDD VDD sg13_lv_pmos w=2.25u l=0.27u ng=15 as=0.77p ad=0.77p ps=14.7u pd=14.7u
+
+* clamp pairs
+XMCL SLO VCLAMP BLO VSS sg13_lv_nmos w=30u l=1u ng=15 as=10.2p ad=10.2p ps=70u pd=70u
+XMCR SLOB VCLAMP BLOB VSS sg13_lv_nmos w=30u l=1u ng=15 as=10.2p ad=10.2p ps=70u pd=70u
+
+* bitline reset
+XMRL BLO PDL VSS VSS sg13_lv_nmos w=22.5u l=0.13u ng=15 as=3.83p ad=3.83p ps=32u pd=32u
+XMRR BLOB PDR VSS VSS sg13_lv_nmos w=22.5u l=0.13u ng=15 as=3.83p ad=3.83p ps=32u pd=32u
+
+* latch-node precharge
+XMPL SLO PRE_N VDD VDD sg13_lv_pmos w=22.5u l=0.13u ng=15 as=7.65p ad=7.65p ps=55u pd=55u
+XMPR SLOB PRE_N VDD VDD sg13_lv_pmos w=22.5u l=0.13u ng=15 as=7.65p ad=7.65p ps=55u pd=55u
+XMEQ SLO PRE_N SLOB VDD sg13_lv_pmos w=9u l=0.13u ng=15 as=3.06p ad=3.06p ps=28u pd=28u
+
+* bitline and latch-node wire and the latches' own gates
+XCBL BLO VSS cparasitic c=240f
+XCBLB BLOB VSS cparasitic c=240f
+XCSL SLO VSS cparasitic c=300f
+XCSLB SLOB VSS cparasitic c=300f
+.ends other_columns

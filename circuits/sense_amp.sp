@@ -1,0 +1,50 @@
+* Clamped-bitline sense amplifier
+.subckt sense_amp BL BLB SL SLB VCLAMP SAE OUT OUTB VDD VSS
+
+* clamp pair
+* L=1u W=2u: threshold low enough for VCLAMP below VDD-0.1 V at ss, Cgs a fraction of C_BL
+XMCL XL VCLAMP BL VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMCR XR VCLAMP BLB VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* isolation, open while SAE is low
+* 1u: well under the clamp's output resistance at I_cell
+XMIL SL SAE XL VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMIR SLB SAE XR VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* latch pair
+* NMOS 2.0u x 0.42u (0.84 um2): 5.6 mV pair sigma from the kit's matching
+XMNL SL SLB TAIL VSS sg13_lv_nmos w=2u l=0.42u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNR SLB SL TAIL VSS sg13_lv_nmos w=2u l=0.42u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* PMOS 1.5u x 0.4u (0.6 um2): 4 mV pair sigma
+XMPL SL SLB HEAD VDD sg13_lv_pmos w=1.5u l=0.4u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMPR SLB SL HEAD VDD sg13_lv_pmos w=1.5u l=0.4u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+
+* tail and header
+* tail 4u: resolves 100 mV to rail in about 0.2 ns at ss
+XMT TAIL SAE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=0.88p ad=0.68p ps=6.2u pd=4.4u
+XMH HEAD SAEB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=0.88p ad=0.68p ps=6.2u pd=4.4u
+* SAEB inverter 1u/2u: turns the 4u header on within a latch time constant
+XMSN SAEB SAE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSP SAEB SAE VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* output gates, NOR of the latch node and SAEB
+* OUT and OUTB are held low while SAE is low, so a latch node that floats at mid-rail in
+* standby draws no current here and the sequencer sees clean levels.
+* series PMOS 2u each and NMOS 0.6u: trip point near 0.45 VDD, below the nodes' droop before SAE
+XMOPLE OUTBP SAEB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMOPL OUTB SL OUTBP VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMONL OUTB SL VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMONLE OUTB SAEB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMOPRE OUTP SAEB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMOPR OUT SLB OUTP VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMONR OUT SLB VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMONRE OUT SAEB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* wire
+XCWL SL VSS cparasitic c=2f
+XCWR SLB VSS cparasitic c=2f
+XCXL XL VSS cparasitic c=0.5f
+XCXR XR VSS cparasitic c=0.5f
+XCT TAIL VSS cparasitic c=1f
+XCH HEAD VSS cparasitic c=1f
+.ends sense_amp

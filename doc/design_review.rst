@@ -1,0 +1,139 @@
+Design review findings
+======================
+
+The plan of the column was reviewed before design work by reading and hand calculation, with no
+simulation. The table keeps each finding with its failing case, how bad it was, what was done about
+it, and the bench, row or run that now covers it. R1 to R9 came from that review. C1 and C2 came
+from a second reading of the plan. D1 to D4 were found by our own simulations while the column was
+brought up, and doc/design_notes.md has their detail.
+
+"Covered now" means the named bench exists and ran in the sign-off run that the README's results
+table comes from. "Later" names the part that will cover the case and stands on the open-items list
+(signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - The clamp can only raise a bitline. A checkerboard read at ss, -40 C started with one bitline
+       at VSS and the other above V_BL, and reached 60 to 84 mV at SAE against 100 mV. Reads after a
+       write of the opposite value, or first after test mode with the pads at VDD, started
+       unbalanced too.
+     - blocks the design
+     - Every access starts by pulling both bitlines to VSS with the write driver's pull-downs, while
+       PRE_N is already low, and the clamps then lift both together.
+     - Covered now: the read bench's cases after a read and after a write of the opposite value and
+       first after test mode with the pads at VDD (rows access and sense_margin), and the pattern
+       bench (rows pattern_typical and pattern).
+   * - R2
+     - A long-channel clamp puts its gate-source capacitance on the bitline (tau_c up to 7 ns), and
+       the clamps of sixteen columns put tens of pF on VCLAMP, which slows start-up past 2 us.
+     - blocks the design
+     - Clamp W = 2 um, L = 1 um (W*L = 2 um2), chosen from the threshold-against-length sweep at
+       ss, -40 C, V_SB = V_BL in doc/device_tables.md (`make tables`). VCLAMP stays 7 mV under the
+       amplifier's ceiling at 12 uA there.
+     - Covered now: the sweep (`make tables`), row sense_margin at ss, row read_snm at every
+       corner, row clamp_startup.
+   * - R3
+     - The model's small-signal formula, which assumed a clamp with a standing bias, gave 316 mV
+       where the column gave 240 mV.
+     - breaks a row
+     - The model will carry the dead time t0 and clip SL at V_BL plus the clamp's saturation
+       voltage.
+     - Later: the model and its row model_agreement.
+   * - R4
+     - Each read moves the clamp channels of sixteen columns, so VCLAMP steps at every read, and a
+       load of gates alone shows one sixteenth of it.
+     - degrades margin
+     - other_columns carries fifteen more clamp pairs with their bitline and latch-node
+       capacitance, reset and restored with the read timing. clamp_bias has 15 pF of MIM
+       decoupling, two fifths of it to VDD.
+     - Covered now: the power bench prints vclamp_ripple_mv; the read, pattern and power benches
+       carry other_columns.
+   * - R5
+     - The test transmission gates sit at mid-rail, where at 1.08 V and -40 C both halves are near
+       threshold, so the bitline stops following the pad and the gates' mismatch adds to the trip
+       point.
+     - degrades margin
+     - The gates' NMOS is long-channel (low threshold) and sized against the clamp's 1/g_m
+       (doc/write_driver.md).
+     - Covered now: row test_mode at every corner. Later: the fixed-seed mismatch run of the
+       testmode bench at ss and sf for the trip-point spread.
+   * - R6
+     - The kit's Verilog model of the delay cell has zero delay, so self-timed phases had zero width
+       in Icarus, and a phase flop cleared by its own output stays X for ever.
+     - breaks a row
+     - Every phase is a window between two taps of a chain of kit delay cells, derived forward from
+       CLK. Nothing in the sequencer is cleared by its own output.
+     - Later: the Icarus bench with a delay model, rows logic_bench and logic_reset.
+   * - R7
+     - The fired latch could pull its bitline toward VSS through the clamp while the far wordline
+       was still open, and write a wrong decision back into the cell.
+     - degrades margin
+     - PMOS isolation between the clamp drains and the latch nodes opens as SAE rises, and the
+       wordline window closes at the tap that raises SAE.
+     - Covered now: the read bench's cell_flips and bl_min_mv (the lowest bitline while SAE is
+       high), and the pattern bench.
+   * - R8
+     - The plan's bench costs added to more than the 240 CPU minutes of a 30-minute CI run.
+     - breaks the CI aim
+     - Offset by one 30-sample run at typical only, faults on short benches, and the pattern's
+       cost timed on a 4-cycle run at tt before its length was fixed. The measured costs are above
+       the plan's per-bench budgets (see the README), and the whole run still fits the CI limit.
+     - Covered now: `make check` prints each bench's ngspice time and the run's duration.
+   * - R9
+     - The read SNM row was taken with the bitlines at V_BL, not at the level that the restore
+       leaves when the wordline rises.
+     - degrades margin
+     - The snm bench takes the smaller butterfly of the two levels, each from clamp_bias and a
+       clamp pair at that corner.
+     - Covered now: row read_snm at every corner.
+   * - C1
+     - With the reset skipped in test mode, the previous firing left one floating bitline lifted by
+       its latch node. About 30 mV stayed at the next firing and favoured the same decision, so a
+       rising and a falling ramp of the pads found different trip points.
+     - degrades margin
+     - Test mode starts with the same reset as a read. The test gates open one delay cell later, at
+       the end of the reset, and the latch nodes are released at the next tap, after the bitlines
+       have settled to the pads.
+     - Covered now: the testmode bench ramps the pad differential up and down and prints
+       trip_up_mv, trip_down_mv and trip_hysteresis_mv.
+   * - C2
+     - The rows set on the extracted column (pattern, access, latch-node differential, model
+       agreement) would run on leaf blocks extracted one by one, which leaves out the wiring between
+       them, such as SL and SLB from the precharge to the sense amplifier.
+     - degrades margin
+     - The pattern, read and model benches will run with the extracted column_core in place of its
+       four leaf blocks, and the extracted rows will be taken from those runs.
+     - Later: the drawn core; listed as extracted_core_rows.
+   * - D1
+     - With PRE_N low only after the reset, the latch node that the last read left at VSS came up
+       late, and the bitlines were 56 mV apart at wordline rise.
+     - degrades margin
+     - PRE_N low from the clock edge through the reset and the restore.
+     - Covered now: the read bench's read after a read of the opposite value.
+   * - D2
+     - A write that skipped the reset could start with the undriven bitline left at VSS by the
+       previous write, which fights the cell's flip through its access device.
+     - degrades margin
+     - Writes start with the same reset and restore as a read, so the undriven bitline is near
+       V_BL when the wordline rises.
+     - Covered now: the pattern bench writes both values into every row.
+   * - D3
+     - A reset window of one short delay cell never reached PDL and PDR through the gate and the
+       buffer, so the reads ran without a reset.
+     - blocks the design
+     - The first tap is a sg13g2_dlygate4sd3_1.
+     - Covered now: the read bench's read after a read of the opposite value.
+   * - D4
+     - The SAE pulse ended before the weak output inverters had lifted OUT, so the output latch
+       never opened and Q kept its power-up value.
+     - blocks the design
+     - Two delay cells of SAE, stronger output inverters and SAEB driver.
+     - Covered now: every read of the pattern and read benches.

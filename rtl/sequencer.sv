@@ -1,0 +1,135 @@
+// Access sequencer of the datasensecolumn read column.
+//
+// Every rising CLK edge registers the address and mode bits and launches a
+// pulse down a chain of kit delay cells. The phase controls are windows
+// between two taps of that chain (an earlier tap and not a later one), gated
+// by the registered mode, so nothing is cleared by its own output and a
+// falling CLK, which runs down the chain in the same order, opens no window.
+// The read data are caught by a latch that is open while SAE is high and the
+// sense amplifier has resolved.
+
+module sequencer #(
+    // Delay cells per tap segment
+    parameter int CLK_TO_B = 1,  // sg13g2_dlygate4sd3_1
+    parameter int B_TO_C   = 1,  // sg13g2_dlygate4sd3_1
+    parameter int C_TO_D   = 2,  // sg13g2_dlygate4sd3_1
+    parameter int D_TO_F   = 2   // sg13g2_dlygate4sd3_1
+) (
+    input  logic       CLK,
+    input  logic [3:0] A,
+    input  logic       WE,
+    input  logic       D,
+    input  logic       TM,
+    input  logic       OUT,
+    input  logic       OUTB,
+    output logic [3:0] A_R,
+    output logic       WLE,
+    output logic       PRE_N,
+    output logic       SAE,
+    output logic       PDL,
+    output logic       PDR,
+    output logic       TME,
+    output logic       Q,
+    output logic       RDY
+);
+
+    logic clock;
+    logic we_r, d_r, tm_r;
+    logic tap_b, tap_c, tap_d, tap_f;
+
+    sg13g2_buf_2 clock_buffer (.A(CLK), .X(clock));
+
+    // Access registers
+    always_ff @(posedge clock) begin
+        A_R  <= A;
+        we_r <= WE;
+        d_r  <= D;
+        tm_r <= TM;
+    end
+
+    // Tap chain
+    // The reset and the restore need no mode bit, so they start at the clock
+    // itself. Every window that reads a registered bit opens at tap_b or later,
+    // after the registers' clock-to-Q at every corner.
+    sequencer_delay #(.STAGES(CLK_TO_B), .KIND(3)) line_b (.in(clock), .out(tap_b));
+    sequencer_delay #(.STAGES(B_TO_C),   .KIND(3)) line_c (.in(tap_b), .out(tap_c));
+    sequencer_delay #(.STAGES(C_TO_D),   .KIND(3)) line_d (.in(tap_c), .out(tap_d));
+    sequencer_delay #(.STAGES(D_TO_F),   .KIND(3)) line_f (.in(tap_d), .out(tap_f));
+
+    // Mode decode
+    logic test, write;
+    assign test  = tm_r;
+    assign write = we_r & ~tm_r;
+
+    // Phase windows
+    logic reset_window, restore_window, wordline_window, sense_window, test_window, test_sense_window, busy;
+    assign reset_window      = clock & ~tap_b;
+    assign restore_window    = clock & ~tap_c;
+    assign wordline_window   = tap_c & ~tap_d;
+    assign sense_window      = tap_d & ~tap_f;
+    assign test_window       = tap_b & ~tap_f;
+    assign busy              = clock & ~(tap_f & ~test);
+
+    // A test firing near the trip point starts from a few mV on the latch
+    // nodes and resolves slowly, so SAE is held until the clock falls. With
+    // the read's short pulse the output latch missed such decisions and Q
+    // kept the previous one, which made the trip point depend on the ramp's
+    // direction. RDY rises with the falling clock in test mode for the same reason.
+    assign test_sense_window = tap_d & clock;
+
+    logic wordline_enable, precharge_n, sense_enable, pull_left, pull_right, test_enable, data, ready;
+    assign wordline_enable = wordline_window & ~test;
+    assign precharge_n     = ~restore_window;
+    assign sense_enable    = (sense_window & ~write & ~test) | (test_sense_window & test);
+    assign pull_left       = reset_window | (wordline_window & write & ~d_r);
+    assign pull_right      = reset_window | (wordline_window & write & d_r);
+    assign test_enable     = test_window & test;
+    assign ready           = ~busy;
+
+    // Output latch
+    // OUT and OUTB are both low until the sense latch resolves, so the latch
+    // opens only on a settled decision and Q never glitches.
+    always_latch begin
+        if (sense_enable & (OUT | OUTB)) data <= OUT;
+    end
+
+    // Output drivers
+    // PRE_N, PDL and PDR are shared by all sixteen columns of the macro.
+    sg13g2_buf_4 wle_driver   (.A(wordline_enable), .X(WLE));
+    sg13g2_buf_4 pre_n_driver (.A(precharge_n),     .X(PRE_N));
+    sg13g2_buf_2 sae_driver   (.A(sense_enable),    .X(SAE));
+    sg13g2_buf_4 pdl_driver   (.A(pull_left),       .X(PDL));
+    sg13g2_buf_4 pdr_driver   (.A(pull_right),      .X(PDR));
+    sg13g2_buf_4 tme_driver   (.A(test_enable),     .X(TME));
+    sg13g2_buf_2 q_driver     (.A(data),            .X(Q));
+    sg13g2_buf_2 rdy_driver   (.A(ready),           .X(RDY));
+
+endmodule
+
+
+// A chain of STAGES delay cells of one kind (KIND = 1, 2 or 3 for sd1, sd2 or
+// sd3). STAGES = 0 is a plain wire.
+module sequencer_delay #(
+    parameter int STAGES = 1,
+    parameter int KIND   = 3
+) (
+    input  logic in,
+    output logic out
+);
+
+    logic [STAGES:0] node;
+    assign node[0] = in;
+
+    for (genvar i = 0; i < STAGES; i++) begin : stage
+        if (KIND == 1) begin : sd1
+            sg13g2_dlygate4sd1_1 delay (.A(node[i]), .X(node[i+1]));
+        end else if (KIND == 2) begin : sd2
+            sg13g2_dlygate4sd2_1 delay (.A(node[i]), .X(node[i+1]));
+        end else begin : sd3
+            sg13g2_dlygate4sd3_1 delay (.A(node[i]), .X(node[i+1]));
+        end
+    end
+
+    assign out = node[STAGES];
+
+endmodule

@@ -1,0 +1,2 @@
+* A SPICE file without subcircuits
+R1 a b 1k

@@ -1,0 +1,545 @@
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+import column_benches as benches
+from column_benches import Cycle, edge
+
+REPOSITORY = Path(__file__).resolve().parents[1]
+VDD = 1.2
+BUILDS = {"pattern": benches.pattern, "read": benches.read, "power": benches.power, "testmode": benches.testmode}
+
+# The stand-in clock crosses mid-rail this long after each nominal edge, as the bench's clock buffer would.
+CLOCK_DELAY = 0.06
+
+
+# Stand-in column
+class Wave:
+    """A node voltage built forward in time from ramps, times in ns."""
+
+    def __init__(self, level=0.0):
+        self.points = [(0.0, level)]
+
+    @property
+    def level(self):
+        return self.points[-1][1]
+
+    def to(self, time, level, ramp=0.1):
+        """Ramp to level with the 50% point at time."""
+        if level == self.level:
+            return
+        start = time - ramp / 2
+        assert start > self.points[-1][0], f"ramp at {time} ns overlaps the one before"
+        self.points += [(start, self.level), (start + ramp, level)]
+
+    def pulse(self, start, stop, level, ramp=0.1):
+        base = self.level
+        self.to(start, level, ramp)
+        self.to(stop, base, ramp)
+
+    def source(self, name, node):
+        body = " ".join(f"{time:.4f}n {level:.6g}" for time, level in self.points)
+        return f"{name} {node} 0 pwl({body})"
+
+
+class Column:
+    """PWL sources on the nodes that the generated measures read, placed at their hierarchical names."""
+
+    def __init__(self):
+        self.nodes = {}
+        self.load = None
+
+    def __getitem__(self, path):
+        return self.nodes[path]
+
+    def wave(self, path, level=0.0):
+        self.nodes[path] = Wave(level)
+        return self.nodes[path]
+
+    def deck(self, body):
+        lines = ["* stand-in column", f".param vdd={VDD}", "VDD vdd 0 {vdd}", "EHALF vhalf 0 vdd 0 0.5"]
+        if self.load:
+            lines.append(self.load.source("ILOAD", "vdd"))
+        tree = {}
+        for path, wave in self.nodes.items():
+            *instances, node = path.split(".")
+            for depth in range(len(instances) + 1):
+                tree.setdefault(tuple(instances[:depth]), [])
+            tree[tuple(instances)].append((node, wave))
+        blocks = []
+        for instances, leaves in sorted(tree.items()):
+            inner = [wave.source(f"V_{node}", node) for node, wave in leaves]
+            inner += [f"{child[-1]} {'_'.join(('stub',) + child)}" for child in tree
+                      if len(child) == len(instances) + 1 and child[:-1] == instances]
+            if instances:
+                name = "_".join(("stub",) + instances)
+                blocks += [f".subckt {name}", *inner, f".ends {name}"]
+            else:
+                lines += inner
+        return "\n".join(lines + blocks + body) + "\n"
+
+
+def generate(build):
+    """(cycles, cells, lines) of a deck, its header left out."""
+    captured = {}
+
+    def header(title, cycles, cells):
+        captured.update(cycles=cycles, cells=cells)
+        return []
+
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(benches, "header", header)
+        lines = build()
+    return captured["cycles"], captured["cells"], lines
+
+
+def stored_words(cycles, cells):
+    """The word each read finds, from the power-up words and the writes before it."""
+    memory, found = list(cells), {}
+    for index, cycle in enumerate(cycles):
+        if cycle.kind == "write":
+            memory[cycle.row] = cycle.data
+        elif cycle.kind == "read":
+            found[index] = memory[cycle.row]
+    return found
+
+
+def cell_waves(column, cycles, cells, rows, flips=()):
+    """Cell nodes that follow the writes, with a stand-in upset after SAE of each read in flips."""
+    memory = list(cells)
+    waves = {row: column.wave(f"xdut.xcore.xcell{row}.q", cells[row] * VDD) for row in rows}
+    for index, cycle in enumerate(cycles):
+        start = edge(index)
+        if cycle.kind == "write":
+            memory[cycle.row] = cycle.data
+            if cycle.row in waves:
+                waves[cycle.row].to(start + 1.5, cycle.data * VDD)
+        if index in flips:
+            waves[cycle.row].pulse(start + 3.0, edge(index + 1) + 0.5, (1 - memory[cycle.row]) * VDD)
+
+
+def measures_of(lines):
+    """{name: text after the name} for every .meas line, in order."""
+    found = {}
+    for line in lines:
+        words = line.split(maxsplit=3)
+        if words and words[0].lower() == ".meas":
+            assert words[2] not in found, f"measure {words[2]} is defined twice"
+            found[words[2]] = words[3]
+    return found
+
+
+# Read-back check
+def test_read_checks_known_answer(ngspice):
+    cycles = [Cycle("read", row, expect=1 - row % 2) for row in range(5)] + [Cycle("idle")]
+    column = Column()
+    q = column.wave("q")
+    q.to(edge(0) + 2.0, VDD)         # read of 1 arrives
+    q.to(edge(1) + 2.0, 0.0)         # read of 0 arrives
+    # the third read (1) never arrives
+    q.to(edge(3) + 2.0, VDD)         # the fourth read (0) moves the wrong way
+    # the fifth read (1) finds Q already high
+    lines = [".tran 10p 60n", *benches.read_checks(cycles, range(5)), ".end"]
+    result = ngspice(column.deck(lines))
+    assert [result[f"err{index}"] for index in range(5)] == [0, 0, 1, 1, 1]
+    assert result["errors"] == 3
+
+
+def test_read_checks_pass_a_clean_sequence(ngspice):
+    cycles = [Cycle("read", 0, expect=1), Cycle("read", 1, expect=0), Cycle("idle")]
+    column = Column()
+    q = column.wave("q")
+    q.to(edge(0) + 2.0, VDD)
+    q.to(edge(2) - 0.1, 0.0)         # just before the next edge
+    result = ngspice(column.deck([".tran 10p 40n", *benches.read_checks(cycles, [0, 1]), ".end"]))
+    assert result["errors"] == 0
+
+
+def test_read_checks_fail_a_late_word(ngspice):
+    cycles = [Cycle("read", 0, expect=1), Cycle("idle")]
+    column = Column()
+    column.wave("q").to(edge(1) + 0.05, VDD)  # after the next edge
+    result = ngspice(column.deck([".tran 10p 30n", *benches.read_checks(cycles, [0]), ".end"]))
+    assert result["errors"] == 1
+
+
+# Latch-node differential
+def test_latch_checks_sign_and_edge(ngspice):
+    cycles = [Cycle("read", 15, expect=1), Cycle("read", 15, expect=0), Cycle("read", 15, expect=1), Cycle("idle")]
+    column = Column()
+    sae, sl, slb = column.wave("xdut.sae"), column.wave("xdut.xcore.sl", VDD), column.wave("xdut.xcore.slb", VDD)
+    for index, (high, low) in enumerate([(sl, slb), (slb, sl), (slb, sl)]):
+        start, diff = edge(index), [0.150, 0.120, 0.090][index]
+        high.to(start + 1.0, VDD - 0.05)
+        low.to(start + 1.0, VDD - 0.05 - diff)
+        sae.pulse(start + 1.9, start + 3.0, VDD)
+        low.to(start + 2.4, 0.0)             # the latch resolves before SAE falls
+        high.to(start + 3.5, VDD)
+        low.to(start + 3.6, VDD)
+    lines = [".tran 10p 40n"]
+    for index in range(3):
+        lines += benches.latch_checks(cycles, index)
+    result = ngspice(column.deck(lines + [".end"]))
+    # the third read resolved against its expected value
+    assert result["dv0"] == pytest.approx(0.150, abs=1e-4)
+    assert result["dv1"] == pytest.approx(0.120, abs=1e-4)
+    assert result["dv2"] == pytest.approx(-0.090, abs=1e-4)
+
+
+def test_nested_pairs():
+    assert benches.nested("min", ["a", "b", "c"]) == "min(a, min(b, c)) + 0 * (a + b + c)"
+    assert benches.nested("max", ["a"]) == "a + 0 * (a)"
+
+
+# Read deck
+def read_column(cycles, cells, flips=()):
+    """A column whose reads give the latch differentials, access times and bitline dips in read_known()."""
+    known = read_known(cycles)
+    column = Column()
+    clk, q, sae = column.wave("clk"), column.wave("q"), column.wave("xdut.sae")
+    sl, slb = column.wave("xdut.xcore.sl", VDD), column.wave("xdut.xcore.slb", VDD)
+    bl, blb = column.wave("xdut.xcore.bl", 0.45), column.wave("xdut.xcore.blb", 0.45)
+    for index, cycle in enumerate(cycles):
+        start = edge(index)
+        if cycle.kind == "idle":
+            continue
+        clk.pulse(start + CLOCK_DELAY, start + 5 + CLOCK_DELAY, VDD)
+        bl.pulse(start + 0.3, start + 0.8, 0.0)
+        blb.pulse(start + 0.3, start + 0.8, 0.0)
+        if cycle.kind == "write":
+            (bl if cycle.data == 0 else blb).pulse(start + 1.2, start + 2.2, 0.0)
+        if cycle.kind == "test":
+            sae.pulse(start + 1.9, start + 3.0, VDD)
+        if cycle.kind != "read":
+            continue
+        high, low = (sl, slb) if cycle.expect == 1 else (slb, sl)
+        high.to(start + 1.0, VDD - 0.05)
+        low.to(start + 1.0, VDD - 0.05 - known["dv"].get(index, 0.2))
+        sae.pulse(start + 1.9, start + 3.0, VDD)
+        low.to(start + 2.4, 0.0)
+        high.to(start + 3.5, VDD)
+        low.to(start + 3.6, VDD)
+        q.to(start + known["access"].get(index, 2.5), cycle.expect * VDD)
+        # the side that holds the cell's 0 dips while SAE is high; the reset dip before it must not count
+        (blb if cycle.expect == 1 else bl).pulse(start + 2.0, start + 2.8, known["dip"].get(index, 0.40))
+    cell_waves(column, cycles, cells, sorted({cycle.row for cycle in cycles if cycle.kind == "read"}), flips)
+    return column
+
+
+def read_known(cycles):
+    far = max(cycle.row for cycle in cycles)
+    cases = [index for index, cycle in enumerate(cycles) if cycle.kind == "read" and cycle.row == far]
+    timed = [index for index, cycle in enumerate(cycles) if "timed" in cycle.tags]
+    middle_case, middle_timed = len(cases) // 2, len(timed) // 2
+    # unequal values with the worst one inside the list, not at either end
+    dv = {index: 0.130 + 0.020 * abs(rank - middle_case) + 0.003 * rank for rank, index in enumerate(cases)}
+    access = {index: 2.80 - 0.07 * abs(rank - middle_timed) + 0.002 * rank for rank, index in enumerate(timed)}
+    dip = {cases[1]: 0.33, timed[0]: 0.29}
+    return {"cases": cases, "timed": timed, "dv": dv, "access": access, "dip": dip}
+
+
+@pytest.fixture(scope="module")
+def read_deck():
+    return generate(benches.read)
+
+
+def test_read_sequence(read_deck):
+    cycles, cells, _ = read_deck
+    known = read_known(cycles)
+    assert stored_words(cycles, cells) == {index: cycle.expect for index, cycle in enumerate(cycles) if cycle.kind == "read"}
+    # a timed read must move Q, so the one before it read the other value and no firing came between
+    for index in known["timed"]:
+        before = [cycle for cycle in cycles[:index] if cycle.kind in ("read", "test")][-1]
+        assert before.kind == "read" and before.expect != cycles[index].expect, f"read {index} does not move Q"
+
+
+def test_read_dv_latch(read_deck, ngspice):
+    cycles, cells, lines = read_deck
+    known = read_known(cycles)
+    result = ngspice(read_column(cycles, cells).deck(lines))
+    for index, value in known["dv"].items():
+        assert result[f"dv{index}"] == pytest.approx(value, abs=1e-4)
+    assert result["dv_latch_mv"] == pytest.approx(1000 * min(known["dv"].values()), abs=0.1)
+
+
+def test_read_access_time(read_deck, ngspice):
+    cycles, cells, lines = read_deck
+    known = read_known(cycles)
+    result = ngspice(read_column(cycles, cells).deck(lines))
+    worst = max(known["access"].values()) - CLOCK_DELAY
+    assert result["t_access_ns"] == pytest.approx(worst, abs=2e-3)
+
+
+def test_read_cells_kept(read_deck, ngspice):
+    cycles, cells, lines = read_deck
+    result = ngspice(read_column(cycles, cells).deck(lines))
+    assert result["cell_flips"] == 0
+
+
+def test_read_cell_flips_counted(read_deck, ngspice):
+    cycles, cells, lines = read_deck
+    known = read_known(cycles)
+    flips = (known["timed"][0], known["cases"][-1])
+    result = ngspice(read_column(cycles, cells, flips).deck(lines))
+    assert result["cell_flips"] == 2
+
+
+def test_read_lowest_bitline(read_deck, ngspice):
+    cycles, cells, lines = read_deck
+    result = ngspice(read_column(cycles, cells).deck(lines))
+    assert result["bl_min_mv"] == pytest.approx(290, abs=0.5)
+
+
+# Test-mode deck
+def pad_difference(cycle):
+    return cycle.pads[0] - cycle.pads[1]
+
+
+def trip_column(cycles, rise, fall, fault=None):
+    """A column whose latch turns to 1 above rise and back to 0 below fall, with one planted fault."""
+    column = Column()
+    q, sae = column.wave("q"), column.wave("xdut.sae")
+    wordlines = [column.wave(f"wl{row}") for row in range(16)]
+    tests = [index for index, cycle in enumerate(cycles) if cycle.kind == "test"]
+    target = {
+        "wordline": tests[3], "small wordline": tests[3], "missed firing": tests[3], "weak firing": tests[3],
+        "extra firing": tests[3],
+        "wrong output": next(index for index in tests if pad_difference(cycles[index]) == pytest.approx(0.04)),
+    }.get(fault)
+    state = 0
+    for index, cycle in enumerate(cycles):
+        start = edge(index)
+        if cycle.kind == "read":
+            wordlines[cycle.row].pulse(start + 1.0, start + 1.9, VDD)
+            state = cycle.expect
+        else:
+            difference = pad_difference(cycle)
+            if state == 0 and difference > rise or state == 1 and difference < fall:
+                state = 1 - state
+        output = state
+        firing = VDD
+        if index == target:
+            if fault in ("wordline", "small wordline"):
+                wordlines[5].pulse(start + 1.0, start + 1.9, 0.15 if fault == "wordline" else 0.09)
+            elif fault == "wrong output":
+                output = 1 - state
+            elif fault == "missed firing":
+                firing = 0.0
+            elif fault == "weak firing":
+                firing = 0.85 * VDD
+        sae.pulse(start + 1.9, start + 3.0, firing)
+        if index == target and fault == "extra firing":
+            sae.pulse(start + 7.0, start + 8.0, VDD)
+        q.to(start + 2.5, output * VDD)
+    return column
+
+
+@pytest.fixture(scope="module")
+def testmode_deck():
+    return generate(benches.testmode)
+
+
+def test_testmode_sequence(testmode_deck):
+    cycles, cells, _ = testmode_deck
+    assert stored_words(cycles, cells) == {index: cycle.expect for index, cycle in enumerate(cycles) if cycle.kind == "read"}
+    for cycle in cycles:
+        if cycle.kind == "test":
+            difference = pad_difference(cycle)
+            assert cycle.expect == (None if abs(difference) < 0.030 else int(difference > 0))
+
+
+@pytest.mark.parametrize("rise, fall, up, down", [(0.006, -0.002, 6.0, -2.0), (-0.009, -0.009, -10.0, -10.0)])
+def test_testmode_trip_point(testmode_deck, ngspice, rise, fall, up, down):
+    cycles, _, lines = testmode_deck
+    result = ngspice(trip_column(cycles, rise, fall).deck(lines))
+    assert result["errors"] == 0
+    assert result["trip_up_mv"] == pytest.approx(up, abs=0.01)
+    assert result["trip_down_mv"] == pytest.approx(down, abs=0.01)
+    assert result["trip_mv"] == pytest.approx((up + down) / 2, abs=0.01)
+
+
+def test_testmode_hysteresis_sign(testmode_deck, ngspice):
+    cycles, _, lines = testmode_deck
+    result = ngspice(trip_column(cycles, 0.006, -0.002).deck(lines))
+    assert result["trip_hysteresis_mv"] == pytest.approx(8.0, abs=0.01)
+
+
+@pytest.mark.parametrize("fault, errors", [
+    ("wordline", 1), ("small wordline", 0), ("missed firing", 1), ("weak firing", 1),
+    ("extra firing", 1), ("wrong output", 1),
+])
+def test_testmode_errors(testmode_deck, ngspice, fault, errors):
+    cycles, _, lines = testmode_deck
+    result = ngspice(trip_column(cycles, 0.006, -0.002, fault).deck(lines))
+    assert result["errors"] == errors
+
+
+# Pattern deck
+def pattern_column(cycles, cells, stuck=(), standby=()):
+    """Reads return their word at 2.5 ns except those in stuck; standby lists (node, level) left on while stopped."""
+    column = Column()
+    q = column.wave("q")
+    column.wave("xdut.tme")
+    pdl, pdr, pre_n = column.wave("pdl"), column.wave("pdr"), column.wave("pre_n", VDD)
+    wordlines = [column.wave(f"wl{row}") for row in range(16)]
+    for index, cycle in enumerate(cycles):
+        start = edge(index)
+        if cycle.kind == "idle":
+            continue
+        pdl.pulse(start + 0.3, start + 0.8, VDD)
+        pdr.pulse(start + 0.3, start + 0.8, VDD)
+        pre_n.pulse(start + 0.3, start + 1.0, 0.0)
+        wordlines[cycle.row].pulse(start + 1.0, start + 1.9, VDD)
+        if cycle.kind == "write":
+            (pdl if cycle.data == 0 else pdr).pulse(start + 1.2, start + 1.9, VDD)
+        elif index not in stuck:
+            q.to(start + 2.5, cycle.expect * VDD)
+    stop = edge(next(index for index, cycle in enumerate(cycles) if cycle.kind == "idle"))
+    # a tail of the last access inside the first nanosecond of standby is allowed
+    pdl.pulse(stop + 0.3, stop + 0.6, VDD)
+    for node, level in standby:
+        column[node].pulse(stop + 12.0, stop + 14.0, level)
+    return column
+
+
+@pytest.fixture(scope="module")
+def pattern_deck():
+    return generate(benches.pattern)
+
+
+def counted_reads(lines):
+    return sorted(int(name[2:]) for name in measures_of(lines) if re.fullmatch(r"qs\d+", name))
+
+
+def test_pattern_sequence(pattern_deck):
+    cycles, cells, lines = pattern_deck
+    assert stored_words(cycles, cells) == {index: cycle.expect for index, cycle in enumerate(cycles) if cycle.kind == "read"}
+    counted = counted_reads(lines)
+    assert len(counted) == 32
+    assert sorted({(cycles[index].row, cycles[index].expect) for index in counted}) == [(row, value) for row in range(16) for value in (0, 1)]
+
+
+def test_pattern_clean(pattern_deck, ngspice):
+    cycles, cells, lines = pattern_deck
+    result = ngspice(pattern_column(cycles, cells).deck(lines))
+    assert result["errors"] == 0
+    assert result["standby_drive"] == 0
+
+
+def test_pattern_faults(pattern_deck, ngspice):
+    cycles, cells, lines = pattern_deck
+    counted = counted_reads(lines)
+    # a read that returns nothing fails, and so does the next read, which then finds Q already at its value
+    stuck = (counted[4], counted[-1])
+    standby = [("pdr", 0.2), ("wl9", 0.15), ("pre_n", 1.0), ("xdut.tme", 0.2), ("pdl", 0.08)]
+    result = ngspice(pattern_column(cycles, cells, stuck, standby).deck(lines))
+    assert {index: result[f"err{index}"] for index in counted if result[f"err{index}"]} == {counted[4]: 1, counted[5]: 1, counted[-1]: 1}
+    assert result["errors"] == 3
+    assert result["standby_drive"] == 4
+
+
+# Power deck
+def test_power(ngspice):
+    cycles, cells, lines = generate(benches.power)
+    assert stored_words(cycles, cells) == {index: cycle.expect for index, cycle in enumerate(cycles) if cycle.kind == "read"}
+    column = Column()
+    column.load = Wave(2e-3)                       # start-up current, before the measured cycles
+    vclamp = column.wave("vclamp", 0.5)
+    column.load.to(edge(2) - 0.5, 80e-6)
+    vclamp.to(edge(2) - 0.5, 0.62)
+    for index in range(2, len(cycles)):
+        start = edge(index)
+        column.load.pulse(start + 1.0, start + 2.0, 480e-6)
+        vclamp.pulse(start + 1.0, start + 2.0, 0.62 - (0.012 if index == 6 else 0.008))
+    result = ngspice(column.deck(lines))
+    assert result["idd_ua"] == pytest.approx(80 + 400 * 1.0 / 10, abs=0.05)
+    assert result["vclamp_ripple_mv"] == pytest.approx(12.0, abs=0.01)
+
+
+# Deck sources
+def evaluate(level):
+    return float(eval(level.strip("{}"), {"__builtins__": {}}, {"vdd": VDD}))
+
+
+def sources(lines):
+    """{source name: [(time ns, volts)]} for the dc and pwl sources of a deck."""
+    found = {}
+    for line in lines:
+        match = re.match(r"(V\w+) \S+ 0 pwl\((.*)\)$", line)
+        if match:
+            words = match.group(2).split()
+            found[match.group(1)] = [(float(words[i].rstrip("n")), evaluate(words[i + 1])) for i in range(0, len(words), 2)]
+            continue
+        match = re.match(r"(V\w+) \S+ 0 dc (\S+)$", line)
+        if match:
+            found[match.group(1)] = [(0.0, evaluate(match.group(2)))]
+    return found
+
+
+def level_at(points, time):
+    times = [point[0] for point in points]
+    assert times == sorted(times), "PWL times go backwards"
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if t0 <= time <= t1:
+            return v0 if t1 == t0 else v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+    return points[-1][1]
+
+
+@pytest.mark.parametrize("name", sorted(BUILDS))
+def test_inputs_settle_around_each_edge(name):
+    captured = {}
+    original = benches.header
+
+    def header(title, cycles, cells):
+        captured["cycles"] = cycles
+        return original(title, cycles, cells)
+
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(benches, "header", header)
+        lines = BUILDS[name]()
+    cycles, found = captured["cycles"], sources(lines)
+    for index, cycle in enumerate(cycles):
+        at = edge(index)
+        if cycle.kind == "idle":
+            assert level_at(found["VCLK"], at) == 0
+            continue
+        assert level_at(found["VCLK"], at) == pytest.approx(VDD / 2)
+        assert level_at(found["VCLK"], at - 0.1) == 0 and level_at(found["VCLK"], at + 0.1) == pytest.approx(VDD)
+        expected = {f"VA{bit}": cycle.row >> bit & 1 for bit in range(4)}
+        expected |= {"VWE": cycle.kind == "write", "VTM": cycle.kind == "test"}
+        if cycle.kind == "write":
+            expected["VD"] = cycle.data
+        for source, value in expected.items():
+            # held from 2 ns before the edge to 2 ns after it
+            for time in (at - 2.0, at, at + 2.0):
+                assert level_at(found[source], time) == pytest.approx(value * VDD), f"{source} at {time} ns"
+        if cycle.kind == "test":
+            tpa, tpb = (level_at(found[source], at) for source in ("VTPA", "VTPB"))
+            if cycle.pads == "vdd":
+                assert (tpa, tpb) == pytest.approx((VDD, VDD))
+            else:
+                assert tpa - tpb == pytest.approx(pad_difference(cycle), abs=1e-6)
+                assert (tpa + tpb) / 2 == pytest.approx(0.4 * VDD, abs=1e-6)
+
+
+# Deck text
+@pytest.mark.parametrize("name", [
+    "pattern", "power", "testmode",
+    "read",
+])
+def test_params_name_earlier_measures(name):
+    defined = set()
+    for measure, text in measures_of(BUILDS[name]()).items():
+        if text.startswith("param="):
+            names = set(re.findall(r"(?<![\w.])[A-Za-z_]\w*", text[len("param="):])) - {"min", "max", "abs", "vdd"}
+            assert names <= defined, f"{measure} names {sorted(names - defined)}, not measured before it"
+        defined.add(measure)
+
+
+def test_committed_decks_are_current(tmp_path):
+    subprocess.run([sys.executable, str(REPOSITORY / "scripts" / "column_benches.py"), str(tmp_path)], check=True)
+    for name in BUILDS:
+        assert (tmp_path / f"{name}.sp").read_text() == (REPOSITORY / "benches" / f"{name}.sp").read_text(), f"benches/{name}.sp is stale"

@@ -1,0 +1,17 @@
+# Attempts on unmet rows
+
+Each row of the specification that is still missed keeps its attempts here, with the figure that each gave and the run that made it. The rows stand in signoff/pending with their best figure.
+
+## supply_current (at most 140 uA at tt, 1.2 V, 27 C)
+
+All figures are `idd_ua` from `signoff sim signoff/datasensecolumn.toml power --corner tt_1v20_27C`, eight alternating writes and reads at 100 MHz, on the schematic.
+
+| Attempt | Change | idd_ua |
+|---|---|---|
+| 1 | first cut: sg13g2_buf_8 on PRE_N, PDL and PDR, plain output inverters on SL and SLB | 177.4 |
+| 2 | output gates as NOR with SAEB, so the latch nodes floating at mid-rail after a write draw no current; sg13g2_buf_4 on PRE_N, PDL and PDR | 166.8 |
+| 3 | sense window one sg13g2_dlygate4sd3_1 and one sg13g2_dlygate4sd2_1 instead of two sd3, SAE on sg13g2_buf_2 | 164.9 |
+| 4 | precharge 1 um and equalizer 0.4 um in all sixteen columns (PRE_N load); undone after attempt 5, because it cut the latch-node differential at ss to 118 mV | 160.6 |
+| 5 | sense window back to two sd3 (attempt 3 cut the latch-node differential at ss to 93.8 mV), pull-downs 1.5 um in all sixteen columns | 158.3 |
+
+A split of the supply at attempt 4, from a scratch copy of the power testbench with one zero-volt source for each kind of standard cell in the sequencer, gave: sequencer 120 uA (output buffers 50, delay cells 24, registers 17, clock buffer 6, gates and latch 23), clamp_bias 23 uA, column core 14 uA, decoder 7 uA. The plan's budget gave the sequencer 60 uA. Its output buffers drive the precharge, pull-down and wordline-enable gates of all sixteen columns, and each kit delay cell draws about 4 uA at 100 MHz. Closing the row needs the sequencer at about 100 uA, which means a delay line with fewer or cheaper stages, or control buffers sized against the gate load of the macro rather than kit buffers. That work is still open.

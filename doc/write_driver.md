@@ -1,0 +1,80 @@
+# write_driver
+
+The write driver is the only block that pulls a bitline down. It holds one NMOS pull-down on each bitline, XMPDL on BL and XMPDR on BLB, whose gates PDL and PDR come from the sequencer's sg13g2_buf_4 drivers and are shared by all sixteen columns of the macro. Every access starts with both pull-downs on for the reset window, which runs from the buffered clock to tap_b of the sequencer's delay chain (one sg13g2_dlygate4sd3_1). Both bitlines then start the restore from the same low level, whatever the previous access left on them, and the clamps lift them together. A write turns on one pull-down for the wordline window, PDL to write a 0 and PDR to write a 1, while the other bitline floats.
+
+The block also holds the test transmission gates from TPA to BL and from TPB to BLB, which conduct while TME is high. A local inverter makes TMEB for their PMOS halves.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| BL, BLB | inout | bitlines of the column |
+| PDL, PDR | in | pull-down gates, high pulls BL or BLB to VSS |
+| TME | in | test gate enable, high joins TPA to BL and TPB to BLB |
+| TPA, TPB | analog | test pads, seen through 1 kOhm and 2 pF in the testbenches |
+| VDD, VSS | supply | 1.08 to 1.32 V |
+
+## Sizes
+
+| Devices | Size | Reason |
+|---|---|---|
+| XMPDL, XMPDR | NMOS W = 1.5 um, L = 0.13 um, two fingers | reaches 10% of VDD from VDD within the first half of the reset pulse at every corner, with the least gate load on PDL and PDR |
+| XMTNA, XMTNB | NMOS W = 3 um, L = 1 um, two fingers | long channel for its lower threshold, 2.2 to 3.5 kOhm at 0.4 VDD, at most 0.36 of the clamp's 1/gm at 12 uA |
+| XMTPA, XMTPB | PMOS W = 1 um, L = 0.13 um | passes the top of the pad range, where the NMOS turns off |
+| XMIN, XMIP | NMOS 0.5 um, PMOS 1 um | TMEB for the two PMOS gates |
+
+Each bitline connects to the shared middle drain of its two-finger devices, which keeps the junction on the bitline small. The pull-down width equals the one other_columns assumes for the other fifteen columns (22.5 um in fifteen fingers a side), so PDL and PDR see the macro's load in the column testbenches.
+
+## Reset
+
+PRE_N falls with the clock, so the latch nodes are precharged during the reset and the clamp, with its gate at VCLAMP, feeds current into the bitline that the pull-down is discharging. The bitline therefore settles where the pull-down sinks the clamp's current instead of at VSS. With 2 um this is 34 mV at ff and 86 mV at sf. What the read needs is that both sides end at the same level, and with BL starting at VDD and BLB at V_BL they end within 10 mV at ss and within 3 mV at the other corners.
+
+We swept the pull-down from 1 um to 3 um in the column, with the reset window of the first sequencer, one sg13g2_dlygate4sd2_1 through a sg13g2_buf_8 (the table below and doc/block_sweeps.md). With that 0.2 ns window 1 um did not reach 10% of VDD at the cold corners, 1.5 um left 13 mV between the sides at ss, and 2 um was chosen. In the whole column that window proved too short to pass the buffers at all (doc/design_notes.md), and the reset is now one sg13g2_dlygate4sd3_1 long, about twice as long. The pull-downs were then cut to 1.5 um, because their gates in all sixteen columns were a large part of the supply current. The read and pattern testbenches at every corner carry this size; the sweep was not run again with the longer window.
+
+| Corner | PDL pulse (ps) | BL to 10% of VDD (ps) | BL, BLB at the end (mV) |
+|---|---|---|---|
+| tt_1v20_27C | 162 | 73 | 56, 55 |
+| ss_1v08_m40C | 232 | 118 | 76, 66 |
+| ff_1v32_125C | 131 | 56 | 34, 34 |
+| sf_1v08_m40C | 188 | 97 | 86, 83 |
+| fs_1v08_125C | 206 | 91 | 39, 39 |
+
+The pulse is PDL's width at 50%, and the time runs from PDL at 50%. The end levels are taken as PDL falls through 50%.
+
+## Write
+
+The cell's access device against its pull-up decides a write. The pull-down only has to bring the bitline near VSS and hold it there against the cell's current. The hardest case is a write right after a write of the opposite value, because the floating bitline is then still at VSS and holds the other storage node down through its access device until the cell tips. We wrote a 0 into a cell holding a 1 with BLB starting at VSS, at V_BL and at VDD, with the wordline from circuits/row_decoder.sp over the window of two sg13g2_dlygate4sd3_1. The cell flipped in every case and held the new value after the wordline closed, with the unselected cell on the same bitlines unchanged.
+
+| Corner | Wordline window (ps) | Flip with BLB at VSS (ps) | Flip with BLB at V_BL (ps) |
+|---|---|---|---|
+| tt_1v20_27C | 685 | 134 | 115 |
+| ss_1v08_m40C | 846 | 227 | 169 |
+| ff_1v32_125C | 639 | 110 | 99 |
+| sf_1v08_m40C | 733 | 168 | 145 |
+| fs_1v08_125C | 931 | 171 | 142 |
+
+The flip runs from WL at 50% to the rising storage node at 50%. The slowest write is at ss with BLB at VSS, and it uses about a quarter of its window.
+
+## Test gates
+
+The test gates sit at mid-rail, where at 1.08 V and -40 C a minimum-length NMOS and PMOS are both near threshold. The NMOS threshold falls with channel length in this kit (0.585 V at 0.13 um against 0.385 V at 1 um at ss, -40 C with V_SB = V_BL, from doc/device_tables.md), so the NMOS is 1 um long and carries the gate at mid-rail. The PMOS hardly conducts there in the cold and is kept at 1 um wide to limit its junction on the bitline.
+
+In test mode each clamp draws its current, a few uA up to 12 uA, from its pad through the gate. The gate must stay well below the clamp's 1/gm so that the bitline follows the pad and the pad-to-latch gain does not move much over corners. For about the same off capacitance, a 2 um gate at minimum length has twice the resistance of the chosen one at the cold corners.
+
+| Corner | Gate at 0.4 VDD (kOhm) | Clamp 1/gm at 12 uA (kOhm) | Ratio |
+|---|---|---|---|
+| tt_1v20_27C | 2.23 | 8.84 | 0.25 |
+| ss_1v08_m40C | 2.65 | 7.40 | 0.36 |
+| ff_1v32_125C | 2.21 | 11.39 | 0.19 |
+| sf_1v08_m40C | 2.35 | 7.34 | 0.32 |
+| fs_1v08_125C | 3.49 | 11.46 | 0.30 |
+
+At 12 uA the gate drops about 32 mV at ss. The drop is common to both sides, so only the difference between the two gates' resistances reaches the trip point.
+
+## Bitline loading
+
+With TME, PDL and PDR low the block adds 4.0 to 4.1 fF to each bitline, 2.7 fF of it from the test gate at tt, out of a C_BL of 27.6 to 29.7 fF for the whole column (sixteen cells, wire, clamp with its gate-source capacitance and this block). An off test gate with its pad at VSS takes at most 82 nA from the bitline (ff, 125 C), and a pad at VDD feeds at most 10 nA into it, against the I_cell target of at least 12 uA.
+
+## Runs
+
+Every figure above, apart from the thresholds quoted from doc/device_tables.md, comes from `python3 scripts/block_sweeps.py`, which simulates circuits/write_driver.sp (and, for the reset sweep, copies of it with other pull-down widths) at all five corners and writes its tables to doc/block_sweeps.md. The columns in these testbenches are built from circuits/bitcell.sp, precharge.sp, sense_amp.sp and clamp_bias.sp as they stand, with PDL, PDR, PRE_N and WLE made by the kit's cells as the sequencer makes them. The testbenches are schematic only, without mismatch.
+
+In the whole column, `signoff sim signoff/datasensecolumn.toml testmode --corner ss_1v08_m40C` gave errors = 0 and trip_mv = 2, and `signoff sim signoff/datasensecolumn.toml pattern --corner sf_1v08_m40C` gave errors = 0 and standby_drive = 0, at 1.08 V and also at 1.0 V. Both were schematic runs. The other benches and corners were not run with these sizes.
