@@ -11,8 +11,9 @@ x1 IBIAS VCLAMP VCLAMP VDD VSS clamp_bias_core
 XMB1 IBIAS IBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XMB2 IBIAS IBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
-* replica clamp at half the bench current
-XMR VDD VGATE RS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* replica clamp at half the column clamp's width and 5 uA, the current density of a
+* 10 uA read current in the column clamp, so the read side's bitline sits near VREF
+XMR VDD VGATE RS VSS sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMS RS IBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * amplifier tail, 15 uA: slew into the decoupling sets the start-up time

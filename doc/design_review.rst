@@ -123,7 +123,8 @@ table comes from. "Later" names the part that will cover the case and stands on 
        previous write, which fights the cell's flip through its access device.
      - degrades margin
      - Writes start with the same reset and restore as a read, so the undriven bitline is near
-       V_BL when the wordline rises.
+       V_BL when the wordline rises. A scratch run of the cell with the floating bitline at VSS did
+       not flip within the wordline pulse at tt, ff and sf (doc/bitcell.md).
      - Covered now: the pattern bench writes both values into every row.
    * - D3
      - A reset window of one short delay cell never reached PDL and PDR through the gate and the

@@ -126,14 +126,15 @@ def header(title, cycles, cells):
 
 
 def sim_lines(cycles, extra=0.0):
-    """The whole column runs at reltol 1e-3, which halves its time against the block benches' 1e-4.
+    """rshunt gives every node 1 TOhm to ground.
 
-    rshunt gives every node 1 TOhm to ground. The floating bitlines and latch nodes
-    of standby otherwise stall the operating point at -40 C; 1 pA a volt is far below
-    the cells' own leakage.
+    The floating bitlines and latch nodes of standby otherwise stall the operating
+    point at -40 C; 1 pA a volt is far below the cells' own leakage. The column keeps
+    the configuration's reltol of 1e-4: at 1e-3, which halves the run time, the read
+    testbench stopped on a time step too small at fs and -40 C.
     """
     stop = edge(len(cycles) - 1) + PERIOD + extra
-    return [".options reltol=1e-3 rshunt=1e12", f".tran 100p {stop:.1f}n", ""]
+    return [".options rshunt=1e12", f".tran 100p {stop:.1f}n", ""]
 
 
 def read_checks(cycles, counted):
@@ -245,9 +246,11 @@ def read():
         lines.append(f".meas tran tq{index} when v(q)=v(vhalf) cross=1 td={edge(index):.2f}n")
     lines.append(f".meas tran t_access_ns param='1e9 * {nested('max', [f'(tq{index} - tclk{index})' for index in timed])}'")
     lines += ["", "* the read cell keeps its value, and the bitlines stay up after the latch fires",
-              "* (bitlines seen only while SAE is high, VDD otherwise)",
-              "BBLSENSED bl_sensed 0 v = v(xdut.sae) > 0.5*vdd ? v(xdut.xcore.bl) : vdd",
-              "BBLBSENSED blb_sensed 0 v = v(xdut.sae) > 0.5*vdd ? v(xdut.xcore.blb) : vdd"]
+              "* (bitlines seen only while SAE is high, VDD otherwise; a smooth gate, because a",
+              "* hard switch here stopped ngspice with a time step too small as SAE rose)",
+              "BSAEGATE sae_gate 0 v = 0.5 * (1 + tanh((v(xdut.sae) - 0.5*vdd) / 0.02))",
+              "BBLSENSED bl_sensed 0 v = vdd + (v(xdut.xcore.bl) - vdd) * v(sae_gate)",
+              "BBLBSENSED blb_sensed 0 v = vdd + (v(xdut.xcore.blb) - vdd) * v(sae_gate)"]
     flips, checked = [], set()
     for index in cases + timed:
         cycle = cycles[index]

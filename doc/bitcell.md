@@ -12,11 +12,11 @@ The bitcell is a 6T cell on logic rules: two cross-coupled inverters with storag
 
 A read does not precharge the bitlines to VDD. Both bitlines are reset to VSS and then lifted by the clamps, and while the wordline is high each bitline sits near V_BL, the clamp source level. This disturbs the cell from both sides. The access device on the 0 side pulls Q up toward V_BL, which is harmless because V_BL stays well below the inverter trip point. The access device on the 1 side pulls QB down toward V_BL with a gate drive of VDD - V_BL, against the pull-up. That side sets the read margin.
 
-V_BL is not fixed by the cell. The clamp's gate is VCLAMP, which clamp_bias sets so that its replica sits at 0.40 VDD at 5 uA. The clamp on the read side carries the cell current, so its VGS is larger and V_BL is lower, and a stronger cell pulls its own bitline further down. With the first sizes (access 0.3 um x 0.16 um) I_cell was 31 to 48 uA and V_BL fell to 0.21 to 0.27 V, where the butterfly with both bitlines held at V_BL scored 0 at tt, ff and fs. The access device is therefore long, so the cell current stays near 15 uA at ss and V_BL near 0.35 V.
+V_BL is not fixed by the cell. The clamp's gate is VCLAMP, which clamp_bias sets so that a clamp carrying 10 uA sits at 0.40 VDD (its replica is half the clamp's width at 5 uA). The clamp on the read side carries the cell current, so its VGS is larger and V_BL is lower, and a stronger cell pulls its own bitline further down. With the first sizes (access 0.3 um x 0.16 um) I_cell was 31 to 48 uA and V_BL fell to 0.21 to 0.27 V, where the butterfly with both bitlines held at V_BL scored 0 at tt, ff and fs. The access device is therefore long, so the cell current stays near 15 uA at ss and V_BL near 0.35 V.
 
 A write turns on one write-driver pull-down (1.5 um) for the wordline window, two sg13g2_dlygate4sd3_1, while the other bitline floats. The sequencer resets and restores both bitlines at the start of every access, so at wordline rise the floating bitline is near the restore level, and its clamp keeps feeding it from the precharged latch node. The access device on the driven side has to pull Q below the trip point of the other inverter before the wordline falls.
 
-The two needs pull the pull-up in opposite directions. The read at fs (fast NMOS, slow PMOS, 125 C) wants a strong pull-up, and the write at ff (both fast, 1.32 V, 125 C) wants a weak one. The sizes below trade these two corners against each other, and they do not meet both with margin (see Open points).
+The two needs pull the pull-up in opposite directions. The read at fs (fast NMOS, slow PMOS, 125 C) wants a strong pull-up, and the write at ff (both fast, 1.32 V, 125 C) wants a weak one. The sizes below trade these two corners against each other, and the write at ff keeps the least spare (see Open points).
 
 ## Sizes
 
@@ -43,25 +43,27 @@ Each corner takes about 30 s, the signoff command included.
 
 ## Results
 
-`signoff sim signoff/datasensecolumn.toml snm --corner NAME`, one command per corner, schematic, without mismatch.
+From the snm testbench in the whole sign-off run of the README's results table (`signoff run signoff/datasensecolumn.toml`), schematic, without mismatch.
 
 | Corner | V_BL (mV) | Restore level (mV) | SNM at V_BL (mV) | SNM at restore (mV) | read_snm_mv | I_cell (uA) | Restore (ns) |
 |---|---|---|---|---|---|---|---|
-| tt_1v20_27C | 368.7 | 475.1 | 135.0 | 226.0 | 135.0 | 17.8 | 0.48 |
-| ss_1v08_m40C | 348.9 | 451.3 | 145.5 | 232.8 | 145.5 | 14.6 | 0.65 |
-| ff_1v32_125C | 407.8 | 488.0 | 192.6 | 223.0 | 192.6 | 16.9 | 0.42 |
-| sf_1v08_m40C | 342.9 | 448.5 | 163.7 | 248.9 | 163.7 | 16.2 | 0.54 |
-| fs_1v08_125C | 349.2 | 440.9 | 94.6 | 157.3 | 94.6 | 11.3 | 0.65 |
+| tt_1v20_27C | 419.1 | 530.3 | 179.2 | 268.2 | 179.2 | 19.3 | 0.48 |
+| ss_1v08_m40C | 397.5 | 498.9 | 187.9 | 270.8 | 187.9 | 15.3 | 0.65 |
+| ff_1v32_125C | 465.4 | 554.0 | 216.3 | 244.9 | 216.3 | 18.7 | 0.42 |
+| sf_1v08_m40C | 389.4 | 496.8 | 202.5 | 283.2 | 202.5 | 17.2 | 0.54 |
+| fs_1v08_125C | 407.2 | 505.5 | 135.8 | 196.7 | 135.8 | 12.7 | 0.65 |
 
-The limit is 120 mV at every corner, and fs misses it. The clamp lifts the bitlines above V_BL during the restore, because its current falls below I_cell as it approaches its level, so the butterfly at V_BL is the smaller one at every corner.
+The limit is 120 mV at every corner, and fs has the least margin. The clamp lifts the bitlines above V_BL during the restore, because its current falls below I_cell as it approaches its level, so the butterfly at V_BL is the smaller one at every corner.
 
-I_cell at ss, -40 C, 1.08 V is 14.6 uA with both bitlines at V_BL (from the ss run above), against 12 uA.
+With the first clamp_bias, whose replica was a full copy of the clamp at 5 uA, V_BL was 343 to 408 mV and fs gave 94.6 mV. Its replica now has half the clamp's width (doc/clamp_bias.md), which lifted V_BL by 45 to 60 mV.
 
-The same command with `--at vdd=1.32` at ss_1v08_m40C gives 206.3 mV (V_BL 407.9 mV, restore level 516.2 mV, I_cell 23.0 uA), and with `--at vdd=1.08` at ff_1v32_125C 138.4 mV (V_BL 348.1 mV, restore level 430.5 mV, I_cell 12.0 uA).
+I_cell at ss, -40 C, 1.08 V is 15.3 uA with both bitlines at V_BL (from the ss run above), against 12 uA.
+
+With the first clamp_bias, `signoff sim signoff/datasensecolumn.toml snm --corner ss_1v08_m40C --at vdd=1.32` gave 206.3 mV and `--corner ff_1v32_125C --at vdd=1.08` gave 138.4 mV. These crossings were not run again with the present clamp_bias.
 
 ## Write check
 
-The write was checked outside signoff, in two ways, and neither check is a signoff row.
+The write was checked outside signoff, in two ways, and neither check is a signoff row. Both ran with the first clamp_bias, before its replica was halved. The pattern testbench of the sign-off run writes and reads both values in every row at every corner with the present one.
 
 The bitcell sweep writes a 0 into a cell that holds 1, with the wordline window made by two sg13g2_dlygate4sd3_1, BL pulled down by a 1.5 um NMOS, both bitlines restored to 0.45 V, and BLB floating on its clamp whose latch node starts at VDD. Its window is about 0.08 ns shorter than the column's at ff, so its spare is on the safe side there. It also gives a DC write margin, the trip point of the unloaded inverter less the level the access pulls Q to with BL and QB at VSS.
 
@@ -89,7 +91,6 @@ At ff the DC write margin is negative. The write succeeds only because the float
 
 ## Open points
 
-- read_snm_mv is 94.6 mV at fs_1v08_125C against 120 mV. No sizing in the sweep meets both this row and the ff write. With both bitlines held at 0.36 VDD (389 mV) the same cell gives 123 mV at fs, and at 0.40 VDD 153 mV (second table of doc/bitcell_sweep.md), so the row needs V_BL about 40 mV higher at fs than the clamp gives at the cell current. V_BL depends on clamp_bias and the clamp, not on the cell alone.
 - The write at ff has 0.12 to 0.14 ns of spare in a 0.62 ns wordline pulse, without mismatch.
 - A write that skipped the restore, leaving the floating bitline at VSS from an earlier write, would fail.
 - Neither figure includes device mismatch.

@@ -33,3 +33,13 @@ In test mode SAE is now held from tap_d until the clock falls, and RDY rises wit
 ## Precharge cut for supply current
 
 To lower the supply current the precharge devices were cut from 1.5 um to 1 um and the equalizer from 0.6 um to 0.4 um in all sixteen columns. At ss the latch-node differential fell to 118 mV, with reads of 1 about 70 mV worse than reads of 0. The node that the previous access left at VSS again came up late, as in the first entry above. The precharge is back at 1.5 um and 0.6 um.
+
+## Read SNM below the limit at fs
+
+The snm testbench gave 94.6 mV at fs, 1.08 V, 125 C against 120 mV. The replica in clamp_bias was a full copy of the clamp at 5 uA, but the clamp on the read side carries the cell current, 11 to 19 uA, so its bitline sat 60 to 80 mV below VREF. The side of the cell that holds a 1 is pulled toward that low bitline, which costs SNM. The replica is now half the clamp's width at the same 5 uA, which lifts VCLAMP by about 60 mV, and fs gives 135.8 mV. VCLAMP at ss is then 19 mV under the amplifier's ceiling (doc/clamp_bias.md).
+
+## Operating point and time step at the cold corners
+
+The whole-column testbenches stopped at ss, -40 C because the operating point did not converge: gmin stepping, source stepping and the transient operating point all failed. The standby state leaves the bitlines and latch nodes floating on subthreshold currents, which at -40 C leaves the matrix nearly singular. The column decks now set `rshunt=1e12`, 1 TOhm from every node to ground, and the operating point converges in the first gmin stepping.
+
+The column decks first ran at reltol 1e-3, which halved their time. At fs and -40 C the read testbench then stopped on a time step too small at the same instant in every rerun, also with a smooth gate on its bitline measure and with more iterations a time point. At the configuration's 1e-4 it ran through, so the column decks keep 1e-4.
