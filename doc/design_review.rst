@@ -83,9 +83,15 @@ table comes from. "Later" names the part that will cover the case and stands on 
    * - R8
      - The plan's bench costs added to more than the 240 CPU minutes of a 30-minute CI run.
      - breaks the CI aim
-     - Offset by one 30-sample run at typical only, faults on short benches, and the pattern's
-       cost timed on a 4-cycle run at tt before its length was fixed. The measured costs are above
-       the plan's per-bench budgets (see the README), and the whole run still fits the CI limit.
+     - Offset by one 30-sample run at typical only, and the planted fault on the offset bench. A
+       4-cycle pattern at tt took 52 s of ngspice time at reltol 1e-3 (scratch run, with other jobs
+       on the machine), which put the 68 cycles of the pattern at about 12 minutes. The column
+       benches then had to go back to reltol 1e-4 (doc/design_notes.md), and in the sign-off run of
+       the README one pattern run takes 15 to 17 CPU minutes against the plan's 8, a read run about
+       7.5 against 2, and a testmode run about 7 against 2. That run took 39 minutes on 8 cores,
+       inside CI's limit but above the 30-minute aim; this stays open (ci_time in signoff/pending).
+       The clamp, snm and offset decks end in a control block, after which ngspice prints no
+       time line, so the printed table shows no time for them.
      - Covered now: `make check` prints each bench's ngspice time and the run's duration.
    * - R9
      - The read SNM row was taken with the bitlines at V_BL, not at the level that the restore

@@ -37,7 +37,43 @@ The read is current-mode. An NMOS common-gate pair holds each bitline near V_BL 
 
 ## Results
 
-RESULTS_TABLE
+Figures from the sign-off run `signoff run signoff/datasensecolumn.toml` of 2026-12-23, made by `make check` (through .ci/run) in a clean clone of commit 99a30fb, whose sources are those of this commit. Every figure is from the schematic: the blocks and the synthesised sequencer simulated as transistors in ngspice, with estimated wire loads and no layout. Rows marked not measured have no bench yet and stand in signoff/pending, with supply_current, the one measured row still missed.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Checkerboard and inverse written and read in all 16 rows, errors, typical | at most 0 | 0 |  | tt_1v20_27C | 0 | 0 | met on the schematic |
+| Checkerboard and inverse written and read in all 16 rows, errors, every corner | at most 0 | 0 |  | tt_1v20_27C | 0 | 0 | met on the schematic |
+| Bitline drivers found on in standby | at most 0 | 0 |  | tt_1v20_27C | 0 | 0 | met on the schematic |
+| Test mode: no wordline rises, one firing a clock, output follows a forced pad differential | at most 0 | 0 |  | tt_1v20_27C | 0 | 0 | met on the schematic |
+| Read access, clock edge to data out, at every corner and both ends of temperature | at most 4 | 3.7915 | ns | ss_1v08_m40C temp=125 | 1.5896 | 3.7915 | met on the schematic |
+| Latch-node differential at sense enable, slow corner | at least 100 | 117.07 | mV | ss_1v08_m40C | 117.07 | 117.07 | met on the schematic |
+| Latch offset sigma referred to the latch nodes, no trim, fixed-seed mismatch | at most 15 | 7.0983 | mV | tt_1v20_27C, sigma of 30 samples | 7.0983 | 7.0983 | met on the schematic |
+| Bitcell read static noise margin with both bitlines at the clamp level | at least 120 | 135.75 | mV | fs_1v08_125C | 135.75 | 216.27 | met on the schematic |
+| Supply current, alternating read and write at 100 MHz | at most 140 | 162.54 | uA | tt_1v20_27C | 162.54 | 162.54 | missed on the schematic |
+| Phase margin of the clamp generator's feedback loop with its load | at least 60 | 76.038 | deg | sf_1v08_m40C | 76.038 | 82.309 | met |
+| Clamp generator settles within 1% after a 1 us supply ramp, bench current applied | at most 2 | 1.4965 | us | ss_1v08_m40C | 1.0449 | 1.4965 | met on the schematic |
+| Model latch-node differential at sense enable against the extracted column | at most 10 |  | % |  |  |  | not measured |
+| Sequencer bench failures | at most 0 |  |  |  |  |  | not measured |
+| Unknown outputs after reset | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack of the routed sequencer | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack of the routed sequencer | at least 0 |  | ns |  |  |  | not measured |
+| Routing and design-rule violations of the routed sequencer | at most 0 |  |  |  |  |  | not measured |
+| Read access of at most 3 ns at the worst corner | at most 3 | 3.7915 | ns | ss_1v08_m40C temp=125 | 1.5896 | 3.7915 | missed on the schematic (stretch) |
+| Checkerboard and inverse at 1.0 V, slow corner | at most 0 | 0 |  | ss_1v08_m40C vdd=1.0 | 0 | 0 | met on the schematic (stretch) |
+
+ngspice time of each bench in that run, from `scripts/bench_times.py`. The clamp, snm and offset decks end in a control block, after which ngspice prints no time line, so they show none. The whole run took 2349 s (39 minutes) on 8 cores.
+
+| Bench | Runs | ngspice seconds | Runs without a time line |
+|---|---|---|---|
+| clamp_loop | 5 | 0.0 | 5 |
+| clamp_startup | 5 | 0.0 | 5 |
+| offset | 30 | 0.0 | 30 |
+| pattern | 6 | 5631.7 | 0 |
+| power | 1 | 167.8 | 0 |
+| read | 11 | 4888.9 | 0 |
+| snm | 5 | 0.0 | 5 |
+| testmode | 5 | 2136.4 | 0 |
+CPU time of all benches: 213.7 min
 
 ## Building and checking
 
@@ -57,7 +93,8 @@ CI runs `.ci/run`, which installs what the checks use and calls `make check`.
 |---|---|
 | doc/design_review.rst | the review findings, their fixes and the bench or run that covers each |
 | doc/design_notes.md | design failures met in simulation, with cause and fix |
+| doc/attempts.md | the recorded attempts on rows still missed |
 | doc/sequencer.md | the sequencer's taps, phase windows and synthesis |
 | doc/clamp_bias.md | the clamp-voltage generator, its input range, swing, loop and start-up |
 | doc/bitcell.md, doc/write_driver.md, doc/row_decoder.md | the other blocks and their sizes |
-| doc/device_tables.md, doc/block_sweeps.md | sweeps of the kit's devices and blocks behind the sizes |
+| doc/device_tables.md, doc/block_sweeps.md, doc/bitcell_sweep.md | sweeps of the kit's devices and blocks behind the sizes |

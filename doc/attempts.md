@@ -13,6 +13,6 @@ All figures are `idd_ua` from `signoff sim signoff/datasensecolumn.toml power --
 | 3 | sense window one sg13g2_dlygate4sd3_1 and one sg13g2_dlygate4sd2_1 instead of two sd3, SAE on sg13g2_buf_2 | 164.9 |
 | 4 | precharge 1 um and equalizer 0.4 um in all sixteen columns (PRE_N load); undone after attempt 5, because it cut the latch-node differential at ss to 118 mV | 160.6 |
 | 5 | sense window back to two sd3 (attempt 3 cut the latch-node differential at ss to 93.8 mV), pull-downs 1.5 um in all sixteen columns | 158.3 |
-| 6 | precharge back to 1.5 um and 0.6 um, clamp_bias replica at half width (read SNM at fs); this is the design as it stands, from the whole sign-off run | 163.9 |
+| 6 | precharge back to 1.5 um and 0.6 um, clamp_bias replica at half width (read SNM at fs); this is the design as it stands. 163.9 uA at reltol 1e-3; the sign-off run of the README, at 1e-4, gives 162.5 uA | 162.5 |
 
 A split of the supply at attempt 4, from a scratch copy of the power testbench with one zero-volt source for each kind of standard cell in the sequencer, gave: sequencer 120 uA (output buffers 50, delay cells 24, registers 17, clock buffer 6, gates and latch 23), clamp_bias 23 uA, column core 14 uA, decoder 7 uA. The plan's budget gave the sequencer 60 uA. Its output buffers drive the precharge, pull-down and wordline-enable gates of all sixteen columns, and each kit delay cell draws about 4 uA at 100 MHz. Closing the row needs the sequencer at about 100 uA, which means a delay line with fewer or cheaper stages, or control buffers sized against the gate load of the macro rather than kit buffers. That work is still open.

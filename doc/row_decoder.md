@@ -15,7 +15,7 @@ In the row NAND3, WLE drives the NMOS next to the output. In the selected row th
 
 ## Load
 
-Each wordline carries 32 access gates (sg13_lv_nmos 0.3 um x 0.16 um, two per cell in sixteen columns) and about 60 um of wire across the macro. The wire is placed in this block as 9 fF per wordline, at the 0.15 fF/um that the column uses for its control wires. With its wire a wordline is 20.6 fF at ss (small-signal, at mid-rail). WLE carries sixteen NAND3 inputs and 8 fF of wire inside the block, and each predecode line four NAND3 inputs and 4 fF.
+Each wordline carries 32 access gates (sg13_lv_nmos 0.3 um x 0.16 um, two per cell in sixteen columns) and about 60 um of wire across the macro. The wire is placed in this block as 9 fF per wordline, at the 0.15 fF/um that the column uses for its control wires. With its wire a wordline is 20.6 fF at ss (small-signal, at mid-rail). The bitcell's access devices have since become 0.15 um x 0.7 um (doc/bitcell.md), about twice the gate area, and the delays below were not measured again with that load. The column testbenches, whose other_columns carries the present size, give the access time with it. WLE carries sixteen NAND3 inputs and 8 fF of wire inside the block, and each predecode line four NAND3 inputs and 4 fF.
 
 ## Sizes
 
