@@ -246,8 +246,8 @@ def read():
         lines.append(f".meas tran tq{index} when v(q)=v(vhalf) cross=1 td={edge(index):.2f}n")
     lines.append(f".meas tran t_access_ns param='1e9 * {nested('max', [f'(tq{index} - tclk{index})' for index in timed])}'")
     lines += ["", "* the read cell keeps its value, and the bitlines stay up after the latch fires",
-              "* (bitlines seen only while SAE is high, VDD otherwise; a smooth gate, because a",
-              "* hard switch here stopped ngspice with a time step too small as SAE rose)",
+              "* (bitlines seen only while SAE is high, VDD otherwise, through a smooth gate",
+              "* so that the measure adds no step to the simulation)",
               "BSAEGATE sae_gate 0 v = 0.5 * (1 + tanh((v(xdut.sae) - 0.5*vdd) / 0.02))",
               "BBLSENSED bl_sensed 0 v = vdd + (v(xdut.xcore.bl) - vdd) * v(sae_gate)",
               "BBLBSENSED blb_sensed 0 v = vdd + (v(xdut.xcore.blb) - vdd) * v(sae_gate)"]
