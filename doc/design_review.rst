@@ -4,8 +4,8 @@ Design review findings
 The plan of the column was reviewed before design work by reading and hand calculation, with no
 simulation. The table keeps each finding with its failing case, how bad it was, what was done about
 it, and the bench, row or run that now covers it. R1 to R9 came from that review. C1 and C2 came
-from a second reading of the plan. D1 to D4 were found by our own simulations while the column was
-brought up, and doc/design_notes.md has their detail.
+from a second reading of the plan. D1 to D5 were found by our own simulations while the column was
+brought up, and doc/design_notes.md has their detail together with the smaller failures met on the way.
 
 "Covered now" means the named bench exists and ran in the sign-off run that the README's results
 table comes from. "Later" names the part that will cover the case and stands on the open-items list
@@ -144,3 +144,11 @@ table comes from. "Later" names the part that will cover the case and stands on 
      - blocks the design
      - Two delay cells of SAE, stronger output inverters and SAEB driver.
      - Covered now: every read of the pattern and read benches.
+   * - D5
+     - The clamp_bias replica was a full copy of the clamp at 5 uA, while the read clamp carries
+       11 to 19 uA, so the read side's bitline sat 60 to 80 mV below VREF and the read SNM at fs was
+       94.6 mV against 120 mV.
+     - breaks a row
+     - Replica at half the clamp's width at 5 uA. VCLAMP at ss is then 19 mV under the amplifier's
+       ceiling.
+     - Covered now: row read_snm at every corner; rows clamp_stability and clamp_startup.

@@ -43,3 +43,19 @@ The snm testbench gave 94.6 mV at fs, 1.08 V, 125 C against 120 mV. The replica 
 The whole-column testbenches stopped at ss, -40 C because the operating point did not converge: gmin stepping, source stepping and the transient operating point all failed. The standby state leaves the bitlines and latch nodes floating on subthreshold currents, which at -40 C leaves the matrix nearly singular. The column decks now set `rshunt=1e12`, 1 TOhm from every node to ground, and the operating point converges in the first gmin stepping.
 
 The column decks first ran at reltol 1e-3, which halved their time. At fs and -40 C the read testbench then stopped on a time step too small at the same instant in every rerun, also with a smooth gate on its bitline measure and with more iterations a time point. At the configuration's 1e-4 it ran through, so the column decks keep 1e-4.
+
+## Shorter sense window
+
+To gain access time and supply current the sense window was cut from two sg13g2_dlygate4sd3_1 to one sd3 and one sd2. At ss the latch-node differential fell to 93.8 mV against 100 mV, most likely because the dead time while the read clamp moves to the cell current stays the same, so the window lost a larger share of its integration time than of its length. The window is back at two sd3 cells.
+
+## Output gates on floating latch nodes
+
+A split of the supply current showed current in standby after writes. A write pulls one bitline down while the isolation is on, so its latch node is drained through the clamp and then floats near mid-rail once PRE_N rises, and the plain output inverters and the sequencer's gates behind them conducted. OUT and OUTB are now NOR gates of the latch node with SAEB, held low while SAE is low.
+
+## First bitcell with no read margin
+
+The first-cut cell (access device 0.3 um x 0.16 um) drew 31 to 48 uA, which pulled its own bitline through the clamp down to 0.21 to 0.27 V, and the read butterfly scored 0 at tt, ff and fs. The access device is now 0.15 um x 0.7 um; doc/bitcell.md and doc/bitcell_sweep.md have the sweep.
+
+## Measurement faults in the column testbench generator
+
+The unit tests of scripts/column_benches.py found three faults. The read testbench skipped the cell and bitline checks of one read because a test for a measure's name matched a longer name (kept2 inside kept24). ngspice's min() and max() drop a failed first argument without an error, so a worst-of figure could pass over a failed measure. The hysteresis had its sign reversed. The generator now tracks checked reads by index, adds every term of a worst-of figure at zero weight so that a failed measure fails the figure, and takes the hysteresis as the rising trip less the falling one.
