@@ -87,8 +87,8 @@ table comes from. "Later" names the part that will cover the case and stands on 
        4-cycle pattern at tt took 52 s of ngspice time at reltol 1e-3 (scratch run, with other jobs
        on the machine), which put the 68 cycles of the pattern at about 12 minutes. The column
        benches then had to go back to reltol 1e-4 (doc/design_notes.md), and in the sign-off run of
-       the README one pattern run takes 15 to 17 CPU minutes against the plan's 8, a read run about
-       7.5 against 2, and a testmode run about 7 against 2. That run took 39 minutes on 8 cores,
+       the README one pattern run takes 14 CPU minutes on average against the plan's 8, a read run
+       about 6 against 2, and a testmode run about 6 against 2. That run took 36 minutes on 8 cores,
        inside CI's limit but above the 30-minute aim; this stays open (ci_time in signoff/pending).
        The clamp, snm and offset decks end in a control block, after which ngspice prints no
        time line, so the printed table shows no time for them.

@@ -37,7 +37,7 @@ The read is current-mode. An NMOS common-gate pair holds each bitline near V_BL 
 
 ## Results
 
-Figures from the sign-off run `signoff run signoff/datasensecolumn.toml` of 2026-12-23, made by `make check` (through .ci/run) in a clean clone of commit 99a30fb, whose sources are those of this commit. Every figure is from the schematic: the blocks and the synthesised sequencer simulated as transistors in ngspice, with estimated wire loads and no layout. Rows marked not measured have no bench yet and stand in signoff/pending, with supply_current, the one measured row still missed.
+Figures from the sign-off run `signoff run signoff/datasensecolumn.toml` of 2026-12-23, made by `make check` (through .ci/run, with an empty HOME) in a clean clone of commit 38fd9ec; the commits after it change documents and the open-items list only. Every figure is from the schematic: the blocks and the synthesised sequencer simulated as transistors in ngspice, with estimated wire loads and no layout. Rows marked not measured have no bench yet and stand in signoff/pending, with supply_current, the one measured binding row still missed.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -61,19 +61,19 @@ Figures from the sign-off run `signoff run signoff/datasensecolumn.toml` of 2026
 | Read access of at most 3 ns at the worst corner | at most 3 | 3.7915 | ns | ss_1v08_m40C temp=125 | 1.5896 | 3.7915 | missed on the schematic (stretch) |
 | Checkerboard and inverse at 1.0 V, slow corner | at most 0 | 0 |  | ss_1v08_m40C vdd=1.0 | 0 | 0 | met on the schematic (stretch) |
 
-ngspice time of each bench in that run, from `scripts/bench_times.py`. The clamp, snm and offset decks end in a control block, after which ngspice prints no time line, so they show none. The whole run took 2349 s (39 minutes) on 8 cores.
+ngspice time of each bench in that run, from `scripts/bench_times.py`. The clamp, snm and offset decks end in a control block, after which ngspice prints no time line, so they show none. The whole run took 2164 s (36 minutes) on 8 cores.
 
 | Bench | Runs | ngspice seconds | Runs without a time line |
 |---|---|---|---|
 | clamp_loop | 5 | 0.0 | 5 |
 | clamp_startup | 5 | 0.0 | 5 |
 | offset | 30 | 0.0 | 30 |
-| pattern | 6 | 5631.7 | 0 |
-| power | 1 | 167.8 | 0 |
-| read | 11 | 4888.9 | 0 |
+| pattern | 6 | 4906.3 | 0 |
+| power | 1 | 139.1 | 0 |
+| read | 11 | 4145.2 | 0 |
 | snm | 5 | 0.0 | 5 |
-| testmode | 5 | 2136.4 | 0 |
-CPU time of all benches: 213.7 min
+| testmode | 5 | 1896.3 | 0 |
+CPU time of all benches: 184.8 min
 
 ## Building and checking
 
