@@ -4,7 +4,7 @@
 .include sense_amp.sp
 .include write_driver.sp
 
-.subckt column_core WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VCLAMP SAE PRE_N PDL PDR TME TPA TPB OUT OUTB VDD VSS
+.subckt column_core WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VCLAMP SAE PRE_N RST WRS D TME TPA TPB OUT OUTB VDD VSS
 
 * cells, row 0 nearest the sense amplifier
 XCELL0 BL BLB WL0 VDD VSS bitcell
@@ -30,5 +30,5 @@ XCBLB BLB VSS cparasitic c=3f
 
 XPRE SL SLB PRE_N VDD precharge
 XSA BL BLB SL SLB VCLAMP SAE OUT OUTB VDD VSS sense_amp
-XWD BL BLB PDL PDR TME TPA TPB VDD VSS write_driver
+XWD BL BLB RST WRS D TME TPA TPB VDD VSS write_driver
 .ends column_core

@@ -1,9 +1,10 @@
-* The other fifteen columns of the macro, as load on the shared wordlines and VCLAMP
-.subckt other_columns WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VCLAMP PDL PDR PRE_N VDD VSS
+* The other fifteen columns of the macro, as load on the shared wordlines, strobes and VCLAMP
+.subckt other_columns WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VCLAMP RST WRS DO PRE_N SAE VDD VSS
 
 * Each device below stands for fifteen columns in parallel (ng=15), so it carries
 * their gate and junction charge and their current. Every cell of those columns is
 * taken to store 0 on its BL side, which gives the same charge on the shared nets.
+* DO is the data bit of all fifteen, so a bench writes them the opposite of this column.
 
 * access gates, two per cell on every wordline
 XMA0 BLO WL0 QO VSS sg13_lv_nmos w=2.25u l=0.7u ng=15 as=0.77p ad=0.77p ps=14.7u pd=14.7u
@@ -47,9 +48,44 @@ XMPU QBO VSS VDD VDD sg13_lv_pmos w=2.25u l=0.27u ng=15 as=0.77p ad=0.77p ps=14.
 XMCL SLO VCLAMP BLO VSS sg13_lv_nmos w=30u l=1u ng=15 as=10.2p ad=10.2p ps=70u pd=70u
 XMCR SLOB VCLAMP BLOB VSS sg13_lv_nmos w=30u l=1u ng=15 as=10.2p ad=10.2p ps=70u pd=70u
 
-* bitline reset
-XMRL BLO PDL VSS VSS sg13_lv_nmos w=22.5u l=0.13u ng=15 as=3.83p ad=3.83p ps=32u pd=32u
-XMRR BLOB PDR VSS VSS sg13_lv_nmos w=22.5u l=0.13u ng=15 as=3.83p ad=3.83p ps=32u pd=32u
+* write drivers' local decode, as in write_driver
+XMRN RSTBO RST VSS VSS sg13_lv_nmos w=7.5u l=0.13u ng=15 as=2.55p ad=2.55p ps=25.2u pd=25.2u
+XMRP RSTBO RST VDD VDD sg13_lv_pmos w=15u l=0.13u ng=15 as=5.1p ad=5.1p ps=40.2u pd=40.2u
+XMDN DBO DO VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=15 as=1.53p ad=1.53p ps=19.2u pd=19.2u
+XMDP DBO DO VDD VDD sg13_lv_pmos w=9u l=0.13u ng=15 as=3.06p ad=3.06p ps=28.2u pd=28.2u
+XMNLA NLO WRS NLSO VSS sg13_lv_nmos w=9u l=0.13u ng=15 as=3.06p ad=3.06p ps=28.2u pd=28.2u
+XMNLB NLSO DBO VSS VSS sg13_lv_nmos w=9u l=0.13u ng=15 as=3.06p ad=3.06p ps=28.2u pd=28.2u
+XMPLA NLO WRS VDD VDD sg13_lv_pmos w=9u l=0.13u ng=15 as=3.06p ad=3.06p ps=28.2u pd=28.2u
+XMPLB NLO DBO VDD VDD sg13_lv_pmos w=9u l=0.13u ng=15 as=3.06p ad=3.06p ps=28.2u pd=28.2u
+XMNRA NRO WRS NRSO VSS sg13_lv_nmos w=9u l=0.13u ng=15 as=3.06p ad=3.06p ps=28.2u pd=28.2u
+XMNRB NRSO DO VSS VSS sg13_lv_nmos w=9u l=0.13u ng=15 as=3.06p ad=3.06p ps=28.2u pd=28.2u
+XMPRA NRO WRS VDD VDD sg13_lv_pmos w=9u l=0.13u ng=15 as=3.06p ad=3.06p ps=28.2u pd=28.2u
+XMPRB NRO DO VDD VDD sg13_lv_pmos w=9u l=0.13u ng=15 as=3.06p ad=3.06p ps=28.2u pd=28.2u
+XMGLA PDLO RSTBO PGLO VSS sg13_lv_nmos w=15u l=0.13u ng=15 as=5.1p ad=5.1p ps=40.2u pd=40.2u
+XMGLB PGLO NLO VSS VSS sg13_lv_nmos w=15u l=0.13u ng=15 as=5.1p ad=5.1p ps=40.2u pd=40.2u
+XMGLC PDLO RSTBO VDD VDD sg13_lv_pmos w=22.5u l=0.13u ng=15 as=7.65p ad=7.65p ps=55.2u pd=55.2u
+XMGLD PDLO NLO VDD VDD sg13_lv_pmos w=22.5u l=0.13u ng=15 as=7.65p ad=7.65p ps=55.2u pd=55.2u
+XMGRA PDRO RSTBO PGRO VSS sg13_lv_nmos w=15u l=0.13u ng=15 as=5.1p ad=5.1p ps=40.2u pd=40.2u
+XMGRB PGRO NRO VSS VSS sg13_lv_nmos w=15u l=0.13u ng=15 as=5.1p ad=5.1p ps=40.2u pd=40.2u
+XMGRC PDRO RSTBO VDD VDD sg13_lv_pmos w=22.5u l=0.13u ng=15 as=7.65p ad=7.65p ps=55.2u pd=55.2u
+XMGRD PDRO NRO VDD VDD sg13_lv_pmos w=22.5u l=0.13u ng=15 as=7.65p ad=7.65p ps=55.2u pd=55.2u
+
+* bitline reset and write pull-downs
+XMRL BLO PDLO VSS VSS sg13_lv_nmos w=22.5u l=0.13u ng=15 as=3.83p ad=3.83p ps=32u pd=32u
+XMRR BLOB PDRO VSS VSS sg13_lv_nmos w=22.5u l=0.13u ng=15 as=3.83p ad=3.83p ps=32u pd=32u
+
+* SAE buffers, as in sense_amp, with the gates they drive as load
+* The load devices have source and drain on their own supply, so they carry gate charge only.
+XMBN SAEBO SAE VSS VSS sg13_lv_nmos w=15u l=0.13u ng=15 as=5.1p ad=5.1p ps=40.2u pd=40.2u
+XMBP SAEBO SAE VDD VDD sg13_lv_pmos w=22.5u l=0.13u ng=15 as=7.65p ad=7.65p ps=55.2u pd=55.2u
+XMSN SAEIO SAEBO VSS VSS sg13_lv_nmos w=15u l=0.13u ng=15 as=5.1p ad=5.1p ps=40.2u pd=40.2u
+XMSP SAEIO SAEBO VDD VDD sg13_lv_pmos w=30u l=0.13u ng=15 as=10.2p ad=10.2p ps=70.2u pd=70.2u
+XMHL VDD SAEBO VDD VDD sg13_lv_pmos w=120u l=0.13u ng=15 as=40.8p ad=40.8p ps=250u pd=250u
+XMOL VSS SAEBO VSS VSS sg13_lv_nmos w=9u l=0.13u ng=15 as=3.06p ad=3.06p ps=28.2u pd=28.2u
+XMTL VSS SAEIO VSS VSS sg13_lv_nmos w=60u l=0.13u ng=15 as=20.4p ad=20.4p ps=130u pd=130u
+XMIL VDD SAEIO VDD VDD sg13_lv_pmos w=30u l=0.13u ng=15 as=10.2p ad=10.2p ps=70.2u pd=70.2u
+XCSBO SAEBO VSS cparasitic c=15f
+XCSIO SAEIO VSS cparasitic c=15f
 
 * latch-node precharge
 XMPL SLO PRE_N VDD VDD sg13_lv_pmos w=22.5u l=0.13u ng=15 as=7.65p ad=7.65p ps=55u pd=55u

@@ -8,8 +8,8 @@ XMCR XR VCLAMP BLB VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 
 * isolation, open while SAE is low
 * 1u: well under the clamp's output resistance at I_cell
-XMIL SL SAE XL VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMIR SLB SAE XR VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMIL SL SAEI XL VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMIR SLB SAEI XR VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * latch pair
 * NMOS 2.0u x 0.42u (0.84 um2): 5.6 mV pair sigma from the kit's matching
@@ -19,13 +19,19 @@ XMNR SLB SL TAIL VSS sg13_lv_nmos w=2u l=0.42u ng=1 as=0.68p ad=0.68p ps=4.68u p
 XMPL SL SLB HEAD VDD sg13_lv_pmos w=1.5u l=0.4u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XMPR SLB SL HEAD VDD sg13_lv_pmos w=1.5u l=0.4u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
+* local SAE buffer
+* The shared SAE line of sixteen columns sees only this first inverter. SAEB turns the header
+* on one inverter ahead of the tail, so the latch nodes do not first fall together.
+XMBN SAEB SAE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMBP SAEB SAE VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* 1u/2u: drives the 4u tail and both isolation gates
+XMSN SAEI SAEB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMSP SAEI SAEB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
 * tail and header
 * tail 4u: resolves 100 mV to rail in about 0.2 ns at ss
-XMT TAIL SAE VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=0.88p ad=0.68p ps=6.2u pd=4.4u
+XMT TAIL SAEI VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=0.88p ad=0.68p ps=6.2u pd=4.4u
 XMH HEAD SAEB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=0.88p ad=0.68p ps=6.2u pd=4.4u
-* SAEB inverter 1u/2u: turns the 4u header on within a latch time constant
-XMSN SAEB SAE VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMSP SAEB SAE VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * output gates, NOR of the latch node and SAEB
 * OUT and OUTB are held low while SAE is low, so a latch node that floats at mid-rail in
@@ -40,9 +46,12 @@ XMOPR OUT SLB OUTP VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u
 XMONR OUT SLB VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMONRE OUT SAEB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* wire
-XCWL SL VSS cparasitic c=2f
-XCWR SLB VSS cparasitic c=2f
+* wire, with the drawn common-centroid latch estimated at 5 fF a node and 1 fF across
+XCWL SL VSS cparasitic c=5f
+XCWR SLB VSS cparasitic c=5f
+XCWLR SL SLB cparasitic c=1f
+XCSB SAEB VSS cparasitic c=1f
+XCSI SAEI VSS cparasitic c=1f
 XCXL XL VSS cparasitic c=0.5f
 XCXR XR VSS cparasitic c=0.5f
 XCT TAIL VSS cparasitic c=1f

@@ -1,9 +1,37 @@
-* Bitline pull-downs and test-pad transmission gates
-.subckt write_driver BL BLB PDL PDR TME TPA TPB VDD VSS
+* Bitline pull-downs with their local decode, and test-pad transmission gates
+.subckt write_driver BL BLB RST WRS D TME TPA TPB VDD VSS
+
+* local decode
+* PDL = RST or (WRS and not D), PDR = RST or (WRS and D). Both sides are the same two NAND
+* gates and share RSTB, so the reset lets go of BL and BLB together.
+XMRN RSTB RST VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMRP RSTB RST VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMDN DB D VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMDP DB D VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* write select, NL = not (WRS and DB), NR = not (WRS and D)
+XMNLA NL WRS NLS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMNLB NLS DB VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMPLA NL WRS VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMPLB NL DB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMNRA NR WRS NRS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMNRB NRS D VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMPRA NR WRS VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMPRB NR D VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+
+* pull-down gates, PDL = not (RSTB and NL), PDR = not (RSTB and NR)
+* PMOS 1.5u each: PDL and PDR rise within the first third of the reset window at ss
+XMGLA PDL RSTB PGL VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMGLB PGL NL VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMGLC PDL RSTB VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMGLD PDL NL VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMGRA PDR RSTB PGR VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMGRB PGR NR VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMGRC PDR RSTB VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMGRD PDR NR VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
 * bitline pull-downs, bitline on the shared drain
-* 1.5u: reaches 10% of VDD from VDD within the first half of the one-sd3 reset pulse at
-* every corner; PDL and PDR drive these gates in all sixteen columns, so no wider
+* 1.5u: reaches 10% of VDD from VDD within the first half of the reset window at every corner
 XMPDL BL PDL VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=2 as=0.51p ad=0.285p ps=4.36u pd=2.26u
 XMPDR BLB PDR VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=2 as=0.51p ad=0.285p ps=4.36u pd=2.26u
 
@@ -18,5 +46,9 @@ XMTPB BLB TMEB TPB VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 * TME inverter
 XMIN TMEB TME VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMIP TMEB TME VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* local wire
 XCTMEB TMEB VSS cparasitic c=1f
+XCPDL PDL VSS cparasitic c=1f
+XCPDR PDR VSS cparasitic c=1f
 .ends write_driver

@@ -5,8 +5,8 @@
 // between two taps of that chain (an earlier tap and not a later one), gated
 // by the registered mode, so nothing is cleared by its own output and a
 // falling CLK, which runs down the chain in the same order, opens no window.
-// The read data are caught by a latch that is open while SAE is high and the
-// sense amplifier has resolved.
+// The read data are held by a set-reset latch that the sense amplifier's two
+// outputs set and clear directly.
 
 module sequencer #(
     // Delay cells per tap segment
@@ -26,8 +26,9 @@ module sequencer #(
     output logic       WLE,
     output logic       PRE_N,
     output logic       SAE,
-    output logic       PDL,
-    output logic       PDR,
+    output logic       RST,
+    output logic       WRS,
+    output logic       D_R,
     output logic       TME,
     output logic       Q,
     output logic       RDY
@@ -77,29 +78,34 @@ module sequencer #(
     // direction. RDY rises with the falling clock in test mode for the same reason.
     assign test_sense_window = tap_d & clock;
 
-    logic wordline_enable, precharge_n, sense_enable, pull_left, pull_right, test_enable, data, ready;
+    // Each column decodes its own registered data bit against the two shared
+    // strobes, so a word of sixteen different bits is written in one access.
+    logic wordline_enable, precharge_n, sense_enable, reset_strobe, write_strobe, test_enable, data, ready;
     assign wordline_enable = wordline_window & ~test;
     assign precharge_n     = ~restore_window;
     assign sense_enable    = (sense_window & ~write & ~test) | (test_sense_window & test);
-    assign pull_left       = reset_window | (wordline_window & write & ~d_r);
-    assign pull_right      = reset_window | (wordline_window & write & d_r);
+    assign reset_strobe    = reset_window;
+    assign write_strobe    = wordline_window & write;
     assign test_enable     = test_window & test;
     assign ready           = ~busy;
+    assign D_R             = d_r;
 
     // Output latch
-    // OUT and OUTB are both low until the sense latch resolves, so the latch
-    // opens only on a settled decision and Q never glitches.
-    always_latch begin
-        if (sense_enable & (OUT | OUTB)) data <= OUT;
-    end
+    // OUT and OUTB are both low until the sense latch resolves and only one
+    // stays high after it, so two cross-coupled NOR gates hold the decision
+    // with one gate between the sense amplifier and the Q driver. A gated
+    // latch put three more gates into the read access.
+    logic data_n;
+    sg13g2_nor2_1 set_gate   (.A(OUTB), .B(data_n), .Y(data));
+    sg13g2_nor2_1 clear_gate (.A(OUT),  .B(data),   .Y(data_n));
 
     // Output drivers
-    // PRE_N, PDL and PDR are shared by all sixteen columns of the macro.
+    // PRE_N, SAE, RST and WRS are shared by all sixteen columns of the macro.
     sg13g2_buf_4 wle_driver   (.A(wordline_enable), .X(WLE));
     sg13g2_buf_4 pre_n_driver (.A(precharge_n),     .X(PRE_N));
-    sg13g2_buf_2 sae_driver   (.A(sense_enable),    .X(SAE));
-    sg13g2_buf_4 pdl_driver   (.A(pull_left),       .X(PDL));
-    sg13g2_buf_4 pdr_driver   (.A(pull_right),      .X(PDR));
+    sg13g2_buf_4 sae_driver   (.A(sense_enable),    .X(SAE));
+    sg13g2_buf_2 rst_driver   (.A(reset_strobe),    .X(RST));
+    sg13g2_buf_2 wrs_driver   (.A(write_strobe),    .X(WRS));
     sg13g2_buf_4 tme_driver   (.A(test_enable),     .X(TME));
     sg13g2_buf_2 q_driver     (.A(data),            .X(Q));
     sg13g2_buf_2 rdy_driver   (.A(ready),           .X(RDY));
