@@ -22,12 +22,11 @@ VCLK clock 0 pwl(0 0 0.2n 0 0.3n {vdd})
 XTAPB tap_b clock vdd 0 sg13g2_dlygate4sd3_1
 XTAPC tap_c tap_b vdd 0 sg13g2_dlygate4sd3_1
 XRESET reset tap_b clock vdd 0 sg13g2_nor2b_1
-XPULL pull reset 0 vdd 0 sg13g2_or2_1
-XPD pd pull vdd 0 sg13g2_buf_4
+XRST rst reset vdd 0 sg13g2_buf_2
 XWORDN word_n 0 tap_c vdd 0 sg13g2_nand2b_1
 XWORDEN word_en 0 word_n vdd 0 sg13g2_nor2_1
 XWLE wle word_en vdd 0 sg13g2_buf_4
-XCPD pd 0 cparasitic c=12f
+XCRST rst 0 cparasitic c=6f
 XCWLE wle 0 cparasitic c=6f
 XDEC vdd vdd vdd vdd wle wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 row_decoder
 
@@ -36,14 +35,16 @@ XDEC vdd vdd vdd vdd wle wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 
 VPRE pre_n 0 0
 VSAE sae 0 0
 VTME tme 0 0
+VWRS wrs 0 0
+VDATA data 0 0
 VTP tp_src 0 {vdd}
 RTPA tp_src tpa 1k
 CTPA tpa 0 2p
 RTPB tp_src tpb 1k
 CTPB tpb 0 2p
 
-XCORE wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vclamp sae pre_n pd pd tme tpa tpb out outb vdd 0 column_core
-XREST wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vclamp pd pd pre_n vdd 0 other_columns
+XCORE wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vclamp sae pre_n rst wrs data tme tpa tpb out outb vdd 0 column_core
+XREST wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vclamp rst wrs data pre_n sae vdd 0 other_columns
 XCOUT out 0 cparasitic c=4f
 XCOUTB outb 0 cparasitic c=4f
 
@@ -84,7 +85,7 @@ let vsupply = @vdd[dc]
 set vsupply = "$&vsupply"
 let shift_low = 0.0005 - vsupply
 set shift_low = "$&shift_low"
-save v(xcore.bl) v(xcore.blb) v(wl15) v(pd) v(vhalf) v(xcore.xcell15.q) v(xcore.xcell15.qb) i(ecbl) v(xforceq.q) v(xforceqb.q)
+save v(xcore.bl) v(xcore.blb) v(wl15) v(xcore.xwd.pdl) v(vhalf) v(xcore.xcell15.q) v(xcore.xcell15.qb) i(ecbl) v(xforceq.q) v(xforceqb.q)
 
 * reset, restore, then the read until BL settles at the cell current
 tran 5p 6n
@@ -97,7 +98,7 @@ let v_bl_early = -1
 let i_cell = 1
 let read_q = -1
 let read_qb = -1
-meas tran t_reset when v(pd)=v(vhalf) fall=1
+meas tran t_reset when v(xcore.xwd.pdl)=v(vhalf) fall=1
 meas tran t_row when v(wl15)=v(vhalf) rise=1
 meas tran v_restore find v(xcore.bl) when v(wl15)=v(vhalf) rise=1
 meas tran v_restore_b find v(xcore.blb) when v(wl15)=v(vhalf) rise=1

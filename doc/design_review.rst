@@ -6,6 +6,8 @@ simulation. The table keeps each finding with its failing case, how bad it was, 
 it, and the bench, row or run that now covers it. R1 to R9 came from that review. C1 and C2 came
 from a second reading of the plan. D1 to D5 were found by our own simulations while the column was
 brought up, and doc/design_notes.md has their detail together with the smaller failures met on the way.
+E1 to E7 came from a review of the whole column at transistor level, read together with the
+waveforms of one read at ss, 1.08 V, 125 C, before the corners were closed and the core was drawn.
 
 "Covered now" means the named bench exists and ran in the sign-off run that the README's results
 table comes from. "Later" names the part that will cover the case and stands on the open-items list
@@ -152,3 +154,66 @@ table comes from. "Later" names the part that will cover the case and stands on 
      - Replica at half the clamp's width at 5 uA. VCLAMP at ss is then 19 mV under the amplifier's
        ceiling.
      - Covered now: row read_snm at every corner; rows clamp_stability and clamp_startup.
+   * - E1
+     - SAE fires sixteen columns but the benches loaded it with one, about 230 fF against 20 fF.
+       With the real load the kit's sg13g2_buf_2 would have put access at ss, 125 C near 4.3 ns.
+     - breaks a row
+     - Each sense_amp buffers SAE locally (two inverters, 1 um and 1.5 um on the shared line), the
+       sequencer drives SAE with a sg13g2_buf_4, and other_columns carries the fifteen other
+       columns' SAE buffers with the header, tail, isolation and output gates they drive. The local
+       buffer turns the header on one inverter ahead of the tail. The output latch became a pair of
+       cross-coupled NOR gates set by OUT and OUTB, which took 0.24 ns out of the access at ss, 125 C.
+     - Rows access and sense_margin (read bench) and supply_current (power bench), every corner
+       for access, with other_columns in place.
+   * - E2
+     - PDL and PDR were decoded from this column's one D bit and shared by all sixteen columns, so a
+       word with differing bits could not be written.
+     - blocks the design
+     - The sequencer sends a shared reset strobe RST and write strobe WRS and this column's
+       registered bit D_R. Each write_driver decodes its own pull-downs. other_columns decodes the
+       same strobes with the opposite data bit, so every written word has bits that differ. The
+       reset at ff through the added gates is in doc/write_driver.md.
+     - Rows pattern_typical and pattern at every corner; the reset check at ss and ff in
+       doc/write_driver.md.
+   * - E3
+     - The static write margin was negative at ff, 1.32 V, 125 C (-75 mV, taken with QB held at
+       VSS), and the write relied on the floating bitline and the last picoseconds of the window.
+     - breaks a row
+     - The margin is now taken as the wordline write margin: VDD less the wordline voltage at which
+       the cell flips on a slow ramp, with the write driver holding one bitline low and the other
+       floating on its clamp. The cell flips statically below VDD at every corner, so no size
+       changed.
+     - Project row write_margin (write bench) at every corner; `make write-mismatch`, 30 fixed-seed
+       samples at ff and sf, recorded in doc/write_margin.md.
+   * - E4
+     - The latch-node differential at ss was 117 mV with 3 fF of wire a latch node. A drawn
+       common-centroid latch adds about 4 fF a node and 1 fF between SL and SLB, which would leave
+       about 100 mV on the extracted core.
+     - breaks a row
+     - The schematic carried 5 fF a node and 1 fF across until the core was drawn. The margin came
+       back with the local SAE buffer and the matched reset release (E1, E7).
+     - Row sense_margin on the extracted column_core.
+   * - E5
+     - The read bench's access and differential measures looked for the next SAE or Q edge with no
+       end, the test-mode trip read the staircase's edge when it lay outside it, and the offset
+       search stopped at its edge with no flag. Each could pass while the circuit failed.
+     - makes a figure untrue
+     - Every measure is bound to its own cycle or search range and fails outside it.
+     - The unit tests of scripts/column_benches.py and of the offset search, with a known-answer
+       case and a failing case for each.
+   * - E6
+     - The offset bench drove SAE with a 60 ps edge through 200 Ohm, the kindest edge, instead of
+       the sequencer's edge through the column's own buffer.
+     - degrades margin
+     - The offset bench instantiates column_core and drives SAE through a sg13g2_buf_4 loaded by
+       other_columns, so the latch fires from the column's own SAE buffer. The differential is
+       forced at the test pads.
+     - Row offset_sigma on the extracted column_core, 30 fixed-seed samples.
+   * - E7
+     - PDL and PDR left the sequencer through different gates and released the two bitlines 47 ps
+       apart, so reads of 1 saw 113 mV at SAE against 145 mV for reads of 0.
+     - degrades margin
+     - One shared RST through identical gates on both sides of every write_driver (E2). The read
+       bench prints dv_balance_mv, the difference between its reads of 0 and of 1.
+     - Read bench, dv_balance_mv at every corner.
+

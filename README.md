@@ -11,16 +11,17 @@ The read is current-mode. An NMOS common-gate pair holds each bitline near V_BL 
         | sequencer (sg13g2_stdcell)   |  A_R, WLE   +-------------+    |     |
         | registers, delay-cell taps,  |------------>| row_decoder |---- WL0..WL15 ---> 15 other columns
         | output latch                 |             +-------------+    |     |
-        |                              |  PRE_N SAE PDL PDR TME     |    |     |
+        |                              |  PRE_N SAE RST WRS D_R TME |    |     |
         |                              |----------------------+    |    |     |
         +---^-----------------|--------+                      |    |    |     |
             | OUT, OUTB       | Q, RDY                        v    v    v     v
             |                 v                 +----------------------------------+
             +-----------------------------------| column_core                      |
                                                 |  16 x bitcell on BL, BLB         |
-   IBIAS ---> clamp_bias ---- VCLAMP ---------->|  write_driver (pull-downs, pads) |
-              (replica, amplifier, MIM)         |  sense_amp (clamps, isolation,   |
-                                                |   latch), precharge              |
+   IBIAS ---> clamp_bias ---- VCLAMP ---------->|  write_driver (local decode,     |
+                                                |   pull-downs, pads)              |
+              (replica, amplifier, MIM)         |  sense_amp (SAE buffer, clamps,  |
+                                                |   isolation, latch), precharge   |
                                                 +----------------------------------+
 ```
 

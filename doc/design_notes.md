@@ -59,3 +59,11 @@ The first-cut cell (access device 0.3 um x 0.16 um) drew 31 to 48 uA, which pull
 ## Measurement faults in the column testbench generator
 
 The unit tests of scripts/column_benches.py found three faults. The read testbench skipped the cell and bitline checks of one read because a test for a measure's name matched a longer name (kept2 inside kept24). ngspice's min() and max() drop a failed first argument without an error, so a worst-of figure could pass over a failed measure. The hysteresis had its sign reversed. The generator now tracks checked reads by index, adds every term of a worst-of figure at zero weight so that a failed measure fails the figure, and takes the hysteresis as the rising trip less the falling one.
+
+## Access past the limit after the local SAE buffer
+
+With the SAE buffer moved into each sense_amp and SAE driven for sixteen columns, the read testbench at ss, 1.08 V, 125 C gave 4.002 ns against 4.0 ns. Its waveforms showed 1.0 ns from SAE to Q: 0.2 ns in the local buffer, 0.1 ns for the latch, and 0.7 ns from the falling latch node through the NOR output gate and the sequencer's gated latch (a NOR, a NOR with an inverted input and a sg13g2_dlhq_1) and the Q buffer. OUT and OUTB are both low until the latch resolves and only one stays high after it, so the gated latch was replaced by two cross-coupled sg13g2_nor2_1 that OUT sets and OUTB clears. The same run then gave 3.758 ns. The latch-node differential at SAE fell from 147 mV to 139 mV at ss, -40 C, because the sense enable's AND gate no longer drives the latch gate and SAE rises about 50 ps earlier.
+
+## Words whose bits differ could not be written
+
+The first sequencer decoded PDL and PDR from its own registered D and sent them to all sixteen columns, so every column wrote the same bit. Each write_driver now decodes its own pull-downs from two shared strobes and its column's bit, and other_columns writes the opposite bit. The pattern testbench at ff, 1.32 V, 125 C and sf, 1.08 V, -40 C (and at 1.0 V at both) gave no errors with this change, schematic.

@@ -1,13 +1,24 @@
 # write_driver
 
-The write driver is the only block that pulls a bitline down. It holds one NMOS pull-down on each bitline, XMPDL on BL and XMPDR on BLB, whose gates PDL and PDR come from the sequencer's sg13g2_buf_4 drivers and are shared by all sixteen columns of the macro. Every access starts with both pull-downs on for the reset window, which runs from the buffered clock to tap_b of the sequencer's delay chain (one sg13g2_dlygate4sd3_1). Both bitlines then start the restore from the same low level, whatever the previous access left on them, and the clamps lift them together. A write turns on one pull-down for the wordline window, PDL to write a 0 and PDR to write a 1, while the other bitline floats.
+The write driver is the only block that pulls a bitline down. It holds one NMOS pull-down on each bitline, XMPDL on BL and XMPDR on BLB, and decodes their gates PDL and PDR locally from two strobes that the sequencer shares among all sixteen columns of the macro and from the column's own registered data bit D:
+
+| Gate | On when |
+|---|---|
+| PDL (pulls BL low) | RST, or WRS and D = 0 |
+| PDR (pulls BLB low) | RST, or WRS and D = 1 |
+
+Every access starts with RST high for the reset window, which runs from the buffered clock to tap_b of the sequencer's delay chain (one sg13g2_dlygate4sd3_1). Both bitlines then start the restore from the same low level, whatever the previous access left on them, and the clamps lift them together. A write raises WRS for the wordline window, and each column pulls down the side that its own bit writes low, while the other bitline floats on its clamp. The sixteen columns of a word therefore take sixteen different bits in one access. An earlier version decoded PDL and PDR once in the sequencer and shared them, so every column wrote the same bit.
+
+Both sides are built from the same two NAND gates and share one RST inverter, so the reset releases BL and BLB together. With the decode in the sequencer, PDL and PDR left through different synthesised gates and the reset let go of the two sides about 50 ps apart at ss, 125 C.
 
 The block also holds the test transmission gates from TPA to BL and from TPB to BLB, which conduct while TME is high. A local inverter makes TMEB for their PMOS halves.
 
 | Port | Direction | Meaning |
 |---|---|---|
 | BL, BLB | inout | bitlines of the column |
-| PDL, PDR | in | pull-down gates, high pulls BL or BLB to VSS |
+| RST | in | reset strobe, shared by the sixteen columns |
+| WRS | in | write strobe, shared by the sixteen columns |
+| D | in | this column's registered data bit |
 | TME | in | test gate enable, high joins TPA to BL and TPB to BLB |
 | TPA, TPB | analog | test pads, seen through 1 kOhm and 2 pF in the testbenches |
 | VDD, VSS | supply | 1.08 to 1.32 V |
@@ -20,8 +31,11 @@ The block also holds the test transmission gates from TPA to BL and from TPB to 
 | XMTNA, XMTNB | NMOS W = 3 um, L = 1 um, two fingers | long channel for its lower threshold, 2.2 to 3.5 kOhm at 0.4 VDD, at most 0.36 of the clamp's 1/gm at 12 uA |
 | XMTPA, XMTPB | PMOS W = 1 um, L = 0.13 um | passes the top of the pad range, where the NMOS turns off |
 | XMIN, XMIP | NMOS 0.5 um, PMOS 1 um | TMEB for the two PMOS gates |
+| XMRN, XMRP | NMOS 0.5 um, PMOS 1 um | RSTB, the only load a column puts on the shared RST |
+| NAND gates of WRS with D and DB | NMOS 0.6 um in series, PMOS 0.6 um | two small inputs a column on the shared WRS |
+| NAND gates of RSTB with NL and NR | NMOS 1 um in series, PMOS 1.5 um | drive the 1.5 um pull-down gate within the first third of the reset window at ss |
 
-Each bitline connects to the shared middle drain of its two-finger devices, which keeps the junction on the bitline small. The pull-down width equals the one other_columns assumes for the other fifteen columns (22.5 um in fifteen fingers a side), so PDL and PDR see the macro's load in the column testbenches.
+Each bitline connects to the shared middle drain of its two-finger devices, which keeps the junction on the bitline small. other_columns carries the same decode and pull-downs for the other fifteen columns, with their data bit inverted from this column's, so RST and WRS see the macro's load in the column testbenches and every written word has bits that differ.
 
 ## Reset
 
@@ -38,6 +52,17 @@ We swept the pull-down from 1 um to 3 um in the column, with the reset window of
 | fs_1v08_125C | 206 | 91 | 39, 39 |
 
 The pulse is PDL's width at 50%, and the time runs from PDL at 50%. The end levels are taken as PDL falls through 50%.
+
+### Reset through the local decode
+
+With the decode in each column, the reset passes the sequencer's RST buffer, the local RST inverter and a NAND gate before it reaches the pull-down. We checked the pulse at the two ends from waveforms of scratch copies of the signoff decks (the read testbench at ss, 1.08 V, 125 C and the pattern testbench at ff, 1.32 V, 125 C, first cycles only, schematic):
+
+| Corner | RST at 50% (ns after CLK) | PDL and PDR at 50% (ns after CLK) | BL to 10% of VDD | BL, BLB at release (mV) |
+|---|---|---|---|---|
+| ss_1v08_m40C at 125 C | 0.64 to 1.12 | 0.85 to 1.32 | within 0.2 ns | equal within 1 mV |
+| ff_1v32_125C | 0.31 to 0.61 | 0.40 to 0.69 | 21 to 51 ps | 68, 68 to 71, 71 |
+
+PDL and PDR rise and fall together to the picosecond at both corners, as they come from the same gates.
 
 ## Write
 
