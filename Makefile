@@ -4,6 +4,7 @@ SHELL := /bin/bash
 .DEFAULT_GOAL := all
 
 CONFIG := signoff/datasensecolumn.toml
+CORE_CONFIG := signoff/column_core.toml
 PYTHON ?= python3
 STDCELL_LIB = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 STDCELL_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -13,7 +14,7 @@ TOOLS := ngspice yosys iverilog signoff $(PYTHON)
 export PDK := ihp-sg13g2
 export TMPDIR := /tmp
 
-.PHONY: all tools sequencer test check pending tables clean
+.PHONY: all tools sequencer test check pending tables clean layout lvs-klayout
 
 all: tools sequencer
 	signoff sim $(CONFIG) pattern --corner tt_1v20_27C
@@ -33,15 +34,41 @@ build/sequencer/sequencer.json: rtl/sequencer.sv scripts/synth_sequencer.tcl | t
 
 build/sequencer/sequencer.sp: build/sequencer/sequencer.json scripts/spice_netlist.py
 	$(PYTHON) scripts/spice_netlist.py build/sequencer/sequencer.json $@ --top sequencer --cells $(STDCELL_SPICE) \
-		--ports "CLK A WE D TM OUT OUTB A_R WLE PRE_N SAE PDL PDR TME Q RDY"
+		--ports "CLK A WE D TM OUT OUTB A_R WLE PRE_N SAE RST WRS D_R TME Q RDY"
+
+# drawn column core, and the kit's KLayout LVS on it
+# The kit's KLayout deck reads devices as M cards, so its schematic is the core's SPICE in
+# one file with the sg13_lv subcircuit calls turned into M cards. Deep mode compares block by
+# block; a flat run sees the sixteen cells' own WL labels as one name on sixteen nets.
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+KIT_LVS = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
+CORE_SPICE = circuits/bitcell.sp circuits/precharge.sp circuits/sense_amp.sp circuits/write_driver.sp circuits/column_core.sp
+
+layout: tools
+	$(KLAYOUT_PYTHON) scripts/draw_core.py
+
+lvs-klayout: layout
+	rm -rf build/lvs_klayout
+	mkdir -p build/lvs_klayout
+	cat $(CORE_SPICE) | grep -v -i '^\.include' \
+		| sed -E 's/^X(\S+(\s+\S+){4}\s+sg13_lv_[np]mos\b)/MX\1/I' > build/lvs_klayout/column_core.cdl
+	$(PYTHON) $(KIT_LVS) --layout=build/layout/column_core.gds --netlist=build/lvs_klayout/column_core.cdl \
+		--topcell=column_core --run_dir=build/lvs_klayout --run_mode=deep > build/lvs_klayout/run.log 2>&1 || true
+	@report=build/lvs_klayout/column_core.log; \
+	if [ ! -f "$$report" ]; then echo "error: no KLayout LVS report ($$report)" >&2; exit 1; fi; \
+	if grep -q "Netlists don't match" "$$report" || ! grep -q "Congratulations! Netlists match" "$$report"; then \
+		echo "error: KLayout LVS of column_core does not match, see $$report" >&2; exit 1; fi; \
+	echo "KLayout LVS of column_core: netlists match"
 
 test: tools
 	$(PYTHON) -m pytest -q tests
 
 # the test command: unit tests, the whole sign-off, the bench times and the open items
-check: tools sequencer test
-	@start=$$(date +%s); status=0; signoff run $(CONFIG) || status=$$?; \
-	echo "signoff run took $$(( $$(date +%s) - start )) s"; \
+# The core's own configuration runs first, so the column's verdict is the last line.
+check: tools sequencer test layout lvs-klayout
+	@start=$$(date +%s); status=0; signoff run $(CORE_CONFIG) || status=$$?; \
+	signoff run $(CONFIG) || status=$$?; \
+	echo "signoff runs took $$(( $$(date +%s) - start )) s"; \
 	$(PYTHON) scripts/bench_times.py build/signoff/datasensecolumn || status=1; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
@@ -56,3 +83,31 @@ tables: tools
 
 clean:
 	rm -rf build
+
+# recorded runs kept out of CI, each on its own configuration in records/
+.PHONY: write-mismatch trip-spread crossings
+
+# least, mean and sample sigma of one row's samples at each corner: $(call sample_summary,ROW,VALUES_CSV)
+sample_summary = awk -F, -v row=$(1) '$$1 == row { split($$2, where, " "); corner = where[1]; \
+	count[corner]++; sum[corner] += $$3; squares[corner] += $$3 * $$3; \
+	if (!(corner in least) || $$3 < least[corner]) least[corner] = $$3 } \
+	END { if (length(count) == 0) { print "error: no samples of " row " in $(2)" > "/dev/stderr"; exit 1 } \
+	for (corner in count) { mean = sum[corner] / count[corner]; \
+	sigma = count[corner] > 1 ? sqrt((squares[corner] - count[corner] * mean * mean) / (count[corner] - 1)) : 0; \
+	printf "%s %s: %d samples, least %.2f, mean %.2f, sigma %.2f\n", row, corner, count[corner], least[corner], mean, sigma } }' $(2)
+
+write-mismatch: tools
+	@status=0; signoff run records/write_mismatch.toml -j 2 --out build/write_mismatch || status=$$?; \
+	$(call sample_summary,write_margin_samples,build/write_mismatch/spec/values.csv) || status=1; \
+	exit $$status
+
+trip-spread: tools
+	@status=0; signoff run records/trip_spread.toml -j 2 --out build/trip_spread || status=$$?; \
+	$(call sample_summary,trip_pad_samples,build/trip_spread/spec/values.csv) || status=1; \
+	exit $$status
+
+# the read bench stands in for the row decoder, which has no bench of its own
+crossings: tools sequencer
+	mkdir -p build
+	signoff sim records/crossings.toml snm write offset clamp_loop clamp_startup read -j 2 --out build/crossings 2>&1 \
+		| tee build/crossings.log

@@ -2,6 +2,7 @@
 """Write the whole-column testbenches (pattern, read, power, testmode) from their access sequences."""
 
 import argparse
+import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -10,6 +11,7 @@ PERIOD = 10.0      # ns, 100 MHz
 FIRST_EDGE = 10.0  # ns
 EDGE = 0.1         # ns, source edges
 ROWS = 16
+MAX_STEP = 1.0   # ns, largest internal time step
 
 
 @dataclass
@@ -107,8 +109,10 @@ def header(title, cycles, cells):
         *pad_sources(cycles, "0.4*vdd"),
         "",
         "* the column and the rest of the macro",
-        f"XDUT clk a0 a1 a2 a3 we d tm tpa tpb ibias q rdy vdd 0 {wordlines} vclamp pre_n pdl pdr datasensecolumn",
-        f"XREST {wordlines} vclamp pdl pdr pre_n vddm 0 other_columns",
+        f"XDUT clk a0 a1 a2 a3 we d tm tpa tpb ibias q rdy vdd 0 {wordlines} vclamp pre_n sae rst wrs d_r datasensecolumn",
+        f"XREST {wordlines} vclamp rst wrs d_other pre_n sae vddm 0 other_columns",
+        "* the other columns write the opposite bit, so every written word has bits that differ",
+        "XDOTHER d_other d_r vddm 0 sg13g2_inv_1",
         "",
         "* Q and RDY each drive 20 fF and a buffer",
         "CQ q 0 20f",
@@ -119,7 +123,8 @@ def header(title, cycles, cells):
         "CRDYO rdy_out 0 5f",
         "",
         "* stored words at power-up",
-        ".ic " + " ".join(f"v(xdut.xcore.xcell{row}.q)={{{cells[row]}*vdd}} v(xdut.xcore.xcell{row}.qb)={{{1 - cells[row]}*vdd}}" for row in range(ROWS)),
+        "* The core is simulated extracted and flat, so its cells' nodes are xcell15_q and not xcell15.q.",
+        ".ic " + " ".join(f"v(xdut.xcore.xcell{row}_q)={{{cells[row]}*vdd}} v(xdut.xcore.xcell{row}_qb)={{{1 - cells[row]}*vdd}}" for row in range(ROWS)),
         "",
     ]
     return lines
@@ -131,10 +136,25 @@ def sim_lines(cycles, extra=0.0):
     The floating bitlines and latch nodes of standby otherwise stall the operating
     point at -40 C; 1 pA a volt is far below the cells' own leakage. The column keeps
     the configuration's reltol of 1e-4: at 1e-3, which halves the run time, the read
-    testbench stopped on a time step too small at fs and -40 C.
+    testbench stopped on a time step too small at fs and -40 C. The largest step is
+    given apart from the print step, which would otherwise cap it at 100 ps through the
+    quiet part of every cycle. KLU factors the column's matrix in about a quarter of
+    the time Sparse takes, and at tt it found the operating point by gmin stepping
+    where Sparse fell back to source stepping.
     """
     stop = edge(len(cycles) - 1) + PERIOD + extra
-    return [".options rshunt=1e12", f".tran 100p {stop:.1f}n", ""]
+    return [".options rshunt=1e12 klu", f".tran 100p {stop:.1f}n 0 {MAX_STEP}n", ""]
+
+
+def finish(lines):
+    """Save only the vectors that the measures read, then end the deck."""
+    names = []
+    for line in lines:
+        if line.lower().startswith(".meas"):
+            for name in re.findall(r"\b[vi]\([^()]+\)", line):
+                if name not in names:
+                    names.append(name)
+    return lines + [f".save {' '.join(names)}", ".end"]
 
 
 def read_checks(cycles, counted):
@@ -173,14 +193,14 @@ def pattern():
     begin, end = edge(standby) + 1.0, edge(len(cycles))
     lines += ["", "* standby: every control that can drive a bitline must stay off with the clock stopped"]
     drives = []
-    for name in ["pdl", "pdr", "xdut.tme"] + [f"wl{row}" for row in range(ROWS)]:
-        label = name.replace("xdut.", "")
+    for name in ["xdut.xcore.xwd_pdl", "xdut.xcore.xwd_pdr", "xdut.tme"] + [f"wl{row}" for row in range(ROWS)]:
+        label = name.split(".")[-1]
         lines.append(f".meas tran on_{label} max v({name}) from={begin:.1f}n to={end:.1f}n")
         drives.append(f"(on_{label} > 0.1*vdd)")
     lines.append(f".meas tran low_pre_n min v(pre_n) from={begin:.1f}n to={end:.1f}n")
     drives.append("(low_pre_n < 0.9*vdd)")
     lines.append(f".meas tran standby_drive param='{' + '.join(drives)}'")
-    return lines + [".end"]
+    return finish(lines)
 
 
 def nested(function, terms):
@@ -195,12 +215,21 @@ def nested(function, terms):
     return f"{text} + 0 * ({' + '.join(terms)})"
 
 
+def within(index):
+    """The window of one access, from its own clock edge to the next."""
+    return f"from={edge(index):.2f}n to={edge(index + 1):.2f}n"
+
+
 def latch_checks(cycles, index):
-    """Latch-node differential at SAE, signed so that the right decision is positive, in volts."""
-    cycle, at = cycles[index], f"td={edge(index):.2f}n"
+    """Latch-node differential at SAE, signed so that the right decision is positive, in volts.
+
+    The SAE edge is looked for in the read's own cycle only, so a read that never
+    fires fails its measure instead of taking the next cycle's edge.
+    """
+    cycle = cycles[index]
     lines = [
-        f".meas tran sl{index} find v(xdut.xcore.sl) when v(xdut.sae)=v(vhalf) rise=1 {at}",
-        f".meas tran slb{index} find v(xdut.xcore.slb) when v(xdut.sae)=v(vhalf) rise=1 {at}",
+        f".meas tran sl{index} find v(xdut.xcore.sl) when v(sae)=v(vhalf) rise=1 {within(index)}",
+        f".meas tran slb{index} find v(xdut.xcore.slb) when v(sae)=v(vhalf) rise=1 {within(index)}",
     ]
     sign = "slb{0} - sl{0}" if cycle.expect == 0 else "sl{0} - slb{0}"
     lines.append(f".meas tran dv{index} param='{sign.format(index)}'")
@@ -220,15 +249,14 @@ def read():
         Cycle("read", far, expect=0, tags=["read of 0 after a write of 1", "timed"]),
         Cycle("write", far, 1),
     ]
+    # the last of these writes is the near row's, so the read after it is the read after a write of 0
     cycles += [Cycle("write", row, 0) for row in range(far)]
     cycles += [
+        Cycle("read", far, expect=1, tags=["read of 1 after a write of 0", "timed"]),
         Cycle("test", pads="vdd"),
         Cycle("read", far, expect=1, tags=["first read of 1 after test mode"]),
         Cycle("read", near, expect=0, tags=["timed"]),
         Cycle("read", far, expect=1, tags=["read of 1 after a read of 0", "timed"]),
-        Cycle("read", near, expect=0, tags=["timed"]),
-        Cycle("write", near, 0),
-        Cycle("read", far, expect=1, tags=["read of 1 after a write of 0", "timed"]),
     ]
     cells = [1] * far + [0]
     lines = header("read: access time and latch-node differential from the farthest row", cycles, cells)
@@ -240,15 +268,19 @@ def read():
         lines.append(f"* {cycles[index].tags[0]}")
         lines += latch_checks(cycles, index)
     lines.append(f".meas tran dv_latch_mv param='1000 * {nested('min', [f'dv{index}' for index in cases])}'")
-    lines += ["", "* clock edge to Q, for reads that move Q"]
+    lines.append("* reads of 0 less reads of 1, each side's smallest")
+    zeros = [f"dv{index}" for index in cases if cycles[index].expect == 0]
+    ones = [f"dv{index}" for index in cases if cycles[index].expect == 1]
+    lines.append(f".meas tran dv_balance_mv param='1000 * ({nested('min', zeros)} - ({nested('min', ones)}))'")
+    lines += ["", "* clock edge to Q, for reads that move Q, each in its own cycle"]
     for index in timed:
-        lines.append(f".meas tran tclk{index} when v(clk)=v(vhalf) rise=1 td={edge(index) - 1:.2f}n")
-        lines.append(f".meas tran tq{index} when v(q)=v(vhalf) cross=1 td={edge(index):.2f}n")
+        lines.append(f".meas tran tclk{index} when v(clk)=v(vhalf) rise=1 from={edge(index) - 1:.2f}n to={edge(index) + 1:.2f}n")
+        lines.append(f".meas tran tq{index} when v(q)=v(vhalf) cross=1 {within(index)}")
     lines.append(f".meas tran t_access_ns param='1e9 * {nested('max', [f'(tq{index} - tclk{index})' for index in timed])}'")
     lines += ["", "* the read cell keeps its value, and the bitlines stay up after the latch fires",
               "* (bitlines seen only while SAE is high, VDD otherwise, through a smooth gate",
               "* so that the measure adds no step to the simulation)",
-              "BSAEGATE sae_gate 0 v = 0.5 * (1 + tanh((v(xdut.sae) - 0.5*vdd) / 0.02))",
+              "BSAEGATE sae_gate 0 v = 0.5 * (1 + tanh((v(sae) - 0.5*vdd) / 0.02))",
               "BBLSENSED bl_sensed 0 v = vdd + (v(xdut.xcore.bl) - vdd) * v(sae_gate)",
               "BBLBSENSED blb_sensed 0 v = vdd + (v(xdut.xcore.blb) - vdd) * v(sae_gate)"]
     flips, checked = [], set()
@@ -257,7 +289,7 @@ def read():
         if index in checked:
             continue
         checked.add(index)
-        node = f"v(xdut.xcore.xcell{cycle.row}.q)"
+        node = f"v(xdut.xcore.xcell{cycle.row}_q)"
         lines.append(f".meas tran kept{index} find {node} at={edge(index + 1) - 0.05:.2f}n")
         flips.append(f"(kept{index} > 0.5*vdd)" if cycle.expect == 0 else f"(kept{index} < 0.5*vdd)")
         lines.append(f".meas tran blo{index} min v(bl_sensed) from={edge(index):.2f}n to={edge(index + 1) - 0.05:.2f}n")
@@ -265,7 +297,7 @@ def read():
     lines.append(f".meas tran cell_flips param='{' + '.join(flips)}'")
     lows = [f"blo{index}" for index in cases + timed] + [f"blbo{index}" for index in cases + timed]
     lines.append(f".meas tran bl_min_mv param='1000 * {nested('min', sorted(set(lows)))}'")
-    return lines + [".end"]
+    return finish(lines)
 
 
 def power():
@@ -284,7 +316,7 @@ def power():
         f".meas tran vclamp_pp pp v(vclamp) from={begin:.1f}n to={end:.1f}n",
         ".meas tran vclamp_ripple_mv param='1000 * vclamp_pp'",
     ]
-    return lines + [".end"]
+    return finish(lines)
 
 
 TRIP_STEP = 0.004
@@ -298,13 +330,13 @@ def testmode():
         return Cycle("test", pads=(diff / 2, -diff / 2), expect=expect, tags=list(tags))
 
     up = [step * TRIP_STEP for step in range(-TRIP_SPAN, TRIP_SPAN + 1)]
-    cycles = [Cycle("read", 0, expect=0), firing(-0.06), firing(-0.04)]
+    cycles = [Cycle("read", 0, expect=0), firing(-0.04)]
     first_up = len(cycles)
     cycles += [firing(diff, ["up"]) for diff in up]
-    cycles += [firing(0.04), firing(0.06)]
+    cycles += [firing(0.04)]
     first_down = len(cycles)
     cycles += [firing(diff, ["down"]) for diff in reversed(up)]
-    cycles += [firing(-0.04), firing(-0.06), Cycle("read", 0, expect=0)]
+    cycles += [firing(-0.04)]
     cells = [0] * ROWS
     lines = header("testmode: amplifier firings on forced pad differentials, no wordline", cycles, cells)
     lines += sim_lines(cycles)
@@ -317,22 +349,29 @@ def testmode():
         terms.append(f"(wlmax{row} > 0.1*vdd)")
     lines.append("* one firing a clock, and the output follows a differential beyond 30 mV")
     for index in tests:
-        lines.append(f".meas tran fire{index} max v(xdut.sae) from={edge(index):.2f}n to={edge(index) + 5:.2f}n")
-        lines.append(f".meas tran rest{index} max v(xdut.sae) from={edge(index) + 6:.2f}n to={edge(index + 1):.2f}n")
+        lines.append(f".meas tran fire{index} max v(sae) from={edge(index):.2f}n to={edge(index) + 5:.2f}n")
+        lines.append(f".meas tran rest{index} max v(sae) from={edge(index) + 6:.2f}n to={edge(index + 1):.2f}n")
         lines.append(f".meas tran qt{index} find v(q) at={edge(index + 1) - 0.05:.2f}n")
         terms += [f"(fire{index} < 0.9*vdd)", f"(rest{index} > 0.1*vdd)"]
         expect = cycles[index].expect
         if expect is not None:
             terms.append(f"(qt{index} < 0.5*vdd)" if expect else f"(qt{index} > 0.5*vdd)")
     lines.append(f".meas tran errors param='{' + '.join(terms)}'")
-    lines.append("* trip point: the staircase step where Q turns, each way, in mV at the pads")
+    lines += ["* trip point: the staircase step where Q turns, each way, in mV at the pads",
+              "* A staircase that starts past the trip or never reaches it divides by zero, so its",
+              "* figure fails instead of reading a value at the edge. Where Q turns more than once,",
+              "* the count of steps before the trip puts the figure at the centre of the turns."]
     for tag, first, sign in (("up", first_up, 1), ("down", first_down, -1)):
-        steps = [index for index in range(first, first + len(up))]
-        count = " + ".join(f"(qt{index} < 0.5*vdd)" for index in steps) if sign > 0 else " + ".join(f"(qt{index} > 0.5*vdd)" for index in steps)
-        lines.append(f".meas tran trip_{tag}_mv param='{sign} * 1000 * ({up[0]:.4f} + {TRIP_STEP:.4f} * (({count}) - 0.5))'")
+        compare = "<" if sign > 0 else ">"
+        before = [f"(qt{index} {compare} 0.5*vdd)" for index in range(first, first + len(up))]
+        turns = " + ".join(f"abs({later} - {earlier})" for earlier, later in zip(before, before[1:]))
+        lines.append(f".meas tran turns_{tag} param='{turns}'")
+        inside = f"{before[0]} * (1 - {before[-1]})"
+        count = " + ".join(before)
+        lines.append(f".meas tran trip_{tag}_mv param='{sign} * 1000 * ({up[0]:.4f} + {TRIP_STEP:.4f} * (({count}) - 0.5)) / ({inside})'")
     lines.append(".meas tran trip_mv param='0.5 * (trip_up_mv + trip_down_mv)'")
     lines.append(".meas tran trip_hysteresis_mv param='trip_up_mv - trip_down_mv'")
-    return lines + [".end"]
+    return finish(lines)
 
 
 def main(argv):

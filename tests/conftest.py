@@ -21,6 +21,18 @@ def parse_measures(log):
     return values
 
 
+class Measures(dict):
+    """{name: value} of one run, None where ngspice printed the measure as failed.
+
+    A measure that failed outright prints no value line, so its name is missing.
+    """
+
+    def __init__(self, log):
+        super().__init__(parse_measures(log))
+        self.log = log
+        self.errors = [line for line in log.splitlines() if line.startswith("Error")]
+
+
 @pytest.fixture(scope="session")
 def ngspice(tmp_path_factory):
     """Run a deck in batch mode on one thread and return its measures, once per distinct deck."""
@@ -36,8 +48,8 @@ def ngspice(tmp_path_factory):
             log = result.stdout + result.stderr
             (folder / "deck.log").write_text(log)
             assert result.returncode == 0, f"ngspice failed in {folder}:\n{log[-2000:]}"
-            results[text] = parse_measures(log)
-            assert results[text], f"no measures in {folder}/deck.log"
+            assert "No. of Data Rows" in log, f"no simulation ran in {folder}:\n{log[-2000:]}"
+            results[text] = Measures(log)
         return results[text]
 
     return run

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from bench_times import bench_times, main
+from bench_times import bench_times, longest_run, main
 
 SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "bench_times.py"
 
@@ -60,6 +60,44 @@ def test_table(folder, capsys):
     assert "| model | 2 | 10.5 | 1 |" in lines
     assert "| read | 2 | 42.8 | 0 |" in lines
     assert lines[-1] == "CPU time of all benches: 0.9 min"
+
+
+def test_longest_run(folder):
+    assert longest_run(folder) == ("read", "ss_1v08_m40C", pytest.approx(30.25))
+
+
+def write_runs(root, runs):
+    for (bench, point), seconds in runs.items():
+        log = root / "spec" / bench / point / "run.log"
+        log.parent.mkdir(parents=True, exist_ok=True)
+        log.write_text(ngspice_log(*seconds))
+
+
+@pytest.mark.parametrize("runs, longest", [
+    ({("pattern", "ff_1v32_125C"): [840.0], ("pattern", "ss_1v08_m40C"): [420.0], ("read", "tt_1v20_27C"): [360.0]},
+     ("pattern", "ff_1v32_125C", 840.0)),
+    ({("pattern", "ff_1v32_125C"): [420.0], ("pattern", "ss_1v08_m40C"): [360.0], ("read", "tt_1v20_27C"): [840.0]},
+     ("read", "tt_1v20_27C", 840.0)),
+    # a command run's simulations add up, so 300 + 300 beats a single 500
+    ({("model", "tt_1v20_27C"): [300.0, 300.0], ("read", "tt_1v20_27C"): [500.0]}, ("model", "tt_1v20_27C", 600.0)),
+])
+def test_longest_run_either_order(tmp_path, runs, longest):
+    write_runs(tmp_path, runs)
+    assert longest_run(tmp_path) == longest
+
+
+def test_longest_run_printed(folder, capsys):
+    assert main(["bench_times.py", str(folder)]) == 0
+    assert "Longest run: read at ss_1v08_m40C, 30.2 s" in capsys.readouterr().out.splitlines()
+
+
+def test_longest_run_without_time_lines(tmp_path, capsys):
+    log = tmp_path / "spec" / "offset" / "tt_1v20_27C_sample_1" / "run.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("Total elapsed time (seconds) = n/a \n" + FOOTER)
+    assert longest_run(tmp_path) is None
+    assert main(["bench_times.py", str(tmp_path)]) == 0
+    assert "Longest run: none, no run has a time line" in capsys.readouterr().out.splitlines()
 
 
 def test_command_line(folder):

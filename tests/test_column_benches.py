@@ -15,6 +15,9 @@ BUILDS = {"pattern": benches.pattern, "read": benches.read, "power": benches.pow
 # The stand-in clock crosses mid-rail this long after each nominal edge, as the bench's clock buffer would.
 CLOCK_DELAY = 0.06
 
+# The write driver decodes its own pull-downs inside the core.
+PULL_DOWNS = ("xdut.xcore.xwd_pdl", "xdut.xcore.xwd_pdr")
+
 
 # Stand-in column
 class Wave:
@@ -110,7 +113,7 @@ def stored_words(cycles, cells):
 def cell_waves(column, cycles, cells, rows, flips=()):
     """Cell nodes that follow the writes, with a stand-in upset after SAE of each read in flips."""
     memory = list(cells)
-    waves = {row: column.wave(f"xdut.xcore.xcell{row}.q", cells[row] * VDD) for row in rows}
+    waves = {row: column.wave(f"xdut.xcore.xcell{row}_q", cells[row] * VDD) for row in rows}
     for index, cycle in enumerate(cycles):
         start = edge(index)
         if cycle.kind == "write":
@@ -170,7 +173,7 @@ def test_read_checks_fail_a_late_word(ngspice):
 def test_latch_checks_sign_and_edge(ngspice):
     cycles = [Cycle("read", 15, expect=1), Cycle("read", 15, expect=0), Cycle("read", 15, expect=1), Cycle("idle")]
     column = Column()
-    sae, sl, slb = column.wave("xdut.sae"), column.wave("xdut.xcore.sl", VDD), column.wave("xdut.xcore.slb", VDD)
+    sae, sl, slb = column.wave("sae"), column.wave("xdut.xcore.sl", VDD), column.wave("xdut.xcore.slb", VDD)
     for index, (high, low) in enumerate([(sl, slb), (slb, sl), (slb, sl)]):
         start, diff = edge(index), [0.150, 0.120, 0.090][index]
         high.to(start + 1.0, VDD - 0.05)
@@ -189,17 +192,35 @@ def test_latch_checks_sign_and_edge(ngspice):
     assert result["dv2"] == pytest.approx(-0.090, abs=1e-4)
 
 
+def test_latch_checks_fail_a_read_that_never_fires(ngspice):
+    cycles = [Cycle("read", 15, expect=1), Cycle("read", 15, expect=0), Cycle("idle")]
+    column = Column()
+    sae, sl, slb = column.wave("sae"), column.wave("xdut.xcore.sl", VDD), column.wave("xdut.xcore.slb", VDD)
+    # the first read never fires, the second one does
+    start = edge(1)
+    sl.to(start + 1.0, VDD - 0.17)
+    slb.to(start + 1.0, VDD - 0.05)
+    sae.pulse(start + 1.9, start + 3.0, VDD)
+    lines = [".tran 10p 30n", *benches.latch_checks(cycles, 0), *benches.latch_checks(cycles, 1), ".end"]
+    result = ngspice(column.deck(lines))
+    assert result.get("dv0") is None
+    assert result["dv1"] == pytest.approx(0.120, abs=1e-4)
+
+
 def test_nested_pairs():
     assert benches.nested("min", ["a", "b", "c"]) == "min(a, min(b, c)) + 0 * (a + b + c)"
     assert benches.nested("max", ["a"]) == "a + 0 * (a)"
 
 
 # Read deck
-def read_column(cycles, cells, flips=()):
-    """A column whose reads give the latch differentials, access times and bitline dips in read_known()."""
-    known = read_known(cycles)
+def read_column(cycles, cells, flips=(), order="middle", silent=(), drop=()):
+    """A column whose reads give the latch differentials, access times and bitline dips in read_known().
+
+    Reads in silent never fire and leave Q where it was; nodes in drop are left out.
+    """
+    known = read_known(cycles, order)
     column = Column()
-    clk, q, sae = column.wave("clk"), column.wave("q"), column.wave("xdut.sae")
+    clk, q, sae = column.wave("clk"), column.wave("q"), column.wave("sae")
     sl, slb = column.wave("xdut.xcore.sl", VDD), column.wave("xdut.xcore.slb", VDD)
     bl, blb = column.wave("xdut.xcore.bl", 0.45), column.wave("xdut.xcore.blb", 0.45)
     for index, cycle in enumerate(cycles):
@@ -213,7 +234,7 @@ def read_column(cycles, cells, flips=()):
             (bl if cycle.data == 0 else blb).pulse(start + 1.2, start + 2.2, 0.0)
         if cycle.kind == "test":
             sae.pulse(start + 1.9, start + 3.0, VDD)
-        if cycle.kind != "read":
+        if cycle.kind != "read" or index in silent:
             continue
         high, low = (sl, slb) if cycle.expect == 1 else (slb, sl)
         high.to(start + 1.0, VDD - 0.05)
@@ -226,19 +247,32 @@ def read_column(cycles, cells, flips=()):
         # the side that holds the cell's 0 dips while SAE is high; the reset dip before it must not count
         (blb if cycle.expect == 1 else bl).pulse(start + 2.0, start + 2.8, known["dip"].get(index, 0.40))
     cell_waves(column, cycles, cells, sorted({cycle.row for cycle in cycles if cycle.kind == "read"}), flips)
+    for node in drop:
+        del column.nodes[node]
     return column
 
 
-def read_known(cycles):
+def ranked(count, order):
+    """Unequal weights 0..1 whose largest is inside the list, first or last."""
+    middle = count // 2
+    weights = {
+        "middle": [1 - abs(rank - middle) / middle + 0.01 * rank for rank in range(count)],
+        "first": [1 - rank / count for rank in range(count)],
+        "last": [(rank + 1) / count for rank in range(count)],
+    }[order]
+    return [weight / max(weights) for weight in weights]
+
+
+def read_known(cycles, order="middle"):
     far = max(cycle.row for cycle in cycles)
     cases = [index for index, cycle in enumerate(cycles) if cycle.kind == "read" and cycle.row == far]
     timed = [index for index, cycle in enumerate(cycles) if "timed" in cycle.tags]
-    middle_case, middle_timed = len(cases) // 2, len(timed) // 2
-    # unequal values with the worst one inside the list, not at either end
-    dv = {index: 0.130 + 0.020 * abs(rank - middle_case) + 0.003 * rank for rank, index in enumerate(cases)}
-    access = {index: 2.80 - 0.07 * abs(rank - middle_timed) + 0.002 * rank for rank, index in enumerate(timed)}
+    dv = {index: 0.190 - 0.060 * weight for index, weight in zip(cases, ranked(len(cases), order))}
+    access = {index: 2.40 + 0.40 * weight for index, weight in zip(timed, ranked(len(timed), order))}
     dip = {cases[1]: 0.33, timed[0]: 0.29}
-    return {"cases": cases, "timed": timed, "dv": dv, "access": access, "dip": dip}
+    zeros = min(dv[index] for index in cases if cycles[index].expect == 0)
+    ones = min(dv[index] for index in cases if cycles[index].expect == 1)
+    return {"cases": cases, "timed": timed, "dv": dv, "access": access, "dip": dip, "balance": zeros - ones}
 
 
 @pytest.fixture(scope="module")
@@ -256,21 +290,58 @@ def test_read_sequence(read_deck):
         assert before.kind == "read" and before.expect != cycles[index].expect, f"read {index} does not move Q"
 
 
-def test_read_dv_latch(read_deck, ngspice):
+@pytest.mark.parametrize("order", ["middle", "first", "last"])
+def test_read_dv_latch(read_deck, ngspice, order):
     cycles, cells, lines = read_deck
-    known = read_known(cycles)
-    result = ngspice(read_column(cycles, cells).deck(lines))
+    known = read_known(cycles, order)
+    result = ngspice(read_column(cycles, cells, order=order).deck(lines))
     for index, value in known["dv"].items():
         assert result[f"dv{index}"] == pytest.approx(value, abs=1e-4)
+    assert result["dv_latch_mv"] == pytest.approx(130.0, abs=0.1)
     assert result["dv_latch_mv"] == pytest.approx(1000 * min(known["dv"].values()), abs=0.1)
 
 
-def test_read_access_time(read_deck, ngspice):
+@pytest.mark.parametrize("order, balance", [("middle", 20.0), ("first", -30.0), ("last", 30.0)])
+def test_read_balance(read_deck, ngspice, order, balance):
+    cycles, cells, lines = read_deck
+    known = read_known(cycles, order)
+    assert 1000 * known["balance"] == pytest.approx(balance, abs=1e-6)
+    result = ngspice(read_column(cycles, cells, order=order).deck(lines))
+    assert result["dv_balance_mv"] == pytest.approx(balance, abs=0.1)
+
+
+@pytest.mark.parametrize("order", ["middle", "first", "last"])
+def test_read_access_time(read_deck, ngspice, order):
+    cycles, cells, lines = read_deck
+    known = read_known(cycles, order)
+    result = ngspice(read_column(cycles, cells, order=order).deck(lines))
+    worst = max(known["access"].values()) - CLOCK_DELAY
+    assert worst == pytest.approx(2.80 - CLOCK_DELAY)
+    assert result["t_access_ns"] == pytest.approx(worst, abs=2e-3)
+
+
+def test_read_that_never_fires_fails(read_deck, ngspice):
     cycles, cells, lines = read_deck
     known = read_known(cycles)
-    result = ngspice(read_column(cycles, cells).deck(lines))
-    worst = max(known["access"].values()) - CLOCK_DELAY
-    assert result["t_access_ns"] == pytest.approx(worst, abs=2e-3)
+    # a timed read of 0 that neither fires nor moves Q, while the reads after it work
+    silent = known["timed"][1]
+    assert silent in known["cases"] and cycles[silent].expect == 0
+    result = ngspice(read_column(cycles, cells, silent={silent}).deck(lines))
+    assert result.get(f"dv{silent}") is None
+    for name in ("dv_latch_mv", "dv_balance_mv", "t_access_ns"):
+        assert result.get(name) is None, name
+    assert result["cell_flips"] == 0
+
+
+@pytest.mark.parametrize("node, figures", [
+    ("q", ["t_access_ns"]),
+    ("xdut.xcore.slb", ["dv_latch_mv", "dv_balance_mv"]),
+])
+def test_read_missing_node_fails(read_deck, ngspice, node, figures):
+    cycles, cells, lines = read_deck
+    result = ngspice(read_column(cycles, cells, drop=[node]).deck(lines))
+    for name in figures:
+        assert result.get(name) is None, name
 
 
 def test_read_cells_kept(read_deck, ngspice):
@@ -301,12 +372,13 @@ def pad_difference(cycle):
 def trip_column(cycles, rise, fall, fault=None):
     """A column whose latch turns to 1 above rise and back to 0 below fall, with one planted fault."""
     column = Column()
-    q, sae = column.wave("q"), column.wave("xdut.sae")
+    q, sae = column.wave("q"), column.wave("sae")
     wordlines = [column.wave(f"wl{row}") for row in range(16)]
     tests = [index for index, cycle in enumerate(cycles) if cycle.kind == "test"]
     target = {
         "wordline": tests[3], "small wordline": tests[3], "missed firing": tests[3], "weak firing": tests[3],
         "extra firing": tests[3],
+        "wobble": next(index for index in tests if "up" in cycles[index].tags and pad_difference(cycles[index]) == pytest.approx(0.016)),
         "wrong output": next(index for index in tests if pad_difference(cycles[index]) == pytest.approx(0.04)),
     }.get(fault)
     state = 0
@@ -324,7 +396,7 @@ def trip_column(cycles, rise, fall, fault=None):
         if index == target:
             if fault in ("wordline", "small wordline"):
                 wordlines[5].pulse(start + 1.0, start + 1.9, 0.15 if fault == "wordline" else 0.09)
-            elif fault == "wrong output":
+            elif fault in ("wrong output", "wobble"):
                 output = 1 - state
             elif fault == "missed firing":
                 firing = 0.0
@@ -351,7 +423,9 @@ def test_testmode_sequence(testmode_deck):
             assert cycle.expect == (None if abs(difference) < 0.030 else int(difference > 0))
 
 
-@pytest.mark.parametrize("rise, fall, up, down", [(0.006, -0.002, 6.0, -2.0), (-0.009, -0.009, -10.0, -10.0)])
+@pytest.mark.parametrize("rise, fall, up, down", [
+    (0.006, -0.002, 6.0, -2.0), (-0.009, -0.009, -10.0, -10.0), (0.019, -0.019, 18.0, -18.0), (-0.019, -0.0195, -18.0, -18.0),
+])
 def test_testmode_trip_point(testmode_deck, ngspice, rise, fall, up, down):
     cycles, _, lines = testmode_deck
     result = ngspice(trip_column(cycles, rise, fall).deck(lines))
@@ -377,13 +451,51 @@ def test_testmode_errors(testmode_deck, ngspice, fault, errors):
     assert result["errors"] == errors
 
 
+@pytest.mark.parametrize("rise, fall, up, down", [
+    (0.025, -0.002, None, -2.0),    # never turns going up
+    (0.006, -0.025, 6.0, None),     # never turns going down
+    (-0.025, -0.028, None, None),   # turned before either staircase starts
+    (0.025, 0.022, None, None),
+])
+def test_testmode_trip_outside_the_staircase_fails(testmode_deck, ngspice, rise, fall, up, down):
+    cycles, _, lines = testmode_deck
+    result = ngspice(trip_column(cycles, rise, fall).deck(lines))
+    assert result["errors"] == 0
+    for name, value in (("trip_up_mv", up), ("trip_down_mv", down)):
+        if value is None:
+            assert result.get(name) is None, name
+        else:
+            assert result[name] == pytest.approx(value, abs=0.01)
+    assert result.get("trip_mv") is None and result.get("trip_hysteresis_mv") is None
+
+
+def test_testmode_staircase_that_turns_three_times(testmode_deck, ngspice):
+    cycles, _, lines = testmode_deck
+    result = ngspice(trip_column(cycles, 0.006, -0.002, "wobble").deck(lines))
+    # low at every step up to 4 mV and again at 16 mV, so eight steps count before the trip
+    assert result["errors"] == 0
+    assert result["turns_up"] == 3 and result["turns_down"] == 1
+    assert result["trip_up_mv"] == pytest.approx(10.0, abs=0.01)
+    assert result["trip_down_mv"] == pytest.approx(-2.0, abs=0.01)
+
+
+def test_testmode_missing_output_fails(testmode_deck, ngspice):
+    cycles, _, lines = testmode_deck
+    column = trip_column(cycles, 0.006, -0.002)
+    del column.nodes["q"]
+    result = ngspice(column.deck(lines))
+    for name in ("errors", "trip_up_mv", "trip_down_mv"):
+        assert result.get(name) is None, name
+
+
 # Pattern deck
 def pattern_column(cycles, cells, stuck=(), standby=()):
     """Reads return their word at 2.5 ns except those in stuck; standby lists (node, level) left on while stopped."""
     column = Column()
     q = column.wave("q")
     column.wave("xdut.tme")
-    pdl, pdr, pre_n = column.wave("pdl"), column.wave("pdr"), column.wave("pre_n", VDD)
+    pdl, pdr = column.wave(PULL_DOWNS[0]), column.wave(PULL_DOWNS[1])
+    pre_n = column.wave("pre_n", VDD)
     wordlines = [column.wave(f"wl{row}") for row in range(16)]
     for index, cycle in enumerate(cycles):
         start = edge(index)
@@ -434,11 +546,20 @@ def test_pattern_faults(pattern_deck, ngspice):
     counted = counted_reads(lines)
     # a read that returns nothing fails, and so does the next read, which then finds Q already at its value
     stuck = (counted[4], counted[-1])
-    standby = [("pdr", 0.2), ("wl9", 0.15), ("pre_n", 1.0), ("xdut.tme", 0.2), ("pdl", 0.08)]
+    standby = [(PULL_DOWNS[1], 0.2), ("wl9", 0.15), ("pre_n", 1.0), ("xdut.tme", 0.2), (PULL_DOWNS[0], 0.08)]
     result = ngspice(pattern_column(cycles, cells, stuck, standby).deck(lines))
     assert {index: result[f"err{index}"] for index in counted if result[f"err{index}"]} == {counted[4]: 1, counted[5]: 1, counted[-1]: 1}
     assert result["errors"] == 3
     assert result["standby_drive"] == 4
+
+
+@pytest.mark.parametrize("node, figure", [("q", "errors"), (PULL_DOWNS[0], "standby_drive"), ("pre_n", "standby_drive")])
+def test_pattern_missing_node_fails(pattern_deck, ngspice, node, figure):
+    cycles, cells, lines = pattern_deck
+    column = pattern_column(cycles, cells)
+    del column.nodes[node]
+    result = ngspice(column.deck(lines))
+    assert result.get(figure) is None
 
 
 # Power deck
@@ -457,6 +578,104 @@ def test_power(ngspice):
     result = ngspice(column.deck(lines))
     assert result["idd_ua"] == pytest.approx(80 + 400 * 1.0 / 10, abs=0.05)
     assert result["vclamp_ripple_mv"] == pytest.approx(12.0, abs=0.01)
+    del column.nodes["vclamp"]
+    result = ngspice(column.deck(lines))
+    assert result.get("vclamp_ripple_mv") is None
+
+
+# Offset deck
+OFFSET_DECK = REPOSITORY / "benches" / "offset.sp"
+WORDLINES = " ".join(f"WL{row}" for row in range(16))
+LOGIC = """.subckt {name} X A VDD VSS
+BX X VSS v = v(VDD) * 0.5 * (1 + tanh((v(A) - 0.5 * v(VDD)) / 0.01))
+.ends {name}
+"""
+
+
+def offset_cells(gain, offset, fires=True, gated=True):
+    """Stand-ins for the cells that the offset deck instantiates.
+
+    The latch-node differential grows from the PRE_N release at 0.9 ns to gain times the pad
+    differential at 1.7 ns, SAE's 50% point, and on beyond it. OUT wins when that differential
+    at SAE exceeds offset. OUT and OUTB stay low while SAE is low, unless gated is False.
+    """
+    enable = "0.5 * (1 + tanh((v(SAE) - 0.5 * v(VDD)) / 0.01))" if gated else "1"
+    decision = f"tanh(({gain} * (v(TPA) - v(TPB)) - {offset}) / 1e-6)"
+    cells = "".join(f"XCELL{row} cell\n" for row in range(16))
+    return [
+        ".param vdd=1.2",
+        ".subckt cparasitic a b c=1f", "C1 a b {c}", ".ends cparasitic",
+        LOGIC.format(name="sg13g2_buf_2"), LOGIC.format(name="sg13g2_buf_4"),
+        ".subckt cell", "RQ q 0 1meg", ".ends cell",
+        ".subckt clamp_bias IBIAS VCLAMP VDD VSS", "RB IBIAS VSS 60k", "RC VCLAMP VSS 1meg", ".ends clamp_bias",
+        f".subckt other_columns {WORDLINES} VCLAMP RST WRS DO PRE_N SAE VDD VSS", "C1 SAE VSS 200f", ".ends other_columns",
+        f".subckt column_core {WORDLINES} VCLAMP SAE PRE_N RST WRS D TME TPA TPB OUT OUTB VDD VSS",
+        cells,
+        "BRAMP ramp VSS v = max(0, (time - 0.9e-9) / 0.8e-9)",
+        f"BSL SL VSS v = v(VDD) - 0.3 + 0.5 * {gain} * (v(TPA) - v(TPB)) * v(ramp)",
+        f"BSLB SLB VSS v = v(VDD) - 0.3 - 0.5 * {gain} * (v(TPA) - v(TPB)) * v(ramp)",
+        f"BEN en VSS v = {enable}",
+        f"BOUT OUT VSS v = {int(fires)} * v(VDD) * v(en) * 0.5 * (1 + {decision})",
+        f"BOUTB OUTB VSS v = {int(fires)} * v(VDD) * v(en) * 0.5 * (1 - {decision})",
+        ".ends column_core",
+    ]
+
+
+def offset_deck(cells, replace=None):
+    """The committed offset deck on stand-in cells, its includes left out."""
+    lines = OFFSET_DECK.read_text().splitlines()
+    body = [line for line in lines[1:] if not line.lower().startswith(".include")]
+    if replace:
+        body = [replace.get(line.split()[0], line) if line.strip() else line for line in body]
+    return "\n".join([lines[0], *cells, *body]) + "\n"
+
+
+@pytest.mark.parametrize("gain, offset, trip", [(2.5, 0.012, 4.8), (0.5, -0.007, -14.0), (0.8, 0.044, 55.0)])
+def test_offset_known_answer(ngspice, gain, offset, trip):
+    result = ngspice(offset_deck(offset_cells(gain, offset)))
+    assert not result.errors
+    assert result["trip_pad_mv"] == pytest.approx(trip, abs=0.01)
+    # the stand-in's differential doubles again by the decision time, so a measure at the wrong time shows
+    assert result["offset_mv"] == pytest.approx(1000 * offset, rel=0.01)
+
+
+@pytest.mark.parametrize("gain, offset", [(0.5, 0.040), (0.5, -0.031), (1.0, -0.2)])
+def test_offset_search_at_its_bound_fails(ngspice, gain, offset):
+    result = ngspice(offset_deck(offset_cells(gain, offset)))
+    assert "offset_mv" not in result and "trip_pad_mv" not in result
+    assert any("bound" in line for line in result.errors)
+
+
+def test_offset_latch_that_never_fires_fails(ngspice):
+    result = ngspice(offset_deck(offset_cells(2.5, 0.012, fires=False)))
+    assert "offset_mv" not in result
+    assert result.errors
+
+
+def test_offset_without_sae_edge_fails(ngspice):
+    # the decisions still come, but the latch nodes have no SAE edge to be read at
+    result = ngspice(offset_deck(offset_cells(2.5, 0.012, gated=False), {"VSAE": "VSAE sae_src 0 dc 0"}))
+    assert "offset_mv" not in result
+    assert result.errors
+
+
+def test_offset_strobe_order():
+    found = sources(OFFSET_DECK.read_text().splitlines())
+
+    def crossing(name, rising):
+        points = found[name]
+        for (t0, v0), (t1, v1) in zip(points, points[1:]):
+            if (v0 < VDD / 2 <= v1) if rising else (v0 > VDD / 2 >= v1):
+                return t0 + (t1 - t0) * (VDD / 2 - v0) / (v1 - v0)
+        raise AssertionError(f"{name} never crosses mid-rail")
+
+    reset = crossing("VRST", True)
+    assert crossing("VPRE", False) == pytest.approx(reset)
+    assert crossing("VRST", False) == pytest.approx(crossing("VTME", True))
+    assert reset < crossing("VRST", False) < crossing("VPRE", True) < crossing("VSAE", True)
+    for name in ("VRST", "VPRE", "VTME", "VSAE"):
+        ramps = [t1 - t0 for (t0, v0), (t1, v1) in zip(found[name], found[name][1:]) if v0 != v1]
+        assert ramps and all(ramp == pytest.approx(0.1) for ramp in ramps), name
 
 
 # Deck sources
@@ -537,6 +756,20 @@ def test_params_name_earlier_measures(name):
             names = set(re.findall(r"(?<![\w.])[A-Za-z_]\w*", text[len("param="):])) - {"min", "max", "abs", "vdd"}
             assert names <= defined, f"{measure} names {sorted(names - defined)}, not measured before it"
         defined.add(measure)
+
+
+@pytest.mark.parametrize("name", sorted(BUILDS))
+def test_every_measure_has_its_own_window(name):
+    for measure, text in measures_of(BUILDS[name]()).items():
+        if text.startswith("param="):
+            continue
+        if " when " in f" {text} ":
+            assert "from=" in text and "to=" in text, f"{measure} looks for an edge with no end"
+            assert "td=" not in text, measure
+        elif text.split()[0] in ("min", "max", "avg", "pp"):
+            assert "from=" in text and "to=" in text, measure
+        else:
+            assert re.search(r"\bat=", text), measure
 
 
 def test_committed_decks_are_current(tmp_path):
