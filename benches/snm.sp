@@ -49,15 +49,15 @@ XCOUT out 0 cparasitic c=4f
 XCOUTB outb 0 cparasitic c=4f
 
 * row 15 stores 0 on its BL side, every other row 1
-.ic v(xcore.xcell15_q)=0 v(xcore.xcell15_qb)={vdd}
-+ v(xcore.xcell0_q)={vdd} v(xcore.xcell0_qb)=0 v(xcore.xcell1_q)={vdd} v(xcore.xcell1_qb)=0
-+ v(xcore.xcell2_q)={vdd} v(xcore.xcell2_qb)=0 v(xcore.xcell3_q)={vdd} v(xcore.xcell3_qb)=0
-+ v(xcore.xcell4_q)={vdd} v(xcore.xcell4_qb)=0 v(xcore.xcell5_q)={vdd} v(xcore.xcell5_qb)=0
-+ v(xcore.xcell6_q)={vdd} v(xcore.xcell6_qb)=0 v(xcore.xcell7_q)={vdd} v(xcore.xcell7_qb)=0
-+ v(xcore.xcell8_q)={vdd} v(xcore.xcell8_qb)=0 v(xcore.xcell9_q)={vdd} v(xcore.xcell9_qb)=0
-+ v(xcore.xcell10_q)={vdd} v(xcore.xcell10_qb)=0 v(xcore.xcell11_q)={vdd} v(xcore.xcell11_qb)=0
-+ v(xcore.xcell12_q)={vdd} v(xcore.xcell12_qb)=0 v(xcore.xcell13_q)={vdd} v(xcore.xcell13_qb)=0
-+ v(xcore.xcell14_q)={vdd} v(xcore.xcell14_qb)=0
+.ic v(xcore.xcell15.q)=0 v(xcore.xcell15.qb)={vdd}
++ v(xcore.xcell0.q)={vdd} v(xcore.xcell0.qb)=0 v(xcore.xcell1.q)={vdd} v(xcore.xcell1.qb)=0
++ v(xcore.xcell2.q)={vdd} v(xcore.xcell2.qb)=0 v(xcore.xcell3.q)={vdd} v(xcore.xcell3.qb)=0
++ v(xcore.xcell4.q)={vdd} v(xcore.xcell4.qb)=0 v(xcore.xcell5.q)={vdd} v(xcore.xcell5.qb)=0
++ v(xcore.xcell6.q)={vdd} v(xcore.xcell6.qb)=0 v(xcore.xcell7.q)={vdd} v(xcore.xcell7.qb)=0
++ v(xcore.xcell8.q)={vdd} v(xcore.xcell8.qb)=0 v(xcore.xcell9.q)={vdd} v(xcore.xcell9.qb)=0
++ v(xcore.xcell10.q)={vdd} v(xcore.xcell10.qb)=0 v(xcore.xcell11.q)={vdd} v(xcore.xcell11.qb)=0
++ v(xcore.xcell12.q)={vdd} v(xcore.xcell12.qb)=0 v(xcore.xcell13.q)={vdd} v(xcore.xcell13.qb)=0
++ v(xcore.xcell14.q)={vdd} v(xcore.xcell14.qb)=0
 
 * I_cell: a copy of row 15 with both bitlines at the level of BL
 ECBL cbl 0 xcore.bl 0 1
@@ -85,7 +85,7 @@ let vsupply = @vdd[dc]
 set vsupply = "$&vsupply"
 let shift_low = 0.0005 - vsupply
 set shift_low = "$&shift_low"
-save v(xcore.bl) v(xcore.blb) v(wl15) v(xcore.xwd_pdl) v(vhalf) v(xcore.xcell15_q) v(xcore.xcell15_qb) i(ecbl) v(xforceq.q) v(xforceqb.q)
+save v(xcore.bl) v(xcore.blb) v(wl15) v(xcore.xwd.pdl) v(vhalf) v(xcore.xcell15.q) v(xcore.xcell15.qb) i(ecbl) v(xforceq.q) v(xforceqb.q)
 
 * reset, restore, then the read until BL settles at the cell current
 tran 5p 6n
@@ -98,15 +98,15 @@ let v_bl_early = -1
 let i_cell = 1
 let read_q = -1
 let read_qb = -1
-meas tran t_reset when v(xcore.xwd_pdl)=v(vhalf) fall=1
+meas tran t_reset when v(xcore.xwd.pdl)=v(vhalf) fall=1
 meas tran t_row when v(wl15)=v(vhalf) rise=1
 meas tran v_restore find v(xcore.bl) when v(wl15)=v(vhalf) rise=1
 meas tran v_restore_b find v(xcore.blb) when v(wl15)=v(vhalf) rise=1
 meas tran v_bl avg v(xcore.bl) from=5.5n to=6n
 meas tran v_bl_early avg v(xcore.bl) from=5n to=5.5n
 meas tran i_cell avg i(ecbl) from=5.5n to=6n
-meas tran read_q find v(xcore.xcell15_q) at=6n
-meas tran read_qb find v(xcore.xcell15_qb) at=6n
+meas tran read_q find v(xcore.xcell15.q) at=6n
+meas tran read_qb find v(xcore.xcell15.qb) at=6n
 set levels_ok = 0
 if t_reset > 0 & t_row > t_reset & v_restore > 0 & v_restore_b > 0 & v_bl > 0 & i_cell < 0 & abs(v_bl - v_bl_early) < 0.002 & read_qb - read_q > $vsupply / 2
   set levels_ok = 1

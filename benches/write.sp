@@ -53,39 +53,39 @@ XCOUT1 out1 0 cparasitic c=4f
 XCOUTB1 outb1 0 cparasitic c=4f
 
 * write 0: row 15 holds 1, every other row 0
-.ic v(xwrite0.xcell15_q)={vdd} v(xwrite0.xcell15_qb)=0
-+ v(xwrite0.xcell0_q)=0 v(xwrite0.xcell0_qb)={vdd} v(xwrite0.xcell1_q)=0 v(xwrite0.xcell1_qb)={vdd}
-+ v(xwrite0.xcell2_q)=0 v(xwrite0.xcell2_qb)={vdd} v(xwrite0.xcell3_q)=0 v(xwrite0.xcell3_qb)={vdd}
-+ v(xwrite0.xcell4_q)=0 v(xwrite0.xcell4_qb)={vdd} v(xwrite0.xcell5_q)=0 v(xwrite0.xcell5_qb)={vdd}
-+ v(xwrite0.xcell6_q)=0 v(xwrite0.xcell6_qb)={vdd} v(xwrite0.xcell7_q)=0 v(xwrite0.xcell7_qb)={vdd}
-+ v(xwrite0.xcell8_q)=0 v(xwrite0.xcell8_qb)={vdd} v(xwrite0.xcell9_q)=0 v(xwrite0.xcell9_qb)={vdd}
-+ v(xwrite0.xcell10_q)=0 v(xwrite0.xcell10_qb)={vdd} v(xwrite0.xcell11_q)=0 v(xwrite0.xcell11_qb)={vdd}
-+ v(xwrite0.xcell12_q)=0 v(xwrite0.xcell12_qb)={vdd} v(xwrite0.xcell13_q)=0 v(xwrite0.xcell13_qb)={vdd}
-+ v(xwrite0.xcell14_q)=0 v(xwrite0.xcell14_qb)={vdd}
+.ic v(xwrite0.xcell15.q)={vdd} v(xwrite0.xcell15.qb)=0
++ v(xwrite0.xcell0.q)=0 v(xwrite0.xcell0.qb)={vdd} v(xwrite0.xcell1.q)=0 v(xwrite0.xcell1.qb)={vdd}
++ v(xwrite0.xcell2.q)=0 v(xwrite0.xcell2.qb)={vdd} v(xwrite0.xcell3.q)=0 v(xwrite0.xcell3.qb)={vdd}
++ v(xwrite0.xcell4.q)=0 v(xwrite0.xcell4.qb)={vdd} v(xwrite0.xcell5.q)=0 v(xwrite0.xcell5.qb)={vdd}
++ v(xwrite0.xcell6.q)=0 v(xwrite0.xcell6.qb)={vdd} v(xwrite0.xcell7.q)=0 v(xwrite0.xcell7.qb)={vdd}
++ v(xwrite0.xcell8.q)=0 v(xwrite0.xcell8.qb)={vdd} v(xwrite0.xcell9.q)=0 v(xwrite0.xcell9.qb)={vdd}
++ v(xwrite0.xcell10.q)=0 v(xwrite0.xcell10.qb)={vdd} v(xwrite0.xcell11.q)=0 v(xwrite0.xcell11.qb)={vdd}
++ v(xwrite0.xcell12.q)=0 v(xwrite0.xcell12.qb)={vdd} v(xwrite0.xcell13.q)=0 v(xwrite0.xcell13.qb)={vdd}
++ v(xwrite0.xcell14.q)=0 v(xwrite0.xcell14.qb)={vdd}
 
 * write 1: row 15 holds 0, every other row 1
-.ic v(xwrite1.xcell15_q)=0 v(xwrite1.xcell15_qb)={vdd}
-+ v(xwrite1.xcell0_q)={vdd} v(xwrite1.xcell0_qb)=0 v(xwrite1.xcell1_q)={vdd} v(xwrite1.xcell1_qb)=0
-+ v(xwrite1.xcell2_q)={vdd} v(xwrite1.xcell2_qb)=0 v(xwrite1.xcell3_q)={vdd} v(xwrite1.xcell3_qb)=0
-+ v(xwrite1.xcell4_q)={vdd} v(xwrite1.xcell4_qb)=0 v(xwrite1.xcell5_q)={vdd} v(xwrite1.xcell5_qb)=0
-+ v(xwrite1.xcell6_q)={vdd} v(xwrite1.xcell6_qb)=0 v(xwrite1.xcell7_q)={vdd} v(xwrite1.xcell7_qb)=0
-+ v(xwrite1.xcell8_q)={vdd} v(xwrite1.xcell8_qb)=0 v(xwrite1.xcell9_q)={vdd} v(xwrite1.xcell9_qb)=0
-+ v(xwrite1.xcell10_q)={vdd} v(xwrite1.xcell10_qb)=0 v(xwrite1.xcell11_q)={vdd} v(xwrite1.xcell11_qb)=0
-+ v(xwrite1.xcell12_q)={vdd} v(xwrite1.xcell12_qb)=0 v(xwrite1.xcell13_q)={vdd} v(xwrite1.xcell13_qb)=0
-+ v(xwrite1.xcell14_q)={vdd} v(xwrite1.xcell14_qb)=0
+.ic v(xwrite1.xcell15.q)=0 v(xwrite1.xcell15.qb)={vdd}
++ v(xwrite1.xcell0.q)={vdd} v(xwrite1.xcell0.qb)=0 v(xwrite1.xcell1.q)={vdd} v(xwrite1.xcell1.qb)=0
++ v(xwrite1.xcell2.q)={vdd} v(xwrite1.xcell2.qb)=0 v(xwrite1.xcell3.q)={vdd} v(xwrite1.xcell3.qb)=0
++ v(xwrite1.xcell4.q)={vdd} v(xwrite1.xcell4.qb)=0 v(xwrite1.xcell5.q)={vdd} v(xwrite1.xcell5.qb)=0
++ v(xwrite1.xcell6.q)={vdd} v(xwrite1.xcell6.qb)=0 v(xwrite1.xcell7.q)={vdd} v(xwrite1.xcell7.qb)=0
++ v(xwrite1.xcell8.q)={vdd} v(xwrite1.xcell8.qb)=0 v(xwrite1.xcell9.q)={vdd} v(xwrite1.xcell9.qb)=0
++ v(xwrite1.xcell10.q)={vdd} v(xwrite1.xcell10.qb)=0 v(xwrite1.xcell11.q)={vdd} v(xwrite1.xcell11.qb)=0
++ v(xwrite1.xcell12.q)={vdd} v(xwrite1.xcell12.qb)=0 v(xwrite1.xcell13.q)={vdd} v(xwrite1.xcell13.qb)=0
++ v(xwrite1.xcell14.q)={vdd} v(xwrite1.xcell14.qb)=0
 
-.save v(wl15) v(xwrite0.xcell15_q) v(xwrite0.xcell15_qb) v(xwrite1.xcell15_q) v(xwrite1.xcell15_qb)
+.save v(wl15) v(xwrite0.xcell15.q) v(xwrite0.xcell15.qb) v(xwrite1.xcell15.q) v(xwrite1.xcell15.qb)
 + v(xwrite0.bl) v(xwrite0.blb) v(xwrite1.bl) v(xwrite1.blb)
 .tran 20p 130n 0 0.2n
 
 * flip on the ramp only
 * A cell that lost or changed its value before the ramp has no crossing here, so its measure fails.
-.meas tran wl_flip_0 find v(wl15) when v(xwrite0.xcell15_q)=v(xwrite0.xcell15_qb) from=3n to=128n
-.meas tran wl_flip_1 find v(wl15) when v(xwrite1.xcell15_q)=v(xwrite1.xcell15_qb) from=3n to=128n
-.meas tran driven_0 find v(xwrite0.bl) when v(xwrite0.xcell15_q)=v(xwrite0.xcell15_qb) from=3n to=128n
-.meas tran floating_0 find v(xwrite0.blb) when v(xwrite0.xcell15_q)=v(xwrite0.xcell15_qb) from=3n to=128n
-.meas tran driven_1 find v(xwrite1.blb) when v(xwrite1.xcell15_q)=v(xwrite1.xcell15_qb) from=3n to=128n
-.meas tran floating_1 find v(xwrite1.bl) when v(xwrite1.xcell15_q)=v(xwrite1.xcell15_qb) from=3n to=128n
+.meas tran wl_flip_0 find v(wl15) when v(xwrite0.xcell15.q)=v(xwrite0.xcell15.qb) from=3n to=128n
+.meas tran wl_flip_1 find v(wl15) when v(xwrite1.xcell15.q)=v(xwrite1.xcell15.qb) from=3n to=128n
+.meas tran driven_0 find v(xwrite0.bl) when v(xwrite0.xcell15.q)=v(xwrite0.xcell15.qb) from=3n to=128n
+.meas tran floating_0 find v(xwrite0.blb) when v(xwrite0.xcell15.q)=v(xwrite0.xcell15.qb) from=3n to=128n
+.meas tran driven_1 find v(xwrite1.blb) when v(xwrite1.xcell15.q)=v(xwrite1.xcell15.qb) from=3n to=128n
+.meas tran floating_1 find v(xwrite1.bl) when v(xwrite1.xcell15.q)=v(xwrite1.xcell15.qb) from=3n to=128n
 
 * figures
 .meas tran write0_margin_mv param='1000*(vdd - wl_flip_0)'

@@ -16,7 +16,7 @@ BUILDS = {"pattern": benches.pattern, "read": benches.read, "power": benches.pow
 CLOCK_DELAY = 0.06
 
 # The write driver decodes its own pull-downs inside the core.
-PULL_DOWNS = ("xdut.xcore.xwd_pdl", "xdut.xcore.xwd_pdr")
+PULL_DOWNS = ("xdut.xcore.xwd.pdl", "xdut.xcore.xwd.pdr")
 
 
 # Stand-in column
@@ -113,7 +113,7 @@ def stored_words(cycles, cells):
 def cell_waves(column, cycles, cells, rows, flips=()):
     """Cell nodes that follow the writes, with a stand-in upset after SAE of each read in flips."""
     memory = list(cells)
-    waves = {row: column.wave(f"xdut.xcore.xcell{row}_q", cells[row] * VDD) for row in rows}
+    waves = {row: column.wave(f"xdut.xcore.xcell{row}.q", cells[row] * VDD) for row in rows}
     for index, cycle in enumerate(cycles):
         start = edge(index)
         if cycle.kind == "write":
@@ -587,7 +587,7 @@ def test_power(ngspice):
 OFFSET_DECK = REPOSITORY / "benches" / "offset.sp"
 WORDLINES = " ".join(f"WL{row}" for row in range(16))
 LOGIC = """.subckt {name} X A VDD VSS
-BX X VSS v = v(VDD) * 0.5 * (1 + tanh((v(A) - 0.5 * v(VDD)) / 0.01))
+BX X VSS v = v(VDD) * 0.5 * (1 + tanh((v(A) - 0.5 * v(VDD)) / 0.3))
 .ends {name}
 """
 
@@ -636,7 +636,7 @@ def test_offset_known_answer(ngspice, gain, offset, trip):
     assert not result.errors
     assert result["trip_pad_mv"] == pytest.approx(trip, abs=0.01)
     # the stand-in's differential doubles again by the decision time, so a measure at the wrong time shows
-    assert result["offset_mv"] == pytest.approx(1000 * offset, rel=0.01)
+    assert result["offset_mv"] == pytest.approx(1000 * offset, abs=0.05)
 
 
 @pytest.mark.parametrize("gain, offset", [(0.5, 0.040), (0.5, -0.031), (1.0, -0.2)])

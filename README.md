@@ -78,12 +78,15 @@ CPU time of all benches: 184.8 min
 
 ## Building and checking
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Yosys (with read_slang), Icarus Verilog, Python 3 with the packages of requirements.txt, and `signoff`, the sign-off command installed on the design machines. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the open-items list, signoff/pending, which `make check` prints at the end.
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Yosys (with read_slang), Icarus Verilog, KLayout with its Python module (`$PYTHON_EXE`), Python 3 with the packages of requirements.txt, and `signoff`, the sign-off command installed on the design machines. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the open-items list, signoff/pending, which `make check` prints at the end.
 
 | Command | What it does |
 |---|---|
 | `make` | checks the tools and the kit, synthesises the sequencer to the kit's cells, and runs the whole column's pattern at the typical corner |
-| `make check` | the test command: unit tests, then `signoff run signoff/datasensecolumn.toml`, whole, then each bench's ngspice time and the open items |
+| `make layout` | draws the column core with scripts/draw_core.py into build/layout/column_core.gds (never committed) and doc/column_core.png |
+| `make lvs-klayout` | the kit's KLayout LVS deck on the drawn core, which fails on any mismatch |
+| `make check` | the test command: unit tests, the core's layout and KLayout LVS, then `signoff run` on signoff/column_core.toml (DRC, LVS and the core's own row) and on signoff/datasensecolumn.toml, each whole, then each bench's ngspice time and the open items |
+| `make write-mismatch`, `make trip-spread`, `make crossings` | recorded runs kept out of CI, on the configurations in records/ (doc/write_margin.md, doc/trip_spread.md, doc/crossings.md) |
 | `make tables` | the recorded device and block sweeps behind the sizes (doc/device_tables.md, doc/block_sweeps.md, doc/bitcell_sweep.md) |
 
 CI runs `.ci/run`, which installs what the checks use and calls `make check`.
@@ -99,3 +102,7 @@ CI runs `.ci/run`, which installs what the checks use and calls `make check`.
 | doc/clamp_bias.md | the clamp-voltage generator, its input range, swing, loop and start-up |
 | doc/bitcell.md, doc/write_driver.md, doc/row_decoder.md | the other blocks and their sizes |
 | doc/device_tables.md, doc/block_sweeps.md, doc/bitcell_sweep.md | sweeps of the kit's devices and blocks behind the sizes |
+| doc/write_margin.md | the static write margin, its testbench and its mismatch run |
+| doc/trip_spread.md | the test-mode trip point's spread over mismatch |
+| doc/crossings.md | each block's shortest bench at the specification's crossings |
+| doc/column_core.png | the drawn column core |

@@ -63,7 +63,7 @@ With the first clamp_bias, `signoff sim signoff/datasensecolumn.toml snm --corne
 
 ## Write check
 
-The write was checked outside signoff, in two ways, and neither check is a signoff row. Both ran with the first clamp_bias, before its replica was halved. The pattern testbench of the sign-off run writes and reads both values in every row at every corner with the present one.
+The write is now judged by the write testbench and its row write_margin at every corner, a static wordline margin that doc/write_margin.md describes, with a 30-sample mismatch run at ff and sf. The two earlier checks below ran outside signoff with the first clamp_bias, before its replica was halved, and are kept as the record behind the sizes. The pattern testbench of the sign-off run writes and reads both values in every row at every corner with the present one.
 
 The bitcell sweep writes a 0 into a cell that holds 1, with the wordline window made by two sg13g2_dlygate4sd3_1, BL pulled down by a 1.5 um NMOS, both bitlines restored to 0.45 V, and BLB floating on its clamp whose latch node starts at VDD. Its window is about 0.08 ns shorter than the column's at ff, so its spare is on the safe side there. It also gives a DC write margin, the trip point of the unloaded inverter less the level the access pulls Q to with BL and QB at VSS.
 
@@ -91,6 +91,5 @@ At ff the DC write margin is negative. The write succeeds only because the float
 
 ## Open points
 
-- The write at ff has 0.12 to 0.14 ns of spare in a 0.62 ns wordline pulse, without mismatch.
-- A write that skipped the restore, leaving the floating bitline at VSS from an earlier write, would fail.
-- Neither figure includes device mismatch.
+- The static write margin is positive at every corner and in every mismatch sample (doc/write_margin.md), but at ff its mean is only 3.4 sigma above zero over 30 samples.
+- A write that skipped the restore, leaving the floating bitline at VSS from an earlier write, would fail. Every access starts with the reset and restore, writes too.

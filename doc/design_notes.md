@@ -67,3 +67,9 @@ With the SAE buffer moved into each sense_amp and SAE driven for sixteen columns
 ## Words whose bits differ could not be written
 
 The first sequencer decoded PDL and PDR from its own registered D and sent them to all sixteen columns, so every column wrote the same bit. Each write_driver now decodes its own pull-downs from two shared strobes and its column's bit, and other_columns writes the opposite bit. The pattern testbench at ff, 1.32 V, 125 C and sf, 1.08 V, -40 C (and at 1.0 V at both) gave no errors with this change, schematic.
+
+## Latch offset from the drawn SAE lanes
+
+The first drawn core passed DRC and both LVS runs, but every test-mode firing on its extraction resolved the same way, and the offset search ran into its 60 mV bound at every sample (the column benches of a clean-clone sign-off run, tt and the other corners, extracted core). The extraction shows why: the Metal4 lane of SAEB runs beside the SLB wiring and the lane of SAEI beside the SL wiring, 2.0 fF and 1.95 fF of coupling against about 0.2 fF to the other node. When the latch fires, SAEB falls and kicks SLB down, and SAEI rises and kicks SL up, so both kicks push the latch the same way. One sample that did resolve read -145 mV at the latch nodes. Reads still passed, because their differential at firing is larger than the test mode's.
+
+The fix is in the layout: the two lanes must see SL and SLB alike (both lanes between the supply straps, or each lane next to a supply strap on both sides), and the core must be extracted and the offset bench run again before the column benches take the extracted core. Until then the models configuration simulates the schematic blocks, whose estimated wire loads now carry the drawn core's extracted wiring (10 fF a latch node, 1.9 fF between SL and SLB, 12.8 fF a bitline).
