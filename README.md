@@ -38,7 +38,7 @@ The read is current-mode. An NMOS common-gate pair holds each bitline near V_BL 
 
 ## Results
 
-Figures from the sign-off run `signoff run signoff/datasensecolumn.toml` of 2026-12-23, made by `make check` (through .ci/run, with an empty HOME) in a clean clone of commit 38fd9ec; the commits after it change documents and the open-items list only. Every figure is from the schematic: the blocks and the synthesised sequencer simulated as transistors in ngspice, with estimated wire loads and no layout. Rows marked not measured have no bench yet and stand in signoff/pending, with supply_current, the one measured binding row still missed.
+Figures from the sign-off run `signoff run signoff/datasensecolumn.toml` of 2026-12-23, made by `make check` (through .ci/run, with an empty HOME) in a clean clone of commit c62d872. The commits after it change documents and the open-items list only. Every figure is from the schematic: the blocks and the synthesised sequencer simulated as transistors in ngspice, with wire loads estimated from the drawn core's extraction. The drawn core itself passes DRC, LVS and its own row in signoff/column_core.toml (SIGNOFF PASS in the same run, 690 um2), but its extraction has a systematic latch offset from its SAE wiring (doc/design_notes.md), so no row is taken on it yet (extracted_core_rows in signoff/pending). That run ended SIGNOFF FAIL because the planted narrow_latch_pair fault no longer moves offset sigma past its limit; the fault now stands on the open-items list as a listed miss. Rows marked not measured have no bench yet and stand in signoff/pending, with supply_current, the one measured binding row still missed.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -46,11 +46,11 @@ Figures from the sign-off run `signoff run signoff/datasensecolumn.toml` of 2026
 | Checkerboard and inverse written and read in all 16 rows, errors, every corner | at most 0 | 0 |  | tt_1v20_27C | 0 | 0 | met on the schematic |
 | Bitline drivers found on in standby | at most 0 | 0 |  | tt_1v20_27C | 0 | 0 | met on the schematic |
 | Test mode: no wordline rises, one firing a clock, output follows a forced pad differential | at most 0 | 0 |  | tt_1v20_27C | 0 | 0 | met on the schematic |
-| Read access, clock edge to data out, at every corner and both ends of temperature | at most 4 | 3.7915 | ns | ss_1v08_m40C temp=125 | 1.5896 | 3.7915 | met on the schematic |
-| Latch-node differential at sense enable, slow corner | at least 100 | 117.07 | mV | ss_1v08_m40C | 117.07 | 117.07 | met on the schematic |
-| Latch offset sigma referred to the latch nodes, no trim, fixed-seed mismatch | at most 15 | 7.0983 | mV | tt_1v20_27C, sigma of 30 samples | 7.0983 | 7.0983 | met on the schematic |
-| Bitcell read static noise margin with both bitlines at the clamp level | at least 120 | 135.75 | mV | fs_1v08_125C | 135.75 | 216.27 | met on the schematic |
-| Supply current, alternating read and write at 100 MHz | at most 140 | 162.54 | uA | tt_1v20_27C | 162.54 | 162.54 | missed on the schematic |
+| Read access, clock edge to data out, at every corner and both ends of temperature | at most 4 | 3.792 | ns | ss_1v08_m40C temp=125 | 1.5912 | 3.792 | met on the schematic |
+| Latch-node differential at sense enable, slow corner | at least 100 | 118.25 | mV | ss_1v08_m40C | 118.25 | 118.25 | met on the schematic |
+| Latch offset sigma referred to the latch nodes, no trim, fixed-seed mismatch | at most 15 | 5.2933 | mV | tt_1v20_27C, sigma of 30 samples | 5.2933 | 5.2933 | met on the schematic |
+| Bitcell read static noise margin with both bitlines at the clamp level | at least 120 | 135.76 | mV | fs_1v08_125C | 135.76 | 216.27 | met on the schematic |
+| Supply current, alternating read and write at 100 MHz | at most 140 | 157.05 | uA | tt_1v20_27C | 157.05 | 157.05 | missed on the schematic |
 | Phase margin of the clamp generator's feedback loop with its load | at least 60 | 76.038 | deg | sf_1v08_m40C | 76.038 | 82.309 | met |
 | Clamp generator settles within 1% after a 1 us supply ramp, bench current applied | at most 2 | 1.4965 | us | ss_1v08_m40C | 1.0449 | 1.4965 | met on the schematic |
 | Model latch-node differential at sense enable against the extracted column | at most 10 |  | % |  |  |  | not measured |
@@ -59,22 +59,11 @@ Figures from the sign-off run `signoff run signoff/datasensecolumn.toml` of 2026
 | Worst setup slack of the routed sequencer | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the routed sequencer | at least 0 |  | ns |  |  |  | not measured |
 | Routing and design-rule violations of the routed sequencer | at most 0 |  |  |  |  |  | not measured |
-| Read access of at most 3 ns at the worst corner | at most 3 | 3.7915 | ns | ss_1v08_m40C temp=125 | 1.5896 | 3.7915 | missed on the schematic (stretch) |
+| Read access of at most 3 ns at the worst corner | at most 3 | 3.792 | ns | ss_1v08_m40C temp=125 | 1.5912 | 3.792 | missed on the schematic (stretch) |
 | Checkerboard and inverse at 1.0 V, slow corner | at most 0 | 0 |  | ss_1v08_m40C vdd=1.0 | 0 | 0 | met on the schematic (stretch) |
+| Static write margin: VDD less the wordline voltage at which the cell flips on a slow ramp, the smaller of writing 0 and 1 | at least 0 | 100.42 | mV | sf_1v08_m40C | 100.42 | 226.48 | met on the schematic |
 
-ngspice time of each bench in that run, from `scripts/bench_times.py`. The clamp, snm and offset decks end in a control block, after which ngspice prints no time line, so they show none. The whole run took 2164 s (36 minutes) on 8 cores.
-
-| Bench | Runs | ngspice seconds | Runs without a time line |
-|---|---|---|---|
-| clamp_loop | 5 | 0.0 | 5 |
-| clamp_startup | 5 | 0.0 | 5 |
-| offset | 30 | 0.0 | 30 |
-| pattern | 6 | 4906.3 | 0 |
-| power | 1 | 139.1 | 0 |
-| read | 11 | 4145.2 | 0 |
-| snm | 5 | 0.0 | 5 |
-| testmode | 5 | 1896.3 | 0 |
-CPU time of all benches: 184.8 min
+The same run took 2390 s for both configurations on 8 cores (shared with other simulations for part of it). The benches' ngspice time was 203 CPU minutes in all, the longest run the pattern at tt with 896 s. The clamp, snm and write decks end in a control block or print no time line, so they are not in that total.
 
 ## Building and checking
 
