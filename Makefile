@@ -14,7 +14,7 @@ TOOLS := ngspice yosys iverilog signoff $(PYTHON)
 export PDK := ihp-sg13g2
 export TMPDIR := /tmp
 
-.PHONY: all tools sequencer test check pending tables clean layout lvs-schematic lvs-klayout
+.PHONY: all tools sequencer test check pending tables clean layout lvs-klayout
 
 all: tools sequencer
 	signoff sim $(CONFIG) pattern --corner tt_1v20_27C
@@ -47,16 +47,10 @@ CORE_SPICE = circuits/bitcell.sp circuits/precharge.sp circuits/sense_amp.sp cir
 layout: tools
 	$(KLAYOUT_PYTHON) scripts/draw_core.py
 
-# The drawn blocks' schematics for LVS, without their estimated wire loads (the
-# extraction has the real ones), written under build/lvs from circuits/.
-lvs-schematic:
-	mkdir -p build/lvs
-	for file in $(CORE_SPICE); do grep -v -i 'cparasitic' $$file > build/lvs/$$(basename $$file); done
-
-lvs-klayout: layout lvs-schematic
+lvs-klayout: layout
 	rm -rf build/lvs_klayout
 	mkdir -p build/lvs_klayout
-	cat $(addprefix build/lvs/,$(notdir $(CORE_SPICE))) | grep -v -i '^\.include' \
+	cat $(CORE_SPICE) | grep -v -i '^\.include' \
 		| sed -E 's/^X(\S+(\s+\S+){4}\s+sg13_lv_[np]mos\b)/MX\1/I' > build/lvs_klayout/column_core.cdl
 	$(PYTHON) $(KIT_LVS) --layout=build/layout/column_core.gds --netlist=build/lvs_klayout/column_core.cdl \
 		--topcell=column_core --run_dir=build/lvs_klayout --run_mode=deep > build/lvs_klayout/run.log 2>&1 || true
@@ -71,7 +65,7 @@ test: tools
 
 # the test command: unit tests, the whole sign-off, the bench times and the open items
 # The core's own configuration runs first, so the column's verdict is the last line.
-check: tools sequencer test layout lvs-schematic lvs-klayout
+check: tools sequencer test layout lvs-klayout
 	@start=$$(date +%s); status=0; signoff run $(CORE_CONFIG) || status=$$?; \
 	signoff run $(CONFIG) || status=$$?; \
 	echo "signoff runs took $$(( $$(date +%s) - start )) s"; \

@@ -16,9 +16,4 @@ XMUR QB Q VDD VDD sg13_lv_pmos w=0.15u l=0.27u ng=1 as=0.051p ad=0.051p ps=0.98u
 XMAL BL WL Q VSS sg13_lv_nmos w=0.15u l=0.7u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMAR BLB WL QB VSS sg13_lv_nmos w=0.15u l=0.7u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u
 
-* bitline and storage-node wire, one cell pitch
-XCBL BL VSS cparasitic c=0.5f
-XCBLB BLB VSS cparasitic c=0.5f
-XCQ Q VSS cparasitic c=0.3f
-XCQB QB VSS cparasitic c=0.3f
 .ends bitcell

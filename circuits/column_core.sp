@@ -24,10 +24,6 @@ XCELL13 BL BLB WL13 VDD VSS bitcell
 XCELL14 BL BLB WL14 VDD VSS bitcell
 XCELL15 BL BLB WL15 VDD VSS bitcell
 
-* bitline wire from the array to the periphery, 12.8 fF a bitline in all in the drawn core
-XCBL BL VSS cparasitic c=4.8f
-XCBLB BLB VSS cparasitic c=4.8f
-
 XPRE SL SLB PRE_N VDD precharge
 XSA BL BLB SL SLB VCLAMP SAE OUT OUTB VDD VSS sense_amp
 XWD BL BLB RST WRS D TME TPA TPB VDD VSS write_driver

@@ -8,7 +8,4 @@ XMP2 SLB PRE_N VDD VDD sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.6
 * 0.6u equalizer: leaves SL and SLB equal within a few mV at wordline rise
 XMEQ SL PRE_N SLB VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-* wire to the latch
-XCW1 SL 0 cparasitic c=1f
-XCW2 SLB 0 cparasitic c=1f
 .ends precharge

@@ -45,15 +45,4 @@ XMOPRE OUTP SAEB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.6
 XMOPR OUT SLB OUTP VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMONR OUT SLB VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMONRE OUT SAEB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-
-* wire, from the drawn core's extraction: 10 fF a latch node with the precharge's share, 1.9 fF across
-XCWL SL VSS cparasitic c=8f
-XCWR SLB VSS cparasitic c=8f
-XCWLR SL SLB cparasitic c=1.9f
-XCSB SAEB VSS cparasitic c=1f
-XCSI SAEI VSS cparasitic c=1f
-XCXL XL VSS cparasitic c=0.5f
-XCXR XR VSS cparasitic c=0.5f
-XCT TAIL VSS cparasitic c=1f
-XCH HEAD VSS cparasitic c=1f
 .ends sense_amp

@@ -123,7 +123,7 @@ def header(title, cycles, cells):
         "CRDYO rdy_out 0 5f",
         "",
         "* stored words at power-up",
-        ".ic " + " ".join(f"v(xdut.xcore.xcell{row}.q)={{{cells[row]}*vdd}} v(xdut.xcore.xcell{row}.qb)={{{1 - cells[row]}*vdd}}" for row in range(ROWS)),
+        ".ic " + " ".join(f"v(xdut.xcore.xcell{row}_q)={{{cells[row]}*vdd}} v(xdut.xcore.xcell{row}_qb)={{{1 - cells[row]}*vdd}}" for row in range(ROWS)),
         "",
     ]
     return lines
@@ -192,7 +192,7 @@ def pattern():
     begin, end = edge(standby) + 1.0, edge(len(cycles))
     lines += ["", "* standby: every control that can drive a bitline must stay off with the clock stopped"]
     drives = []
-    for name in ["xdut.xcore.xwd.pdl", "xdut.xcore.xwd.pdr", "xdut.tme"] + [f"wl{row}" for row in range(ROWS)]:
+    for name in ["xdut.xcore.xwd_pdl", "xdut.xcore.xwd_pdr", "xdut.tme"] + [f"wl{row}" for row in range(ROWS)]:
         label = name.split(".")[-1]
         lines.append(f".meas tran on_{label} max v({name}) from={begin:.1f}n to={end:.1f}n")
         drives.append(f"(on_{label} > 0.1*vdd)")
@@ -288,7 +288,7 @@ def read():
         if index in checked:
             continue
         checked.add(index)
-        node = f"v(xdut.xcore.xcell{cycle.row}.q)"
+        node = f"v(xdut.xcore.xcell{cycle.row}_q)"
         lines.append(f".meas tran kept{index} find {node} at={edge(index + 1) - 0.05:.2f}n")
         flips.append(f"(kept{index} > 0.5*vdd)" if cycle.expect == 0 else f"(kept{index} < 0.5*vdd)")
         lines.append(f".meas tran blo{index} min v(bl_sensed) from={edge(index):.2f}n to={edge(index + 1) - 0.05:.2f}n")

@@ -90,10 +90,10 @@ RAIL = 0.17
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0),
     "pSD": (14, 0), "Metal2": (10, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0),
-    "NWell": (31, 0), "Via3": (49, 0), "Metal4": (50, 0),
+    "NWell": (31, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
 }
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4"]
-VIAS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3"}
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+VIAS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4"}
 PIN = 2
 TEXT = 25
 
@@ -551,6 +551,28 @@ def nor2(row, frame, names, u, input_d):
     return {"pads": pads, "column": column, "n_mid": n_mid, "p_mid": pa.mid()}
 
 
+def bridge_implant(block, frame, devices):
+    """One p+ implant over neighbouring PMOS whose own implants sit closer than the spacing rule."""
+    region = pya.Region()
+    for device in devices:
+        u1, d1, u2, d2 = device.activ
+        probe = pya.Box(nm(min(frame.x(u1), frame.x(u2))), nm(min(frame.y(d1), frame.y(d2))),
+                        nm(max(frame.x(u1), frame.x(u2))), nm(max(frame.y(d1), frame.y(d2))))
+        region += pya.Region(block.cell.begin_shapes_rec_touching(layer("pSD"), probe))
+    block.cell.shapes(layer("pSD")).insert(region.bbox())
+
+
+def saeb_drop(block, y, pads):
+    """SAEB from its Metal5 lane on the centre line down to Metal1 or Metal3 at SAEB_TAP."""
+    bottom = "Metal1" if "Metal1" in pads or "Metal2" in pads else "Metal3"
+    block.stack(bottom, "Metal5", SAEB_TAP, y, pad=dict(pads, Metal4=TAP_M4, Metal5=False))
+    # the same pad and stub mirrored by SL, so that the drop loads SL and SLB alike
+    mirror = PITCH - SAEB_TAP
+    block.rect("Metal4", mirror - TAP_M4[0] / 2, y - TAP_M4[1] / 2, mirror + TAP_M4[0] / 2, y + TAP_M4[1] / 2)
+    block.via("Metal4", mirror, y, bottom_pad=False, top_pad=False)
+    block.hwire("Metal5", SAEB_TAP - 0.145, mirror + 0.145, y, 0.2)
+
+
 def lane(block, x, y1, y2):
     # vertical Metal4 between two via stacks, with the via endcaps
     block.vwire("Metal4", x, min(y1, y2) - 0.145, max(y1, y2) + 0.145, 0.2)
@@ -730,8 +752,14 @@ def draw_write_driver():
 # sense amplifier, drawn top down from the write driver's VSS edge (y = 0) and moved up at the end
 SL_X = PITCH - 1.05
 SLB_X = 1.05
-SAEB_LANE = 1.6
-SAEI_LANE = 4.2
+# The two internal enables run the block's height on the centre line, where the supply straps
+# shield them from SL and SLB alike: SAEI in Metal4 between the straps, SAEB above it in Metal5.
+# A lane beside one latch node kicks that node alone at firing (the first drawing had SAEB by SLB
+# and SAEI by SL, about 2 fF each, which the extraction showed as a latch offset of about -145 mV).
+SAEI_LANE = CENTER
+SAEB_LANE = CENTER
+SAEB_TAP = 1.6    # where SAEB drops from Metal5 to its gates, in a Metal4 column left free
+TAP_M4 = (0.3, 0.5)  # Metal4 pad of a drop, large enough for the area rule
 
 
 def row_plan(nmos, pmos, pitch):
@@ -931,9 +959,8 @@ def draw_sense_amp():
     gates = sorted((um_box(b) for b in head.gates), key=lambda b: b[0])
     block.rect("GatPoly", gates[0][0], y_b + 0.15, gates[1][2], y_b + 0.45)
     block.rect("Cont", CENTER - 0.08, y_b + 0.22, CENTER + 0.08, y_b + 0.38)
-    block.rect("Metal1", SAEB_LANE - 0.15, y_b + 0.2, CENTER + 0.15, y_b + 0.4)
-    block.stack("Metal1", "Metal4", SAEB_LANE, y_b + 0.3,
-                pad={"Metal1": (0.39, 0.21), "Metal2": (0.3, 0.5), "Metal3": (0.3, 0.5), "Metal4": (0.2, 0.29)})
+    block.rect("Metal1", SAEB_TAP - 0.15, y_b + 0.2, CENTER + 0.15, y_b + 0.4)
+    saeb_drop(block, y_b + 0.3, {"Metal1": (0.39, 0.21), "Metal2": (0.3, 0.5), "Metal3": (0.3, 0.5)})
     saeb_top = y_b + 0.3
     supply_y = y_b - 0.75 * head_height
     for strip_box in (head_strips[0], head_strips[2]):
@@ -975,8 +1002,10 @@ def draw_sense_amp():
     saei_y = tail_bottom - 0.3
     block.rect("GatPoly", gates[0][0], saei_y - 0.15, gates[1][2], tail_bottom - 0.15)
     block.rect("Cont", CENTER - 0.08, saei_y - 0.08, CENTER + 0.08, saei_y + 0.08)
-    block.rect("Metal1", CENTER - 0.15, saei_y - 0.1, SAEI_LANE + 0.15, saei_y + 0.1)
-    block.stack("Metal1", "Metal4", SAEI_LANE, saei_y, pad={"Metal2": (0.3, 0.5), "Metal3": (0.3, 0.5), "Metal4": (0.2, 0.29)})
+    # the via sits a little below the contact, clear of the tail's strips above
+    block.rect("Metal1", CENTER - 0.25, saei_y - 0.16, CENTER + 0.25, saei_y + 0.1)
+    saei_y -= 0.05
+    block.stack("Metal1", "Metal4", SAEI_LANE, saei_y, pad={"Metal1": False, "Metal2": (0.3, 0.5), "Metal3": (0.3, 0.5), "Metal4": (0.2, 0.29)})
     lane(block, SAEI_LANE, saei_y, saei_top)
 
     # latch nodes continue down in Metal4 to the output gates and the precharge
@@ -993,7 +1022,7 @@ def draw_sense_amp():
     out = nor2(row, left, ("XMOPRE", "XMOPR", "XMONRE", "XMONR"), 0.36, tracks)
     outb = nor2(row, right, ("XMOPLE", "XMOPL", "XMONLE", "XMONL"), 0.36, tracks)
     row.hwire("Metal3", out["pads"][0] - 0.36, PITCH - out["pads"][0] + 0.36, tracks[0])
-    row.stack("Metal3", "Metal4", SAEB_LANE, tracks[0], pad=ON_TRACK)
+    saeb_drop(block, row.y(tracks[0]), {"Metal3": False})
     for frame, gate in ((left, out), (right, outb)):
         frame.hwire("Metal3", SLB_X - 0.145, gate["pads"][1], tracks[1])
         frame.stack("Metal3", "Metal4", SLB_X, tracks[1], pad=ON_TRACK)
@@ -1003,20 +1032,21 @@ def draw_sense_amp():
 
     tracks, p_bottom, height_l2 = row_plan(("XMBN", "XMSN"), ("XMBP", "XMSP"), 0.5)
     row2 = Row(block, row.y0 - height_l2, height_l2, flip=False, nwell=p_bottom - 0.31)
-    buffer = inverter(row2, row2, ("XMBN", "XMBP"), SAEB_LANE - 0.66, tracks[0])
-    driver = inverter(row2, row2, ("XMSN", "XMSP"), SAEI_LANE - 0.66, tracks[1])
+    buffer = inverter(row2, row2, ("XMBN", "XMBP"), SAEB_TAP - 0.66, tracks[0])
+    driver = inverter(row2, row2, ("XMSN", "XMSP"), SAEI_LANE - 0.66, tracks[1])  # output strip on the lane
     row2.hwire("Metal3", 0, PITCH, tracks[0])
     row2.label("Metal3", "SAE", CENTER, tracks[0])
     up = buffer["p"].mid()
-    row2.stack("Metal1", "Metal4", SAEB_LANE, up, pad={"Metal2": (0.29, 0.5), "Metal3": (0.29, 0.2), "Metal4": (0.2, 0.29)})
-    row2.hwire("Metal3", SAEB_LANE - 0.145, driver["pad"] + 0.1, up)
+    saeb_drop(block, row2.y(up), {"Metal2": (0.29, 0.5), "Metal3": (0.29, 0.2)})
+    row2.hwire("Metal3", SAEB_TAP - 0.145, driver["pad"] + 0.1, up)
     row2.vwire("Metal3", driver["pad"], tracks[1], up + 0.1)
-    lane(block, SAEB_LANE, row2.y(up), saeb_top)
+    block.vwire("Metal5", SAEB_LANE, row2.y(up) - 0.1, saeb_top + 0.1, 0.2)
     up2 = driver["p"].mid()
     row2.stack("Metal1", "Metal4", SAEI_LANE, up2, pad={"Metal2": (0.29, 0.5), "Metal3": (0.2, 0.72), "Metal4": (0.2, 0.29)})
     lane(block, SAEI_LANE, row2.y(up2), saei_y)
     row2.tap("ptap1", CENTER - 0.3, 0, 0.6, 0.36)
-    row2.tap("ntap1", CENTER - 0.5, height_l2 - 0.6, 1.0, 0.6)
+    row2.tap("ntap1", CENTER + 0.5, height_l2 - 0.6, 1.0, 0.6)  # beside the driver's PMOS source strip
+    bridge_implant(block, row2, (buffer["p"], driver["p"]))
     bottom = row2.y0
     for x in (SLB_X, SL_X):
         lane(block, x, bottom + 0.145, switch)

@@ -16,7 +16,7 @@ BUILDS = {"pattern": benches.pattern, "read": benches.read, "power": benches.pow
 CLOCK_DELAY = 0.06
 
 # The write driver decodes its own pull-downs inside the core.
-PULL_DOWNS = ("xdut.xcore.xwd.pdl", "xdut.xcore.xwd.pdr")
+PULL_DOWNS = ("xdut.xcore.xwd_pdl", "xdut.xcore.xwd_pdr")
 
 
 # Stand-in column
@@ -113,7 +113,7 @@ def stored_words(cycles, cells):
 def cell_waves(column, cycles, cells, rows, flips=()):
     """Cell nodes that follow the writes, with a stand-in upset after SAE of each read in flips."""
     memory = list(cells)
-    waves = {row: column.wave(f"xdut.xcore.xcell{row}.q", cells[row] * VDD) for row in rows}
+    waves = {row: column.wave(f"xdut.xcore.xcell{row}_q", cells[row] * VDD) for row in rows}
     for index, cycle in enumerate(cycles):
         start = edge(index)
         if cycle.kind == "write":
