@@ -14,7 +14,7 @@ TOOLS := ngspice yosys iverilog signoff $(PYTHON)
 export PDK := ihp-sg13g2
 export TMPDIR := /tmp
 
-.PHONY: all tools sequencer test check pending tables clean layout lvs-klayout
+.PHONY: all tools sequencer test check pending tables clean layout lvs-klayout antenna
 
 all: tools sequencer
 	signoff sim $(CONFIG) pattern --corner tt_1v20_27C
@@ -60,12 +60,27 @@ lvs-klayout: layout
 		echo "error: KLayout LVS of column_core does not match, see $$report" >&2; exit 1; fi; \
 	echo "KLayout LVS of column_core: netlists match"
 
+# The kit's antenna rules on the drawn core, which signoff's DRC leaves out; any marker fails.
+KIT_DRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
+
+antenna: layout
+	rm -rf build/antenna
+	mkdir -p build/antenna
+	$(KLAYOUT_PYTHON) $(KIT_DRC) --path=build/layout/column_core.gds --topcell=column_core --antenna_only \
+		--run_dir=build/antenna > build/antenna/run.log 2>&1 || true
+	@report=build/antenna/column_core_column_core_antenna.lyrdb; \
+	if [ ! -f "$$report" ] || ! grep -q "Completed running Antenna checks" build/antenna/run.log; then \
+		echo "error: the antenna run left no report, see build/antenna/run.log" >&2; exit 1; fi; \
+	markers=$$(grep -c "<item>" "$$report" || true); \
+	if [ "$$markers" != "0" ]; then echo "error: $$markers antenna markers on column_core, see $$report" >&2; exit 1; fi; \
+	echo "antenna rules on column_core: no markers"
+
 test: tools
 	$(PYTHON) -m pytest -q tests
 
 # the test command: unit tests, the whole sign-off, the bench times and the open items
 # The core's own configuration runs first, so the column's verdict is the last line.
-check: tools sequencer test layout lvs-klayout
+check: tools sequencer test layout lvs-klayout antenna
 	@start=$$(date +%s); status=0; signoff run $(CORE_CONFIG) || status=$$?; \
 	signoff run $(CONFIG) || status=$$?; \
 	echo "signoff runs took $$(( $$(date +%s) - start )) s"; \

@@ -129,20 +129,23 @@ def header(title, cycles, cells):
     return lines
 
 
-def sim_lines(cycles, extra=0.0):
+def sim_lines(cycles, extra=0.0, reltol=None):
     """rshunt gives every node 1 TOhm to ground.
 
     The floating bitlines and latch nodes of standby otherwise stall the operating
-    point at -40 C; 1 pA a volt is far below the cells' own leakage. The column keeps
-    the configuration's reltol of 1e-4: at 1e-3, which halves the run time, the read
-    testbench stopped on a time step too small at fs and -40 C. The largest step is
+    point at -40 C; 1 pA a volt is far below the cells' own leakage. The read and power
+    testbenches keep the configuration's reltol of 1e-4: at 1e-3 the read testbench once
+    stopped on a time step too small at fs and -40 C. The pattern and test-mode
+    testbenches judge only logic levels at the clock edges, so they take reltol=1e-3,
+    which more than halves their run time on the extracted core. The largest step is
     given apart from the print step, which would otherwise cap it at 100 ps through the
     quiet part of every cycle. KLU factors the column's matrix in about a quarter of
     the time Sparse takes, and at tt it found the operating point by gmin stepping
     where Sparse fell back to source stepping.
     """
     stop = edge(len(cycles) - 1) + PERIOD + extra
-    return [".options rshunt=1e12 klu", f".tran 100p {stop:.1f}n 0 {MAX_STEP}n", ""]
+    options = ".options rshunt=1e12 klu" + (f" reltol={reltol}" if reltol else "")
+    return [options, f".tran 100p {stop:.1f}n 0 {MAX_STEP}n", ""]
 
 
 def finish(lines):
@@ -187,7 +190,7 @@ def pattern():
     cycles += [Cycle("idle")] * 3
     cells = [1 - row % 2 for row in range(ROWS)]
     lines = header("pattern: checkerboard and inverse written and read in all 16 rows, then standby", cycles, cells)
-    lines += sim_lines(cycles)
+    lines += sim_lines(cycles, reltol="1e-3")
     lines += read_checks(cycles, counted)
     begin, end = edge(standby) + 1.0, edge(len(cycles))
     lines += ["", "* standby: every control that can drive a bitline must stay off with the clock stopped"]
@@ -338,7 +341,7 @@ def testmode():
     cycles += [firing(-0.04)]
     cells = [0] * ROWS
     lines = header("testmode: amplifier firings on forced pad differentials, no wordline", cycles, cells)
-    lines += sim_lines(cycles)
+    lines += sim_lines(cycles, reltol="1e-3")
     tests = [index for index, cycle in enumerate(cycles) if cycle.kind == "test"]
     begin, end = edge(tests[0]), edge(tests[-1] + 1)
     terms = []

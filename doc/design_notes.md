@@ -72,4 +72,6 @@ The first sequencer decoded PDL and PDR from its own registered D and sent them 
 
 The first drawn core passed DRC and both LVS runs, but every test-mode firing on its extraction resolved the same way, and the offset search ran into its 60 mV bound at every sample (the column benches of a clean-clone sign-off run, tt and the other corners, extracted core). The extraction shows why: the Metal4 lane of SAEB runs beside the SLB wiring and the lane of SAEI beside the SL wiring, 2.0 fF and 1.95 fF of coupling against about 0.2 fF to the other node. When the latch fires, SAEB falls and kicks SLB down, and SAEI rises and kicks SL up, so both kicks push the latch the same way. One sample that did resolve read -145 mV at the latch nodes. Reads still passed, because their differential at firing is larger than the test mode's.
 
-The fix is in the layout: the two lanes must see SL and SLB alike (both lanes between the supply straps, or each lane next to a supply strap on both sides), and the core must be extracted and the offset bench run again before the column benches take the extracted core. Until then the models configuration simulates the schematic blocks, whose estimated wire loads now carry the drawn core's extracted wiring (10 fF a latch node, 1.9 fF between SL and SLB, 12.8 fF a bitline).
+We moved both lanes onto the column's centre line, between the VSS and VDD straps, which shield them from SL and SLB alike. SAEI runs in Metal4 between the straps and SAEB above it in Metal5. SAEB drops to its gates at x = 1.6 um, beside SLB, so each drop carries a mirrored Metal4 pad and Metal5 stub at 4.2 um, beside SL. On the new extraction (`signoff extract signoff/column_core.toml column_core`) SAEB couples 0.44 fF into SL and 0.46 fF into SLB, SAEI 0.12 fF and 0.07 fF, and each latch node carries 9.1 to 9.2 fF in all.
+
+The offset bench's deck as written by `signoff sim signoff/datasensecolumn.toml offset --corner tt_1v20_27C`, run again by hand in ngspice with the typical model sections in place of the mismatch ones, gave -12.6 mV at the latch nodes on the extracted core and -10.6 mV on the schematic blocks (no wire loads), so the drawing now adds about 2 mV to the circuit's own nominal offset. The column benches take the extracted core, and the estimated wire loads have left the drawn blocks' schematics.
