@@ -111,18 +111,18 @@ sample_summary = awk -F, -v row=$(1) '$$1 == row { split($$2, where, " "); corne
 	sigma = count[corner] > 1 ? sqrt((squares[corner] - count[corner] * mean * mean) / (count[corner] - 1)) : 0; \
 	printf "%s %s: %d samples, least %.2f, mean %.2f, sigma %.2f\n", row, corner, count[corner], least[corner], mean, sigma } }' $(2)
 
-write-mismatch: tools
+write-mismatch: tools layout
 	@status=0; signoff run records/write_mismatch.toml -j 2 --out build/write_mismatch || status=$$?; \
 	$(call sample_summary,write_margin_samples,build/write_mismatch/spec/values.csv) || status=1; \
 	exit $$status
 
-trip-spread: tools
+trip-spread: tools sequencer layout
 	@status=0; signoff run records/trip_spread.toml -j 2 --out build/trip_spread || status=$$?; \
 	$(call sample_summary,trip_pad_samples,build/trip_spread/spec/values.csv) || status=1; \
 	exit $$status
 
 # the read bench stands in for the row decoder, which has no bench of its own
-crossings: tools sequencer
+crossings: tools sequencer layout
 	mkdir -p build
 	signoff sim records/crossings.toml snm write offset clamp_loop clamp_startup read -j 2 --out build/crossings 2>&1 \
 		| tee build/crossings.log

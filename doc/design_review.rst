@@ -120,10 +120,9 @@ table comes from. "Later" names the part that will cover the case and stands on 
      - degrades margin
      - The pattern, read and model benches will run with the extracted column_core in place of its
        four leaf blocks, and the extracted rows will be taken from those runs.
-     - The core is drawn (signoff/column_core.toml: DRC, LVS and its own row) and column_core is
-       what the offset, write and snm benches instantiate. Later: the column benches on the
-       extracted core, listed as extracted_core_rows, because the first drawing's SAE lanes
-       couple unequally into SL and SLB.
+     - signoff/datasensecolumn.toml lists column_core with its layout, so the pattern, read, power,
+       testmode, offset, write and snm benches simulate the core extracted whole. Later: the model
+       bench (model_agreement in signoff/pending).
    * - D1
      - With PRE_N low only after the reset, the latch node that the last read left at VSS came up
        late, and the bitlines were 56 mV apart at wordline rise.
@@ -194,12 +193,12 @@ table comes from. "Later" names the part that will cover the case and stands on 
        common-centroid latch adds about 4 fF a node and 1 fF between SL and SLB, which would leave
        about 100 mV on the extracted core.
      - breaks a row
-     - The schematic carried 5 fF a node and 1 fF across until the core was drawn, and now carries
-       the drawn core's extracted wiring (10 fF a node, 1.9 fF across). The margin came back with
-       the local SAE buffer and the matched reset release (E1, E7): 117 mV at ss, -40 C on the
-       extracted core in a scratch run of the read bench.
-     - Row sense_margin on the schematic with the extracted wire loads. Later: on the extracted
-       core, once its SAE lanes are redrawn (extracted_core_rows in signoff/pending).
+     - The schematic carried 5 fF a node and 1 fF across until the core was drawn, then the drawn
+       core's extracted wiring. The margin came back with the local SAE buffer and the matched reset
+       release (E1, E7). The column benches now simulate the extracted core, whose SAE lanes were
+       redrawn on the centre line (doc/design_notes.md), and the estimated loads have left the
+       drawn blocks.
+     - Row sense_margin on the extracted core (read bench at ss).
    * - E5
      - The read bench's access and differential measures looked for the next SAE or Q edge with no
        end, the test-mode trip read the staircase's edge when it lay outside it, and the offset
@@ -215,8 +214,7 @@ table comes from. "Later" names the part that will cover the case and stands on 
      - The offset bench instantiates column_core and drives SAE through a sg13g2_buf_4 loaded by
        other_columns, so the latch fires from the column's own SAE buffer. The differential is
        forced at the test pads.
-     - Row offset_sigma, 30 fixed-seed samples, on the schematic. Later: on the extracted core,
-       whose first drawing showed a layout offset (doc/design_notes.md).
+     - Row offset_sigma, 30 fixed-seed samples, on the extracted core.
    * - E7
      - PDL and PDR left the sequencer through different gates and released the two bitlines 47 ps
        apart, so reads of 1 saw 113 mV at SAE against 145 mV for reads of 0.

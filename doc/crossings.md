@@ -26,7 +26,7 @@ The row decoder has no testbench of its own, so the read testbench of the whole 
 
 ## Results
 
-Run on 2026-12-23 as `make crossings` (`signoff sim records/crossings.toml snm write offset clamp_loop clamp_startup read -j 2 --out build/crossings`, log in build/crossings.log), 16 minutes on two cores. Every figure is from the schematic, without mismatch. The block schematics carried no estimated wire loads in this run and the drawn core was not extracted.
+Run on 2026-12-23 as `make crossings` (`signoff sim records/crossings.toml snm write offset clamp_loop clamp_startup read -j 2 --out build/crossings`, log in build/crossings.log), 16 minutes on two cores. Every figure is from the schematic, without mismatch. The block schematics carried no estimated wire loads in this run and the drawn core was not extracted. records/crossings.toml has since moved to the extracted column core, and the crossings have not been run again on it.
 
 | Corner | read_snm_mv | write_margin_mv | offset_mv | trip_pad_mv | phase_margin_deg | settle_us | t_access_ns | dv_latch_mv |
 |---|---|---|---|---|---|---|---|---|

@@ -10,7 +10,7 @@ The test-mode testbench counts an output against the sign of a pad differential 
 
 ## Results
 
-Run on 2026-12-23 as `make trip-spread` (`signoff run records/trip_spread.toml -j 2 --out build/trip_spread`), 30 fixed-seed mismatch samples at each corner, schematic, 11 minutes on two cores. The sigma is the sample standard deviation. The block schematics carried no estimated wire loads in this run and the drawn core was not extracted.
+Run on 2026-12-23 as `make trip-spread` (`signoff run records/trip_spread.toml -j 2 --out build/trip_spread`), 30 fixed-seed mismatch samples at each corner, schematic, 11 minutes on two cores. The sigma is the sample standard deviation. The block schematics carried no estimated wire loads in this run and the drawn core was not extracted. records/trip_spread.toml has since moved to the extracted column core, so the next run of `make trip-spread` will be on the drawn core and has not been made yet.
 
 | Corner | trip_pad_mv mean | trip_pad_mv sigma | Least | Greatest | offset_mv mean | offset_mv sigma |
 |---|---|---|---|---|---|---|

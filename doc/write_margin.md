@@ -49,7 +49,7 @@ The least margin is at sf, where the PMOS pull-up is fast and the NMOS access de
 
 `make write-mismatch` runs the testbench with 30 fixed-seed mismatch samples at ff (1.32 V, 125 C, passives bcs) and at sf (1.08 V, -40 C), from records/write_mismatch.toml. Every sample must have a positive margin. The mean and sigma rows are printed and gate nothing, and the sigma row's bound of 30 mV is a third of a 90 mV mean. The two copies draw their own mismatch, so each sample's figure is the smaller of two independent writes.
 
-Run on 2026-12-23 as `make write-mismatch` (`signoff run records/write_mismatch.toml -j 2 --out build/write_mismatch`), schematic, 3.5 minutes on two cores. The sigma is the sample standard deviation.
+Run on 2026-12-23 as `make write-mismatch` (`signoff run records/write_mismatch.toml -j 2 --out build/write_mismatch`), schematic, 3.5 minutes on two cores. records/write_mismatch.toml has since moved to the extracted column core, and that run has not been repeated on it. The sigma is the sample standard deviation.
 
 | Corner | Least (mV) | Mean (mV) | Sigma (mV) | Greatest (mV) | Mean over sigma |
 |---|---|---|---|---|---|
