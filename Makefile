@@ -8,13 +8,13 @@ CORE_CONFIG := signoff/column_core.toml
 PYTHON ?= python3
 STDCELL_LIB = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 STDCELL_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-TOOLS := ngspice yosys iverilog signoff $(PYTHON)
+TOOLS := ngspice yosys iverilog vvp openroad signoff $(PYTHON)
 
 # ngspice and the kit's start-up file read PDK
 export PDK := ihp-sg13g2
 export TMPDIR := /tmp
 
-.PHONY: all tools sequencer test check pending tables clean layout lvs-schematic lvs-klayout
+.PHONY: all tools sequencer logic flow test check pending tables clean layout lvs-schematic lvs-klayout
 
 all: tools sequencer
 	signoff sim $(CONFIG) pattern --corner tt_1v20_27C
@@ -35,6 +35,13 @@ build/sequencer/sequencer.json: rtl/sequencer.sv scripts/synth_sequencer.tcl | t
 build/sequencer/sequencer.sp: build/sequencer/sequencer.json scripts/spice_netlist.py
 	$(PYTHON) scripts/spice_netlist.py build/sequencer/sequencer.json $@ --top sequencer --cells $(STDCELL_SPICE) \
 		--ports "CLK A WE D TM OUT OUTB A_R WLE PRE_N SAE RST WRS D_R TME Q RDY"
+
+# sequencer's Icarus testbench and power-up test, and its OpenROAD flow with timing at both corners
+logic: tools
+	$(PYTHON) scripts/logic_bench.py
+
+flow: tools
+	bash flow/run.sh
 
 # drawn column core, and the kit's KLayout LVS on it
 # The kit's KLayout deck reads devices as M cards, so its schematic is the core's SPICE in

@@ -1,0 +1,28 @@
+# Sequencer timing constraints at 100 MHz
+create_clock -name clk -period 10.0 [get_ports CLK]
+
+# 5 percent on every cell and net delay, early and late
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# Address and mode bits come from the macro's driver registers on the same
+# edge. 2 ns is that driver's clock-to-Q and its wire to the macro. The least
+# is taken as 0 because such a driver can change right after the edge.
+set_input_delay -clock clk -max 2.0 [get_ports {A[*] WE D TM}]
+set_input_delay -clock clk -min 0.0 [get_ports {A[*] WE D TM}]
+
+# OUT and OUTB change once the sense latch resolves. A test firing near the trip
+# point can resolve as late as the falling clock, which ends SAE, so 5 ns.
+set_input_delay -clock clk -max 5.0 [get_ports {OUT OUTB}]
+set_input_delay -clock clk -min 0.0 [get_ports {OUT OUTB}]
+
+# Every control must be settled before the next rising edge starts the next
+# access, and none of them may change before the edge that starts its own.
+set_output_delay -clock clk -max 0.0 [all_outputs]
+set_output_delay -clock clk -min 0.0 [all_outputs]
+
+# The output latch is two cross-coupled NOR gates, a loop that the timer must
+# cut. OpenSTA cuts it at set_gate B to Y whichever arc is disabled here, so we
+# name that arc. OUT then has no timed path to Q. Its path is one NOR gate
+# longer than the timed path from OUTB through set_gate/A.
+set_disable_timing [get_pins set_gate/B]
