@@ -1,10 +1,4 @@
-// Self-checking testbench of the sequencer against a reference model of the access sequence.
-//
-// Every access is checked over its whole clock cycle, just before the next
-// rising edge: which controls pulse, in which order, how wide, and the
-// registered address, data bit, Q and RDY. The column is a stand-in that
-// answers SAE with the bit that the reference memory holds, or in test mode
-// with a bit that the bench chooses.
+// Self-checking testbench of the sequencer against a reference model of its accesses
 `timescale 1ns/1ps
 
 module sequencer_bench;

@@ -1,9 +1,4 @@
-// Power-up test of the sequencer: every output known after the first access.
-//
-// The sequencer has no reset pin, so its registers and every net start
-// unknown, and so do the bench's own inputs for one period. One read and one
-// test firing follow. From the end of the read on, every output bit that is
-// ever X or Z is counted once.
+// Power-up test of the sequencer from all unknown, counting outputs still unknown after the first access
 `timescale 1ns/1ps
 
 module sequencer_reset;

@@ -67,11 +67,13 @@ The same run took 2390 s for both configurations on 8 cores (shared with other s
 
 ## Building and checking
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Yosys (with read_slang), Icarus Verilog, KLayout with its Python module (`$PYTHON_EXE`), Python 3 with the packages of requirements.txt, and `signoff`, the sign-off command installed on the design machines. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the open-items list, signoff/pending, which `make check` prints at the end.
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Yosys (with read_slang), Icarus Verilog, OpenROAD-flow-scripts (`$FLOW_HOME`, with OpenROAD), KLayout with its Python module (`$PYTHON_EXE`), Python 3 with the packages of requirements.txt, and `signoff`, the sign-off command installed on the design machines. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the open-items list, signoff/pending, which `make check` prints at the end.
 
 | Command | What it does |
 |---|---|
 | `make` | checks the tools and the kit, synthesises the sequencer to the kit's cells, and runs the whole column's pattern at the typical corner |
+| `make logic` | the sequencer's self-checking Icarus testbench and power-up test (`failures`, `reset_unknowns`) |
+| `make flow` | the sequencer through the stock OpenROAD flow under build/flow, timed at the kit's slow and fast Liberty corners (`setup_slack_ns`, `hold_slack_ns`, `violations`) |
 | `make layout` | draws the column core with scripts/draw_core.py into build/layout/column_core.gds (never committed) and doc/column_core.png |
 | `make lvs-klayout` | the kit's KLayout LVS deck on the drawn core, which fails on any mismatch |
 | `make check` | the test command: unit tests, the core's layout and KLayout LVS, then `signoff run` on signoff/column_core.toml (DRC, LVS and the core's own row) and on signoff/datasensecolumn.toml, each whole, then each bench's ngspice time and the open items |

@@ -23,3 +23,14 @@ The review repairs of the whole column moved idd_ua as below. These are not atte
 | output latch as two cross-coupled NOR gates in place of the gated latch (in a run without the estimated wire loads of the core) | 154.5 |
 
 A split of the supply at attempt 4, from a scratch copy of the power testbench with one zero-volt source for each kind of standard cell in the sequencer, gave: sequencer 120 uA (output buffers 50, delay cells 24, registers 17, clock buffer 6, gates and latch 23), clamp_bias 23 uA, column core 14 uA, decoder 7 uA. The plan's budget gave the sequencer 60 uA. Its output buffers drive the precharge, pull-down and wordline-enable gates of all sixteen columns, and each kit delay cell draws about 4 uA at 100 MHz. Closing the row needs the sequencer at about 100 uA, which means a delay line with fewer or cheaper stages, or control buffers sized against the gate load of the macro rather than kit buffers. That work is still open.
+
+## flow_violations (at most 0)
+
+All figures are `violations` from `signoff sim signoff/datasensecolumn.toml flow` (the same script as `make flow`), the sum of the routing DRC count, the antenna count, the finish report's slew, capacitance, fanout, setup and hold counts, and the kept cells that the flow changed.
+
+| Attempt | Change | violations |
+|---|---|---|
+| 1 | stock clock tree step, delay cells, latch and drivers kept with the nets between them | none: CTS built trees on every tap net and stopped on a kept delay cell (ODB-0370) |
+| 2 | every cell but the registers kept with the nets it drives, CTS pointed at the CLK port net so that it builds nothing | 1 |
+
+The remaining violation is the fanout of clock_buffer/X, 12 pins against the kit Liberty's default_max_fanout of 8. The flow's repair does not touch clock nets, and a clock tree in front of the registers would delay the mode bits by the tree's depth against the one delay cell of margin that tap_b gives them. Routing DRC and antennas are clean in both attempts. Closing the row needs a second sg13g2_buf_2 on CLK in rtl/sequencer.sv, one for the seven registers and one for the delay chain and the four window gates, which keeps every window and the registers' margin but changes the synthesised netlist that the column's benches simulate and adds a little to the supply current.

@@ -63,3 +63,67 @@ Q comes from two cross-coupled sg13g2_nor2_1 that OUT sets and OUTB clears, foll
 ## Synthesis
 
 `make sequencer` runs scripts/synth_sequencer.tcl in Yosys, which maps the RTL to sg13g2_stdcell with the typical Liberty and writes build/sequencer/sequencer.json. scripts/spice_netlist.py then writes build/sequencer/sequencer.sp, a subcircuit of kit cells with each instance's pins in the order of the kit's SPICE subcircuit and VDD and VSS connected. Its ports are CLK A0..A3 WE D TM OUT OUTB A_R0..A_R3 WLE PRE_N SAE RST WRS D_R TME Q RDY VDD VSS. The registers are sg13g2_dfrbpq_1 with RESET_B tied high through a sg13g2_tiehi. The synthesis log prints the cell count (37 cells and 386 transistors for the file as it stands).
+
+## Testbench
+
+tests/logic/sequencer_bench.sv simulates rtl/sequencer.sv in Icarus Verilog with the kit's own cell models. Those models give every cell zero delay, which would close every window, so each delay cell is annotated from tests/logic/dlygate4sd3_typ.sdf with its typical Liberty delay (0.39 ns rising and 0.40 ns falling at the kit models' 10 ps precision). The other cells keep zero delay, so every window is exactly one tap segment wide. A stand-in for the column (tests/logic/column_standin.sv) answers each rising SAE 0.3 ns later by raising OUT or OUTB and drops both when SAE falls.
+
+The bench keeps a reference model of the access: a memory of 16 bits, the Q that the next read or test firing must give, and the mode decode (test = TM, write = WE and not TM). In a read the stand-in answers with the stored bit, and in a test firing with a bit that the bench chooses. The inputs change 3 ns before each rising edge at 100 MHz, and each access is checked over its whole cycle just before the next edge. A run has 289 accesses: every address written with both values and read back, a scripted sequence that passes through every pair of modes (read after write, write after test, test after read and so on, and one access with TM and WE both high), and 240 random accesses.
+
+| Check | Read | Write | Test mode |
+|---|---|---|---|
+| RST, one pulse | from the edge | from the edge | from the edge |
+| PRE_N, one low pulse | from the edge, released after RST ends | as read | as read |
+| WLE, one pulse | from PRE_N's release | as read | never |
+| WRS, one pulse | never | with WLE | never |
+| SAE, one pulse | from WLE's end, off before the clock falls | never | after TME and PRE_N, off with the falling clock |
+| TME, one pulse | never | never | from RST's end, a delay cell before PRE_N's release |
+| RDY, one low pulse | from the edge to SAE's end | from the edge to WLE's end | from the edge to the falling clock |
+| A_R, D_R | the access's address and bit, settled at the edge | as read | as read |
+| Q | the stored bit at RDY and at the cycle's end, changed only while SAE is high | unchanged | the chosen bit, as read |
+
+"From the edge" means within 0.5 ns of the rising CLK edge, two controls taken from one tap may differ by 0.1 ns, and every pulse must be at least 0.1 ns wide. The bench prints a line for each of the first 50 failed checks and then `failures = N`, counting every one.
+
+tests/logic/sequencer_reset.sv is the power-up test. The sequencer has no reset pin, so its registers, every net and the bench's own inputs start unknown and stay so for one period. A read and then a test firing follow, and from the end of the read every output bit that is ever X or Z is counted once (`reset_unknowns = N`).
+
+scripts/logic_bench.py compiles and runs both and fails on a compile error, an SDF annotation message, a simulator error, or a missing or unreadable count line.
+
+| Figure | Value |
+|---|---|
+| failures | 0 |
+| reset_unknowns | 0 |
+
+Both come from `make logic` and from `signoff sim signoff/datasensecolumn.toml logic`. The planted slip tests/faults/write_strobe_in_test.patch, which decodes WRS from WE alone, gives `failures = 35` on a patched copy (WRS pulses in each test firing that has WE high).
+
+## Place and route
+
+`make flow` runs flow/run.sh, which takes the RTL through the stock OpenROAD-flow-scripts flow of the ihp-sg13g2 platform with flow/config.mk and flow/sequencer.sdc, working under build/flow. Synthesis reads the RTL with slang and maps it with the kit's typical Liberty, and the repair steps use the kit's slow and fast Liberty. Afterwards flow/timing.tcl times the routed block with its extracted parasitics in one OpenROAD session for each corner, and scripts/flow_report.py prints the worse slack of the two and the violation count.
+
+The die is 120 um square with an 80 um core, because the platform's power grid needs about 54 um of core width for its TopMetal1 straps. The cells use about 14 percent of the core.
+
+The flow must keep the phase logic as synthesised, because a resized gate or a buffer on a tap moves a window. flow/keep_drawn.tcl therefore marks every cell except the registers and their tie cells as dont_touch, with every net that such a cell drives, before the floorplan. The buffered clock is the clock tree: the registers and the delay chain must see one edge, because every window that reads a registered bit opens only one delay cell after it, and a tree ahead of the registers would eat that margin. CTS is pointed at the CLK port net, which has nothing on it but clock_buffer, so it builds nothing. The flow adds only seven hold delay cells, one on each of A[3:0], WE, D and TM. flow/run.sh lists every cell before and after the flow and counts each kept cell whose master or nets changed, and each cell with an open supply pin, as a violation.
+
+| Port | Input or output delay | Reason |
+|---|---|---|
+| A[3:0], WE, D, TM | 2.0 ns late, 0 early | the macro driver's clock-to-Q and wire, which may change right after the edge |
+| OUT, OUTB | 5.0 ns late, 0 early | a test firing near the trip point can resolve as late as the falling clock |
+| every output | 0 late, 0 early | each control must settle before the next access starts |
+
+The SDC sets a 5 percent derate on every cell and net delay, early and late. The latch's loop is cut at set_gate B to Y, which is the arc that OpenSTA cuts whichever arc the SDC names, so OUT has no timed path to Q. That path is one NOR gate longer than the timed one from OUTB.
+
+The worst setup path starts at the falling clock and runs down the whole delay chain to SAE. It switches nothing, since tap_d has closed the sense window before tap_f falls, but its arrival shows how long the chain takes to clear before the next rising edge (4.7 ns at the slow corner against the 5 ns low phase).
+
+| Figure | Slow, 1.08 V, 125 C | Fast, 1.32 V, -40 C |
+|---|---|---|
+| worst setup slack | 0.286 ns | 3.010 ns |
+| worst hold slack | 0.145 ns | 0.064 ns |
+
+| Figure | Value |
+|---|---|
+| setup_slack_ns | 0.286 |
+| hold_slack_ns | 0.064 |
+| violations | 1 |
+| cell area | 838.3 um2 (51 cells, 114.3 um2 of them hold delay cells) |
+| die area | 14400 um2 |
+
+These come from `make flow` and from `signoff sim signoff/datasensecolumn.toml flow`. The one violation is the fanout of clock_buffer, which drives 12 pins (the seven registers, the first delay cell and four window gates) against the kit Liberty's limit of 8 (see "Attempts on unmet rows", flow_violations).
