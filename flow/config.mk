@@ -32,11 +32,10 @@ export DONT_BUFFER_PORTS = 1
 # Delay chain, output latch and drivers kept as drawn
 export PRE_FLOORPLAN_TCL = $(PROJECT_DIR)/flow/keep_drawn.tcl
 
-# The drawn clock_buffer is the whole clock tree. The registers and the delay
-# chain must see one edge, because every window that reads a registered bit
-# opens a single delay cell after it, and a tree ahead of the registers would
-# eat that margin. CTS is given the port net, which has only the buffer on it,
-# so it builds nothing.
+# The two drawn clock buffers are the whole clock tree. Every window that
+# reads a registered bit opens a single delay cell after the edge, and a tree
+# ahead of the registers would eat that margin. CTS is given the port net,
+# which has only the first buffer on it, so it builds nothing.
 export CTS_ARGS = -clk_nets CLK
 
 # No decap cells in the fill

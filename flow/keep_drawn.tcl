@@ -3,7 +3,7 @@
 # delays of the drawn delay cells and the gates that combine the taps, so a
 # resized or removed cell or a buffer on a tap moves a window. Inverters on the
 # taps sit in the clock network, and a kept one is not cloned by the clock tree
-# step. The buffered clock stays free, so that its fanout can be repaired.
+# step. The two buffered clocks stay free, so that their fanout can be repaired.
 # The supplies are connected first, because global_connect skips a kept cell.
 add_global_connection -net VDD -pin_pattern {^VDD$} -power
 add_global_connection -net VSS -pin_pattern {^VSS$} -ground
@@ -21,7 +21,7 @@ foreach inst [[ord::get_db_block] getInsts] {
   foreach term [$inst getITerms] {
     set net [$term getNet]
     if { $net != "NULL" && [$term isOutputSignal] && ![$net isSpecial]
-      && [$inst getName] != "clock_buffer" } {
+      && [lsearch -exact {clock_buffer register_clock_buffer} [$inst getName]] < 0 } {
       $net setDoNotTouch 1
       incr kept_nets
     }

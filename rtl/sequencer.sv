@@ -34,14 +34,19 @@ module sequencer #(
     output logic       RDY
 );
 
-    logic clock;
+    logic clock, register_clock;
     logic we_r, d_r, tm_r;
     logic tap_b, tap_c, tap_d, tap_f;
 
-    sg13g2_buf_2 clock_buffer (.A(CLK), .X(clock));
+    // The seven registers hang on a second buffer behind the first, which
+    // keeps each under the cells' fanout limit of 8 and leaves CLK a single
+    // sink, so the flow's clock tree step adds nothing. The registers see the
+    // edge one buffer late, well inside the delay cell before tap_b.
+    sg13g2_buf_2 clock_buffer          (.A(CLK),   .X(clock));
+    sg13g2_buf_2 register_clock_buffer (.A(clock), .X(register_clock));
 
     // Access registers
-    always_ff @(posedge clock) begin
+    always_ff @(posedge register_clock) begin
         A_R  <= A;
         we_r <= WE;
         d_r  <= D;

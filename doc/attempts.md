@@ -32,5 +32,6 @@ All figures are `violations` from `signoff sim signoff/datasensecolumn.toml flow
 |---|---|---|
 | 1 | stock clock tree step, delay cells, latch and drivers kept with the nets between them | none: CTS built trees on every tap net and stopped on a kept delay cell (ODB-0370) |
 | 2 | every cell but the registers kept with the nets it drives, CTS pointed at the CLK port net so that it builds nothing | 1 |
+| 3 | the seven registers on a second sg13g2_buf_2 behind clock_buffer, in rtl/sequencer.sv | 0 |
 
-The remaining violation is the fanout of clock_buffer/X, 12 pins against the kit Liberty's default_max_fanout of 8. The flow's repair does not touch clock nets, and a clock tree in front of the registers would delay the mode bits by the tree's depth against the one delay cell of margin that tap_b gives them. Routing DRC and antennas are clean in both attempts. Closing the row needs a second sg13g2_buf_2 on CLK in rtl/sequencer.sv, one for the seven registers and one for the delay chain and the four window gates, which keeps every window and the registers' margin but changes the synthesised netlist that the column's benches simulate and adds a little to the supply current.
+In attempt 2 the one violation was the fanout of clock_buffer/X, 12 pins against the kit Liberty's default_max_fanout of 8. The flow's repair does not touch clock nets, and a clock tree in front of the registers would delay the mode bits by the tree's depth against the one delay cell of margin that tap_b gives them. Two buffers side by side on CLK gave the clock tree step two sinks, and it stopped on the kept buffers (ODB-0370). In series, CLK keeps a single sink, clock_buffer drives six pins and the new buffer the seven registers, which see the edge one buffer late. Routing DRC and antennas are clean in every attempt. The row is met.

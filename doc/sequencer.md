@@ -101,7 +101,7 @@ Both come from `make logic` and from `signoff sim signoff/datasensecolumn.toml l
 
 The die is 120 um square with an 80 um core, because the platform's power grid needs about 54 um of core width for its TopMetal1 straps. The cells use about 14 percent of the core.
 
-The flow must keep the phase logic as synthesised, because a resized gate or a buffer on a tap moves a window. flow/keep_drawn.tcl therefore marks every cell except the registers and their tie cells as dont_touch, with every net that such a cell drives, before the floorplan. The buffered clock is the clock tree: the registers and the delay chain must see one edge, because every window that reads a registered bit opens only one delay cell after it, and a tree ahead of the registers would eat that margin. CTS is pointed at the CLK port net, which has nothing on it but clock_buffer, so it builds nothing. The flow adds only seven hold delay cells, one on each of A[3:0], WE, D and TM. flow/run.sh lists every cell before and after the flow and counts each kept cell whose master or nets changed, and each cell with an open supply pin, as a violation.
+The flow must keep the phase logic as synthesised, because a resized gate or a buffer on a tap moves a window. flow/keep_drawn.tcl therefore marks every cell except the registers and their tie cells as dont_touch, with every net that such a cell drives, before the floorplan. The two drawn clock buffers are the clock tree. clock_buffer drives the delay chain, the four window gates and register_clock_buffer, which drives the seven registers, so each stays under the Liberty fanout limit of 8. Every window that reads a registered bit opens one delay cell after the edge, and a deeper tree ahead of the registers would eat that margin. CTS is pointed at the CLK port net, which has nothing on it but clock_buffer, so it builds nothing. The flow adds only seven hold delay cells, one on each of A[3:0], WE, D and TM. flow/run.sh lists every cell before and after the flow and counts each kept cell whose master or nets changed, and each cell with an open supply pin, as a violation.
 
 | Port | Input or output delay | Reason |
 |---|---|---|
@@ -115,15 +115,15 @@ The worst setup path starts at the falling clock and runs down the whole delay c
 
 | Figure | Slow, 1.08 V, 125 C | Fast, 1.32 V, -40 C |
 |---|---|---|
-| worst setup slack | 0.286 ns | 3.010 ns |
-| worst hold slack | 0.145 ns | 0.064 ns |
+| worst setup slack | 0.359 ns | 3.043 ns |
+| worst hold slack | 0.139 ns | 0.062 ns |
 
 | Figure | Value |
 |---|---|
-| setup_slack_ns | 0.286 |
-| hold_slack_ns | 0.064 |
-| violations | 1 |
-| cell area | 838.3 um2 (51 cells, 114.3 um2 of them hold delay cells) |
+| setup_slack_ns | 0.359 |
+| hold_slack_ns | 0.062 |
+| violations | 0 |
+| cell area | 847.3 um2 (52 cells, 7 of them hold delay cells) |
 | die area | 14400 um2 |
 
-These come from `make flow` and from `signoff sim signoff/datasensecolumn.toml flow`. The one violation is the fanout of clock_buffer, which drives 12 pins (the seven registers, the first delay cell and four window gates) against the kit Liberty's limit of 8 (see "Attempts on unmet rows", flow_violations).
+These come from `make flow` on the RTL with the two clock buffers in series. The first flow runs, with one clock buffer driving 12 pins, had one fanout violation (doc/attempts.md, flow_violations).
