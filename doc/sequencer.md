@@ -22,7 +22,7 @@ PRE_N, SAE, WLE and TME each have a sg13g2_buf_4, because PRE_N and SAE are shar
 
 ## Tap chain
 
-The clock passes a sg13g2_buf_2 and then the delay cells below. The delay cells and all buffers are instantiated in the RTL, so synthesis keeps them as they are. The number of cells in each segment is a module parameter.
+The clock passes a sg13g2_buf_2 (clock_buffer) and then the delay cells below. The seven registers take their clock from a second sg13g2_buf_2 behind the first, so each buffer drives fewer than the Liberty limit of eight pins. The delay cells and all buffers are instantiated in the RTL, so synthesis keeps them as they are. The number of cells in each segment is a module parameter.
 
 | Tap | Cells from the previous tap | Parameter |
 |---|---|---|
