@@ -1,0 +1,165 @@
+datasensecolumn read column
+============================
+
+datasensecolumn is one read column of a 16-word by 16-bit SRAM macro for IHP SG13G2
+(sg13_lv devices). It holds sixteen 6T bitcells, a write driver, a clamped-bitline sense
+amplifier, the latch-node precharge, and the parts that the macro's sixteen columns share: the
+row decoder, the clamp-voltage generator and the access sequencer in the kit's standard cells.
+Every rising clock edge starts one access, a read, a write, or in test mode one firing of the
+sense amplifier on a differential forced at two pads, so that a tester can find each part's
+amplifier offset.
+
+The read is current-mode. An NMOS common-gate pair holds each bitline near V_BL (0.4 VDD) and
+passes the read cell's current through PMOS isolation devices into the latch nodes SL and SLB,
+which carry about 9 fF each instead of the bitline. Every access starts by pulling both bitlines
+to VSS while the latch nodes are precharged to VDD, and the clamps then lift both bitlines
+together, so the two sides start equal whatever the last access left.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+   * - VDD
+     - 1.08 to 1.32 V
+   * - Junction temperature
+     - -40 to 125 C
+   * - CLK
+     - up to 100 MHz, both phases at least 5 ns
+   * - IBIAS
+     - 10 uA sourced into the pin
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - CLK
+     - in
+     - each rising edge starts an access
+   * - A[3:0]
+     - in
+     - row address, registered at the rising edge
+   * - WE
+     - in
+     - write enable, registered at the rising edge
+   * - D
+     - in
+     - write data of this column, registered at the rising edge
+   * - TM
+     - in
+     - test mode, registered at the rising edge; it wins over WE
+   * - TPA, TPB
+     - analog
+     - test pads, joined to BL and BLB only during a test-mode access
+   * - IBIAS
+     - in
+     - bench current of the clamp-voltage generator
+   * - Q
+     - out
+     - data out, held until the next read or test firing completes
+   * - RDY
+     - out
+     - low from the clock edge until the access has finished
+   * - VDD, VSS
+     - supply
+     - core supply
+   * - WL0 to WL15, VCLAMP, PRE_N, SAE, RST, WRS
+     - out
+     - shared with the macro's other fifteen columns
+   * - D_R
+     - out
+     - registered data bit, standing for the data register of each other column
+
+Inputs must be stable 2 ns after the clock edge at the latest (the input delay of the sequencer's
+timing constraints) and may change right after it.
+
+Access cycle
+------------
+
+The sequencer registers the address and mode bits on the rising edge and sends the clock down a
+chain of six kit delay cells. Each control is a window between two taps of the chain. The times
+below are the typical Liberty delays of one delay cell (0.35 to 0.42 ns); the slow corner stretches
+them by about 1.5.
+
+.. code-block:: text
+
+   CLK     __/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________
+   RST     __/‾‾‾‾‾\_____________________________________________   clock to tap_b
+   PRE_N   ‾‾\___________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾   clock to tap_c
+   WLn     ______________/‾‾‾‾‾‾‾‾‾‾‾\___________________________   tap_c to tap_d (read, write)
+   WRS     ______________/‾‾‾‾‾‾‾‾‾‾‾\___________________________   tap_c to tap_d (write)
+   SAE     __________________________/‾‾‾‾‾‾‾‾‾‾‾\_______________   tap_d to tap_f (read)
+   Q       ================================X=====================   one gate after the latch
+   RDY     ‾‾\_______________________________________/‾‾‾‾‾‾‾‾‾‾‾   low until tap_f
+
+A read raises the addressed wordline from tap_c to tap_d and fires SAE from tap_d to tap_f. Q
+changes once, one gate after the sense latch decides, and holds until the next read. A write
+raises the wordline over the same window with WRS high, and each column pulls down the bitline
+that its own registered bit writes. Test mode raises no wordline: TME joins the pads to the
+bitlines from tap_b to tap_f, SAE fires at tap_d and is held until the clock falls, and RDY rises
+with the falling clock.
+
+.. figure:: read_waveform.png
+
+   A read of 0 from the farthest row after a read of 1, on the extracted core at ss, 1.08 V,
+   -40 C, from the read testbench of the sign-off run named under Performance.
+
+Performance
+-----------
+
+RESULTS_TABLE
+
+Test mode
+---------
+
+In test mode the tester forces a small differential between TPA and TPB around a common level of
+about 0.4 VDD (the testbenches use 1 kOhm and 2 pF at each pad) and clocks one firing per step. Q
+reads 1 when TPA is above TPB by more than the part's trip point. Ramping the differential up from
+-40 mV in steps of 4 mV and back down finds the trip point at each part, and the two ramps agree
+within one step at every corner of the sign-off run (trip_hysteresis_mv of the testmode testbench).
+
+TRIP_TABLE
+
+Supply current
+--------------
+
+SUPPLY_TEXT
+
+Area
+----
+
+AREA_TEXT
+
+Plots
+-----
+
+.. figure:: latch_differential.png
+
+   Latch-node differential after the clock edge for a read of 0 and a read of 1 from the
+   farthest row, extracted core, ss, 1.08 V, -40 C. The sense margin is taken where SAE crosses
+   half of VDD.
+
+.. figure:: read_butterfly.png
+
+   Read butterfly of the bitcell with both bitlines at V_BL and at the level that the restore
+   leaves at wordline rise, at fs, 1.08 V, 125 C, the corner with the least margin.
+
+BER_FIGURE
+
+.. figure:: column_core.png
+
+   The drawn column core on its side, 5.80 um by 117.0 um: the sixteen bitcells on the left, then the write
+   driver, the sense amplifier and the precharge.
+
+Open items
+----------
+
+OPEN_ITEMS
