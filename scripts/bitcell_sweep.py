@@ -8,21 +8,26 @@ I_cell, the DC write margin and the time left in the wordline pulse after a writ
 cell.
 """
 
+import datetime
 import os
-import re
+import shutil
 import subprocess
 import sys
-import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from spice_log import SimulationError, check_run, read_measures
+
 ROOT = Path(__file__).resolve().parent.parent
 OUTPUT = ROOT / "doc" / "bitcell_sweep.md"
+WORKDIR = ROOT / "build" / "bitcell_sweep"
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 NGSPICE_DIR = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice"
 STDCELL_SPICE = PDK_ROOT / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 CLAMP_BIAS = ROOT / "circuits" / "clamp_bias.sp"
+WRITE_DRIVER = ROOT / "circuits" / "write_driver.sp"
+ROW_DECODER = ROOT / "circuits" / "row_decoder.sp"
 
 # signoff corners: name, process, vdd, temperature, passives
 CORNERS = [
@@ -52,11 +57,9 @@ BITLINE_C = "30f"      # bitline of the column
 LATCH_NODE_C = "22f"   # latch node behind each clamp
 RESTORE_LEVEL = 0.45   # bitlines at wordline rise, from the snm bench
 WORDLINE_C = "40f"     # 32 access gates of sixteen columns and wire
-JOBS = 2
-
-
-class SimulationError(RuntimeError):
-    pass
+STROBE_C = "6f"        # WRS, RST and WLE wire across sixteen columns
+UNSELECTED = " ".join(f"nc{row}" for row in range(15))
+JOBS = 1
 
 
 def junctions(width_um):
@@ -86,6 +89,8 @@ def header(process, vdd, temp, passives):
 .lib {NGSPICE_DIR}/models/cornerRES.lib res_{passives}
 .lib {NGSPICE_DIR}/models/cornerCAP.lib cap_{passives}
 .include {CLAMP_BIAS}
+.include {WRITE_DRIVER}
+.include {ROW_DECODER}
 .include {STDCELL_SPICE}
 .temp {temp}
 .param vdd={vdd}
@@ -179,15 +184,38 @@ def write_deck(corner, sizes):
     """A write of 0 into a cell holding 1, timed as in the sequencer's wordline window."""
     _, process, vdd, temp, passives = corner
     return header(process, vdd, temp, passives) + cell_subckt(*sizes) + f"""
-* wordline window tap c to tap d, two sg13g2_dlygate4sd3_1, and the write pull-down in it
+* wordline window tap c to tap d, two sg13g2_dlygate4sd3_1, gated into WLE and WRS as in the sequencer
 VTAP tap_c 0 pwl(0 0 0.2n 0 0.3n {{vdd}})
 XD1 tap_d1 tap_c vdd 0 sg13g2_dlygate4sd3_1
 XD2 tap_d tap_d1 vdd 0 sg13g2_dlygate4sd3_1
-XWIN window tap_d tap_c vdd 0 sg13g2_nor2b_1
-XWLE wl window vdd 0 sg13g2_buf_4
-XPDL pdl window vdd 0 sg13g2_buf_8
+XWIN window_n tap_d tap_c vdd 0 sg13g2_nand2b_1
+XWE wordline_enable 0 window_n vdd 0 sg13g2_nor2_1
+XWS write_strobe window_n 0 vdd 0 sg13g2_nor2_1
+
+* wordline 15 through the row decoder, as in the macro
+* The pull-down's gate lags WRS by the local decode, so a wordline straight from WLE would open
+* earlier against it than the decoder lets it.
+XBWLE wle wordline_enable vdd 0 sg13g2_buf_4
+XCWLE wle 0 cparasitic c={STROBE_C}
+VHI hi 0 {{vdd}}
+XDEC hi hi hi hi wle {UNSELECTED} wl vdd 0 row_decoder
 XCWL wl 0 cparasitic c={WORDLINE_C}
-XPULL bl pdl 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 {junctions(1.5)}
+
+* write driver with D low, so WRS turns on PDL; RST is over before the window
+XBWRS wrs write_strobe vdd 0 sg13g2_buf_2
+XBRST rst 0 vdd 0 sg13g2_buf_2
+XBD d 0 vdd 0 sg13g2_buf_2
+XBTME tme 0 vdd 0 sg13g2_buf_2
+VTPA tpa 0 {{0.4*vdd}}
+VTPB tpb 0 {{0.4*vdd}}
+XWD bl blb rst wrs d tme tpa tpb vdd 0 write_driver
+
+* the other fifteen columns on RST and WRS, as one write driver with m=15 writing the opposite bit
+* Their bitlines and pads sit at VSS, so their pull-downs and test gates carry gate charge only.
+XBDO do vdd vdd 0 sg13g2_buf_2
+XOWD 0 0 rst wrs do 0 0 0 vdd 0 write_driver m=15
+XCWRS wrs 0 cparasitic c={STROBE_C}
+XCRST rst 0 cparasitic c={STROBE_C}
 
 * both bitlines restored before the window; BLB floats on its clamp, whose latch node is at VDD
 XCLAMPL latch vclamp bl 0 sg13_lv_nmos w=2u l=1u ng=1 {junctions(2)}
@@ -197,15 +225,15 @@ CLATCHB latch_b 0 {LATCH_NODE_C}
 CBL bl 0 {BITLINE_C}
 CBLB blb 0 {BITLINE_C}
 XWRITE bl blb wl vdd 0 cell
-EHALF half 0 vdd 0 0.5
 .ic v(xwrite.q)={{vdd}} v(xwrite.qb)=0 v(bl)={RESTORE_LEVEL} v(blb)={RESTORE_LEVEL} v(latch)={{vdd}} v(latch_b)={{vdd}}
 
 .control
 tran 5p 4n
-meas tran wl_rise when v(wl)=v(half) rise=1
-meas tran wl_fall when v(wl)=v(half) fall=1
+meas tran wl_rise when v(wl)={vdd / 2:.4g} rise=1
+meas tran wl_fall when v(wl)={vdd / 2:.4g} fall=1
 meas tran q_end find v(xwrite.q) at=4n
-let flip = -1
+meas tran pdl_peak max v(xwd.pdl) from=0 to=4n
+meas tran pdr_peak max v(xwd.pdr) from=0 to=4n
 meas tran flip when v(xwrite.q)=v(xwrite.qb) cross=1
 .endc
 .end
@@ -215,45 +243,41 @@ meas tran flip when v(xwrite.q)=v(xwrite.qb) cross=1
 def run_ngspice(workdir, name, deck):
     path = workdir / f"{name}.sp"
     path.write_text(deck)
-    (workdir / ".spiceinit").write_text(
-        (NGSPICE_DIR / ".spiceinit").read_text() + "\nset num_threads=1\n")
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, env=env,
-                            capture_output=True, text=True, timeout=300)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, env=env, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (workdir / f"{name}.log").write_text(log)
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice failed on {name}:\n{log[-2000:]}")
+    check_run(result.returncode, log, name)
     return log
 
 
-def value(log, name, required=True):
-    match = re.search(rf"^\s*{name}\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)
-    if not match:
-        if required:
-            raise SimulationError(f"measure {name} missing")
-        return None
-    return float(match.group(1))
+def butterfly(log, tag):
+    values = read_measures(log, ["v_bl", "i_cell", "snm", "crossings", "q_write", "v_trip"], tag)
+    if values["crossings"] < 1:
+        raise SimulationError(f"butterfly of {tag} has no crossing")
+    return values
 
 
 def evaluate(job):
     workdir, index, sizes, corner = job
     tag = f"c{index}_{corner[0]}"
-    read = run_ngspice(workdir, f"read_{tag}", read_deck(corner, sizes))
-    write = run_ngspice(workdir, f"write_{tag}", write_deck(corner, sizes))
-    if value(read, "crossings") < 1:
-        raise SimulationError(f"butterfly of {tag} has no crossing")
-    wl_rise = value(write, "wl_rise")
-    wl_fall = value(write, "wl_fall")
-    flip = value(write, "flip", required=False)
-    written = value(write, "q_end") < 0.1 * corner[2]
-    spare = (wl_fall - flip) * 1e9 if (written and flip is not None and flip > wl_rise) else None
+    read = butterfly(run_ngspice(workdir, f"read_{tag}", read_deck(corner, sizes)), f"read_{tag}")
+    write = read_measures(run_ngspice(workdir, f"write_{tag}", write_deck(corner, sizes)),
+                          ["wl_rise", "wl_fall", "q_end", "pdl_peak", "pdr_peak", "flip"], f"write_{tag}",
+                          optional=("flip",))
+    vdd = corner[2]
+    if write["pdl_peak"] < 0.9 * vdd or write["pdr_peak"] > 0.1 * vdd:
+        raise SimulationError(f"write_{tag}: the write driver's decode did not turn on PDL alone "
+                              f"(PDL peak {write['pdl_peak']:.3f} V, PDR peak {write['pdr_peak']:.3f} V)")
+    flip = write["flip"]
+    written = write["q_end"] < 0.1 * vdd
+    spare = (write["wl_fall"] - flip) * 1e9 if (written and flip is not None and flip > write["wl_rise"]) else None
     return {
-        "v_bl": value(read, "v_bl"),
-        "i_cell": value(read, "i_cell") * 1e6,
-        "snm": value(read, "snm") * 1e3,
-        "write_margin": (value(read, "v_trip") - value(read, "q_write")) * 1e3,
-        "window": (wl_fall - wl_rise) * 1e9,
+        "v_bl": read["v_bl"],
+        "i_cell": read["i_cell"] * 1e6,
+        "snm": read["snm"] * 1e3,
+        "write_margin": (read["v_trip"] - read["q_write"]) * 1e3,
+        "window": (write["wl_fall"] - write["wl_rise"]) * 1e9,
         "spare": spare,
     }
 
@@ -262,33 +286,45 @@ def held_snm(job):
     workdir, fraction, corner = job
     tag = f"hold{round(fraction * 100)}_{corner[0]}"
     log = run_ngspice(workdir, tag, read_deck(corner, CANDIDATES[CHOSEN][1:], fraction))
-    return value(log, "snm") * 1e3
+    return butterfly(log, tag)["snm"] * 1e3
 
 
 def main():
+    shutil.rmtree(WORKDIR, ignore_errors=True)
+    WORKDIR.mkdir(parents=True)
+    (WORKDIR / ".spiceinit").write_text((NGSPICE_DIR / ".spiceinit").read_text() + "\nset num_threads=1\n")
     results = {}
     held = {}
-    with tempfile.TemporaryDirectory(prefix="bitcell_sweep_") as tmp:
-        workdir = Path(tmp)
-        jobs = [(workdir, index, candidate[1:], corner)
-                for index, candidate in enumerate(CANDIDATES) for corner in CORNERS]
-        hold_jobs = [(workdir, fraction, corner) for fraction in HOLD_FRACTIONS for corner in CORNERS]
-        with ThreadPoolExecutor(JOBS) as pool:
-            for job, result in zip(jobs, pool.map(evaluate, jobs)):
-                results[(job[1], job[3][0])] = result
-            for job, result in zip(hold_jobs, pool.map(held_snm, hold_jobs)):
-                held[(job[1], job[2][0])] = result
+    jobs = [(WORKDIR, index, candidate[1:], corner)
+            for index, candidate in enumerate(CANDIDATES) for corner in CORNERS]
+    hold_jobs = [(WORKDIR, fraction, corner) for fraction in HOLD_FRACTIONS for corner in CORNERS]
+    with ThreadPoolExecutor(JOBS) as pool:
+        for job, result in zip(jobs, pool.map(evaluate, jobs)):
+            results[(job[1], job[3][0])] = result
+        for job, result in zip(hold_jobs, pool.map(held_snm, hold_jobs)):
+            held[(job[1], job[2][0])] = result
 
     lines = [
         "# Bitcell sizing sweep",
         "",
-        "Regenerated by `python3 scripts/bitcell_sweep.py`. Each candidate's bitline is held by a copy of "
-        "the column's clamp, biased by the project's clamp_bias, so V_BL is the level at that cell's own "
-        "current. SNM is the read butterfly with both bitlines at that V_BL. The DC write margin is the "
-        "trip point of the unloaded inverter less the level the access pulls Q to with BL at VSS and QB "
-        "at VSS. The write spare is the time from the flip to the fall of a wordline timed by two "
-        "sg13g2_dlygate4sd3_1, with the other bitline restored to "
-        f"{RESTORE_LEVEL} V and floating on its clamp. A dash marks a write that failed.",
+        f"Made on {datetime.date.today().isoformat()} by `python3 scripts/bitcell_sweep.py` (one of the three "
+        "scripts of `make tables`). Each candidate's bitline is held by a copy of the column's clamp, biased "
+        "by the project's clamp_bias, so V_BL is the level at that cell's own current. SNM is the read "
+        "butterfly with both bitlines at that V_BL. The DC write margin is the trip point of the unloaded "
+        "inverter less the level the access pulls Q to with BL at VSS and QB at VSS.",
+        "",
+        "The write spare is the time from the flip to the fall of the wordline, which circuits/row_decoder.sp "
+        "opens for the window of two sg13g2_dlygate4sd3_1, with the other bitline restored to "
+        f"{RESTORE_LEVEL} V and floating on its clamp. A dash marks a write that failed. The write goes "
+        "through circuits/write_driver.sp, the write driver with local decode. WRS comes from the "
+        "sequencer's gates and sg13g2_buf_2 over the wordline window and D is low, so the driver's own "
+        "decode turns on PDL alone, and the other fifteen columns load RST and WRS as one more write "
+        f"driver with m = 15 and {STROBE_C[:-1]} fF of wire on each strobe.",
+        "",
+        "The sweep does not build the column from its blocks. Each bitline is a lumped "
+        f"{BITLINE_C[:-1]} fF, which stands for the column's C_BL with its wire, each latch node a lumped "
+        f"{LATCH_NODE_C[:-1]} fF and the wordline a lumped {WORDLINE_C[:-1]} fF, and the write driver's "
+        "own load on the bitlines comes on top of these. Each storage node carries 0.3 fF of wire.",
         "",
         "Sizes are W/L in um, pull-down L 0.13 um.",
         "",

@@ -1,20 +1,24 @@
 #!/usr/bin/env python3
 """Sizing sweeps of the write driver and the row decoder, written to doc/block_sweeps.md."""
 
+import datetime
 import os
 import re
 import shutil
 import subprocess
 import sys
-import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
+from spice_log import SimulationError, check_run, read_measures
+
 ROOT = Path(__file__).resolve().parent.parent
 CIRCUITS = ROOT / "circuits"
 OUTPUT = ROOT / "doc" / "block_sweeps.md"
+WORKDIR = ROOT / "build" / "block_sweeps"
+BITCELL = WORKDIR / "bitcell.sp"
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 NGSPICE_DIR = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice"
@@ -30,7 +34,7 @@ CORNERS = [
     ("fs_1v08_125C", "fs", 1.08, 125, "typ"),
 ]
 SLOW = CORNERS[1]
-WORKERS = 2
+WORKERS = 1
 
 # test gate NMOS candidates (W um, L um, fingers), each with the 1 um PMOS beside it
 GATE_CANDIDATES = [(2, 0.13, 1), (1, 1, 1), (2, 1, 1), (3, 1, 2), (4, 1, 2), (8, 1, 2)]
@@ -57,9 +61,14 @@ WLE_DELAY = 1.2
 WLE_WIDTH = 1.0
 ACCESS_RATE = 100e6
 
-
-class SimulationError(RuntimeError):
-    pass
+# wire estimates
+# The drawn blocks' schematics carry no wire, so the decks add it here. The column's nets take the
+# drawn core's extracted figures, the shared controls an estimate for sixteen columns.
+BITLINE_WIRE = 12.8e-15
+LATCH_WIRE = 10e-15          # each latch node, the precharge's share included
+LATCH_COUPLING = 1.9e-15     # between SL and SLB
+STORAGE_WIRE = 0.3e-15       # each storage node of a cell
+STROBE_WIRE = 6e-15          # RST, WRS, WLE and PRE_N across the sixteen columns
 
 
 # Helpers
@@ -97,27 +106,11 @@ def run_ngspice(workdir, name, deck):
     path = workdir / f"{name}.sp"
     path.write_text(deck)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, env=env,
-                            capture_output=True, text=True, timeout=1800)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, env=env, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (workdir / f"{name}.log").write_text(log)
-    # a failed measure is reported by measures(), any other error voids the run
-    if result.returncode != 0 or re.search(r"^\s*error(?!: measure)", log, re.IGNORECASE | re.MULTILINE):
-        raise SimulationError(f"ngspice failed on {name}:\n{log[-2000:]}")
+    check_run(result.returncode, log, name)
     return log
-
-
-def measures(log, names, deck_name, optional=()):
-    values = {}
-    for name in names:
-        match = re.search(rf"^\s*{name}\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE | re.IGNORECASE)
-        if match:
-            values[name] = float(match.group(1))
-        elif name in optional:
-            values[name] = None
-        else:
-            raise SimulationError(f"measure {name} missing in {deck_name}")
-    return values
 
 
 def parallel(function, jobs):
@@ -129,12 +122,48 @@ def pwl(points):
     return "pwl(" + " ".join(f"{time:.3f}n {level}" for time, level in points) + ")"
 
 
+def device_size(text, device):
+    """(W, L) in um of one device line of a netlist."""
+    match = re.search(rf"^{device}\s.*?\sw=(\S+?)u\s+l=(\S+?)u\s", text, re.IGNORECASE | re.MULTILINE)
+    if not match:
+        raise SimulationError(f"{device} with W and L in um not found")
+    try:
+        return float(match.group(1)), float(match.group(2))
+    except ValueError:
+        raise SimulationError(f"size of {device} is not a number: w={match.group(1)}u l={match.group(2)}u") from None
+
+
+def other_access_gates(wordline, left, right, suffix=""):
+    """The access gates that the other fifteen columns put on one wordline, as two devices of fifteen fingers."""
+    width, length = device_size((CIRCUITS / "bitcell.sp").read_text(), "XMAL")
+    device = f"sg13_lv_nmos w={15 * width:g}u l={length:g}u ng=15 {junctions(15 * width, 15)}"
+    return [f"XOA{suffix} {left} {wordline} 0 0 {device}", f"XOB{suffix} {right} {wordline} qh 0 {device}"]
+
+
+def femto(value):
+    return f"{value * 1e15:g}f"
+
+
+def write_bitcell():
+    """circuits/bitcell.sp with the storage-node wire, as every deck here includes it."""
+    text = (CIRCUITS / "bitcell.sp").read_text()
+    wire = (f"XCQ Q VSS cparasitic c={femto(STORAGE_WIRE)}\n"
+            f"XCQB QB VSS cparasitic c={femto(STORAGE_WIRE)}\n.ends bitcell")
+    text, count = re.subn(r"^\.ends bitcell\b", wire, text, flags=re.MULTILINE)
+    if count != 1:
+        raise SimulationError("end of the bitcell not found in circuits/bitcell.sp")
+    BITCELL.write_text(text)
+
+
 def column_lines(cells, wordline="0"):
-    """Sixteen bitcells, the bitline wire, sense amplifier and clamp bias of one column."""
+    """Sixteen bitcells, the bitline and latch-node wire, sense amplifier and clamp bias of one column."""
     lines = [f"XCELL{row} bl blb {cells.get(row, wordline)} vdd 0 bitcell" for row in range(16)]
     return lines + [
-        "XCWBL bl 0 cparasitic c=3f",
-        "XCWBLB blb 0 cparasitic c=3f",
+        f"XCWBL bl 0 cparasitic c={femto(BITLINE_WIRE)}",
+        f"XCWBLB blb 0 cparasitic c={femto(BITLINE_WIRE)}",
+        f"XCWSL sl 0 cparasitic c={femto(LATCH_WIRE)}",
+        f"XCWSLB slb 0 cparasitic c={femto(LATCH_WIRE)}",
+        f"XCWSLX sl slb cparasitic c={femto(LATCH_COUPLING)}",
         "IBIAS vdd ibias 10u",
         "XBIAS ibias vclamp vdd 0 clamp_bias",
         "XSA bl blb sl slb vclamp 0 out outb vdd 0 sense_amp",
@@ -142,8 +171,30 @@ def column_lines(cells, wordline="0"):
 
 
 def column_includes(driver_file):
-    return [f".include {CIRCUITS / name}" for name in ("bitcell.sp", "precharge.sp", "sense_amp.sp", "clamp_bias.sp")] + [
-        f".include {driver_file}", f".include {STDCELL}"]
+    return ([f".include {BITCELL}"]
+            + [f".include {CIRCUITS / name}" for name in ("precharge.sp", "sense_amp.sp", "clamp_bias.sp")]
+            + [f".include {driver_file}", f".include {STDCELL}"])
+
+
+def strobe_lines(rst, wrs, data):
+    """RST and WRS through the sequencer's sg13g2_buf_2 drivers, and this column's data bit.
+
+    The other fifteen columns load both strobes as one write_driver instance with m=15, so RST and
+    WRS see their RSTB inverters and write-select NAND gates with the decode behind them. Those
+    columns take the opposite data bit, and their bitlines and pads sit at VSS, so their pull-downs
+    and test gates carry gate charge only.
+    """
+    other = "vdd" if data == "0" else "0"
+    return [
+        f"XBRST rst {rst} vdd 0 sg13g2_buf_2",
+        f"XBWRS wrs {wrs} vdd 0 sg13g2_buf_2",
+        f"XBD d {data} vdd 0 sg13g2_buf_2",
+        f"XBDO do {other} vdd 0 sg13g2_buf_2",
+        "XBTME tme 0 vdd 0 sg13g2_buf_2",
+        f"XCRST rst 0 cparasitic c={femto(STROBE_WIRE)}",
+        f"XCWRS wrs 0 cparasitic c={femto(STROBE_WIRE)}",
+        "XOWD 0 0 rst wrs do 0 0 0 vdd 0 write_driver m=15",
+    ]
 
 
 # Test gates
@@ -176,7 +227,7 @@ def gate_sweep(workdir):
         folder.mkdir()
         shutil.copy(workdir / ".spiceinit", folder)
         log = run_ngspice(folder, "gate", gate_deck(corner))
-        values = measures(log, [f"r{index}" for index in range(len(GATE_CANDIDATES))], "gate")
+        values = read_measures(log, [f"r{index}" for index in range(len(GATE_CANDIDATES))], "gate")
         resistance = [abs(1e-3 / values[f"r{index}"]) for index in range(len(GATE_CANDIDATES))]
         data = np.loadtxt(folder / "clamp.dat")
         gate, current = data[:, 0], data[:, 1]
@@ -203,55 +254,50 @@ def gate_capacitance(workdir):
             ".control", "ac lin 1 100meg 100meg", "let cap = -imag(i(VBL))/(2*pi*1e8)", "echo cap = $&cap", ".endc", ".end",
         ]) + "\n"
         log = run_ngspice(workdir, f"gate_cap_{index}", deck)
-        result.append(measures(log, ["cap"], "gate_cap")["cap"])
+        result.append(read_measures(log, ["cap"], "gate_cap")["cap"])
     return result
 
 
 # Write driver in the column
 
 def driver_variant(workdir, width):
-    """circuits/write_driver.sp with both pull-downs set to the given width."""
+    """circuits/write_driver.sp with both pull-downs, XMPDL and XMPDR, set to the given width."""
     text = (CIRCUITS / "write_driver.sp").read_text()
     device = f"sg13_lv_nmos w={width:g}u l=0.13u ng=2 {junctions(width, 2)}"
     text, count = re.subn(r"^(XMPD[LR] \S+ \S+ \S+ \S+) sg13_lv_nmos .*$", rf"\1 {device}", text, flags=re.MULTILINE)
     if count != 2:
-        raise SimulationError("pull-downs not found in circuits/write_driver.sp")
+        raise SimulationError("pull-downs XMPDL and XMPDR not found in circuits/write_driver.sp")
     path = workdir / f"write_driver_{width:g}.sp"
     path.write_text(text)
     return path
 
 
-def reset_deck(corner, driver_file, width):
-    """Both pull-downs on for the reset window (tap_a and not tap_b), BL from VDD and BLB from V_BL."""
+def reset_deck(corner, driver_file):
+    """RST over the reset window (the clock and not tap_b), BL from VDD and BLB from V_BL."""
     lines = ["* bitline reset", header(corner), *column_includes(driver_file), "VDD vdd 0 {vdd}",
              *column_lines({}),
              "XPRE sl slb pre_n vdd precharge",
-             "XWD bl blb pdl pdr 0 tpa tpb vdd 0 write_driver",
+             "XWD bl blb rst wrs d tme tpa tpb vdd 0 write_driver",
              "VTPA tpa 0 {0.4*vdd}", "VTPB tpb 0 {0.4*vdd}",
-             "* reset window from the sequencer's cells",
+             "* reset and restore windows from the sequencer's cells",
              "VCK ck 0 pwl(0 0 0.2n 0 0.3n {vdd})",
              "XCKB clock ck vdd 0 sg13g2_buf_2",
-             "XTA tapa clock vdd 0 sg13g2_dlygate4sd3_1",
-             "XTB tapb tapa vdd 0 sg13g2_dlygate4sd2_1",
-             "XWIN window_n tapb tapa vdd 0 sg13g2_nand2b_1",
-             "VHI hi 0 {vdd}",
-             "XPL pull_left hi hi window_n vdd 0 sg13g2_o21ai_1",
-             "XPR pull_right hi hi window_n vdd 0 sg13g2_o21ai_1",
-             "XBPL pdl pull_left vdd 0 sg13g2_buf_8",
-             "XBPR pdr pull_right vdd 0 sg13g2_buf_8",
-             "XRN restore tapa vdd 0 sg13g2_inv_1",
-             "XBRN pre_n restore vdd 0 sg13g2_buf_8",
-             "* control wire and the other fifteen columns' pull-downs and precharge",
-             "XCPDL pdl 0 cparasitic c=6f", "XCPDR pdr 0 cparasitic c=6f", "XCPRE pre_n 0 cparasitic c=6f",
-             f"XOPL 0 pdl 0 0 sg13_lv_nmos w={15 * width:g}u l=0.13u ng=30 {junctions(15 * width, 30)}",
-             f"XOPR 0 pdr 0 0 sg13_lv_nmos w={15 * width:g}u l=0.13u ng=30 {junctions(15 * width, 30)}",
+             "XTB tapb clock vdd 0 sg13g2_dlygate4sd3_1",
+             "XTC tapc tapb vdd 0 sg13g2_dlygate4sd3_1",
+             "XRS reset_strobe tapb clock vdd 0 sg13g2_nor2b_1",
+             "XPC precharge_n tapc clock vdd 0 sg13g2_nand2b_1",
+             "XBPRE pre_n precharge_n vdd 0 sg13g2_buf_4",
+             *strobe_lines("reset_strobe", "0", "0"),
+             "* precharge wire and the other fifteen columns' precharge",
+             f"XCPRE pre_n 0 cparasitic c={femto(STROBE_WIRE)}",
              f"XOPN 0 pre_n vdd vdd sg13_lv_pmos w=54u l=0.13u ng=45 {junctions(54, 45)}",
              ".ic v(bl)={vdd} v(blb)={0.4*vdd} v(sl)={vdd} v(slb)={vdd}",
              ".tran 5p 2.5n",
-             ".meas tran pulse trig v(pdl) val={vdd/2} rise=1 targ v(pdl) val={vdd/2} fall=1",
-             ".meas tran reach trig v(pdl) val={vdd/2} rise=1 targ v(bl) val={0.1*vdd} fall=1",
-             ".meas tran vbl find v(bl) when v(pdl)={vdd/2} fall=1",
-             ".meas tran vblb find v(blb) when v(pdl)={vdd/2} fall=1",
+             ".meas tran pulse trig v(xwd.pdl) val={vdd/2} rise=1 targ v(xwd.pdl) val={vdd/2} fall=1",
+             ".meas tran reach trig v(xwd.pdl) val={vdd/2} rise=1 targ v(bl) val={0.1*vdd} fall=1",
+             ".meas tran vbl find v(bl) when v(xwd.pdl)={vdd/2} fall=1",
+             ".meas tran vblb find v(blb) when v(xwd.pdl)={vdd/2} fall=1",
+             ".meas tran skew trig v(xwd.pdl) val={vdd/2} fall=1 targ v(xwd.pdr) val={vdd/2} fall=1",
              ".end"]
     return "\n".join(lines) + "\n"
 
@@ -261,8 +307,8 @@ def reset_sweep(workdir):
 
     def one(corner, width):
         name = f"reset_{corner[0]}_{width:g}".replace(".", "p")
-        log = run_ngspice(workdir, name, reset_deck(corner, files[width], width))
-        return measures(log, ["pulse", "reach", "vbl", "vblb"], name, optional=("reach",))
+        log = run_ngspice(workdir, name, reset_deck(corner, files[width]))
+        return read_measures(log, ["pulse", "reach", "vbl", "vblb", "skew"], name, optional=("reach",))
 
     jobs = [(corner, width) for corner in CORNERS for width in PULL_DOWN_WIDTHS]
     return dict(zip(((corner[0], width) for corner, width in jobs), parallel(one, jobs)))
@@ -274,7 +320,7 @@ BLB_CASES = [("0", "VSS, after a write of the opposite value"),
 
 
 def write_deck(corner, blb_level):
-    """Write 0 into row 15 (Q high) with PDL on through the wordline window and BLB floating."""
+    """Write 0 into row 15 (Q high) with WRS high and D low through the wordline window, BLB floating."""
     rows = {15: "wl15"}
     cells = column_lines(rows, "wloff")
     ics = " ".join(f"v(xcell{row}.q)={{vdd}} v(xcell{row}.qb)=0" for row in range(16))
@@ -283,28 +329,26 @@ def write_deck(corner, blb_level):
              f".include {CIRCUITS / 'row_decoder.sp'}", "VDD vdd 0 {vdd}", "VWLOFF wloff 0 0",
              *cells,
              "XPRE sl slb vdd vdd precharge",
-             "XWD bl blb pdl 0 0 tpa tpb vdd 0 write_driver",
+             "XWD bl blb rst wrs d tme tpa tpb vdd 0 write_driver",
              "VTPA tpa 0 {0.4*vdd}", "VTPB tpb 0 {0.4*vdd}",
-             "* wordline window (tap_c and not tap_d) from the sequencer's cells",
+             "* wordline window (tap_c and not tap_d) from the sequencer's cells, in a write",
              "VCK ck 0 pwl(0 0 0.2n 0 0.3n {vdd})",
              "XCKB clock ck vdd 0 sg13g2_buf_2",
              "XTC tapc clock vdd 0 sg13g2_dlygate4sd3_1",
              "XTD1 tapd1 tapc vdd 0 sg13g2_dlygate4sd3_1",
              "XTD tapd tapd1 vdd 0 sg13g2_dlygate4sd3_1",
              "XWIN window_n tapd tapc vdd 0 sg13g2_nand2b_1",
-             "VHI hi 0 {vdd}",
-             "XPL pull_left hi hi window_n vdd 0 sg13g2_o21ai_1",
-             "XBPL pdl pull_left vdd 0 sg13g2_buf_8",
-             "XCPDL pdl 0 cparasitic c=6f",
-             f"XOPL 0 pdl 0 0 sg13_lv_nmos w=30u l=0.13u ng=30 {junctions(30, 30)}",
-             "XWE wordline_enable window_n vdd 0 sg13g2_inv_1",
+             "XWS write_strobe window_n 0 vdd 0 sg13g2_nor2_1",
+             "XWE wordline_enable 0 window_n vdd 0 sg13g2_nor2_1",
+             "* The deck starts after the reset, so RST stays low and the bitlines start from their .ic levels.",
+             *strobe_lines("0", "write_strobe", "0"),
              "XBWLE wle wordline_enable vdd 0 sg13g2_buf_4",
-             "XCWLE wle 0 cparasitic c=6f",
+             f"XCWLE wle 0 cparasitic c={femto(STROBE_WIRE)}",
+             "VHI hi 0 {vdd}",
              f"XDEC hi hi hi hi wle {others} vdd 0 row_decoder",
              "* the other fifteen columns' access gates on WL15",
-             "VBLO blo 0 {0.4*vdd}",
-             f"XOA blo wl15 0 0 sg13_lv_nmos w=4.5u l=0.16u ng=15 {junctions(4.5, 15)}",
-             f"XOB blo wl15 vdd 0 sg13_lv_nmos w=4.5u l=0.16u ng=15 {junctions(4.5, 15)}",
+             "VBLO blo 0 {0.4*vdd}", "VQH qh 0 {vdd}",
+             *other_access_gates("wl15", "blo", "blo"),
              f".ic {ics} v(bl)={{0.4*vdd}} v(blb)={blb_level} v(sl)={{vdd}} v(slb)={{vdd}}",
              ".tran 5p 3n",
              ".meas tran window trig v(wl15) val={vdd/2} rise=1 targ v(wl15) val={vdd/2} fall=1",
@@ -312,6 +356,7 @@ def write_deck(corner, blb_level):
              ".meas tran q_end find v(xcell15.q) at=2.9n",
              ".meas tran qb_end find v(xcell15.qb) at=2.9n",
              ".meas tran q_other find v(xcell14.q) at=2.9n",
+             ".meas tran pdr_peak max v(xwd.pdr) from=0 to=2.9n",
              ".end"]
     return "\n".join(lines) + "\n"
 
@@ -320,40 +365,42 @@ def write_sweep(workdir):
     def one(corner, index):
         name = f"write_{corner[0]}_{index}"
         log = run_ngspice(workdir, name, write_deck(corner, BLB_CASES[index][0]))
-        return measures(log, ["window", "flip", "q_end", "qb_end", "q_other"], name, optional=("flip",))
+        return read_measures(log, ["window", "flip", "q_end", "qb_end", "q_other", "pdr_peak"], name,
+                        optional=("flip",))
 
     jobs = [(corner, index) for corner in CORNERS for index in range(len(BLB_CASES))]
     return dict(zip(((corner[0], index) for corner, index in jobs), parallel(one, jobs)))
 
 
 def driver_loading(workdir):
-    """Bitline capacitance of the whole column and of the write driver alone (TME, PDL, PDR low), and
+    """Bitline capacitance of the whole column and of the write driver alone (RST, WRS, D and TME low), and
     the off gate's leakage with its pad at VSS and at VDD. The latch nodes are held at VDD, so the clamp
     sits in saturation, and 100 MHz lies above the clamp_bias loop, so VCLAMP is held by its decoupling."""
+    driver = ["XBOFF off 0 vdd 0 sg13g2_buf_2", "XWD bl blb off off off off tpa tpb vdd 0 write_driver"]
     rows = {}
     for corner in CORNERS:
         parts = {
-            "column": [*column_lines({}), "VSL sl 0 {vdd}", "VSLB slb 0 {vdd}",
-                       "XWD bl blb 0 0 0 tpa tpb vdd 0 write_driver"],
-            "driver": ["XWD bl blb 0 0 0 tpa tpb vdd 0 write_driver"],
+            "column": [*column_lines({}), "VSL sl 0 {vdd}", "VSLB slb 0 {vdd}", *driver],
+            "driver": driver,
         }
         caps = {}
         for label, body in parts.items():
-            deck = "\n".join(["* bitline capacitance", header(corner), *column_includes(CIRCUITS / "write_driver.sp"),
+            deck = "\n".join(["* bitline capacitance", header(corner),
+                              *column_includes(CIRCUITS / "write_driver.sp"),
                               "VDD vdd 0 {vdd}", "VTPA tpa 0 {0.4*vdd}", "VTPB tpb 0 {0.4*vdd}",
                               "VBL bl 0 dc {0.4*vdd} ac 1", "VBLB blb 0 {0.4*vdd}", *body,
                               ".control", "ac lin 1 100meg 100meg", "let cap = -imag(i(VBL))/(2*pi*1e8)",
                               "echo cap = $&cap", ".endc", ".end"]) + "\n"
             name = f"cap_{label}_{corner[0]}"
-            caps[label] = measures(run_ngspice(workdir, name, deck), ["cap"], name)["cap"]
+            caps[label] = read_measures(run_ngspice(workdir, name, deck), ["cap"], name)["cap"]
         deck = "\n".join(["* off leakage", header(corner), f".include {CIRCUITS / 'write_driver.sp'}",
+                          f".include {STDCELL}",
                           "VDD vdd 0 {vdd}", "VBL bl 0 {0.4*vdd}", "VBLB blb 0 {0.4*vdd}",
-                          "VTPA tpa 0 0", "VTPB tpb 0 {vdd}",
-                          "XWD bl blb 0 0 0 tpa tpb vdd 0 write_driver",
+                          "VTPA tpa 0 0", "VTPB tpb 0 {vdd}", *driver,
                           ".control", "op", "let low = i(VTPA)", "let high = i(VTPB)",
                           "echo low = $&low", "echo high = $&high", ".endc", ".end"]) + "\n"
         name = f"leak_{corner[0]}"
-        leak = measures(run_ngspice(workdir, name, deck), ["low", "high"], name)
+        leak = read_measures(run_ngspice(workdir, name, deck), ["low", "high"], name)
         rows[corner[0]] = (caps["column"], caps["driver"], leak["low"], leak["high"])
     return rows
 
@@ -387,7 +434,7 @@ def decoder_variant(workdir, label, wle_top, nand_p, nand_n, driver_p, driver_n)
 def decoder_deck(corner, decoder_file, full_array):
     """Decoder with the sequencer's flops on A, a kit buffer on WLE and sixteen columns on every wordline."""
     lines = [f"* row decoder {corner[0]}", header(corner), f".include {decoder_file}",
-             f".include {CIRCUITS / 'bitcell.sp'}", f".include {STDCELL}",
+             f".include {BITCELL}", f".include {STDCELL}",
              "VDD vdd 0 {vdd}", "VDDL vddl 0 {vdd}", "VDEC vdec 0 {vdd}",
              "VBL bl 0 {0.4*vdd}", "VQH qh 0 {vdd}"]
     clock = [(0, "0")]
@@ -419,8 +466,7 @@ def decoder_deck(corner, decoder_file, full_array):
             lines += [f"XC{row}_{column} bl bl wl{row} vdd 0 bitcell" for column in range(1, 16)]
         else:
             # fifteen columns' access gates, one side of each cell on a 0 and the other on a 1
-            lines += [f"XOA{row} bl wl{row} 0 0 sg13_lv_nmos w=4.5u l=0.16u ng=15 {junctions(4.5, 15)}",
-                      f"XOB{row} bl wl{row} qh 0 sg13_lv_nmos w=4.5u l=0.16u ng=15 {junctions(4.5, 15)}"]
+            lines += other_access_gates(f"wl{row}", "bl", "bl", suffix=row)
     end = DECODER_FIRST + len(DECODER_ROWS) * DECODER_PERIOD
     first_pulse = DECODER_FIRST + min(DECODER_PULSES) * DECODER_PERIOD + WLE_DELAY
     lines.append(f".tran 20p {end:.1f}n")
@@ -449,7 +495,7 @@ def decoder_results(log, name):
     names = [f"{kind}{count}" for count in range(1, pulses + 1) for kind in ("on", "off", "edge", "charge")]
     idle = [f"idle{row}" for row in range(16)]
     unselected = [f"unselected{row}" for row in sorted(set(range(16)) - set(DECODER_PULSES.values()))]
-    values = measures(log, names + idle + unselected + ["address"], name)
+    values = read_measures(log, names + idle + unselected + ["address"], name)
     # the pulse after a change of all four address bits, and the last one, on an unchanged address
     return {
         "on": max(values[f"on{count}"] for count in range(1, pulses + 1)),
@@ -482,15 +528,14 @@ def decoder_sweep(workdir):
 
 def wordline_capacitance(workdir):
     """Small-signal capacitance of one wordline with its sixteen columns and wire, at ss and mid-rail."""
-    deck = "\n".join(["* wordline capacitance", header(SLOW), f".include {CIRCUITS / 'bitcell.sp'}",
+    deck = "\n".join(["* wordline capacitance", header(SLOW), f".include {BITCELL}",
                       "VDD vdd 0 {vdd}", "VBL bl 0 {0.4*vdd}", "VQH qh 0 {vdd}", "VWL wl 0 dc {vdd/2} ac 1",
                       "XC bl bl wl vdd 0 bitcell",
-                      f"XOA bl wl 0 0 sg13_lv_nmos w=4.5u l=0.16u ng=15 {junctions(4.5, 15)}",
-                      f"XOB bl wl qh 0 sg13_lv_nmos w=4.5u l=0.16u ng=15 {junctions(4.5, 15)}",
+                      *other_access_gates("wl", "bl", "bl"),
                       "XCW wl 0 cparasitic c=9f",
                       ".control", "ac lin 1 100meg 100meg", "let cap = -imag(i(VWL))/(2*pi*1e8)",
                       "echo cap = $&cap", ".endc", ".end"]) + "\n"
-    return measures(run_ngspice(workdir, "wordline_cap", deck), ["cap"], "wordline_cap")["cap"]
+    return read_measures(run_ngspice(workdir, "wordline_cap", deck), ["cap"], "wordline_cap")["cap"]
 
 
 def gate_capacitance_per_um(workdir):
@@ -503,7 +548,7 @@ def gate_capacitance_per_um(workdir):
                               ".control", "ac lin 1 100meg 100meg", "let cap = -imag(i(VG))/(2*pi*1e8)",
                               "echo cap = $&cap", ".endc", ".end"]) + "\n"
             name = f"gate_{polarity}_{state}"
-            result[(polarity, state)] = measures(run_ngspice(workdir, name, deck), ["cap"], name)["cap"] / 10
+            result[(polarity, state)] = read_measures(run_ngspice(workdir, name, deck), ["cap"], name)["cap"] / 10
     return result
 
 
@@ -515,10 +560,28 @@ def ps(value):
 
 def write_report(gate, gate_caps, reset, write, loading, decoder, wordline_cap, gate_per_um):
     out = ["# Block sweeps\n",
-           "These tables size the write driver and the row decoder. They are regenerated by "
-           "`python3 scripts/block_sweeps.py` from the SG13G2 low-voltage MOS models and the kit's standard "
-           "cells, at the five signoff corners with their passives, and they simulate the circuits in "
-           "circuits/ as they stand. Every device carries the kit's junction geometry for its finger count.\n"]
+           "These tables size the write driver and the row decoder. They were made on "
+           f"{datetime.date.today().isoformat()} by `python3 scripts/block_sweeps.py` (one of the three "
+           "scripts of `make tables`) from the SG13G2 low-voltage MOS models and the kit's standard cells, at "
+           "the five signoff corners with their passives, and they simulate the circuits in circuits/ as they "
+           "stand. Every device carries the kit's junction geometry for its finger count.\n",
+           "The write driver is the one with local decode. It makes its own pull-down gates PDL and PDR from "
+           "the shared strobes RST and WRS and the column's data bit D, so the testbenches drive RST and WRS "
+           "through sg13g2_buf_2 as the sequencer does and probe PDL and PDR inside the block (xwd.pdl and "
+           "xwd.pdr). The other fifteen columns load both strobes as one more write driver with m = 15, "
+           "which carries their RST inverters and write-select NAND gates with the decode behind them. Their "
+           "data bit is the opposite of this column's, and their bitlines sit at VSS, so their pull-downs "
+           "add gate charge only.\n",
+           "The drawn blocks' schematics carry no wire, so the testbenches add their own estimates. Those on "
+           "the column's nets are the figures of the drawn core's extraction. Those on the shared controls "
+           "stand for the wire across sixteen columns, which is not drawn yet.\n",
+           "| Net | Wire to VSS (fF) |",
+           "|---|---|",
+           f"| BL, BLB | {BITLINE_WIRE * 1e15:g} each |",
+           f"| SL, SLB | {LATCH_WIRE * 1e15:g} each, and {LATCH_COUPLING * 1e15:g} from SL to SLB |",
+           f"| Q, QB of every cell | {STORAGE_WIRE * 1e15:g} each |",
+           f"| RST, WRS, WLE, PRE_N | {STROBE_WIRE * 1e15:g} each |",
+           ""]
 
     out.append("## Test gate resistance against the clamp\n")
     out.append("Small-signal resistance of one test gate with both ends at 0.4 VDD and TME high, for NMOS "
@@ -542,39 +605,47 @@ def write_report(gate, gate_caps, reset, write, loading, decoder, wordline_cap, 
                f"the clamp's 1/gm at 12 uA or less at every corner.\n")
 
     out.append("## Bitline reset against pull-down width\n")
-    out.append("The column (sixteen cells, bitline wire, sense amplifier, precharge, clamp_bias on 10 uA) with "
-               "circuits/write_driver.sp at each pull-down width. The reset window is made as in the sequencer, "
-               "tap_a and not tap_b of one sg13g2_dlygate4sd2_1, through sg13g2_buf_8 into PDL and PDR, "
-               "which also carry the other fifteen columns' pull-downs. PRE_N falls with tap_a, so the clamp "
-               "feeds the bitline during the reset. BL starts at VDD and BLB at 0.4 VDD. Pulse is PDL's width "
-               "at 50%, reach is the time from PDL at 50% to BL at 10% of VDD, and the levels are taken as PDL "
-               "falls through 50%.\n")
-    out.append("| Corner | W (um) | Pulse (ps) | Reach (ps) | BL at end (mV) | BLB at end (mV) |")
-    out.append("|---|---|---|---|---|---|")
+    out.append("The column (sixteen cells, sense amplifier, precharge, clamp_bias on 10 uA, with the wire above) "
+               "with circuits/write_driver.sp, its pull-downs XMPDL and XMPDR set to each width. RST is the "
+               "sequencer's reset window, the buffered clock and not tap_b of one sg13g2_dlygate4sd3_1 in a "
+               "sg13g2_nor2b_1, through sg13g2_buf_2. WRS is held low through its own buffer. PRE_N falls with "
+               "the clock through sg13g2_buf_4, so the clamp feeds the bitline during the reset. BL starts at "
+               "VDD and BLB at 0.4 VDD. Pulse is the width of PDL at 50%, reach is the time from PDL at 50% to "
+               "BL at 10% of VDD, and the levels are taken as PDL falls through 50%. Skew is the time from "
+               "PDL's fall to PDR's fall, both at 50%.\n")
+    out.append("| Corner | W (um) | Pulse (ps) | Reach (ps) | BL at end (mV) | BLB at end (mV) | Skew (ps) |")
+    out.append("|---|---|---|---|---|---|---|")
     for name in names:
         for width in PULL_DOWN_WIDTHS:
             row = reset[(name, width)]
             out.append(f"| {name} | {width:g} | {ps(row['pulse'])} | {ps(row['reach'])} | "
-                       f"{row['vbl'] * 1e3:.0f} | {row['vblb'] * 1e3:.0f} |")
+                       f"{row['vbl'] * 1e3:.0f} | {row['vblb'] * 1e3:.0f} | {row['skew'] * 1e12:.1f} |")
     out.append("")
 
     out.append("## Write\n")
     out.append("The same column with circuits/write_driver.sp and circuits/row_decoder.sp. Every cell holds Q "
-               "high, and row 15 is written low through PDL over the wordline window (tap_c and not tap_d, two "
-               "sg13g2_dlygate4sd3_1), with WL15 driven by the decoder from a sg13g2_buf_4 on WLE and loaded by "
-               "the other fifteen columns' access gates. BLB floats from the level it starts at. Flip is the time "
-               "from WL15 at 50% to QB at 50%. The final levels are read 1 ns after the wordline has closed.\n")
-    out.append("| Corner | BLB at the start | Window (ps) | Flip (ps) | Q (mV) | QB (mV) | Q of row 14 (mV) |")
-    out.append("|---|---|---|---|---|---|---|")
+               "high, and row 15 is written low over the wordline window (tap_c and not tap_d, two "
+               "sg13g2_dlygate4sd3_1). WRS is high over the window and D is low, so the write driver's decode "
+               "turns on PDL alone. The testbench starts after the reset, so RST stays low and the bitlines "
+               "start from their set levels. WL15 is driven by the decoder from a sg13g2_buf_4 on WLE and "
+               "loaded by the other fifteen columns' access gates, sized as in circuits/bitcell.sp. BLB floats "
+               "from the level it starts at. Flip is the time from WL15 at 50% to QB at 50%. The final levels "
+               "are read at 2.9 ns, after the wordline has closed, and PDR peak is the highest level on PDR, "
+               "which must stay off in a write of 0.\n")
+    out.append("| Corner | BLB at the start | Window (ps) | Flip (ps) | Q (mV) | QB (mV) | Q of row 14 (mV) "
+               "| PDR peak (mV) |")
+    out.append("|---|---|---|---|---|---|---|---|")
     for name in names:
         for index, (_, description) in enumerate(BLB_CASES):
             row = write[(name, index)]
             out.append(f"| {name} | {description} | {ps(row['window'])} | {ps(row['flip'])} | "
-                       f"{row['q_end'] * 1e3:.0f} | {row['qb_end'] * 1e3:.0f} | {row['q_other'] * 1e3:.0f} |")
+                       f"{row['q_end'] * 1e3:.0f} | {row['qb_end'] * 1e3:.0f} | {row['q_other'] * 1e3:.0f} | "
+                       f"{row['pdr_peak'] * 1e3:.0f} |")
     out.append("")
 
     out.append("## Bitline loading by the write driver\n")
-    out.append("Small-signal capacitance at 100 MHz and 0.4 VDD on BL with TME, PDL and PDR low and the pads at 0.4 VDD, "
+    out.append("Small-signal capacitance at 100 MHz and 0.4 VDD on BL with RST, WRS, D and TME low, so that PDL and "
+               "PDR are low, and the pads at 0.4 VDD, "
                "for the whole column of the reset table with its latch nodes held at VDD, and for circuits/write_driver.sp alone. At 100 MHz the clamp_bias loop no longer holds VCLAMP, and its decoupling does, as during a read. The leakage is "
                "what flows from BL to an off test gate whose pad sits at VSS, and from a pad at VDD into BLB.\n")
     out.append("| Corner | Column C_BL (fF) | Write driver (fF) | Leakage, pad at VSS (nA) | Leakage, pad at VDD (nA) |")
@@ -633,20 +704,21 @@ def main():
     if not (MODELS / "cornerMOSlv.lib").is_file() or not STDCELL.is_file():
         print(f"the SG13G2 kit is not under {PDK_ROOT}", file=sys.stderr)
         return 1
+    shutil.rmtree(WORKDIR, ignore_errors=True)
+    WORKDIR.mkdir(parents=True)
+    shutil.copy(NGSPICE_DIR / ".spiceinit", WORKDIR / ".spiceinit")
+    with open(WORKDIR / ".spiceinit", "a") as init:
+        init.write("\nset num_threads=1\n")
     try:
-        with tempfile.TemporaryDirectory(prefix="block_sweeps_") as folder:
-            workdir = Path(folder)
-            shutil.copy(NGSPICE_DIR / ".spiceinit", workdir / ".spiceinit")
-            with open(workdir / ".spiceinit", "a") as init:
-                init.write("\nset num_threads=1\n")
-            gate = gate_sweep(workdir)
-            gate_caps = gate_capacitance(workdir)
-            reset = reset_sweep(workdir)
-            write = write_sweep(workdir)
-            loading = driver_loading(workdir)
-            wordline_cap = wordline_capacitance(workdir)
-            gate_per_um = gate_capacitance_per_um(workdir)
-            decoder = decoder_sweep(workdir)
+        write_bitcell()
+        gate = gate_sweep(WORKDIR)
+        gate_caps = gate_capacitance(WORKDIR)
+        reset = reset_sweep(WORKDIR)
+        write = write_sweep(WORKDIR)
+        loading = driver_loading(WORKDIR)
+        wordline_cap = wordline_capacitance(WORKDIR)
+        gate_per_um = gate_capacitance_per_um(WORKDIR)
+        decoder = decoder_sweep(WORKDIR)
     except SimulationError as error:
         print(error, file=sys.stderr)
         return 1
