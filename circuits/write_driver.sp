@@ -47,8 +47,4 @@ XMTPB BLB TMEB TPB VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 XMIN TMEB TME VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMIP TMEB TME VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* local wire
-XCTMEB TMEB VSS cparasitic c=1f
-XCPDL PDL VSS cparasitic c=1f
-XCPDR PDR VSS cparasitic c=1f
 .ends write_driver
