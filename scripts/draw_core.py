@@ -802,7 +802,8 @@ def latch_quad(block, names, top, supply_y):
     width, height = activ_size(kind, w / 2, l, ng)
     pitch = width - 0.30
     x0 = CENTER - (width + pitch) / 2
-    rows = (top - height, top - 2 * height - 0.6)
+    # Short parts (under 0.4 um) get a wider gap between the rows, for the top row's SLB drop below.
+    rows = (top - height, top - 2 * height - max(0.6, 1.0 - height))
     order = ((names[0], names[1]), (names[1], names[0]))
     above, below1, below2 = top + 0.35, rows[1] - 0.3, rows[1] - 0.8
     source = []
@@ -819,8 +820,13 @@ def latch_quad(block, names, top, supply_y):
             block.stack("Metal1", "Metal3", center(s0)[0], top - 0.15, pad={"Metal2": (0.72, 0.2), "Metal3": (0.29, 0.2)})
             stub(block, "Metal3", center(s0)[0], SL_X, top - 0.15)
             block.via("Metal2", SL_X, top - 0.15, bottom_pad=False, top_pad=False)
-            block.stack("Metal1", "Metal2", center(s2)[0], row_y + 0.15, pad=(0.29, 0.2))
-            stub(block, "Metal2", center(s2)[0], SLB_X, row_y + 0.15)
+            # SLB's drain stub keeps 0.21 um below the SL pad; on a short part it leaves the strip
+            # through a Metal1 extension into the gap between the rows.
+            drop = min(row_y + 0.15, top - 0.56)
+            if drop - 0.155 < s2[1]:
+                block.rect("Metal1", s2[0], drop - 0.155, s2[2], s2[1])
+            block.stack("Metal1", "Metal2", center(s2)[0], drop, pad=(0.29, 0.2))
+            stub(block, "Metal2", center(s2)[0], SLB_X, drop)
             # gates above: A's gate (SLB) to the left column, B's (SL) to the right
             for gate, net_x, shift in ((gates[0], SLB_X, -0.05), (gates[1], SL_X, 0.05)):
                 gx = (gate[0] + gate[2]) / 2 + shift
