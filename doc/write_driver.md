@@ -27,7 +27,7 @@ The block also holds the test transmission gates from TPA to BL and from TPB to 
 
 | Devices | Size | Reason |
 |---|---|---|
-| XMPDL, XMPDR | NMOS W = 1.5 um, L = 0.13 um, two fingers | reaches 10% of VDD from VDD within the first half of the reset pulse at every corner, with the least gate load on PDL and PDR |
+| XMPDL, XMPDR | NMOS W = 1.5 um, L = 0.13 um, two fingers | reaches 10% of VDD from VDD within the reset pulse at every corner (164 ps of 263 ps at ss), with the least gate load on PDL and PDR |
 | XMTNA, XMTNB | NMOS W = 3 um, L = 1 um, two fingers | long channel for its lower threshold, 2.2 to 3.5 kOhm at 0.4 VDD, at most 0.36 of the clamp's 1/gm at 12 uA |
 | XMTPA, XMTPB | PMOS W = 1 um, L = 0.13 um | passes the top of the pad range, where the NMOS turns off |
 | XMIN, XMIP | NMOS 0.5 um, PMOS 1 um | TMEB for the two PMOS gates |
@@ -39,19 +39,19 @@ Each bitline connects to the shared middle drain of its two-finger devices, whic
 
 ## Reset
 
-PRE_N falls with the clock, so the latch nodes are precharged during the reset and the clamp, with its gate at VCLAMP, feeds current into the bitline that the pull-down is discharging. The bitline therefore settles where the pull-down sinks the clamp's current instead of at VSS. With 2 um this is 34 mV at ff and 86 mV at sf. What the read needs is that both sides end at the same level, and with BL starting at VDD and BLB at V_BL they end within 10 mV at ss and within 3 mV at the other corners.
+PRE_N falls with the clock, so the latch nodes are precharged during the reset and the clamp, with its gate at VCLAMP, feeds current into the bitline that the pull-down is discharging. The bitline therefore settles where the pull-down sinks the clamp's current instead of at VSS. What the read needs is that both sides end at the same level whatever they started from.
 
-We swept the pull-down from 1 um to 3 um in the column, with the reset window of the first sequencer, one sg13g2_dlygate4sd2_1 through a sg13g2_buf_8 (the table below and doc/block_sweeps.md). With that 0.2 ns window 1 um did not reach 10% of VDD at the cold corners, 1.5 um left 13 mV between the sides at ss, and 2 um was chosen. In the whole column that window proved too short to pass the buffers at all (doc/design_notes.md), and the reset is now one sg13g2_dlygate4sd3_1 long, about twice as long. The pull-downs were then cut to 1.5 um, because their gates in all sixteen columns were a large part of the supply current. The read and pattern testbenches at every corner carry this size; the sweep was not run again with the longer window.
+The pull-down was first sized at 2 um against the first sequencer's 0.2 ns reset window. That window proved too short to pass the buffers at all (doc/design_notes.md), and the reset is now one sg13g2_dlygate4sd3_1 long. The pull-downs were then cut to 1.5 um, because their gates in all sixteen columns were a large part of the supply current. The sweep of doc/block_sweeps.md, run again with the local decode, RST through sg13g2_buf_2 and the other fifteen columns on the strobes, gives for 1.5 um:
 
 | Corner | PDL pulse (ps) | BL to 10% of VDD (ps) | BL, BLB at the end (mV) |
 |---|---|---|---|
-| tt_1v20_27C | 162 | 73 | 56, 55 |
-| ss_1v08_m40C | 232 | 118 | 76, 66 |
-| ff_1v32_125C | 131 | 56 | 34, 34 |
-| sf_1v08_m40C | 188 | 97 | 86, 83 |
-| fs_1v08_125C | 206 | 91 | 39, 39 |
+| tt_1v20_27C | 264 | 95 | 89, 88 |
+| ss_1v08_m40C | 263 | 164 | 118, 97 |
+| ff_1v32_125C | 277 | 73 | 68, 68 |
+| sf_1v08_m40C | 281 | 138 | 115, 111 |
+| fs_1v08_125C | 363 | 119 | 71, 70 |
 
-The pulse is PDL's width at 50%, and the time runs from PDL at 50%. The end levels are taken as PDL falls through 50%.
+BL starts at VDD and BLB at 0.4 VDD, the hardest case. The pulse is PDL's width at 50%, and the time runs from PDL at 50%. The end levels are taken as PDL falls through 50%. At ss the two sides end 21 mV apart from these starting levels, which the restore then closes, since both clamps lift their bitlines from there (the read bench's dv_balance_mv, a few mV at every corner, is the figure that matters).
 
 ### Reset through the local decode
 
