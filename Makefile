@@ -84,6 +84,11 @@ tables: tools
 clean:
 	rm -rf build
 
+# the read model's bit-error probability against sense timing, kept out of CI
+.PHONY: model-ber
+model-ber: tools sequencer layout
+	$(PYTHON) model/ber.py
+
 # recorded runs kept out of CI, each on its own configuration in records/
 .PHONY: write-mismatch trip-spread crossings
 

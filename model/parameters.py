@@ -1,0 +1,60 @@
+"""Parameter record of the read model for one read value at one corner."""
+
+import math
+from dataclasses import dataclass, fields
+
+
+class ParameterError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Parameters:
+    vdd: float          # V
+    temp: float         # C
+    i_cell: float       # A, cell current at the clamp's bitline level
+    i_tail: float       # A, read clamp's restore tail at the wordline's 50% point
+    n: float            # clamp's effective slope factor between I_tail and I_cell
+    g_m: float          # S, read clamp at I_cell
+    c_sl: float         # F, latch node, differential mode
+    c_bl: float         # F, bitline
+    v_bl: float         # V, bitline at I_cell
+    v_dsat: float       # V, read clamp's saturation voltage at I_cell
+    tau_latch: float    # s
+    sigma_off: float    # V, latch offset sigma at the latch nodes
+    v_n: float          # V, latch noise (estimate)
+    offset: float       # V, latch's systematic offset against this read
+
+    # may be zero or negative
+    SIGNED = ("temp", "offset")
+
+    @classmethod
+    def names(cls):
+        return [field.name for field in fields(cls)]
+
+    @classmethod
+    def from_mapping(cls, values, read=None):
+        """Parameters from {name: value}, where a per-read name carries the suffix _0 or _1 if read is given."""
+        taken = {}
+        for name in cls.names():
+            key = name
+            if read is not None and f"{name}_{read}" in values:
+                key = f"{name}_{read}"
+            if key not in values:
+                wanted = f"{name}_{read} or {name}" if read is not None else name
+                raise ParameterError(f"model parameter {wanted} is missing")
+            raw = values[key]
+            if isinstance(raw, bool):
+                raise ParameterError(f"model parameter {key} is not a number: {raw!r}")
+            try:
+                value = float(raw)
+            except (TypeError, ValueError):
+                raise ParameterError(f"model parameter {key} is not a number: {raw!r}") from None
+            if not math.isfinite(value):
+                raise ParameterError(f"model parameter {key} is not finite: {raw!r}")
+            if name not in cls.SIGNED and value <= 0:
+                raise ParameterError(f"model parameter {key} must be positive, got {value:g}")
+            taken[name] = value
+        if taken["i_tail"] >= taken["i_cell"]:
+            raise ParameterError(f"model parameter i_tail ({taken['i_tail']:g} A) must be below i_cell ({taken['i_cell']:g} A)")
+        return cls(**taken)

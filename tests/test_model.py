@@ -1,0 +1,215 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from model import bench, read_model, spice  # noqa: E402
+from model import equations as eq  # noqa: E402
+from model.netlist import Core, NetlistError, spice_number  # noqa: E402
+from model.parameters import ParameterError, Parameters  # noqa: E402
+
+GOOD = {
+    "vdd": 1.2, "temp": 27.0, "i_cell": 10e-6, "i_tail": 1e-6, "n": 1.5, "g_m": 100e-6,
+    "c_sl": 20e-15, "c_bl": 20e-15, "v_bl": 0.4, "v_dsat": 0.2, "tau_latch": 0.1e-9,
+    "sigma_off": 3e-3, "v_n": 4e-3, "offset": 0.0,
+}
+
+
+# Equations, each against a hand calculation
+def test_thermal_voltage():
+    assert eq.thermal_voltage(27) == pytest.approx(1.380649e-23 * 300.15 / 1.602176634e-19)
+    assert eq.thermal_voltage(27) == pytest.approx(0.025865, abs=1e-6)
+
+
+def test_dead_time():
+    # 20 fF * 1.5 * 25 mV * ln(10) / 10 uA
+    assert eq.dead_time(20e-15, 1.5, 0.025, 10e-6, 1e-6) == pytest.approx(1.72694e-10, rel=1e-5)
+
+
+def test_clamp_time_constant():
+    assert eq.clamp_time_constant(20e-15, 100e-6) == pytest.approx(2e-10)
+
+
+def test_latch_differential():
+    # t' = 0.4 ns; 0.4 ns - 0.2 ns * (1 - exp(-2)) = 0.227067 ns; times 10 uA / 20 fF
+    assert eq.latch_differential(0.5e-9, 10e-6, 20e-15, 0.1e-9, 0.2e-9, 1.0) == pytest.approx(0.1135335, rel=1e-6)
+
+
+def test_latch_differential_is_zero_in_the_dead_time():
+    assert eq.latch_differential(0.05e-9, 10e-6, 20e-15, 0.1e-9, 0.2e-9, 1.0) == 0
+
+
+def test_latch_differential_clips():
+    assert eq.latch_differential(0.5e-9, 10e-6, 20e-15, 0.1e-9, 0.2e-9, 0.05) == pytest.approx(0.05)
+
+
+def test_clip_level():
+    assert eq.clip_level(1.2, 0.4, 0.2) == pytest.approx(0.6)
+
+
+def test_error_probability():
+    # 10 mV over a 5 mV sigma (3 mV and 4 mV together) is 2 sigma
+    assert eq.error_probability(0.01, 3e-3, 4e-3) == pytest.approx(0.0227501, rel=1e-5)
+    assert eq.error_probability(0.01, 3e-3, 4e-3, offset=0.005) == pytest.approx(0.158655, rel=1e-5)
+
+
+def test_resolve_time():
+    assert eq.resolve_time(0.1e-9, 1.2, 0.06) == pytest.approx(0.1e-9 * math.log(10))
+
+
+def test_slope_factor():
+    assert eq.slope_factor(0.1, 0.025, 10e-6, 1e-6) == pytest.approx(0.1 / (0.025 * math.log(10)))
+
+
+def test_error_pct():
+    assert eq.error_pct(110.0, 100.0) == pytest.approx(10.0)
+    assert eq.error_pct(90.0, 100.0) == pytest.approx(10.0)
+
+
+def test_read_model_chains_the_equations():
+    p = Parameters.from_mapping(GOOD)
+    t0 = eq.dead_time(20e-15, 1.5, eq.thermal_voltage(27), 10e-6, 1e-6)
+    expected = eq.latch_differential(0.6e-9, 10e-6, 20e-15, t0, 0.2e-9, 0.6)
+    assert read_model.differential(p, 0.6e-9) == pytest.approx(expected)
+    assert read_model.error_probability(p, 0.6e-9) == pytest.approx(eq.error_probability(expected, 3e-3, 4e-3))
+
+
+# Worst of two reads, picked by value
+@pytest.mark.parametrize("errors", [(3.0, 7.0), (7.0, 3.0)])
+def test_worst_takes_the_larger_value_in_either_order(errors):
+    cases = [{"read": read, "error": error} for read, error in enumerate(errors)]
+    picked = eq.worst(cases, key=lambda case: case["error"])
+    assert picked["error"] == 7.0
+    assert picked["read"] == errors.index(7.0)
+
+
+@pytest.mark.parametrize("columns", [(0.100, 0.120), (0.120, 0.100)])
+def test_bench_reports_the_worse_read(columns):
+    records = {read: Parameters.from_mapping(GOOD) for read in (0, 1)}
+    model = float(read_model.differential(records[0], 0.6e-9))
+    column = {f"t_sense_{read}": 0.6e-9 for read in (0, 1)}
+    column |= {f"dv_column_{read}": model * factor for read, factor in enumerate(columns[i] / 0.1 for i in (0, 1))}
+    cases = bench.compare(records, column)
+    lines = bench.report(records, cases, {"latch_offset": 0.0, "trip_pad": 0.0, "pad_to_latch": 2.0})
+    figures = dict(line.split(" = ") for line in lines)
+    expected = max(eq.error_pct(model, model * factor / 0.1) for factor in columns)
+    assert float(figures["dv_error_pct"]) == pytest.approx(expected, rel=1e-4)
+    assert int(figures["dv_error_read"]) == columns.index(0.120)
+
+
+# Parameter record
+def test_parameters_accept_a_full_record():
+    p = Parameters.from_mapping(GOOD)
+    assert p.i_cell == 10e-6 and p.offset == 0.0
+
+
+def test_parameters_take_a_read_suffix():
+    values = dict(GOOD, i_cell_1=12e-6)
+    assert Parameters.from_mapping(values, read=1).i_cell == 12e-6
+    assert Parameters.from_mapping(values, read=0).i_cell == 10e-6
+
+
+@pytest.mark.parametrize("name", sorted(GOOD))
+def test_parameters_reject_a_missing_one_by_name(name):
+    values = {key: value for key, value in GOOD.items() if key != name}
+    with pytest.raises(ParameterError, match=rf"\b{name}\b.*missing"):
+        Parameters.from_mapping(values)
+
+
+@pytest.mark.parametrize("garbled", ["abc", "1.2.3", None, True, float("nan"), float("inf"), "nan"])
+def test_parameters_reject_a_garbled_one_by_name(garbled):
+    with pytest.raises(ParameterError, match=r"\bc_sl\b"):
+        Parameters.from_mapping(dict(GOOD, c_sl=garbled))
+
+
+@pytest.mark.parametrize("name", ["i_cell", "c_bl", "g_m", "sigma_off"])
+def test_parameters_reject_zero_and_negative(name):
+    for bad in (0.0, -1e-6):
+        with pytest.raises(ParameterError, match=rf"\b{name}\b.*positive"):
+            Parameters.from_mapping(dict(GOOD, **{name: bad}))
+
+
+def test_parameters_accept_a_negative_offset():
+    assert Parameters.from_mapping(dict(GOOD, offset=-0.01)).offset == -0.01
+
+
+def test_parameters_reject_a_tail_above_the_cell_current():
+    with pytest.raises(ParameterError, match="i_tail"):
+        Parameters.from_mapping(dict(GOOD, i_tail=20e-6))
+
+
+# Reading ngspice output
+LOG = """
+Doing analysis at TEMP = 27.000000
+t_wl_0              =  1.233634e-08
+q_lift_0            =  8.25425e-15 from=  1.19299e-08 to=  1.23638e-08
+dv_column_0 = 1.6345710000e-01
+"""
+
+
+def test_measures_read_values():
+    values = spice.measures(LOG, ["t_wl_0", "q_lift_0", "dv_column_0"])
+    assert values == {"t_wl_0": 1.233634e-08, "q_lift_0": 8.25425e-15, "dv_column_0": 0.1634571}
+
+
+def test_measures_reject_a_missing_one():
+    with pytest.raises(spice.SimulationError, match="c_bl_0 is missing"):
+        spice.measures(LOG, ["t_wl_0", "c_bl_0"])
+
+
+@pytest.mark.parametrize("text", ["failed", "1.2.3e", "nan", "inf", "-"])
+def test_measures_reject_a_garbled_one(text):
+    with pytest.raises(spice.SimulationError, match="t_sae_0"):
+        spice.measures(LOG + f"t_sae_0 = {text}\n", ["t_sae_0"])
+
+
+def test_waveform_rejects_a_missing_or_garbled_file(tmp_path):
+    with pytest.raises(spice.SimulationError, match="not written"):
+        spice.waveform(tmp_path / "none.txt")
+    (tmp_path / "bad.txt").write_text("0 1\n1e-9 x\n")
+    with pytest.raises(spice.SimulationError, match="bad.txt"):
+        spice.waveform(tmp_path / "bad.txt")
+    (tmp_path / "nan.txt").write_text("0 1\n1e-9 nan\n")
+    with pytest.raises(spice.SimulationError, match="garbled"):
+        spice.waveform(tmp_path / "nan.txt")
+
+
+# Finding the core's devices
+CORE = """* a core cut down to its read path
+.subckt column_core WL0 VCLAMP VDD VSS
+X1 bl VCLAMP xsa_xl VSS sg13_lv_nmos w=1u l=1u
+X2 xsa_xl VCLAMP bl VSS sg13_lv_nmos w=1u l=1u
+X3 sl xsa_saei xsa_xl VDD sg13_lv_pmos w=1u l=0.13u
+X4 xcell0_q WL0 bl VSS sg13_lv_nmos w=0.15u l=0.7u
+Cw1 bl VSS 1f
+.ends column_core
+"""
+
+
+def test_core_finds_every_finger():
+    core = Core(CORE)
+    assert [device.name for device in core.clamp(0)] == ["X1", "X2"]
+    assert [device.name for device in core.isolation(0)] == ["X3"]
+    assert [device.name for device in core.access(0, 0)] == ["X4"]
+    assert core.clamp(0)[0].size("w") == pytest.approx(1e-6)
+
+
+def test_core_names_a_missing_device():
+    with pytest.raises(NetlistError, match="clamp on blb"):
+        Core(CORE).clamp(1)
+
+
+def test_core_needs_its_subcircuit():
+    with pytest.raises(NetlistError, match="column_core"):
+        Core(CORE.replace("column_core", "other"))
+
+
+def test_spice_numbers():
+    assert spice_number("0.42u") == pytest.approx(0.42e-6)
+    assert spice_number("2meg") == pytest.approx(2e6)
+    with pytest.raises(NetlistError):
+        spice_number("wide")

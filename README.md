@@ -77,6 +77,7 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Yosys (with rea
 | `make check` | the test command: unit tests, the core's layout and KLayout LVS, then `signoff run` on signoff/column_core.toml (DRC, LVS and the core's own row) and on signoff/datasensecolumn.toml, each whole, then each bench's ngspice time and the open items |
 | `make write-mismatch`, `make trip-spread`, `make crossings` | recorded runs kept out of CI, on the configurations in records/ (doc/write_margin.md, doc/trip_spread.md, doc/crossings.md) |
 | `make tables` | the recorded device and block sweeps behind the sizes (doc/device_tables.md, doc/block_sweeps.md, doc/bitcell_sweep.md) |
+| `make model-ber` | the read model's bit-error probability against sense timing at every corner, from the model bench's own block simulations (doc/model_ber.md, doc/model_ber.png); kept out of CI |
 
 CI runs `.ci/run`, which installs what the checks use and calls `make check`.
 
@@ -95,3 +96,5 @@ CI runs `.ci/run`, which installs what the checks use and calls `make check`.
 | doc/trip_spread.md | the test-mode trip point's spread over mismatch |
 | doc/crossings.md | each block's shortest bench at the specification's crossings |
 | doc/column_core.png | the drawn column core |
+| doc/model.md | the read model, where its parameters come from and its agreement with the column |
+| doc/model_ber.md, doc/model_ber.png | the model's bit-error probability against sense timing |

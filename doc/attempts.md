@@ -23,3 +23,13 @@ The review repairs of the whole column moved idd_ua as below. These are not atte
 | output latch as two cross-coupled NOR gates in place of the gated latch (in a run without the estimated wire loads of the core) | 154.5 |
 
 A split of the supply at attempt 4, from a scratch copy of the power testbench with one zero-volt source for each kind of standard cell in the sequencer, gave: sequencer 120 uA (output buffers 50, delay cells 24, registers 17, clock buffer 6, gates and latch 23), clamp_bias 23 uA, column core 14 uA, decoder 7 uA. The plan's budget gave the sequencer 60 uA. Its output buffers drive the precharge, pull-down and wordline-enable gates of all sixteen columns, and each kit delay cell draws about 4 uA at 100 MHz. Closing the row needs the sequencer at about 100 uA, which means a delay line with fewer or cheaper stages, or control buffers sized against the gate load of the macro rather than kit buffers. That work is still open.
+
+## model_agreement (at most 10% at every corner)
+
+All figures are dv_error_pct from `signoff sim signoff/datasensecolumn.toml model --corner CORNER --out build/m_CORNER`, the worse of reading 0 and 1, on the extracted core.
+
+| Attempt | Change | tt_1v20_27C | ss_1v08_m40C | ff_1v32_125C | sf_1v08_m40C | fs_1v08_125C |
+|---|---|---|---|---|---|---|
+| 1 | the plan's equations as they stand: dead time with the clamp's effective slope factor, tau_c from g_m at I_cell, C_SL as the latch nodes' differential-mode capacitance, clip at V_BL plus the clamp's V_dsat | 8.3 | 55.2 | 2.6 | 23.7 | 4.6 |
+
+Waveforms of a scratch copy of the model bench's column deck at ss (latch nodes, the isolation devices' clamp-side nodes and the clamp currents written out) show the cause at the cold corners. The isolation PMOS has its gate at VSS while SAE is low, and at -40 C it loses overdrive as its latch node falls. Its clamp-side node falls from 0.94 V to 0.52 V while SL falls from 0.95 V to 0.72 V, so at sense enable only about 7.4 uA of the clamp's 13.5 uA reaches SL, and the clamp leaves saturation. The model's equations carry the whole clamp current to the latch node. A term for the isolation device (its node capacitance and its overdrive at the latch node's level) is the next attempt.
