@@ -94,7 +94,7 @@ def main(argv):
         "",
         "The error probability is Phi(-(dV(t) - V_os) / sqrt(sigma_off^2 + v_n^2)), the worse of reading 0 and 1, "
         "with V_os the latch's systematic offset against the read. The noise term v_n is an estimate from a .noise "
-        "run of the latch held at its metastable point (doc/model.md), not a transient noise simulation. "
+        "run of the latch nodes with the precharge on (their kT/C noise, doc/model.md), not a transient noise simulation. "
         "At every corner v_n is well under sigma_off, so the offset sets the error probability.",
         "",
         "| Corner | Sense time (ns) | Model dV at it (mV) | Error probability at it | 1e-9 reached at (ns) | 1e-12 reached at (ns) | sigma_off (mV) | v_n (mV) | Model against column (%) |",
@@ -107,8 +107,8 @@ def main(argv):
         "",
         "The sense time is the column's own, from sense enable's 50% point less the wordline's, in the bench's "
         "sequencer run. The last column is the bench's dv_error_pct, the model's latch-node differential against "
-        "the extracted column's at that time. Where it is large, the model's error probabilities at that corner "
-        "are optimistic by the same factor on dV.",
+        "the extracted column's at that time. Where it is large (ss and sf), the model's dV is too high, so its error "
+        "probabilities there are optimistic.",
         "",
         "![Bit-error probability against sense timing](model_ber.png)",
         "",

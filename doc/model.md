@@ -43,9 +43,15 @@ The noise figure is an estimate. The regenerating latch adds noise of the same o
 
 ## Agreement with the column
 
-The bench prints dv_error_pct, |model - column| / column * 100 at the column's own t_SAE, the worse of reading 0 and 1, which the row model_agreement holds to at most 10% at every corner. Each figure below is from `signoff sim signoff/datasensecolumn.toml model --corner CORNER --out build/m_CORNER`, read 0 and read 1 in mV.
+The bench prints dv_error_pct, |model - column| / column * 100 at the column's own t_SAE, the worse of reading 0 and 1, which the row model_agreement holds to at most 10% at every corner. Each figure below is from `signoff sim signoff/datasensecolumn.toml model --corner CORNER -j 1 --out build/model_ber/CORNER`, as `make model-ber` runs it, and the same command with `--out build/m_CORNER` gave the same dv_error_pct. Differentials are in mV, the sense time t_SAE in ns, and the bench's ngspice time in CPU seconds.
 
-AGREEMENT_TABLE
+| Corner | t_SAE | Column, read 0 | Model, read 0 | Column, read 1 | Model, read 1 | dv_error_pct | Row | ngspice CPU s |
+|---|---|---|---|---|---|---|---|---|
+| tt_1v20_27C | 0.584 | 163.5 | 176.6 | 161.6 | 175.0 | 8.3 | met | 88 |
+| ss_1v08_m40C | 0.694 | 122.6 | 190.2 | 123.4 | 188.0 | 55.2 | missed | 96 |
+| ff_1v32_125C | 0.570 | 151.8 | 155.7 | 156.3 | 152.8 | 2.6 | met | 92 |
+| sf_1v08_m40C | 0.627 | 156.1 | 193.1 | 154.5 | 190.5 | 23.7 | missed | 105 |
+| fs_1v08_125C | 0.805 | 134.5 | 140.6 | 136.8 | 139.0 | 4.6 | met | 87 |
 
 The model overestimates the differential at the cold corners. A scratch copy of the column deck at ss, 1.08 V, -40 C, with the latch nodes, the nodes between the isolation devices and the clamps (xsa_xl, xsa_xr) and the clamp currents written out, shows why. At -40 C the isolation PMOS, whose gate is at VSS while SAE is low, loses overdrive as its latch node falls. The node between it and the clamp then falls faster than the latch node (from 0.94 V to 0.52 V while SL falls from 0.95 V to 0.72 V), and at sense enable only about half of the clamp's 13.5 uA reaches SL. The rest charges the isolation device's own node, and the clamp leaves saturation just before sense enable. The model has no term for this, because its equations carry the clamp current to the latch node whole. doc/attempts.md keeps the attempts on the row.
 
