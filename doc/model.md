@@ -39,7 +39,7 @@ The bench writes four decks into its run folder and runs them in ngspice, one th
 
 The device sigmas are the kit's own: the delvto and factuo constants of sg13g2_moslv_mismatch.lib over the square root of the drawn device's area, the same law as the kit's mismatch library. The bench applies each shift to every finger of the device through a copy of the kit's device card that takes delvto and factuo as parameters. The column deck is the column of circuits/datasensecolumn.sp with the synthesised sequencer and the row decoder, reading 1, 0 and 1 from rows 14, 15 and 14 as in the read testbench, so sense enable comes at the sequencer's own delay-cell taps at each corner. The column's differential at sense enable and the sense time t_SAE (SAE's 50% point less the wordline's) are taken from the last two reads.
 
-The noise figure is an estimate. The regenerating latch adds noise of the same order as the kT/C noise of its nodes, but it is not a stationary circuit, so a .noise run cannot give that part. We first tried .noise at the latch's metastable point with SAE high, but at fs, 1.08 V, 125 C the operating point went to a rail from every starting level, so the bench takes the precharged state, which has a stable operating point at every corner. v_n is under 1 mV at every corner, against sigma_off of 5 to 9 mV, so it barely moves P_err.
+The noise figure is an estimate. The regenerating latch adds noise of the same order as the kT/C noise of its nodes, but it is not a stationary circuit, so a .noise run cannot give that part. We first tried .noise at the latch's metastable point with SAE high, but at fs, 1.08 V, 125 C the operating point went to a rail from every starting level, so the bench takes the precharged state, which has a stable operating point at every corner. v_n is 0.7 to 1.0 mV at the five corners, against sigma_off of 5 to 9 mV, so it barely moves P_err.
 
 ## Agreement with the column
 
