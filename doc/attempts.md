@@ -35,3 +35,13 @@ All figures are `violations` from `signoff sim signoff/datasensecolumn.toml flow
 | 3 | the seven registers on a second sg13g2_buf_2 behind clock_buffer, in rtl/sequencer.sv | 0 |
 
 In attempt 2 the one violation was the fanout of clock_buffer/X, 12 pins against the kit Liberty's default_max_fanout of 8. The flow's repair does not touch clock nets, and a clock tree in front of the registers would delay the mode bits by the tree's depth against the one delay cell of margin that tap_b gives them. Two buffers side by side on CLK gave the clock tree step two sinks, and it stopped on the kept buffers (ODB-0370). In series, CLK keeps a single sink, clock_buffer drives six pins and the new buffer the seven registers, which see the edge one buffer late. Routing DRC and antennas are clean in every attempt. The row is met.
+
+## model_agreement (at most 10% at every corner)
+
+All figures are dv_error_pct from `signoff sim signoff/datasensecolumn.toml model --corner CORNER --out build/m_CORNER`, the worse of reading 0 and 1, on the extracted core.
+
+| Attempt | Change | tt_1v20_27C | ss_1v08_m40C | ff_1v32_125C | sf_1v08_m40C | fs_1v08_125C |
+|---|---|---|---|---|---|---|
+| 1 | the plan's equations as they stand: dead time with the clamp's effective slope factor, tau_c from g_m at I_cell, C_SL as the latch nodes' differential-mode capacitance, clip at V_BL plus the clamp's V_dsat | 8.3 | 55.2 | 2.6 | 23.7 | 4.6 |
+
+Waveforms of a scratch copy of the model bench's column deck at ss (latch nodes, the isolation devices' clamp-side nodes and the clamp currents written out) show the cause at the cold corners. The isolation PMOS has its gate at VSS while SAE is low, and at -40 C it loses overdrive as its latch node falls. Its clamp-side node falls from 0.94 V to 0.52 V while SL falls from 0.95 V to 0.72 V, so at sense enable only about 7.4 uA of the clamp's 13.5 uA reaches SL, and the clamp leaves saturation. The model's equations carry the whole clamp current to the latch node. A term for the isolation device (its node capacitance and its overdrive at the latch node's level) is the next attempt.
