@@ -71,7 +71,11 @@ module sequencer #(
     logic reset_window, restore_window, wordline_window, sense_window, test_window, test_sense_window, busy;
     assign reset_window      = clock & ~tap_b;
     assign restore_window    = clock & ~tap_c;
-    assign wordline_window   = tap_c & ~tap_d;
+    // A write keeps the wordline and WRS open to tap_f, twice the read's
+    // window. The cell's long access device needs most of the read window to
+    // flip it at ss and ff, and a write fires no SAE, so the longer window
+    // costs no cycle time.
+    assign wordline_window   = tap_c & ~(write ? tap_f : tap_d);
     assign sense_window      = tap_d & ~tap_f;
     assign test_window       = tap_b & ~tap_f;
     assign busy              = clock & ~(tap_f & ~test);

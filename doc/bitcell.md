@@ -25,11 +25,10 @@ The two needs pull the pull-up in opposite directions. The read at fs (fast NMOS
 | XMDL, XMDR (pull-down) | NMOS 0.7 um x 0.13 um | gain of the half-cells in the read butterfly, and no wider because its gate load on Q and QB slows the write at ff |
 | XMUL, XMUR (pull-up) | PMOS 0.15 um x 0.27 um | strongest pull-up that still lets the access flip the cell inside the ff wordline pulse |
 | XMAL, XMAR (access) | NMOS 0.15 um x 0.7 um | holds I_cell near 15 uA at ss, which keeps V_BL near 0.35 V, with 21% margin on I_cell |
-| XCBL, XCBLB, XCQ, XCQB | cparasitic 0.5 fF, 0.3 fF | bitline and storage-node wire of one cell pitch |
 
-Junction areas use a 0.34 um diffusion length on every device. The access gate is 0.105 um2, about twice the first cut's 0.048 um2, so each wordline carries about twice the gate load.
+Junction areas use a 0.34 um diffusion length on every device. The schematic carries no wire, since every column testbench simulates the drawn core extracted. The access gate is 0.105 um2, about twice the first cut's 0.048 um2, so each wordline carries about twice the gate load.
 
-The choice comes from `python3 scripts/bitcell_sweep.py`, which writes doc/bitcell_sweep.md in about a minute with two ngspice processes. It holds each candidate's bitline with a copy of the column's clamp biased by clamp_bias, so every candidate is judged at its own V_BL. Its V_BL and SNM agree with the snm testbench within 5 mV. In that sweep a 0.30 um pull-up gives 0.12 ns of write spare at ff instead of 0.04 ns but only 79 mV of SNM at fs and 115 mV at tt, and a 0.25 um pull-up fails the write at ff.
+The choice comes from `python3 scripts/bitcell_sweep.py`, which writes doc/bitcell_sweep.md. It holds each candidate's bitline with a copy of the column's clamp biased by clamp_bias, so every candidate is judged at its own V_BL. Its V_BL and SNM agree with the snm testbench within 5 mV. In the sweep as first run, a 0.30 um pull-up gave 0.12 ns of write spare at ff instead of 0.04 ns but only 79 mV of SNM at fs and 115 mV at tt, and a 0.25 um pull-up failed the write at ff. The sweep run again with the local write decode and the drawn core's wire estimates gives 0.15 ns against 0.09 ns, with 122 mV and 162 mV, so the chosen cell still keeps the most SNM.
 
 ## Read SNM testbench
 

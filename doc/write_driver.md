@@ -66,17 +66,17 @@ PDL and PDR rise and fall together to the picosecond at both corners, as they co
 
 ## Write
 
-The cell's access device against its pull-up decides a write. The pull-down only has to bring the bitline near VSS and hold it there against the cell's current. The hardest case is a write right after a write of the opposite value, because the floating bitline is then still at VSS and holds the other storage node down through its access device until the cell tips. We wrote a 0 into a cell holding a 1 with BLB starting at VSS, at V_BL and at VDD, with the wordline from circuits/row_decoder.sp over the window of two sg13g2_dlygate4sd3_1. The cell flipped in every case and held the new value after the wordline closed, with the unselected cell on the same bitlines unchanged.
+The cell's access device against its pull-up decides a write. The pull-down only has to bring the bitline near VSS and hold it there against the cell's current. The hardest case is a write right after a write of the opposite value, because the floating bitline is then still at VSS and holds the other storage node down through its access device until the cell tips. The sweep of doc/block_sweeps.md writes a 0 into a cell holding a 1 with BLB starting at VSS, at V_BL and at VDD, with WRS and D through the local decode and the wordline from circuits/row_decoder.sp, over the read's window of two sg13g2_dlygate4sd3_1. The cell flipped in every case and held the new value after the wordline closed, with the unselected cell on the same bitlines unchanged, but the flip took most of that window:
 
-| Corner | Wordline window (ps) | Flip with BLB at VSS (ps) | Flip with BLB at V_BL (ps) |
+| Corner | Window (ps) | Flip with BLB at VSS (ps) | Flip with BLB at V_BL (ps) |
 |---|---|---|---|
-| tt_1v20_27C | 685 | 134 | 115 |
-| ss_1v08_m40C | 846 | 227 | 169 |
-| ff_1v32_125C | 639 | 110 | 99 |
-| sf_1v08_m40C | 733 | 168 | 145 |
-| fs_1v08_125C | 931 | 171 | 142 |
+| tt_1v20_27C | 658 | 517 | 461 |
+| ss_1v08_m40C | 802 | 764 | 579 |
+| ff_1v32_125C | 623 | 654 | 612 |
+| sf_1v08_m40C | 706 | 592 | 509 |
+| fs_1v08_125C | 894 | 689 | 601 |
 
-The flip runs from WL at 50% to the rising storage node at 50%. The slowest write is at ss with BLB at VSS, and it uses about a quarter of its window.
+The flip runs from WL at 50% to the rising storage node at 50%. At ff with BLB at VSS the storage node crossed mid-rail after the wordline had closed, and the cell finished the flip on its own. The pull-down turns on three gates after WRS, behind the decoder's two on the wordline, and the access device is long for read stability, so the sequencer now keeps the wordline and WRS open to tap_f in a write, twice this window. The sweep itself still uses the read's window and was not run again with the write's.
 
 ## Test gates
 
@@ -96,10 +96,10 @@ At 12 uA the gate drops about 32 mV at ss. The drop is common to both sides, so 
 
 ## Bitline loading
 
-With TME, PDL and PDR low the block adds 4.0 to 4.1 fF to each bitline, 2.7 fF of it from the test gate at tt, out of a C_BL of 27.6 to 29.7 fF for the whole column (sixteen cells, wire, clamp with its gate-source capacitance and this block). An off test gate with its pad at VSS takes at most 82 nA from the bitline (ff, 125 C), and a pad at VDD feeds at most 10 nA into it, against the I_cell target of at least 12 uA.
+With RST, WRS and TME low the block adds 3.7 to 3.8 fF to each bitline, out of a C_BL of 27.8 to 30.3 fF for the whole column (sixteen cells, wire, clamp with its gate-source capacitance and this block). An off test gate with its pad at VSS takes at most 82 nA from the bitline (ff, 125 C), and a pad at VDD feeds at most 10 nA into it, against the I_cell target of at least 12 uA.
 
 ## Runs
 
-Every figure above, apart from the thresholds quoted from doc/device_tables.md, comes from `python3 scripts/block_sweeps.py`, which simulates circuits/write_driver.sp (and, for the reset sweep, copies of it with other pull-down widths) at all five corners and writes its tables to doc/block_sweeps.md. The columns in these testbenches are built from circuits/bitcell.sp, precharge.sp, sense_amp.sp and clamp_bias.sp as they stand, with PDL, PDR, PRE_N and WLE made by the kit's cells as the sequencer makes them. The testbenches are schematic only, without mismatch.
+Every figure above, apart from the thresholds quoted from doc/device_tables.md, comes from `python3 scripts/block_sweeps.py`, which simulates circuits/write_driver.sp (and, for the reset sweep, copies of it with other pull-down widths) at all five corners and writes its tables to doc/block_sweeps.md. The columns in these testbenches are built from circuits/bitcell.sp, precharge.sp, sense_amp.sp and clamp_bias.sp as they stand, with RST, WRS, PRE_N and WLE made by the kit's cells as the sequencer makes them and the wire estimates that doc/block_sweeps.md lists. The testbenches are schematic only, without mismatch.
 
-In the whole column, `signoff sim signoff/datasensecolumn.toml testmode --corner ss_1v08_m40C` gave errors = 0 and trip_mv = 2, and `signoff sim signoff/datasensecolumn.toml pattern --corner sf_1v08_m40C` gave errors = 0 and standby_drive = 0, at 1.08 V and also at 1.0 V. Both were schematic runs. The other benches and corners were not run with these sizes.
+The whole column's pattern and testmode testbenches carry these sizes at every corner on the extracted core, and their figures are in the README's results table.
