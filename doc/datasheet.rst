@@ -136,7 +136,37 @@ SUPPLY_TEXT
 Area
 ----
 
-AREA_TEXT
+The column core is drawn (scripts/draw_core.py, `make layout`): 5.80 um by 117.0 um, 690.3 um2
+(figure column_core.area_um2 of `signoff run signoff/column_core.toml`), at the bitcell's pitch so
+that sixteen cores abut into the macro's array, 11 045 um2 for sixteen. The blocks that the
+sixteen columns share are not drawn. Their device area from the schematics
+(`python3 scripts/area_report.py`) and the sequencer's cell area from its OpenROAD flow
+(`make flow`) are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area
+     - Source
+   * - column_core, each of sixteen
+     - 690.3 um2 drawn
+     - layout
+   * - row_decoder
+     - 32.7 um2 of gates
+     - schematic
+   * - clamp_bias
+     - 361.0 um2 of gates, 125.0 um2 of rhigh bodies, 10 125 um2 of MIM plates
+     - schematic
+   * - sequencer
+     - 872.7 um2 of standard cells (53 cells, 7 of them hold buffers the flow added)
+     - routed flow
+
+The clamp generator's five 45 um by 45 um MIM capacitors hold VCLAMP against the step that the
+sixteen columns' clamps take at every read, and they dominate the shared area. A MIM capacitor
+sits in the top metals and can lie over the sequencer and decoder, so its plate area is not added
+to theirs. The sequencer's flow die is 120 um square because the platform's power grid sets its
+core width, not the cells.
 
 Plots
 -----

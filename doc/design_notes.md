@@ -75,3 +75,9 @@ The first drawn core passed DRC and both LVS runs, but every test-mode firing on
 We moved both lanes onto the column's centre line, between the VSS and VDD straps, which shield them from SL and SLB alike. SAEI runs in Metal4 between the straps and SAEB above it in Metal5. SAEB drops to its gates at x = 1.6 um, beside SLB, so each drop carries a mirrored Metal4 pad and Metal5 stub at 4.2 um, beside SL. On the new extraction (`signoff extract signoff/column_core.toml column_core`) SAEB couples 0.44 fF into SL and 0.46 fF into SLB, SAEI 0.12 fF and 0.07 fF, and each latch node carries 9.1 to 9.2 fF in all.
 
 The offset bench's deck as written by `signoff sim signoff/datasensecolumn.toml offset --corner tt_1v20_27C`, run again by hand in ngspice with the typical model sections in place of the mismatch ones, gave -12.6 mV at the latch nodes on the extracted core and -10.6 mV on the schematic blocks (no wire loads), so the drawing now adds about 2 mV to the circuit's own nominal offset. The column benches take the extracted core, and the estimated wire loads have left the drawn blocks' schematics.
+
+## Write that filled its window
+
+The sizing sweeps run again with the local write decode (doc/block_sweeps.md) showed the write taking most of the wordline window: 764 ps of 802 ps at ss with the floating bitline at VSS, and 612 ps of 623 ps at ff with it at V_BL. At ff with the bitline at VSS the storage node crossed mid-rail 31 ps after the wordline had closed, and the cell completed the flip on its own. The pull-down now turns on three gates after WRS, while the wordline is two gates after WLE, and the long access device that keeps the read stable is slow to flip the cell. The pattern testbench still passed at every corner, but a slower cell under mismatch would have reverted.
+
+A write fires no SAE, so the sequencer now holds the wordline and WRS open from tap_c to tap_f in a write, twice the read's window, with no change to the cycle. It costs 3.6 uA at tt (160.0 uA against 163.6 uA, power testbench on the extracted core).
