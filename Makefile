@@ -14,7 +14,7 @@ TOOLS := ngspice yosys iverilog vvp openroad signoff $(PYTHON)
 export PDK := ihp-sg13g2
 export TMPDIR := /tmp
 
-.PHONY: all tools sequencer logic flow test check pending tables clean layout lvs-klayout antenna
+.PHONY: all tools sequencer logic flow test check pending tables plots clean layout lvs-klayout antenna
 
 all: tools sequencer
 	signoff sim $(CONFIG) pattern --corner tt_1v20_27C
@@ -102,6 +102,10 @@ tables: tools
 	$(PYTHON) scripts/device_tables.py
 	$(PYTHON) scripts/block_sweeps.py
 	$(PYTHON) scripts/bitcell_sweep.py
+
+# datasheet plots from the decks of the last sign-off run
+plots: tools
+	$(PYTHON) scripts/datasheet_plots.py build/signoff/datasensecolumn
 
 clean:
 	rm -rf build

@@ -131,7 +131,16 @@ TRIP_TABLE
 Supply current
 --------------
 
-SUPPLY_TEXT
+The column draws SUPPLY_FIGURE uA from VDD at tt, 1.2 V, 27 C, in the power testbench of the
+sign-off run: eight alternating writes and reads at 100 MHz after two settling cycles, with the
+shared blocks and the other fifteen columns' loads on the shared nets. This misses the
+specification's 140 uA. The sequencer takes about 120 uA of it: its output buffers drive the
+precharge, sense, reset, write and wordline-enable gates of all sixteen columns, and each kit
+delay cell of its tap chain draws about 4 uA at 100 MHz. The attempts so far and the split of the
+current are recorded in doc/attempts.md. The figure covers this column with the shared sequencer,
+decoder and clamp generator. The other fifteen columns sit on a supply of their own in the
+testbench, so in a macro each adds its own core's current, about 14 uA at the split of
+doc/attempts.md.
 
 Area
 ----
@@ -182,7 +191,12 @@ Plots
    Read butterfly of the bitcell with both bitlines at V_BL and at the level that the restore
    leaves at wordline rise, at fs, 1.08 V, 125 C, the corner with the least margin.
 
-BER_FIGURE
+.. figure:: model_ber.png
+
+   Bit-error probability against the time from the wordline to sense enable, from the read
+   model with its parameters from the model bench's block simulations of the extracted core at
+   each corner (doc/model_ber.md). The latch noise term is an estimate from .noise. The dotted
+   lines mark the column's own sense time at each corner.
 
 .. figure:: column_core.png
 

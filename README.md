@@ -76,9 +76,11 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Yosys (with rea
 | `make flow` | the sequencer through the stock OpenROAD flow under build/flow, timed at the kit's slow and fast Liberty corners (`setup_slack_ns`, `hold_slack_ns`, `violations`) |
 | `make layout` | draws the column core with scripts/draw_core.py into build/layout/column_core.gds (never committed) and doc/column_core.png |
 | `make lvs-klayout` | the kit's KLayout LVS deck on the drawn core, which fails on any mismatch |
-| `make check` | the test command: unit tests, the core's layout and KLayout LVS, then `signoff run` on signoff/column_core.toml (DRC, LVS and the core's own row) and on signoff/datasensecolumn.toml, each whole, then each bench's ngspice time and the open items |
+| `make antenna` | the kit's KLayout antenna rules on the drawn core, which fail on any marker |
+| `make check` | the test command: unit tests, the core's layout, KLayout LVS and antenna rules, then `signoff run` on signoff/column_core.toml (DRC, LVS and the core's own row) and on signoff/datasensecolumn.toml, each whole, then each bench's ngspice time and the open items |
 | `make write-mismatch`, `make trip-spread`, `make crossings` | recorded runs kept out of CI, on the configurations in records/ (doc/write_margin.md, doc/trip_spread.md, doc/crossings.md) |
 | `make tables` | the recorded device and block sweeps behind the sizes (doc/device_tables.md, doc/block_sweeps.md, doc/bitcell_sweep.md) |
+| `make plots` | the datasheet's read waveform, latch-node differential and butterfly plots, from the decks of the last `make check` (doc/read_waveform.png, doc/latch_differential.png, doc/read_butterfly.png) |
 | `make model-ber` | the read model's bit-error probability against sense timing at every corner, from the model bench's own block simulations (doc/model_ber.md, doc/model_ber.png); kept out of CI |
 
 CI runs `.ci/run`, which installs what the checks use and calls `make check`.
@@ -97,6 +99,7 @@ CI runs `.ci/run`, which installs what the checks use and calls `make check`.
 | doc/write_margin.md | the static write margin, its testbench and its mismatch run |
 | doc/trip_spread.md | the test-mode trip point's spread over mismatch |
 | doc/crossings.md | each block's shortest bench at the specification's crossings |
+| doc/datasheet.rst | the datasheet: ports, access cycle, every row with its figure and source, test mode, supply current, area and plots |
 | doc/column_core.png | the drawn column core |
 | doc/model.md | the read model, where its parameters come from and its agreement with the column |
 | doc/model_ber.md, doc/model_ber.png | the model's bit-error probability against sense timing |
