@@ -64,7 +64,7 @@ def device_sigmas(core):
 
 # Block simulations
 def static_read(folder, setting, core):
-    names = [f"{quantity}_{value}" for value in READS for quantity in ("i_cell", "g_m", "v_dsat", "v_bl", "v_store")]
+    names = [f"{quantity}_{value}" for value in READS for quantity in decks.STATIC_NAMES]
     log = spice.run(folder, "static", "\n".join(decks.static(setting, core)) + "\n")
     values = spice.measures(log, names, "static")
     for value in READS:
@@ -75,8 +75,7 @@ def static_read(folder, setting, core):
 
 
 def column_read(folder, setting, core):
-    names = [f"{quantity}_{value}" for value in READS
-             for quantity in ("dv_column", "t_sense", "i_tail", "v_bl_wl", "c_bl", "c_dm")]
+    names = [f"{quantity}_{value}" for value in READS for quantity in decks.COLUMN_NAMES]
     log = spice.run(folder, "column", "\n".join(decks.column(setting, core)) + "\n")
     return spice.measures(log, names, "column")
 
@@ -165,6 +164,8 @@ def parameters(static, column, latch, v_n, setting, temp):
             # each read takes the latch-node capacitance from the other read, not from its own waveform
             "c_sl": column[f"c_dm_{other}"],
             "c_bl": column[f"c_bl_{value}"],
+            "c_x": static[f"c_x_{value}"],
+            "v_start": column[f"v_start_{value}"],
             "v_bl": static[f"v_bl_{value}"],
             "v_dsat": static[f"v_dsat_{value}"],
             "tau_latch": latch["tau_latch"],
@@ -173,6 +174,12 @@ def parameters(static, column, latch, v_n, setting, temp):
             # SL - SLB at the trip: a read of 0 must beat its negative, a read of 1 the offset itself
             "offset": -latch["latch_offset"] if value == 0 else latch["latch_offset"],
         }
+        points = [(static[f"sl_{label}_{value}"], static[f"x_{label}_{value}"], static[f"iso_{label}_{value}"])
+                  for label in ("high", "low")]
+        try:
+            record["v_t_iso"], record["beta_iso"] = eq.isolation_fit(*points)
+        except ValueError as error:
+            raise BenchError(f"static: read of {value}: {error}") from None
         step = column[f"v_bl_wl_{value}"] - record["v_bl"]
         if record["i_cell"] > record["i_tail"] and step > 0:
             record["n"] = eq.slope_factor(step, u_t, record["i_cell"], record["i_tail"])
@@ -191,6 +198,7 @@ def compare(records, column):
         if measured <= 0:
             raise BenchError(f"column: the read of {value} left no latch-node differential ({measured:g} V)")
         cases.append({"read": value, "t_sense": t_sense, "model": model, "column": measured,
+                      "free": float(read_model.free_differential(p, t_sense)),
                       "error": eq.error_pct(model, measured), "p": p})
     return cases
 
@@ -199,7 +207,7 @@ def report(records, cases, latch):
     lines = []
     for value, p in records.items():
         for name in Parameters.names():
-            if name not in ("vdd", "temp", "tau_latch", "sigma_off", "v_n"):
+            if name not in Parameters.SHARED:
                 lines.append(f"{name}_{value} = {getattr(p, name):.6g}")
         lines.append(f"t0_{value} = {read_model.dead_time(p):.6g}")
         lines.append(f"tau_c_{value} = {read_model.clamp_time_constant(p):.6g}")
@@ -214,6 +222,7 @@ def report(records, cases, latch):
             f"t_sense_{value} = {case['t_sense']:.6g}",
             f"dv_column_{value}_mv = {1000 * case['column']:.4f}",
             f"dv_model_{value}_mv = {1000 * case['model']:.4f}",
+            f"dv_free_{value}_mv = {1000 * case['free']:.4f}",
             f"dv_error_{value}_pct = {case['error']:.4f}",
             f"p_error_{value} = {float(read_model.error_probability(p, case['t_sense'])):.6g}",
             f"t_resolve_{value} = {float(read_model.resolve_time(p, case['t_sense'])):.6g}",

@@ -31,8 +31,9 @@ def run_corner(corner, out):
     if not log_path.is_file():
         raise RuntimeError(f"{corner}: no model bench log ({result.stdout[-500:]}{result.stderr[-500:]})")
     log = log_path.read_text()
-    names = [f"{name}_{read}" for read in (0, 1) for name in ("i_cell", "i_tail", "n", "g_m", "c_sl", "c_bl", "v_bl", "v_dsat", "offset", "t_sense")]
-    names += ["vdd", "temp", "tau_latch", "sigma_off", "v_n", "dv_error_pct"]
+    per_read = [name for name in Parameters.names() if name not in Parameters.SHARED] + ["t_sense"]
+    names = [f"{name}_{read}" for read in (0, 1) for name in per_read]
+    names += list(Parameters.SHARED) + ["dv_error_pct"]
     return spice.measures(log, names, f"model bench at {corner}")
 
 

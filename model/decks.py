@@ -172,6 +172,7 @@ def column(setting, core):
             f"let t_sense_{value} = t_sae_{value} - t_wl_{value}",
             f"meas tran i_tail_{value} find clamp{value} at=$&t_wl_{value}",
             f"meas tran v_bl_wl_{value} find v({instance}.{read_line}) at=$&t_wl_{value}",
+            f"meas tran v_start_{value} find v({instance}.{read_node}) at=$&t_wl_{value}",
             # restore: the read bitline rises from 0.2 VDD to its level at wordline rise on its clamp's current
             f"meas tran t_lift_{value} when v({instance}.{read_line})={0.2 * vdd} rise=1 {window}",
             f"meas tran q_lift_{value} integ clamp{value} from=$&t_lift_{value} to=$&t_wl_{value}",
@@ -186,32 +187,50 @@ def column(setting, core):
         ]
     names = []
     for value in (0, 1):
-        names += [f"dv_column_{value}", f"t_sense_{value}", f"i_tail_{value}", f"v_bl_wl_{value}", f"c_bl_{value}", f"c_dm_{value}"]
+        names += [f"{name}_{value}" for name in COLUMN_NAMES]
     control += ["print " + " ".join(names), ".endc", ".end"]
     return lines + control
+
+
+COLUMN_NAMES = ("dv_column", "t_sense", "i_tail", "v_bl_wl", "v_start", "c_bl", "c_dm")
 
 
 # Static read
 # One wordline after the other is held high with the latch nodes precharged, so the read clamp
 # carries the cell current at its own bitline level. The cells are set by .ic, which an
 # operating point alone would not keep with the wordline high.
+# Each wordline then comes on once more and the precharge lets its latch node go, which then falls
+# through the isolation device on the clamp's current. Where the node passes RELEASE_LEVELS, the
+# isolation device's current and both its node levels give its square law, and the charge that
+# the clamp takes from the clamp-side node between them gives that node's capacitance.
 STATIC_HOLD = 4.0                       # ns, each wordline's time high
+RELEASE_SETTLE = 2.0                    # ns, wordline high before the precharge lets go
+RELEASE_HOLD = 3.0                      # ns, latch node falling
+RELEASE_LEVELS = (0.75, 0.65)           # of VDD, latch node, around its level at sense enable
 
 
 def static(setting, core):
     lines = preamble("model: static read of 0 and 1 on the extracted core", setting, "clamp_bias", "other_columns")
     lines += supplies()
     far_on, near_on = 0.3, 0.3 + STATIC_HOLD + 0.5
+    release_on = {0: near_on + STATIC_HOLD + 0.5}
+    release_on[1] = release_on[0] + RELEASE_SETTLE + RELEASE_HOLD + 0.5
+    release = {value: on + RELEASE_SETTLE for value, on in release_on.items()}
+    precharge = [(0.0, "0")]
+    for value in (0, 1):
+        precharge += [(release[value], "{vdd}"), (release[value] + RELEASE_HOLD, "0")]
     lines += [
         "XBIAS ibias vclamp vdd 0 clamp_bias",
         "",
-        "* strobes through kit buffers: precharge on, reset, sense enable and test gates off",
-        "VPRE pre_src 0 dc 0", "XBPRE pre_n pre_src vdd 0 sg13g2_buf_4",
+        "* strobes through kit buffers: precharge on but for the releases, reset, sense enable and test gates off",
+        pwl("VPRE", "pre_src", precharge), "XBPRE pre_n pre_src vdd 0 sg13g2_buf_4",
         "VRST rst_src 0 dc 0", "XBRST rst rst_src vdd 0 sg13g2_buf_2",
         "VSAE sae_src 0 dc 0", "XBSAE sae sae_src vdd 0 sg13g2_buf_4",
-        pwl("VWLF", "wlf_src", [(0.0, "0"), (far_on, "{vdd}"), (far_on + STATIC_HOLD, "0")]),
+        pwl("VWLF", "wlf_src", [(0.0, "0"), (far_on, "{vdd}"), (far_on + STATIC_HOLD, "0"),
+                                (release_on[0], "{vdd}"), (release[0] + RELEASE_HOLD, "0")]),
         f"XBWLF wl{FAR} wlf_src vdd 0 sg13g2_buf_4",
-        pwl("VWLN", "wln_src", [(0.0, "0"), (near_on, "{vdd}"), (near_on + STATIC_HOLD, "0")]),
+        pwl("VWLN", "wln_src", [(0.0, "0"), (near_on, "{vdd}"), (near_on + STATIC_HOLD, "0"),
+                                (release_on[1], "{vdd}"), (release[1] + RELEASE_HOLD, "0")]),
         f"XBWLN wl{NEAR} wln_src vdd 0 sg13g2_buf_4",
         "VTPA tpa_src 0 dc {vdd}", "RTPA tpa_src tpa 1k",
         "VTPB tpb_src 0 dc {vdd}", "RTPB tpb_src tpb 1k",
@@ -228,26 +247,48 @@ def static(setting, core):
         "",
     ]
     saved, control = [], []
+    high, low = (level * setting.vdd for level in RELEASE_LEVELS)
     for value, row, on in ((0, FAR, far_on), (1, NEAR, near_on)):
         line, storage = ("bl", f"xcell{row}_q") if value == 0 else ("blb", f"xcell{row}_qb")
-        clamp, access = core.clamp(value), core.access(row, value)
-        probes = [device.probe("xcore", "ids") for device in access + clamp] + [device.probe("xcore", "gm") for device in clamp]
-        probes.append(clamp[0].probe("xcore", "vdss"))
-        saved += probes + [f"v(xcore.{line})", f"v(xcore.{storage})"]
+        node, inner = ("sl", "xsa_xl") if value == 0 else ("slb", "xsa_xr")
+        clamp, access, isolation = core.clamp(value), core.access(row, value), core.isolation(value)
+        probes = [device.probe("xcore", "ids") for device in access + clamp + isolation]
+        probes += [device.probe("xcore", "gm") for device in clamp] + [clamp[0].probe("xcore", "vdss")]
+        saved += probes + [f"v(xcore.{line})", f"v(xcore.{storage})", f"v(xcore.{node})", f"v(xcore.{inner})"]
         at = f"at={on + STATIC_HOLD - 0.1:.2f}n"
+        window = f"from={release[value]:.2f}n to={release[value] + RELEASE_HOLD:.2f}n"
         control += [
             f"let cell{value} = {total(access, 'xcore', 'ids')}",
             f"let gm{value} = {total(clamp, 'xcore', 'gm')}",
+            f"let clamp{value} = {total(clamp, 'xcore', 'ids')}",
+            f"let iso{value} = {total(isolation, 'xcore', 'ids')}",
             f"meas tran i_cell_{value} find cell{value} {at}",
             f"meas tran g_m_{value} find gm{value} {at}",
             f"meas tran v_dsat_{value} find {clamp[0].probe('xcore', 'vdss')} {at}",
             f"meas tran v_bl_{value} find v(xcore.{line}) {at}",
             f"meas tran v_store_{value} find v(xcore.{storage}) {at}",
+            "* release",
         ]
-    stop = near_on + STATIC_HOLD + 0.2
+        for label, level in (("high", high), ("low", low)):
+            control += [
+                f"meas tran t_{label}_{value} when v(xcore.{node})={level:.6g} fall=1 {window}",
+                f"meas tran sl_{label}_{value} find v(xcore.{node}) at=$&t_{label}_{value}",
+                f"meas tran x_{label}_{value} find v(xcore.{inner}) at=$&t_{label}_{value}",
+                f"meas tran iso_{label}_{value} find iso{value} at=$&t_{label}_{value}",
+            ]
+        control += [
+            f"let spill{value} = clamp{value} - iso{value}",
+            f"meas tran q_x_{value} integ spill{value} from=$&t_high_{value} to=$&t_low_{value}",
+            f"let c_x_{value} = q_x_{value} / (x_high_{value} - x_low_{value})",
+        ]
+    stop = release[1] + RELEASE_HOLD + 0.2
     control = [".control", "save " + " ".join(saved), f"tran 20p {stop:.1f}n 0 {MAX_STEP}n"] + control
-    control.append("print " + " ".join(f"{name}_{value}" for value in (0, 1) for name in ("i_cell", "g_m", "v_dsat", "v_bl", "v_store")))
+    control.append("print " + " ".join(f"{name}_{value}" for value in (0, 1) for name in STATIC_NAMES))
     return lines + control + [".endc", ".end"]
+
+
+STATIC_NAMES = ("i_cell", "g_m", "v_dsat", "v_bl", "v_store", "c_x",
+                "sl_high", "x_high", "iso_high", "sl_low", "x_low", "iso_low")
 
 
 # Latch

@@ -18,6 +18,10 @@ class Parameters:
     g_m: float          # S, read clamp at I_cell
     c_sl: float         # F, latch node, differential mode
     c_bl: float         # F, bitline
+    c_x: float          # F, node between the read clamp and its isolation device
+    v_t_iso: float      # V, isolation device's threshold, square law
+    beta_iso: float     # A/V^2, isolation device's gain factor, square law
+    v_start: float      # V, latch nodes at the wordline's 50% point
     v_bl: float         # V, bitline at I_cell
     v_dsat: float       # V, read clamp's saturation voltage at I_cell
     tau_latch: float    # s
@@ -27,6 +31,8 @@ class Parameters:
 
     # may be zero or negative
     SIGNED = ("temp", "offset")
+    # the same for reading 0 and 1
+    SHARED = ("vdd", "temp", "tau_latch", "sigma_off", "v_n")
 
     @classmethod
     def names(cls):
@@ -57,4 +63,6 @@ class Parameters:
             taken[name] = value
         if taken["i_tail"] >= taken["i_cell"]:
             raise ParameterError(f"model parameter i_tail ({taken['i_tail']:g} A) must be below i_cell ({taken['i_cell']:g} A)")
+        if taken["v_t_iso"] >= taken["v_start"]:
+            raise ParameterError(f"model parameter v_t_iso ({taken['v_t_iso']:g} V) must be below v_start ({taken['v_start']:g} V)")
         return cls(**taken)

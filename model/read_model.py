@@ -11,10 +11,19 @@ def clamp_time_constant(p):
     return eq.clamp_time_constant(p.c_bl, p.g_m)
 
 
+def clip(p):
+    return eq.clip_level(p.vdd, p.v_bl, p.v_dsat)
+
+
+def free_differential(p, t):
+    """Latch-node differential with the whole clamp current on the latch node."""
+    return eq.latch_differential(t, p.i_cell, p.c_sl, dead_time(p), clamp_time_constant(p), clip(p))
+
+
 def differential(p, t):
     """Latch-node differential at t after the wordline's 50% point."""
-    clip = eq.clip_level(p.vdd, p.v_bl, p.v_dsat)
-    return eq.latch_differential(t, p.i_cell, p.c_sl, dead_time(p), clamp_time_constant(p), clip)
+    return eq.isolated_differential(t, p.i_cell, p.i_tail, p.c_sl, p.c_x, dead_time(p), clamp_time_constant(p),
+                                    p.v_start, p.v_t_iso, p.beta_iso, clip(p))
 
 
 def error_probability(p, t):

@@ -14,7 +14,8 @@ from model.parameters import ParameterError, Parameters  # noqa: E402
 
 GOOD = {
     "vdd": 1.2, "temp": 27.0, "i_cell": 10e-6, "i_tail": 1e-6, "n": 1.5, "g_m": 100e-6,
-    "c_sl": 20e-15, "c_bl": 20e-15, "v_bl": 0.4, "v_dsat": 0.2, "tau_latch": 0.1e-9,
+    "c_sl": 20e-15, "c_bl": 20e-15, "c_x": 4e-15, "v_t_iso": 0.5, "beta_iso": 1e-3, "v_start": 1.1,
+    "v_bl": 0.4, "v_dsat": 0.2, "tau_latch": 0.1e-9,
     "sigma_off": 3e-3, "v_n": 4e-3, "offset": 0.0,
 }
 
@@ -70,11 +71,62 @@ def test_error_pct():
     assert eq.error_pct(90.0, 100.0) == pytest.approx(10.0)
 
 
+def test_isolation_current():
+    # 1 mA/V^2 / 2 * (0.3^2 - 0.1^2) in triode, 0.3^2 once the clamp-side end is below threshold
+    assert eq.isolation_current(0.8, 0.6, 0.5, 1e-3) == pytest.approx(40e-6)
+    assert eq.isolation_current(0.8, 0.4, 0.5, 1e-3) == pytest.approx(45e-6)
+    assert eq.isolation_current(0.45, 0.3, 0.5, 1e-3) == 0
+
+
+def test_isolation_fit():
+    # both points on the law of 0.5 V and 1 mA/V^2: 40 uA in triode, 20 uA saturated
+    v_t, beta = eq.isolation_fit((0.8, 0.6, 40e-6), (0.7, 0.3, 20e-6))
+    assert v_t == pytest.approx(0.5, abs=1e-6)
+    assert beta == pytest.approx(1e-3, rel=1e-5)
+
+
+def test_isolation_fit_needs_falling_points():
+    with pytest.raises(ValueError, match="square law"):
+        eq.isolation_fit((0.8, 0.6, 20e-6), (0.7, 0.3, 40e-6))
+
+
+def test_isolated_differential_saturated():
+    # A 1 mA clamp empties the 1 fF clamp-side node within a picosecond, so the isolation device is
+    # saturated and the latch node follows C dV/dt = -beta / 2 (V - V_t)^2. Its overdrive falls from
+    # 0.5 V to 0.5 / (1 + 1 mA/V^2 * 0.5 V * 0.4 ns / 40 fF) = 0.5 / 6 V, a drop of 0.41667 V.
+    dv = eq.isolated_differential(0.4e-9, 1e-3, 1e-9, 20e-15, 1e-15, 0.0, 1e-15, 1.0, 0.5, 1e-3, 1.0)
+    assert dv == pytest.approx(0.5 - 0.5 / 6, rel=2e-3)
+
+
+def test_isolated_differential_with_a_stiff_isolation_device():
+    # With a stiff isolation device and a clamp-side node of 1% of C_SL the latch node takes the
+    # whole ramp, shared with C_X: latch_differential times 20 / 20.2 within the node's short lag.
+    free = eq.latch_differential(0.6e-9, 10e-6, 20e-15, 0.1e-9, 0.2e-9, 1.0)
+    dv = eq.isolated_differential(0.6e-9, 10e-6, 1e-6, 20e-15, 0.2e-15, 0.1e-9, 0.2e-9, 1.1, 0.3, 5e-3, 1.0)
+    assert dv == pytest.approx(free * 20 / 20.2, rel=5e-3)
+
+
+def test_isolated_differential_clips_and_starts_at_zero():
+    args = (10e-6, 1e-6, 20e-15, 4e-15, 0.1e-9, 0.2e-9, 1.1, 0.5, 1e-3)
+    # in the dead time both sides carry I_tail, less what node X gives up as it follows SL down
+    assert eq.isolated_differential(0.0, *args, 1.0) == 0
+    assert eq.isolated_differential(0.05e-9, *args, 1.0) == pytest.approx(0, abs=1e-3)
+    assert eq.isolated_differential(2e-9, *args, 0.05) == pytest.approx(0.05)
+    times = np.array([0.3e-9, 0.6e-9])
+    assert eq.isolated_differential(times, *args, 1.0)[0] == pytest.approx(eq.isolated_differential(0.3e-9, *args, 1.0), rel=1e-3)
+
+
+def test_isolated_differential_needs_the_tail_through_the_isolation_device():
+    with pytest.raises(ValueError, match="restore tail"):
+        eq.isolated_differential(0.6e-9, 10e-6, 1e-6, 20e-15, 4e-15, 0.1e-9, 0.2e-9, 0.52, 0.5, 1e-3, 1.0)
+
+
 def test_read_model_chains_the_equations():
     p = Parameters.from_mapping(GOOD)
     t0 = eq.dead_time(20e-15, 1.5, eq.thermal_voltage(27), 10e-6, 1e-6)
-    expected = eq.latch_differential(0.6e-9, 10e-6, 20e-15, t0, 0.2e-9, 0.6)
+    expected = eq.isolated_differential(0.6e-9, 10e-6, 1e-6, 20e-15, 4e-15, t0, 0.2e-9, 1.1, 0.5, 1e-3, 0.6)
     assert read_model.differential(p, 0.6e-9) == pytest.approx(expected)
+    assert read_model.free_differential(p, 0.6e-9) == pytest.approx(eq.latch_differential(0.6e-9, 10e-6, 20e-15, t0, 0.2e-9, 0.6))
     assert read_model.error_probability(p, 0.6e-9) == pytest.approx(eq.error_probability(expected, 3e-3, 4e-3))
 
 
@@ -126,7 +178,7 @@ def test_parameters_reject_a_garbled_one_by_name(garbled):
         Parameters.from_mapping(dict(GOOD, c_sl=garbled))
 
 
-@pytest.mark.parametrize("name", ["i_cell", "c_bl", "g_m", "sigma_off"])
+@pytest.mark.parametrize("name", ["i_cell", "c_bl", "g_m", "sigma_off", "c_x", "v_t_iso", "beta_iso", "v_start"])
 def test_parameters_reject_zero_and_negative(name):
     for bad in (0.0, -1e-6):
         with pytest.raises(ParameterError, match=rf"\b{name}\b.*positive"):
@@ -135,6 +187,11 @@ def test_parameters_reject_zero_and_negative(name):
 
 def test_parameters_accept_a_negative_offset():
     assert Parameters.from_mapping(dict(GOOD, offset=-0.01)).offset == -0.01
+
+
+def test_parameters_reject_a_threshold_above_the_start():
+    with pytest.raises(ParameterError, match="v_t_iso"):
+        Parameters.from_mapping(dict(GOOD, v_t_iso=1.2))
 
 
 def test_parameters_reject_a_tail_above_the_cell_current():
