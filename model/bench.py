@@ -74,6 +74,52 @@ def static_read(folder, setting, core):
     return values
 
 
+# latch node's span in a read, below its start level, over which the isolation device's law is fitted
+RELEASE_SPAN = (0.1, 0.2)               # of VDD
+
+
+def release_fall(folder, value):
+    """(time, latch node, clamp-side node, isolation current, clamp current) of a release in the static deck."""
+    path = Path(folder) / f"release_{value}.txt"
+    if not path.is_file():
+        raise BenchError(f"static: waveform {path.name} was not written")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"static: waveform {path.name} cannot be read: {error}") from None
+    if data.shape[1] != 8 or data.shape[0] < 2 or not np.all(np.isfinite(data)):
+        raise BenchError(f"static: waveform {path.name} is empty or garbled")
+    start, stop = (edge * 1e-9 for edge in decks.release_window(value))
+    inside = (data[:, 0] >= start) & (data[:, 0] <= stop)
+    return [data[inside, 0]] + [data[inside, column] for column in (1, 3, 5, 7)]
+
+
+def isolation_law(folder, value, v_start, vdd):
+    """The isolation device's square law and the clamp-side node's capacitance over the latch node's span in a read."""
+    time, node, inner, through, clamp = release_fall(folder, value)
+    crossings = []
+    for span in RELEASE_SPAN:
+        level = v_start - span * vdd
+        below = np.nonzero(node <= level)[0]
+        if below.size == 0 or below[0] == 0:
+            raise BenchError(f"static: the latch node of the read of {value} did not fall through {level:.3f} V on release")
+        i = below[0]
+        fraction = (node[i - 1] - level) / (node[i - 1] - node[i])
+        crossings.append((time[i - 1] + fraction * (time[i] - time[i - 1]), level))
+    points = []
+    for at, level in crossings:
+        points.append((level, float(np.interp(at, time, inner)), float(np.interp(at, time, through))))
+    try:
+        v_t, beta = eq.isolation_fit(*points)
+    except ValueError as error:
+        raise BenchError(f"static: read of {value}: {error}") from None
+    (first, _), (last, _) = crossings
+    grid = np.linspace(first, last, 401)
+    spill = np.trapezoid(np.interp(grid, time, clamp) - np.interp(grid, time, through), grid)
+    c_x = spill / (points[0][1] - points[1][1])
+    return {"v_t_iso": v_t, "beta_iso": beta, "c_x": c_x}
+
+
 def column_read(folder, setting, core):
     names = [f"{quantity}_{value}" for value in READS for quantity in decks.COLUMN_NAMES]
     log = spice.run(folder, "column", "\n".join(decks.column(setting, core)) + "\n")
@@ -150,7 +196,7 @@ def latch_noise(folder, setting, core):
 
 
 # Model against the column
-def parameters(static, column, latch, v_n, setting, temp):
+def parameters(folder, static, column, latch, v_n, setting, temp):
     records = {}
     for value in READS:
         other = 1 - value
@@ -164,7 +210,6 @@ def parameters(static, column, latch, v_n, setting, temp):
             # each read takes the latch-node capacitance from the other read, not from its own waveform
             "c_sl": column[f"c_dm_{other}"],
             "c_bl": column[f"c_bl_{value}"],
-            "c_x": static[f"c_x_{value}"],
             "v_start": column[f"v_start_{value}"],
             "v_bl": static[f"v_bl_{value}"],
             "v_dsat": static[f"v_dsat_{value}"],
@@ -174,12 +219,7 @@ def parameters(static, column, latch, v_n, setting, temp):
             # SL - SLB at the trip: a read of 0 must beat its negative, a read of 1 the offset itself
             "offset": -latch["latch_offset"] if value == 0 else latch["latch_offset"],
         }
-        points = [(static[f"sl_{label}_{value}"], static[f"x_{label}_{value}"], static[f"iso_{label}_{value}"])
-                  for label in ("high", "low")]
-        try:
-            record["v_t_iso"], record["beta_iso"] = eq.isolation_fit(*points)
-        except ValueError as error:
-            raise BenchError(f"static: read of {value}: {error}") from None
+        record |= isolation_law(folder, value, record["v_start"], setting.vdd)
         step = column[f"v_bl_wl_{value}"] - record["v_bl"]
         if record["i_cell"] > record["i_tail"] and step > 0:
             record["n"] = eq.slope_factor(step, u_t, record["i_cell"], record["i_tail"])
@@ -248,7 +288,7 @@ def main():
         column = column_read(folder, setting, core)
         latch = latch_runs(folder, setting, text, core)
         v_n = latch_noise(folder, setting, core)
-        records = parameters(static, column, latch, v_n, setting, temp)
+        records = parameters(folder, static, column, latch, v_n, setting, temp)
         cases = compare(records, column)
         lines = report(records, cases, latch)
     except (BenchError, NetlistError, ParameterError, spice.SimulationError, OSError) as error:

@@ -200,22 +200,27 @@ COLUMN_NAMES = ("dv_column", "t_sense", "i_tail", "v_bl_wl", "v_start", "c_bl", 
 # carries the cell current at its own bitline level. The cells are set by .ic, which an
 # operating point alone would not keep with the wordline high.
 # Each wordline then comes on once more and the precharge lets its latch node go, which then falls
-# through the isolation device on the clamp's current. Where the node passes RELEASE_LEVELS, the
-# isolation device's current and both its node levels give its square law, and the charge that
-# the clamp takes from the clamp-side node between them gives that node's capacitance.
+# through the isolation device on the clamp's current. The bench reads the isolation device's
+# square law from this fall, over the span that the latch node covers in a read, and the
+# clamp-side node's capacitance from the charge that the clamp takes from it meanwhile.
 STATIC_HOLD = 4.0                       # ns, each wordline's time high
 RELEASE_SETTLE = 2.0                    # ns, wordline high before the precharge lets go
 RELEASE_HOLD = 3.0                      # ns, latch node falling
-RELEASE_LEVELS = (0.75, 0.65)           # of VDD, latch node, around its level at sense enable
+
+
+def release_window(value):
+    """(start, stop) in ns of the latch node's fall for the read of value in the static deck."""
+    near_on = 0.3 + STATIC_HOLD + 0.5
+    on = near_on + STATIC_HOLD + 0.5 + value * (RELEASE_SETTLE + RELEASE_HOLD + 0.5)
+    return on + RELEASE_SETTLE, on + RELEASE_SETTLE + RELEASE_HOLD
 
 
 def static(setting, core):
     lines = preamble("model: static read of 0 and 1 on the extracted core", setting, "clamp_bias", "other_columns")
     lines += supplies()
     far_on, near_on = 0.3, 0.3 + STATIC_HOLD + 0.5
-    release_on = {0: near_on + STATIC_HOLD + 0.5}
-    release_on[1] = release_on[0] + RELEASE_SETTLE + RELEASE_HOLD + 0.5
-    release = {value: on + RELEASE_SETTLE for value, on in release_on.items()}
+    release = {value: release_window(value)[0] for value in (0, 1)}
+    release_on = {value: start - RELEASE_SETTLE for value, start in release.items()}
     precharge = [(0.0, "0")]
     for value in (0, 1):
         precharge += [(release[value], "{vdd}"), (release[value] + RELEASE_HOLD, "0")]
@@ -247,7 +252,6 @@ def static(setting, core):
         "",
     ]
     saved, control = [], []
-    high, low = (level * setting.vdd for level in RELEASE_LEVELS)
     for value, row, on in ((0, FAR, far_on), (1, NEAR, near_on)):
         line, storage = ("bl", f"xcell{row}_q") if value == 0 else ("blb", f"xcell{row}_qb")
         node, inner = ("sl", "xsa_xl") if value == 0 else ("slb", "xsa_xr")
@@ -256,7 +260,6 @@ def static(setting, core):
         probes += [device.probe("xcore", "gm") for device in clamp] + [clamp[0].probe("xcore", "vdss")]
         saved += probes + [f"v(xcore.{line})", f"v(xcore.{storage})", f"v(xcore.{node})", f"v(xcore.{inner})"]
         at = f"at={on + STATIC_HOLD - 0.1:.2f}n"
-        window = f"from={release[value]:.2f}n to={release[value] + RELEASE_HOLD:.2f}n"
         control += [
             f"let cell{value} = {total(access, 'xcore', 'ids')}",
             f"let gm{value} = {total(clamp, 'xcore', 'gm')}",
@@ -267,19 +270,7 @@ def static(setting, core):
             f"meas tran v_dsat_{value} find {clamp[0].probe('xcore', 'vdss')} {at}",
             f"meas tran v_bl_{value} find v(xcore.{line}) {at}",
             f"meas tran v_store_{value} find v(xcore.{storage}) {at}",
-            "* release",
-        ]
-        for label, level in (("high", high), ("low", low)):
-            control += [
-                f"meas tran t_{label}_{value} when v(xcore.{node})={level:.6g} fall=1 {window}",
-                f"meas tran sl_{label}_{value} find v(xcore.{node}) at=$&t_{label}_{value}",
-                f"meas tran x_{label}_{value} find v(xcore.{inner}) at=$&t_{label}_{value}",
-                f"meas tran iso_{label}_{value} find iso{value} at=$&t_{label}_{value}",
-            ]
-        control += [
-            f"let spill{value} = clamp{value} - iso{value}",
-            f"meas tran q_x_{value} integ spill{value} from=$&t_high_{value} to=$&t_low_{value}",
-            f"let c_x_{value} = q_x_{value} / (x_high_{value} - x_low_{value})",
+            f"wrdata release_{value}.txt v(xcore.{node}) v(xcore.{inner}) iso{value} clamp{value}",
         ]
     stop = release[1] + RELEASE_HOLD + 0.2
     control = [".control", "save " + " ".join(saved), f"tran 20p {stop:.1f}n 0 {MAX_STEP}n"] + control
@@ -287,8 +278,7 @@ def static(setting, core):
     return lines + control + [".endc", ".end"]
 
 
-STATIC_NAMES = ("i_cell", "g_m", "v_dsat", "v_bl", "v_store", "c_x",
-                "sl_high", "x_high", "iso_high", "sl_low", "x_low", "iso_low")
+STATIC_NAMES = ("i_cell", "g_m", "v_dsat", "v_bl", "v_store")
 
 
 # Latch

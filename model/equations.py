@@ -54,7 +54,7 @@ def isolation_fit(first, second):
         return overdrives(v_sl_a, v_x_a, v_t) * i_b - overdrives(v_sl_b, v_x_b, v_t) * i_a
 
     low, high = 0.0, min(v_sl_a, v_sl_b) - 1e-4
-    if not (i_a > i_b > 0 and v_sl_a > v_sl_b > 0) or mismatch(low) * mismatch(high) > 0:
+    if not (i_a > 0 and i_b > 0 and v_sl_a > v_sl_b > 0) or mismatch(low) * mismatch(high) > 0:
         raise ValueError(f"no square law through the isolation device's points {first} and {second}")
     v_t = brentq(mismatch, low, high, xtol=1e-9)
     return v_t, 2 * i_a / overdrives(v_sl_a, v_x_a, v_t)
@@ -64,12 +64,12 @@ ISOLATED_STEPS = 4000
 
 
 def isolated_differential(t, i_cell, i_tail, c_sl, c_x, t0, tau_c, v_start, v_t, beta, clip):
-    """Latch-node differential at time t after the wordline's 50% point, with the clamp current reaching the
-    read latch node through the isolation device and the clamp-side node.
+    """Latch-node differential at time t after the wordline's 50% point, with each clamp's current reaching
+    its latch node through the isolation device and the clamp-side node.
 
-    The read clamp draws I_tail + (I_cell - I_tail)(1 - exp(-t'/tau_c)) from the clamp-side node, the other
-    side's clamp I_tail exp(-t'/tau_c), so their difference is the ramp of latch_differential. Both nodes
-    start at v_start, the clamp-side node at the level where the isolation device carries I_tail.
+    The read clamp draws I_tail + (I_cell - I_tail)(1 - exp(-t'/tau_c)) from its clamp-side node, the other
+    side's clamp I_tail exp(-t'/tau_c), so their difference is the ramp of latch_differential. All four
+    nodes start at v_start, the clamp-side nodes at the level where the isolation device carries I_tail.
     """
     times = np.asarray(t, dtype=float)
     end = float(np.max(times))
@@ -78,7 +78,8 @@ def isolated_differential(t, i_cell, i_tail, c_sl, c_x, t0, tau_c, v_start, v_t,
     if isolation_current(v_start, v_t, v_t, beta) <= i_tail:
         raise ValueError(f"the isolation device cannot carry the restore tail at {v_start:.3f} V")
     v_x = brentq(lambda level: isolation_current(v_start, level, v_t, beta) - i_tail, v_t, v_start)
-    v_sl = v_start
+    node = np.array([v_start, v_start])      # read side, other side
+    inner = np.array([v_x, v_x])
 
     # explicit steps, at least four to the clamp-side node's shortest time constant
     steps = max(ISOLATED_STEPS, math.ceil(4 * end * beta * (v_start - v_t) / c_x))
@@ -86,13 +87,12 @@ def isolated_differential(t, i_cell, i_tail, c_sl, c_x, t0, tau_c, v_start, v_t,
     step = grid[1]
     dv = np.zeros_like(grid)
     for k in range(steps):
-        decay = np.exp(-max(grid[k] - t0, 0.0) / tau_c)
-        read = i_tail + (i_cell - i_tail) * (1 - decay)
-        other = i_tail * decay
-        through = isolation_current(v_sl, v_x, v_t, beta)
-        v_sl -= through / c_sl * step
-        v_x += (through - read) / c_x * step
-        dv[k + 1] = dv[k] + (through - other) / c_sl * step
+        decay = math.exp(-max(grid[k] - t0, 0.0) / tau_c)
+        clamps = np.array([i_tail + (i_cell - i_tail) * (1 - decay), i_tail * decay])
+        through = isolation_current(node, inner, v_t, beta)
+        node = node - through / c_sl * step
+        inner = inner + (through - clamps) / c_x * step
+        dv[k + 1] = node[1] - node[0]
     return np.minimum(np.interp(times, grid, dv), clip)
 
 

@@ -85,9 +85,16 @@ def test_isolation_fit():
     assert beta == pytest.approx(1e-3, rel=1e-5)
 
 
-def test_isolation_fit_needs_falling_points():
+def test_isolation_fit_in_triode():
+    # 0.5e-3 * (0.4^2 - 0.35^2) = 18.75 uA and 0.5e-3 * (0.3^2 - 0.2^2) = 25 uA, both in triode
+    v_t, beta = eq.isolation_fit((0.9, 0.85, 18.75e-6), (0.8, 0.7, 25e-6))
+    assert v_t == pytest.approx(0.5, abs=1e-6)
+    assert beta == pytest.approx(1e-3, rel=1e-5)
+
+
+def test_isolation_fit_needs_two_levels():
     with pytest.raises(ValueError, match="square law"):
-        eq.isolation_fit((0.8, 0.6, 20e-6), (0.7, 0.3, 40e-6))
+        eq.isolation_fit((0.7, 0.6, 20e-6), (0.8, 0.3, 40e-6))
 
 
 def test_isolated_differential_saturated():
@@ -108,9 +115,9 @@ def test_isolated_differential_with_a_stiff_isolation_device():
 
 def test_isolated_differential_clips_and_starts_at_zero():
     args = (10e-6, 1e-6, 20e-15, 4e-15, 0.1e-9, 0.2e-9, 1.1, 0.5, 1e-3)
-    # in the dead time both sides carry I_tail, less what node X gives up as it follows SL down
+    # both sides carry I_tail in the dead time
     assert eq.isolated_differential(0.0, *args, 1.0) == 0
-    assert eq.isolated_differential(0.05e-9, *args, 1.0) == pytest.approx(0, abs=1e-3)
+    assert eq.isolated_differential(0.05e-9, *args, 1.0) == pytest.approx(0, abs=1e-9)
     assert eq.isolated_differential(2e-9, *args, 0.05) == pytest.approx(0.05)
     times = np.array([0.3e-9, 0.6e-9])
     assert eq.isolated_differential(times, *args, 1.0)[0] == pytest.approx(eq.isolated_differential(0.3e-9, *args, 1.0), rel=1e-3)
