@@ -38,10 +38,17 @@ In attempt 2 the one violation was the fanout of clock_buffer/X, 12 pins against
 
 ## model_agreement (at most 10% at every corner)
 
-All figures are dv_error_pct from `signoff sim signoff/datasensecolumn.toml model --corner CORNER --out build/m_CORNER`, the worse of reading 0 and 1, on the extracted core.
+All figures are dv_error_pct from `signoff sim signoff/datasensecolumn.toml model --corner CORNER -j 1`, each corner in its own run folder under build/, the worse of reading 0 and 1, on the extracted core. Attempt 3's figures are from the run of `make model-ber` (`--out build/model_ber/CORNER`), and its own runs at tt and ss gave the same.
 
 | Attempt | Change | tt_1v20_27C | ss_1v08_m40C | ff_1v32_125C | sf_1v08_m40C | fs_1v08_125C |
 |---|---|---|---|---|---|---|
 | 1 | the plan's equations as they stand: dead time with the clamp's effective slope factor, tau_c from g_m at I_cell, C_SL as the latch nodes' differential-mode capacitance, clip at V_BL plus the clamp's V_dsat | 8.3 | 55.2 | 2.6 | 23.7 | 4.6 |
+| 1, again | the same model on the present core (latch quad with the wider row gap), before attempt 2 | 8.2 | 52.4 | 2.6 | 23.4 | 4.5 |
+| 2 | the read clamp draws from its clamp-side node X (C_X), which the isolation PMOS refills from SL by its square law; the law and C_X from a release of the precharge in the static deck, fitted where SL passes 0.75 VDD and 0.65 VDD | 17.1 | 5.0 | no value | 2.9 | 28.8 |
+| 3 | the law fitted over SL's own span, 0.1 VDD and 0.2 VDD below its level at wordline rise, and the other side's clamp also drawn through its own isolation device and node X | 11.5 | 17.2 | 18.5 | 1.9 | 18.5 |
 
-Waveforms of a scratch copy of the model bench's column deck at ss (latch nodes, the isolation devices' clamp-side nodes and the clamp currents written out) show the cause at the cold corners. The isolation PMOS has its gate at VSS while SAE is low, and at -40 C it loses overdrive as its latch node falls. Its clamp-side node falls from 0.94 V to 0.52 V while SL falls from 0.95 V to 0.72 V, so at sense enable only about 7.4 uA of the clamp's 13.5 uA reaches SL, and the clamp leaves saturation. The model's equations carry the whole clamp current to the latch node. A term for the isolation device (its node capacitance and its overdrive at the latch node's level) is the next attempt.
+Waveforms of a scratch copy of the model bench's column deck at ss (latch nodes, the isolation devices' clamp-side nodes and the clamp currents written out) show the cause at the cold corners. The isolation PMOS has its gate at VSS while SAE is low, and at -40 C it loses overdrive as its latch node falls. Its clamp-side node falls from 0.94 V to 0.52 V while SL falls from 0.95 V to 0.72 V, so at sense enable only about 7.4 uA of the clamp's 13.5 uA reaches SL, and the clamp leaves saturation. The model's equations carry the whole clamp current to the latch node.
+
+Attempt 2 brought ss and sf within the row. At ff the bench stopped with no value, because the isolation device carried the same current at both fitting levels, which the fit then refused. It also set the model low at tt and fs, by debiting the read side alone with the charge that node X takes as both latch nodes fall together on the restore tail.
+
+Attempt 3 takes the fit to the levels that SL covers in a read and treats both sides alike, so a common-mode fall no longer reaches dV. It gives a value at every corner and the smallest worst case of the three, but the model is now 11% to 19% low at tt, ff and fs and 17% high at ss. At the warm corners the isolation device never limits, and the model's loss is the share of the clamp charge that C_X takes, about 14%, which the ramp alone did not need to agree within 8%. So the clamp seems to deliver more than I_cell while its drain node falls, which the model does not carry. At ss the model's latch nodes fall less in common mode than the column's, so its isolation device limits later. The model in the bench is attempt 3's.

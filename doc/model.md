@@ -12,7 +12,13 @@ where n is the clamp's effective slope factor between the two currents. After it
 
     dV(t) = I_cell / C_SL * (t' - tau_c * (1 - exp(-t' / tau_c))),   t' = t - t0
 
-The read latch node cannot fall below V_BL plus the clamp's saturation voltage, so dV is clipped at VDD - V_BL - V_dsat. The other latch node carries only the restore tail, which both sides share, so it does not appear in dV.
+The clamp does not drive the latch node directly. Its drain is the clamp-side node X (xsa_xl for SL, xsa_xr for SLB), which reaches the latch node through the isolation PMOS, whose gate is at VSS while SAE is low. So each clamp draws its current from its node X, of capacitance C_X, and the isolation device refills X from the latch node with the current
+
+    I_iso = beta_iso / 2 * (max(V_SL - V_T,iso, 0)^2 - max(V_X - V_T,iso, 0)^2)
+
+the square law of a device whose gate is at VSS, with the latch-node end as its source. The read clamp draws I_tail + (I_cell - I_tail) * (1 - exp(-t' / tau_c)) and the other clamp I_tail * exp(-t' / tau_c), so the difference of the two is the ramp above. The model integrates both sides, each with its latch node C_SL, its node X and its isolation device, from the latch nodes' level V_start at the wordline's 50% point, with each node X where its isolation device carries I_tail. dV is the other latch node less the read one. While the isolation device is stiff, X follows the latch node and dV is the ramp above shared between C_SL and C_X. At -40 C the device's threshold is high, so as the read latch node falls the device saturates, X falls away from the latch node and the latch node gets less than the clamp's current. The two sides are stepped explicitly, in at least 4000 steps and at least four to node X's shortest time constant.
+
+The read latch node cannot fall below V_BL plus the clamp's saturation voltage, so dV is clipped at VDD - V_BL - V_dsat.
 
 The latch resolves the wrong way with the probability
 
@@ -32,7 +38,9 @@ The bench writes four decks into its run folder and runs them in ngspice, one th
 | I_tail | column | the read clamp's current at the wordline's 50% point |
 | n | column and static | the read bitline's step from the wordline's 50% point to its static level V_BL, over U_T ln(I_cell / I_tail) |
 | C_BL | column | charge balance of the restore: the read clamp's current integrated while the bitline rises from 0.2 VDD to its level at wordline rise |
+| V_start | column | the read latch node at the wordline's 50% point |
 | C_SL | column | differential-mode charge balance of the latch nodes from the release of PRE_N to sense enable, with the current of every channel on SL and SLB; each read takes the figure of the other read, so no prediction uses its own waveform |
+| V_T,iso, beta_iso, C_X | static | after the two holds each wordline comes on again and the precharge lets its latch node go, which then falls through the isolation device on the clamp's current. Where the node passes 0.1 VDD and 0.2 VDD below V_start, the isolation device's current and the levels at both its ends give the square law's two constants. C_X is the charge that the clamp takes from node X beyond the isolation device's current between those two points, over the fall of X |
 | tau_latch | latch | growth of the latch-node differential after sense enable in a test-mode firing 2 mV (at the pads) over the trip point, between 4 and 16 times its value at sense enable |
 | sigma_off, V_os | latch | V_os is SL less SLB at sense enable at the trip point, found by a 12-step search of the pad differential. sigma_off is the root sum of squares of the offsets that one kit sigma of delvto and of factuo in each of the four latch devices gives, each from one run at the trip point compared with the gain run |
 | v_n (estimate) | noise | .noise of the latch-node differential with the precharge on, integrated from 1 kHz to 1 THz: the kT/C noise that SL and SLB keep when PRE_N releases them |
@@ -43,17 +51,17 @@ The noise figure is an estimate. The regenerating latch adds noise of the same o
 
 ## Agreement with the column
 
-The bench prints dv_error_pct, |model - column| / column * 100 at the column's own t_SAE, the worse of reading 0 and 1, which the row model_agreement holds to at most 10% at every corner. Each figure below is from `signoff sim signoff/datasensecolumn.toml model --corner CORNER -j 1 --out build/model_ber/CORNER`, as `make model-ber` runs it, and the same command with `--out build/m_CORNER` gave the same dv_error_pct. Differentials are in mV, the sense time t_SAE in ns, and the bench's ngspice time in CPU seconds.
+The bench prints dv_error_pct, |model - column| / column * 100 at the column's own t_SAE, the worse of reading 0 and 1, which the row model_agreement holds to at most 10% at every corner. Each figure below is from `signoff sim signoff/datasensecolumn.toml model --corner CORNER -j 1 --out build/model_ber/CORNER`, as `make model-ber` runs it. At tt and ss the same command with `--out build/m3_CORNER` gave the same figures. Differentials are in mV, the sense time t_SAE in ns and the bench's ngspice time in CPU seconds. The column "without isolation" is the ramp with the whole clamp current on the latch node, which the bench also prints (dv_free).
 
-| Corner | t_SAE | Column, read 0 | Model, read 0 | Column, read 1 | Model, read 1 | dv_error_pct | Row | ngspice CPU s |
-|---|---|---|---|---|---|---|---|---|
-| tt_1v20_27C | 0.584 | 163.5 | 176.6 | 161.6 | 175.0 | 8.3 | met | 88 |
-| ss_1v08_m40C | 0.694 | 122.6 | 190.2 | 123.4 | 188.0 | 55.2 | missed | 96 |
-| ff_1v32_125C | 0.570 | 151.8 | 155.7 | 156.3 | 152.8 | 2.6 | met | 92 |
-| sf_1v08_m40C | 0.627 | 156.1 | 193.1 | 154.5 | 190.5 | 23.7 | missed | 105 |
-| fs_1v08_125C | 0.805 | 134.5 | 140.6 | 136.8 | 139.0 | 4.6 | met | 87 |
+| Corner | t_SAE | Column, read 0 | Model, read 0 | Column, read 1 | Model, read 1 | Without isolation, read 1 | dv_error_pct | Row | ngspice CPU s |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_1v20_27C | 0.584 | 163.2 | 145.5 | 161.4 | 142.9 | 174.6 | 11.5 | missed | 90 |
+| ss_1v08_m40C | 0.694 | 124.3 | 145.7 | 124.5 | 143.1 | 187.2 | 17.2 | missed | 86 |
+| ff_1v32_125C | 0.570 | 151.8 | 130.8 | 156.3 | 127.3 | 152.8 | 18.5 | missed | 101 |
+| sf_1v08_m40C | 0.627 | 155.8 | 158.8 | 154.1 | 155.5 | 189.8 | 1.9 | met | 104 |
+| fs_1v08_125C | 0.805 | 134.6 | 113.9 | 136.7 | 111.4 | 138.7 | 18.5 | missed | 86 |
 
-The model overestimates the differential at the cold corners. A scratch copy of the column deck at ss, 1.08 V, -40 C, with the latch nodes, the nodes between the isolation devices and the clamps (xsa_xl, xsa_xr) and the clamp currents written out, shows why. At -40 C the isolation PMOS, whose gate is at VSS while SAE is low, loses overdrive as its latch node falls. The node between it and the clamp then falls faster than the latch node (from 0.94 V to 0.52 V while SL falls from 0.95 V to 0.72 V), and at sense enable only about half of the clamp's 13.5 uA reaches SL. The rest charges the isolation device's own node, and the clamp leaves saturation just before sense enable. The model has no term for this, because its equations carry the clamp current to the latch node whole. doc/attempts.md keeps the attempts on the row.
+The isolation term moves the model the right way at the cold corners, where the ramp alone was 50% high at ss, but the model is now low at the warm ones. There the isolation device is stiff and never limits, and the model's loss is the share of the clamp's charge that C_X takes (C_X is about 4.2 fF against C_SL of about 27 fF, so about 14%). The ramp alone agreed with the column to within 8% at those corners, which suggests that the column's clamp delivers more than I_cell during the read by about that share, so the clamp's current while its drain node falls is the term to look at next. At ss the model stays high. Its common-mode fall of the latch nodes carries only the restore tail, which is less than the column's, so its read latch node stays higher and its isolation device limits later. The bench prints c_x, v_t_iso and beta_iso for each read. doc/attempts.md keeps the attempts on the row.
 
 ## Bit-error probability
 
