@@ -64,7 +64,7 @@ def device_sigmas(core):
 
 # Block simulations
 def static_read(folder, setting, core):
-    names = [f"{quantity}_{value}" for value in READS for quantity in ("i_cell", "g_m", "v_dsat", "v_bl", "v_store")]
+    names = [f"{quantity}_{value}" for value in READS for quantity in decks.STATIC_NAMES]
     log = spice.run(folder, "static", "\n".join(decks.static(setting, core)) + "\n")
     values = spice.measures(log, names, "static")
     for value in READS:
@@ -74,9 +74,54 @@ def static_read(folder, setting, core):
     return values
 
 
+# latch node's span in a read, below its start level, over which the isolation device's law is fitted
+RELEASE_SPAN = (0.1, 0.2)               # of VDD
+
+
+def release_fall(folder, value):
+    """(time, latch node, clamp-side node, isolation current, clamp current) of a release in the static deck."""
+    path = Path(folder) / f"release_{value}.txt"
+    if not path.is_file():
+        raise BenchError(f"static: waveform {path.name} was not written")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"static: waveform {path.name} cannot be read: {error}") from None
+    if data.shape[1] != 8 or data.shape[0] < 2 or not np.all(np.isfinite(data)):
+        raise BenchError(f"static: waveform {path.name} is empty or garbled")
+    start, stop = (edge * 1e-9 for edge in decks.release_window(value))
+    inside = (data[:, 0] >= start) & (data[:, 0] <= stop)
+    return [data[inside, 0]] + [data[inside, column] for column in (1, 3, 5, 7)]
+
+
+def isolation_law(folder, value, v_start, vdd):
+    """The isolation device's square law and the clamp-side node's capacitance over the latch node's span in a read."""
+    time, node, inner, through, clamp = release_fall(folder, value)
+    crossings = []
+    for span in RELEASE_SPAN:
+        level = v_start - span * vdd
+        below = np.nonzero(node <= level)[0]
+        if below.size == 0 or below[0] == 0:
+            raise BenchError(f"static: the latch node of the read of {value} did not fall through {level:.3f} V on release")
+        i = below[0]
+        fraction = (node[i - 1] - level) / (node[i - 1] - node[i])
+        crossings.append((time[i - 1] + fraction * (time[i] - time[i - 1]), level))
+    points = []
+    for at, level in crossings:
+        points.append((level, float(np.interp(at, time, inner)), float(np.interp(at, time, through))))
+    try:
+        v_t, beta = eq.isolation_fit(*points)
+    except ValueError as error:
+        raise BenchError(f"static: read of {value}: {error}") from None
+    (first, _), (last, _) = crossings
+    grid = np.linspace(first, last, 401)
+    spill = np.trapezoid(np.interp(grid, time, clamp) - np.interp(grid, time, through), grid)
+    c_x = spill / (points[0][1] - points[1][1])
+    return {"v_t_iso": v_t, "beta_iso": beta, "c_x": c_x}
+
+
 def column_read(folder, setting, core):
-    names = [f"{quantity}_{value}" for value in READS
-             for quantity in ("dv_column", "t_sense", "i_tail", "v_bl_wl", "c_bl", "c_dm")]
+    names = [f"{quantity}_{value}" for value in READS for quantity in decks.COLUMN_NAMES]
     log = spice.run(folder, "column", "\n".join(decks.column(setting, core)) + "\n")
     return spice.measures(log, names, "column")
 
@@ -151,7 +196,7 @@ def latch_noise(folder, setting, core):
 
 
 # Model against the column
-def parameters(static, column, latch, v_n, setting, temp):
+def parameters(folder, static, column, latch, v_n, setting, temp):
     records = {}
     for value in READS:
         other = 1 - value
@@ -165,6 +210,7 @@ def parameters(static, column, latch, v_n, setting, temp):
             # each read takes the latch-node capacitance from the other read, not from its own waveform
             "c_sl": column[f"c_dm_{other}"],
             "c_bl": column[f"c_bl_{value}"],
+            "v_start": column[f"v_start_{value}"],
             "v_bl": static[f"v_bl_{value}"],
             "v_dsat": static[f"v_dsat_{value}"],
             "tau_latch": latch["tau_latch"],
@@ -173,6 +219,7 @@ def parameters(static, column, latch, v_n, setting, temp):
             # SL - SLB at the trip: a read of 0 must beat its negative, a read of 1 the offset itself
             "offset": -latch["latch_offset"] if value == 0 else latch["latch_offset"],
         }
+        record |= isolation_law(folder, value, record["v_start"], setting.vdd)
         step = column[f"v_bl_wl_{value}"] - record["v_bl"]
         if record["i_cell"] > record["i_tail"] and step > 0:
             record["n"] = eq.slope_factor(step, u_t, record["i_cell"], record["i_tail"])
@@ -191,6 +238,7 @@ def compare(records, column):
         if measured <= 0:
             raise BenchError(f"column: the read of {value} left no latch-node differential ({measured:g} V)")
         cases.append({"read": value, "t_sense": t_sense, "model": model, "column": measured,
+                      "free": float(read_model.free_differential(p, t_sense)),
                       "error": eq.error_pct(model, measured), "p": p})
     return cases
 
@@ -199,7 +247,7 @@ def report(records, cases, latch):
     lines = []
     for value, p in records.items():
         for name in Parameters.names():
-            if name not in ("vdd", "temp", "tau_latch", "sigma_off", "v_n"):
+            if name not in Parameters.SHARED:
                 lines.append(f"{name}_{value} = {getattr(p, name):.6g}")
         lines.append(f"t0_{value} = {read_model.dead_time(p):.6g}")
         lines.append(f"tau_c_{value} = {read_model.clamp_time_constant(p):.6g}")
@@ -214,6 +262,7 @@ def report(records, cases, latch):
             f"t_sense_{value} = {case['t_sense']:.6g}",
             f"dv_column_{value}_mv = {1000 * case['column']:.4f}",
             f"dv_model_{value}_mv = {1000 * case['model']:.4f}",
+            f"dv_free_{value}_mv = {1000 * case['free']:.4f}",
             f"dv_error_{value}_pct = {case['error']:.4f}",
             f"p_error_{value} = {float(read_model.error_probability(p, case['t_sense'])):.6g}",
             f"t_resolve_{value} = {float(read_model.resolve_time(p, case['t_sense'])):.6g}",
@@ -239,7 +288,7 @@ def main():
         column = column_read(folder, setting, core)
         latch = latch_runs(folder, setting, text, core)
         v_n = latch_noise(folder, setting, core)
-        records = parameters(static, column, latch, v_n, setting, temp)
+        records = parameters(folder, static, column, latch, v_n, setting, temp)
         cases = compare(records, column)
         lines = report(records, cases, latch)
     except (BenchError, NetlistError, ParameterError, spice.SimulationError, OSError) as error:
