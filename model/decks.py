@@ -1,10 +1,13 @@
 """ngspice decks of the model bench, each on the extracted column core of one corner."""
 
 import os
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+from column_benches import pwl  # noqa: E402  (the column testbenches' own PWL writer, 100 ps edges)
 ROWS = 16
 FAR, NEAR = ROWS - 1, ROWS - 2         # read 0 from the farthest row, read 1 from its neighbour
 STORED = [1] * FAR + [0]                # as in the read testbench
@@ -38,16 +41,6 @@ def preamble(title, setting, *blocks):
     return lines
 
 
-def pwl(name, node, points):
-    """PWL source from (time ns, level) steps with 100 ps edges."""
-    text, last = [f"0 {points[0][1]}"], points[0][1]
-    for time, level in points[1:]:
-        if level != last:
-            text += [f"{time:.3f}n {last}", f"{time + EDGE:.3f}n {level}"]
-            last = level
-    if len(text) == 1:
-        return f"{name} {node} 0 dc {points[0][1]}"
-    return f"{name} {node} 0 pwl({' '.join(text)})"
 
 
 def supplies():

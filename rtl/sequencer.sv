@@ -68,14 +68,9 @@ module sequencer #(
     assign write = we_r & ~tm_r;
 
     // Phase windows
-    logic reset_window, restore_window, wordline_window, sense_window, test_window, test_sense_window, busy;
+    logic reset_window, restore_window, sense_window, test_window, test_sense_window, busy;
     assign reset_window      = clock & ~tap_b;
     assign restore_window    = clock & ~tap_c;
-    // A write keeps the wordline and WRS open to tap_f, twice the read's
-    // window. The cell's long access device needs most of the read window to
-    // flip it at ss and ff, and a write fires no SAE, so the longer window
-    // costs no cycle time.
-    assign wordline_window   = tap_c & ~(write ? tap_f : tap_d);
     assign sense_window      = tap_d & ~tap_f;
     assign test_window       = tap_b & ~tap_f;
     assign busy              = clock & ~(tap_f & ~test);
@@ -90,14 +85,27 @@ module sequencer #(
     // Each column decodes its own registered data bit against the two shared
     // strobes, so a word of sixteen different bits is written in one access.
     logic wordline_enable, precharge_n, sense_enable, reset_strobe, write_strobe, test_enable, data, ready;
-    assign wordline_enable = wordline_window & ~test;
     assign precharge_n     = ~restore_window;
     assign sense_enable    = (sense_window & ~write & ~test) | (test_sense_window & test);
     assign reset_strobe    = reset_window;
-    assign write_strobe    = wordline_window & write;
     assign test_enable     = test_window & test;
     assign ready           = ~busy;
     assign D_R             = d_r;
+
+    // Wordline window
+    // A write keeps the wordline and WRS open to tap_f, twice the read's
+    // window, because the cell's long access device took most of the read
+    // window to flip the cell at ss and ff. A write fires no SAE, so this
+    // costs no cycle time. The gates are drawn cells so that the opening edge
+    // keeps its two fast gates from tap_c. Left to synthesis, the window
+    // became a four-input NOR that slowed the wordline's rise and cut the
+    // read's differential at SAE. The registered mode bit settles the select
+    // long before tap_d, so the mux only delays the closing edge.
+    logic window_end, wordline_window_n;
+    sg13g2_mux2_1   window_end_select    (.A0(tap_d), .A1(tap_f), .S(write), .X(window_end));
+    sg13g2_nand2b_1 wordline_window_gate (.A_N(window_end), .B(tap_c), .Y(wordline_window_n));
+    sg13g2_nor2_1   wordline_gate        (.A(test), .B(wordline_window_n), .Y(wordline_enable));
+    sg13g2_nor2_1   write_gate           (.A(~write), .B(wordline_window_n), .Y(write_strobe));
 
     // Output latch
     // OUT and OUTB are both low until the sense latch resolves and only one

@@ -50,7 +50,7 @@ The reset and the restore read no mode bit and start from the buffered clock its
 | RDY low | clock to tap_f | on | on | |
 | RDY low | clock to the falling clock | | | on |
 
-Every access, test mode too, starts by pulling both bitlines to VSS from the clock edge to tap_b while PRE_N restores the latch nodes to VDD. PRE_N stays low for one more delay cell, while the clamps lift both bitlines together. A read then raises the wordline from tap_c to tap_d and fires SAE from tap_d to tap_f. A write raises the wordline from tap_c to tap_f with WRS high, so each column turns on one pull-down, PDL to write a 0 and PDR to write a 1, and never fires SAE. The write's window is twice the read's, because the cell's long access device took most of the read window to flip the cell at ss and ff (doc/block_sweeps.md, 764 of 802 ps at ss and 612 of 623 ps at ff with BLB at V_BL), and a write has no sense phase to fit in. It added 3.6 uA to the supply current at tt (power testbench, 160.0 against 163.6 uA, `signoff sim signoff/datasensecolumn.toml power --corner tt_1v20_27C`, extracted core). The mode is decoded as test = TM and write = WE and not TM, so TM wins over WE.
+Every access, test mode too, starts by pulling both bitlines to VSS from the clock edge to tap_b while PRE_N restores the latch nodes to VDD. PRE_N stays low for one more delay cell, while the clamps lift both bitlines together. A read then raises the wordline from tap_c to tap_d and fires SAE from tap_d to tap_f. A write raises the wordline from tap_c to tap_f with WRS high, so each column turns on one pull-down, PDL to write a 0 and PDR to write a 1, and never fires SAE. The write's window is twice the read's, because the cell's long access device took most of the read window to flip the cell at ss and ff (doc/block_sweeps.md, 764 of 802 ps at ss and 612 of 623 ps at ff with BLB at V_BL), and a write has no sense phase to fit in. The window's end is picked by a sg13g2_mux2_1 on the registered mode, and a sg13g2_nand2b_1 and two sg13g2_nor2_1 make WLE and WRS from it, all drawn cells in the RTL. The opening edge thus passes the same two gates from tap_c as before, and only the closing edge gains the mux. The mode is decoded as test = TM and write = WE and not TM, so TM wins over WE.
 
 Test mode raises no wordline. TME opens at tap_b, when the reset ends, so the pads pull the bitlines up from VSS before PRE_N releases the latch nodes at tap_c. SAE fires once at tap_d and is held until the clock falls. A firing near the trip point starts from a few millivolts on the latch nodes and resolves slowly, and with the read's pulse the output latch missed such decisions at ss. Q then kept the previous decision, so a rising and a falling ramp of the pads gave trip points 16 mV apart. RDY rises with the falling clock in test mode.
 
@@ -62,7 +62,7 @@ Q comes from two cross-coupled sg13g2_nor2_1 that OUT sets and OUTB clears, foll
 
 ## Synthesis
 
-`make sequencer` runs scripts/synth_sequencer.tcl in Yosys, which maps the RTL to sg13g2_stdcell with the typical Liberty and writes build/sequencer/sequencer.json. scripts/spice_netlist.py then writes build/sequencer/sequencer.sp, a subcircuit of kit cells with each instance's pins in the order of the kit's SPICE subcircuit and VDD and VSS connected. Its ports are CLK A0..A3 WE D TM OUT OUTB A_R0..A_R3 WLE PRE_N SAE RST WRS D_R TME Q RDY VDD VSS. The registers are sg13g2_dfrbpq_1 with RESET_B tied high through a sg13g2_tiehi. The synthesis log prints the cell count (41 cells and 402 transistors for the file as it stands).
+`make sequencer` runs scripts/synth_sequencer.tcl in Yosys, which maps the RTL to sg13g2_stdcell with the typical Liberty and writes build/sequencer/sequencer.json. scripts/spice_netlist.py then writes build/sequencer/sequencer.sp, a subcircuit of kit cells with each instance's pins in the order of the kit's SPICE subcircuit and VDD and VSS connected. Its ports are CLK A0..A3 WE D TM OUT OUTB A_R0..A_R3 WLE PRE_N SAE RST WRS D_R TME Q RDY VDD VSS. The registers are sg13g2_dfrbpq_1 with RESET_B tied high through a sg13g2_tiehi. The synthesis log prints the cell count (40 cells and 404 transistors for the file as it stands).
 
 ## Testbench
 
@@ -115,15 +115,15 @@ The worst setup path starts at the falling clock and runs down the whole delay c
 
 | Figure | Slow, 1.08 V, 125 C | Fast, 1.32 V, -40 C |
 |---|---|---|
-| worst setup slack | 0.312 ns | 3.022 ns |
-| worst hold slack | 0.141 ns | 0.063 ns |
+| worst setup slack | 0.210 ns | 2.978 ns |
+| worst hold slack | 0.140 ns | 0.063 ns |
 
 | Figure | Value |
 |---|---|
-| setup_slack_ns | 0.312 |
+| setup_slack_ns | 0.210 |
 | hold_slack_ns | 0.063 |
 | violations | 0 |
-| cell area | 872.7 um2 (53 cells, 7 of them hold delay cells) |
+| cell area | 874.5 um2 (54 cells, 7 of them hold delay cells) |
 | die area | 14400 um2 |
 
 These come from `make flow` on the RTL with the two clock buffers in series and the write's longer window. The first flow runs, with one clock buffer driving 12 pins, had one fanout violation (doc/attempts.md, flow_violations).
