@@ -126,7 +126,32 @@ reads 1 when TPA is above TPB by more than the part's trip point. Ramping the di
 -40 mV in steps of 4 mV and back down finds the trip point at each part, and the two ramps agree
 within one step at every corner of the sign-off run (trip_hysteresis_mv of the testmode testbench).
 
-TRIP_TABLE
+The trip point spreads with the latch offset, the clamp pair's mismatch and the test gates' own
+mismatch. Over 30 fixed-seed mismatch samples of the extracted core at the two cold corners,
+where the test gates are weakest (`make trip-spread`, doc/trip_spread.md):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mean (mV)
+     - Sigma (mV)
+     - Least (mV)
+     - Greatest (mV)
+   * - ss, 1.08 V, -40 C
+     - -6.17
+     - 4.71
+     - -19.67
+     - 1.64
+   * - sf, 1.08 V, -40 C
+     - -4.74
+     - 4.21
+     - -15.66
+     - 2.96
+
+The figures are the pad differential TPA - TPB at which Q turns. A pad differential reaches the
+latch nodes about as large as it is at the pads (offset_mv sigma 4.8 and 4.4 mV at the two
+corners).
 
 Supply current
 --------------

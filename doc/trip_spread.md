@@ -10,13 +10,15 @@ The test-mode testbench counts an output against the sign of a pad differential 
 
 ## Results
 
-Run on 2026-12-23 as `make trip-spread` (`signoff run records/trip_spread.toml -j 2 --out build/trip_spread`), 30 fixed-seed mismatch samples at each corner, schematic, 11 minutes on two cores. The sigma is the sample standard deviation. The block schematics carried no estimated wire loads in this run and the drawn core was not extracted. records/trip_spread.toml has since moved to the extracted column core, so the next run of `make trip-spread` will be on the drawn core and has not been made yet.
+Run on 2026-12-23 as `make trip-spread` (`signoff run records/trip_spread.toml -j 2 --out build/trip_spread`), 30 fixed-seed mismatch samples at each corner, on the drawn column core extracted whole, 15 minutes on two cores. The clamp generator, the other columns' loads and the kit buffers come from their SPICE netlists. The sigma is the sample standard deviation, and offset_mv's figures are taken from each sample's log.
 
 | Corner | trip_pad_mv mean | trip_pad_mv sigma | Least | Greatest | offset_mv mean | offset_mv sigma |
 |---|---|---|---|---|---|---|
-| ss_1v08_m40C | -1.99 | 4.99 | -9.74 | 8.68 | -2.74 | 7.65 |
-| sf_1v08_m40C | -2.70 | 4.31 | -12.40 | 5.63 | -6.53 | 6.40 |
+| ss_1v08_m40C | -6.17 | 4.71 | -19.67 | 1.64 | -4.05 | 4.81 |
+| sf_1v08_m40C | -4.74 | 4.21 | -15.66 | 2.96 | -6.87 | 4.44 |
 
-Every sample trips within 12.4 mV of zero, and three sigma about the mean stays inside 17 mV at both corners. The pad trip point's sigma is about two thirds of the latch-node offset's, so a pad differential reaches the latch nodes about 1.5 times larger.
+Every sample trips within 19.7 mV of zero, inside the testbench's 30 mV band, and three sigma about the mean stays inside 21 mV at both corners. The means sit a few mV negative, as the nominal latch offset of the extracted core does (doc/design_notes.md, the drawn SAE lanes). A tester that ramps the pad differential in steps of 4 mV from -40 mV to +40 mV and back finds each part's trip point within one step.
 
-Note that in 6 of the 30 ss samples the operating point of at least one bisection step did not converge and ngspice fell back to a transient operating point, which signoff reports as a note. Those samples' trip points lie inside the spread of the others.
+Note that in 5 of the 60 samples the operating point of at least one bisection step did not converge directly and ngspice fell back to a transient operating point, which signoff reports as a note. Near the trip point the offset testbench reads OUT and OUTB 0.85 ns after SAE, and at ss, -40 C a latch that starts from a few microvolts has not fully resolved by then, so the last bisection steps follow the side the latch leans to.
+
+An earlier run of the same target on the schematic blocks, before the core was drawn and with no wire loads, gave a mean of -1.99 mV and a sigma of 4.99 mV at ss, and -2.70 mV and 4.31 mV at sf.
