@@ -22,7 +22,7 @@ The review repairs of the whole column moved idd_ua as below. These are not atte
 | local decode of the pull-downs (shared RST and WRS on sg13g2_buf_2 in place of PDL and PDR on sg13g2_buf_4), SAE buffered in every column and driven by a sg13g2_buf_4, estimated latch wiring of 5 fF a node | 158.7 |
 | output latch as two cross-coupled NOR gates in place of the gated latch (in a run without the estimated wire loads of the core) | 154.5 |
 | the column core extracted in place of the schematic blocks, and the registers on a second clock buffer (`signoff run signoff/datasensecolumn.toml --only spec`, full run on 2026-12-23) | 160.0 |
-| the write's wordline and WRS window to tap_f, twice the read's (`signoff sim signoff/datasensecolumn.toml power --corner tt_1v20_27C`, scratch clone) | 163.6 |
+| the write's wordline and WRS window to tap_f, twice the read's, drawn from kit cells (`signoff sim signoff/datasensecolumn.toml power --corner tt_1v20_27C`) | 163.4 |
 
 A split of the supply at attempt 4, from a scratch copy of the power testbench with one zero-volt source for each kind of standard cell in the sequencer, gave: sequencer 120 uA (output buffers 50, delay cells 24, registers 17, clock buffer 6, gates and latch 23), clamp_bias 23 uA, column core 14 uA, decoder 7 uA. The plan's budget gave the sequencer 60 uA. Its output buffers drive the precharge, pull-down and wordline-enable gates of all sixteen columns, and each kit delay cell draws about 4 uA at 100 MHz. Closing the row needs the sequencer at about 100 uA, which means a delay line with fewer or cheaper stages, or control buffers sized against the gate load of the macro rather than kit buffers. That work is still open.
 
