@@ -231,4 +231,12 @@ Plots
 Open items
 ----------
 
-OPEN_ITEMS
+These stand in signoff/pending, the project's open-items list, with their figures:
+
+* Supply current: SUPPLY_FIGURE uA at tt against the specification's 140 uA (Supply current above).
+* Model agreement: the read model's latch-node differential is within 10% of the extracted column
+  at sf only after three recorded attempts (doc/model.md, doc/attempts.md), so the bit-error plot
+  above is an estimate with that error.
+* Density: the kit's density rules fail on the core alone, which holds no fill. Fill belongs to
+  the macro's top level, which is not drawn. The antenna rules run on the core and find no marker.
+* The read access meets 4 ns at every corner but not the 3 ns stretch goal at ss, 125 C.

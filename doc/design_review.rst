@@ -46,9 +46,11 @@ table comes from. "Later" names the part that will cover the case and stands on 
      - The model's small-signal formula, which assumed a clamp with a standing bias, gave 316 mV
        where the column gave 240 mV.
      - breaks a row
-     - The model will carry the dead time t0 and clip SL at V_BL plus the clamp's saturation
-       voltage.
-     - Later: the model and its row model_agreement.
+     - The model carries the dead time t0 and clips SL at V_BL plus the clamp's saturation
+       voltage. At -40 C the isolation device also limits the current into SL, so the model
+       gained the isolation device and the clamp-side node (doc/model.md).
+     - Row model_agreement (model bench at every corner), still unmet after three recorded
+       attempts (doc/attempts.md, signoff/pending).
    * - R4
      - Each read moves the clamp channels of sixteen columns, so VCLAMP steps at every read, and a
        load of gates alone shows one sixteenth of it.
@@ -74,7 +76,8 @@ table comes from. "Later" names the part that will cover the case and stands on 
      - breaks a row
      - Every phase is a window between two taps of a chain of kit delay cells, derived forward from
        CLK. Nothing in the sequencer is cleared by its own output.
-     - Later: the Icarus bench with a delay model, rows logic_bench and logic_reset.
+     - Rows logic_bench and logic_reset: the Icarus testbench and power-up test in tests/logic, with
+       the typical Liberty delay of the delay cells annotated from an SDF file.
    * - R7
      - The fired latch could pull its bitline toward VSS through the clamp while the far wordline
        was still open, and write a wrong decision back into the cell.

@@ -87,17 +87,29 @@ def markdown(rows):
     return "\n".join(lines)
 
 
+def list_table(rows):
+    """The same table as an reStructuredText list-table."""
+    keys = ("Row", "Limit", "Worst", "Unit", "Where", "Source", "Status")
+    headings = ("Row", "Limit", "Worst", "Unit", "Where", "Netlist", "Status")
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for cells in [headings] + [tuple(row[key] for key in keys) for row in rows]:
+        lines.append(f"   * - {cells[0]}")
+        lines += [f"     - {cell}" for cell in cells[1:]]
+    return "\n".join(lines)
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", type=Path, help="a signoff output folder, such as build/signoff/datasensecolumn")
     parser.add_argument("--config", default=str(ROOT / "signoff" / "datasensecolumn.toml"))
+    parser.add_argument("--rst", action="store_true", help="an reStructuredText list-table instead of Markdown")
     args = parser.parse_args(argv)
     try:
         rows = with_sources(read_table(args.folder / "spec" / "table.md"), row_names(args.config))
     except (TableError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(markdown(rows))
+    print(list_table(rows) if args.rst else markdown(rows))
     return 0
 
 

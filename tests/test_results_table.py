@@ -11,7 +11,7 @@ CONFIG = Path(__file__).resolve().parent.parent / "signoff" / "datasensecolumn.t
 
 
 def test_rows_get_their_netlist():
-    rows = results_table.with_sources(results_table.read_table(CASES / "results_run" / "spec" / "table.md"),
+    rows = results_table.with_sources(results_table.read_table(CASES / "results_table.md"),
                                       results_table.row_names(CONFIG))
     by_name = {row["Name"]: row for row in rows}
     assert by_name["sense_margin"]["Source"] == "extracted core"
@@ -36,3 +36,11 @@ def test_garbled_table_fails(tmp_path):
     table.write_text("no table here\n")
     with pytest.raises(results_table.TableError, match="no table rows"):
         results_table.read_table(table)
+
+
+def test_list_table_has_every_row():
+    rows = results_table.with_sources(results_table.read_table(CASES / "results_table.md"),
+                                      results_table.row_names(CONFIG))
+    text = results_table.list_table(rows)
+    assert text.count("   * - ") == len(rows) + 1
+    assert "     - extracted core" in text
