@@ -11,7 +11,7 @@ amplifier offset.
 
 The read is current-mode. An NMOS common-gate pair holds each bitline near V_BL (0.4 VDD) and
 passes the read cell's current through PMOS isolation devices into the latch nodes SL and SLB,
-which carry about 9 fF each instead of the bitline. Every access starts by pulling both bitlines
+which carry about 27 fF each instead of the bitline. Every access starts by pulling both bitlines
 to VSS while the latch nodes are precharged to VDD, and the clamps then lift both bitlines
 together, so the two sides start equal whatever the last access left.
 
@@ -94,16 +94,17 @@ them by about 1.5.
    CLK     __/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________
    RST     __/‾‾‾‾‾\_____________________________________________   clock to tap_b
    PRE_N   ‾‾\___________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾   clock to tap_c
-   WLn     ______________/‾‾‾‾‾‾‾‾‾‾‾\___________________________   tap_c to tap_d (read, write)
-   WRS     ______________/‾‾‾‾‾‾‾‾‾‾‾\___________________________   tap_c to tap_d (write)
+   WLn     ______________/‾‾‾‾‾‾‾‾‾‾‾\___________________________   tap_c to tap_d (read)
+   WLn     ______________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________   tap_c to tap_f (write)
+   WRS     ______________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________   tap_c to tap_f (write)
    SAE     __________________________/‾‾‾‾‾‾‾‾‾‾‾\_______________   tap_d to tap_f (read)
    Q       ================================X=====================   one gate after the latch
    RDY     ‾‾\_______________________________________/‾‾‾‾‾‾‾‾‾‾‾   low until tap_f
 
 A read raises the addressed wordline from tap_c to tap_d and fires SAE from tap_d to tap_f. Q
 changes once, one gate after the sense latch decides, and holds until the next read. A write
-raises the wordline over the same window with WRS high, and each column pulls down the bitline
-that its own registered bit writes. Test mode raises no wordline: TME joins the pads to the
+raises the wordline from tap_c to tap_f, twice the read's window, with WRS high, and each column
+pulls down the bitline that its own registered bit writes. Test mode raises no wordline: TME joins the pads to the
 bitlines from tap_b to tap_f, SAE fires at tap_d and is held until the clock falls, and RDY rises
 with the falling clock.
 
@@ -115,7 +116,170 @@ with the falling clock.
 Performance
 -----------
 
-RESULTS_TABLE
+Every figure below is from the sign-off run `signoff run signoff/datasensecolumn.toml` of
+2026-12-24, made by `make check` in a clean clone of commit ada4e9c, and the worst value is given
+over the five corners (tt 1.20 V 27 C; ss 1.08 V -40 C with slow passives; ff 1.32 V 125 C with
+fast passives; sf 1.08 V -40 C; fs 1.08 V 125 C), and at both ends of temperature for the access
+time. "Extracted core" means the column benches ran with the drawn column core extracted whole,
+and with the sequencer's kit cells, the decoder, the clamp generator and the other columns' loads
+from their SPICE netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Netlist
+     - Status
+   * - Checkerboard and inverse written and read in all 16 rows, errors, typical
+     - at most 0
+     - 0
+     - 
+     - tt_1v20_27C
+     - extracted core
+     - met
+   * - Checkerboard and inverse written and read in all 16 rows, errors, every corner
+     - at most 0
+     - 0
+     - 
+     - tt_1v20_27C
+     - extracted core
+     - met
+   * - Bitline drivers found on in standby
+     - at most 0
+     - 0
+     - 
+     - tt_1v20_27C
+     - extracted core
+     - met
+   * - Test mode: no wordline rises, one firing a clock, output follows a forced pad differential
+     - at most 0
+     - 0
+     - 
+     - tt_1v20_27C
+     - extracted core
+     - met
+   * - Read access, clock edge to data out, at every corner and both ends of temperature
+     - at most 4
+     - 3.7405
+     - ns
+     - ss_1v08_m40C temp=125
+     - extracted core
+     - met
+   * - Latch-node differential at sense enable, slow corner
+     - at least 100
+     - 120.77
+     - mV
+     - ss_1v08_m40C
+     - extracted core
+     - met
+   * - Latch offset sigma referred to the latch nodes, no trim, fixed-seed mismatch
+     - at most 15
+     - 4.97
+     - mV
+     - tt_1v20_27C, sigma of 30 samples
+     - extracted core
+     - met
+   * - Bitcell read static noise margin with both bitlines at the clamp level
+     - at least 120
+     - 134.11
+     - mV
+     - fs_1v08_125C
+     - schematic bitcell, bitline levels from the extracted core
+     - met
+   * - Supply current, alternating read and write at 100 MHz
+     - at most 140
+     - 163.43
+     - uA
+     - tt_1v20_27C
+     - extracted core
+     - missed
+   * - Phase margin of the clamp generator's feedback loop with its load
+     - at least 60
+     - 76.038
+     - deg
+     - sf_1v08_m40C
+     - schematic
+     - met
+   * - Clamp generator settles within 1% after a 1 us supply ramp, bench current applied
+     - at most 2
+     - 1.4965
+     - us
+     - ss_1v08_m40C
+     - schematic
+     - met
+   * - Model latch-node differential at sense enable against the extracted column
+     - at most 10
+     - 18.547
+     - %
+     - ss_1v08_m40C
+     - model against the extracted core
+     - missed
+   * - Sequencer bench failures
+     - at most 0
+     - 0
+     - 
+     - tt_1v20_27C
+     - RTL
+     - met
+   * - Unknown outputs after reset
+     - at most 0
+     - 0
+     - 
+     - tt_1v20_27C
+     - RTL
+     - met
+   * - Worst setup slack of the routed sequencer
+     - at least 0
+     - 0.21
+     - ns
+     - tt_1v20_27C
+     - routed sequencer
+     - met
+   * - Worst hold slack of the routed sequencer
+     - at least 0
+     - 0.063
+     - ns
+     - tt_1v20_27C
+     - routed sequencer
+     - met
+   * - Routing and design-rule violations of the routed sequencer
+     - at most 0
+     - 0
+     - 
+     - tt_1v20_27C
+     - routed sequencer
+     - met
+   * - Read access of at most 3 ns at the worst corner
+     - at most 3
+     - 3.7405
+     - ns
+     - ss_1v08_m40C temp=125
+     - extracted core
+     - missed (stretch)
+   * - Checkerboard and inverse at 1.0 V, slow corner
+     - at most 0
+     - 0
+     - 
+     - ss_1v08_m40C vdd=1.0
+     - extracted core
+     - met (stretch)
+   * - Static write margin: VDD less the wordline voltage at which the cell flips on a slow ramp, the smaller of writing 0 and 1
+     - at least 0
+     - 98.615
+     - mV
+     - sf_1v08_m40C
+     - extracted core
+     - met
+
+The access time runs from the clock edge at the pin to Q at half of VDD, over reads of 0 and 1 from
+the farthest row with the other fifteen rows holding the opposite value, after a read or a write
+of the opposite value and first after test mode. The sense margin is the latch-node differential
+when SAE crosses half of VDD. The offset sigma is the latch's input-referred offset at the latch
+nodes over 30 fixed-seed mismatch samples at tt, with no trim.
 
 Test mode
 ---------
@@ -156,7 +320,7 @@ corners).
 Supply current
 --------------
 
-The column draws SUPPLY_FIGURE uA from VDD at tt, 1.2 V, 27 C, in the power testbench of the
+The column draws 163.4 uA from VDD at tt, 1.2 V, 27 C, in the power testbench of the
 sign-off run: eight alternating writes and reads at 100 MHz after two settling cycles, with the
 shared blocks and the other fifteen columns' loads on the shared nets. This misses the
 specification's 140 uA. The sequencer takes about 120 uA of it: its output buffers drive the
@@ -233,10 +397,10 @@ Open items
 
 These stand in signoff/pending, the project's open-items list, with their figures:
 
-* Supply current: SUPPLY_FIGURE uA at tt against the specification's 140 uA (Supply current above).
-* Model agreement: the read model's latch-node differential is within 10% of the extracted column
-  at sf only after three recorded attempts (doc/model.md, doc/attempts.md), so the bit-error plot
-  above is an estimate with that error.
+* Supply current: 163.4 uA at tt against the specification's 140 uA (Supply current above).
+* Model agreement: after three recorded attempts the read model's latch-node differential is
+  within 10% of the extracted column's at sf only, and 18.5% off at worst, at ss (doc/model.md,
+  doc/attempts.md). The bit-error plot above is an estimate with that error.
 * Density: the kit's density rules fail on the core alone, which holds no fill. Fill belongs to
   the macro's top level, which is not drawn. The antenna rules run on the core and find no marker.
 * The read access meets 4 ns at every corner but not the 3 ns stretch goal at ss, 125 C.

@@ -97,8 +97,12 @@ table comes from. "Later" names the part that will cover the case and stands on 
        about 6 against 2, and a testmode run about 6 against 2. That run took 36 minutes on 8 cores,
        inside CI's limit but above the 30-minute aim; this stays open (ci_time in signoff/pending).
        The clamp, snm and offset decks end in a control block, after which ngspice prints no
-       time line, so the printed table shows no time for them.
-     - Covered now: `make check` prints each bench's ngspice time and the run's duration.
+       time line, so the printed table shows no time for them. With the extracted core the
+       pattern and testmode decks moved to reltol 1e-3, which judges only logic levels at the clock
+       edges, and the sign-off run of the README then took 120.6 CPU minutes of benches, the
+       longest run 347 s, and 28 minutes for the whole of .ci/run.
+     - Covered now: `make check` prints each bench's ngspice time, the longest run and the run's
+       duration.
    * - R9
      - The read SNM row was taken with the bitlines at V_BL, not at the level that the restore
        leaves when the wordline rises.

@@ -2,7 +2,7 @@
 
 datasensecolumn is the read column of a 16-word by 16-bit SRAM macro for an automotive microcontroller, on IHP SG13G2 (sg13_lv devices, 1.08 to 1.32 V, -40 to 125 C). It holds sixteen 6T cells, the row decoder that the macro's sixteen columns share, a clamped-bitline sense amplifier with its replica-biased clamp-voltage generator, a write driver, and a sequencer in the kit's standard cells. Each rising clock edge starts one access: a read, a write, or in test mode one firing of the sense amplifier on bitline voltages forced from two pads, so that a tester can ramp a differential and find each part's amplifier offset.
 
-The read is current-mode. An NMOS common-gate pair holds each bitline near V_BL (0.4 VDD) and passes the cell current into the latch nodes SL and SLB, which carry about 22 fF instead of the bitline. Every access starts by pulling both bitlines to VSS while the latch nodes are precharged, and the clamps then lift both together, so the two sides start equal whatever the last access left.
+The read is current-mode. An NMOS common-gate pair holds each bitline near V_BL (0.4 VDD) and passes the cell current into the latch nodes SL and SLB, which carry about 27 fF (the model bench's C_SL at tt) instead of the bitline. Every access starts by pulling both bitlines to VSS while the latch nodes are precharged, and the clamps then lift both together, so the two sides start equal whatever the last access left.
 
 ```
              CLK  A[3:0]  WE  D  TM                           TPA   TPB
@@ -38,32 +38,34 @@ The read is current-mode. An NMOS common-gate pair holds each bitline near V_BL 
 
 ## Results
 
-Figures from the sign-off run `signoff run signoff/datasensecolumn.toml` of 2026-12-23, made by `make check` (through .ci/run, with an empty HOME) in a clean clone of commit c62d872. The commits after it change documents and the open-items list only. Every figure is from the schematic: the blocks and the synthesised sequencer simulated as transistors in ngspice, with wire loads estimated from the drawn core's extraction. The drawn core itself passes DRC, LVS and its own row in signoff/column_core.toml (SIGNOFF PASS in the same run, 690 um2), but its extraction has a systematic latch offset from its SAE wiring (doc/design_notes.md), so no row is taken on it yet (extracted_core_rows in signoff/pending). That run ended SIGNOFF FAIL because the planted narrow_latch_pair fault no longer moves offset sigma past its limit; the fault now stands on the open-items list as a listed miss. Rows marked not measured have no bench yet and stand in signoff/pending, with supply_current, the one measured binding row still missed.
+Figures from the sign-off run `signoff run signoff/datasensecolumn.toml` of 2026-12-24, made by `make check` through .ci/run with an empty HOME in a clean clone of commit ada4e9c. The commits after it change documents, the open-items list and the planted logic slip's patch, which no longer applied to the sequencer's new write window (that run's faults check stopped on it with an error). Every column bench simulates the drawn column core extracted whole by Magic, as signoff/datasensecolumn.toml lists it with its layout. The sequencer's kit cells, the row decoder, the clamp generator and the other fifteen columns' loads come from their SPICE netlists, so signoff's own status for those rows reads "on the schematic". The Netlist column says what each row was taken on. In the same run signoff/column_core.toml gave SIGNOFF PASS for the drawn core (DRC, LVS, and its standby leakage row), and the kit's KLayout LVS matched and its antenna rules found no marker.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Checkerboard and inverse written and read in all 16 rows, errors, typical | at most 0 | 0 |  | tt_1v20_27C | 0 | 0 | met on the schematic |
-| Checkerboard and inverse written and read in all 16 rows, errors, every corner | at most 0 | 0 |  | tt_1v20_27C | 0 | 0 | met on the schematic |
-| Bitline drivers found on in standby | at most 0 | 0 |  | tt_1v20_27C | 0 | 0 | met on the schematic |
-| Test mode: no wordline rises, one firing a clock, output follows a forced pad differential | at most 0 | 0 |  | tt_1v20_27C | 0 | 0 | met on the schematic |
-| Read access, clock edge to data out, at every corner and both ends of temperature | at most 4 | 3.792 | ns | ss_1v08_m40C temp=125 | 1.5912 | 3.792 | met on the schematic |
-| Latch-node differential at sense enable, slow corner | at least 100 | 118.25 | mV | ss_1v08_m40C | 118.25 | 118.25 | met on the schematic |
-| Latch offset sigma referred to the latch nodes, no trim, fixed-seed mismatch | at most 15 | 5.2933 | mV | tt_1v20_27C, sigma of 30 samples | 5.2933 | 5.2933 | met on the schematic |
-| Bitcell read static noise margin with both bitlines at the clamp level | at least 120 | 135.76 | mV | fs_1v08_125C | 135.76 | 216.27 | met on the schematic |
-| Supply current, alternating read and write at 100 MHz | at most 140 | 157.05 | uA | tt_1v20_27C | 157.05 | 157.05 | missed on the schematic |
-| Phase margin of the clamp generator's feedback loop with its load | at least 60 | 76.038 | deg | sf_1v08_m40C | 76.038 | 82.309 | met |
-| Clamp generator settles within 1% after a 1 us supply ramp, bench current applied | at most 2 | 1.4965 | us | ss_1v08_m40C | 1.0449 | 1.4965 | met on the schematic |
-| Model latch-node differential at sense enable against the extracted column | at most 10 |  | % |  |  |  | not measured |
-| Sequencer bench failures | at most 0 |  |  |  |  |  | not measured |
-| Unknown outputs after reset | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack of the routed sequencer | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the routed sequencer | at least 0 |  | ns |  |  |  | not measured |
-| Routing and design-rule violations of the routed sequencer | at most 0 |  |  |  |  |  | not measured |
-| Read access of at most 3 ns at the worst corner | at most 3 | 3.792 | ns | ss_1v08_m40C temp=125 | 1.5912 | 3.792 | missed on the schematic (stretch) |
-| Checkerboard and inverse at 1.0 V, slow corner | at most 0 | 0 |  | ss_1v08_m40C vdd=1.0 | 0 | 0 | met on the schematic (stretch) |
-| Static write margin: VDD less the wordline voltage at which the cell flips on a slow ramp, the smaller of writing 0 and 1 | at least 0 | 100.42 | mV | sf_1v08_m40C | 100.42 | 226.48 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Netlist | Status |
+|---|---|---|---|---|---|---|
+| Checkerboard and inverse written and read in all 16 rows, errors, typical | at most 0 | 0 |  | tt_1v20_27C | extracted core | met |
+| Checkerboard and inverse written and read in all 16 rows, errors, every corner | at most 0 | 0 |  | tt_1v20_27C | extracted core | met |
+| Bitline drivers found on in standby | at most 0 | 0 |  | tt_1v20_27C | extracted core | met |
+| Test mode: no wordline rises, one firing a clock, output follows a forced pad differential | at most 0 | 0 |  | tt_1v20_27C | extracted core | met |
+| Read access, clock edge to data out, at every corner and both ends of temperature | at most 4 | 3.7405 | ns | ss_1v08_m40C temp=125 | extracted core | met |
+| Latch-node differential at sense enable, slow corner | at least 100 | 120.77 | mV | ss_1v08_m40C | extracted core | met |
+| Latch offset sigma referred to the latch nodes, no trim, fixed-seed mismatch | at most 15 | 4.97 | mV | tt_1v20_27C, sigma of 30 samples | extracted core | met |
+| Bitcell read static noise margin with both bitlines at the clamp level | at least 120 | 134.11 | mV | fs_1v08_125C | schematic bitcell, bitline levels from the extracted core | met |
+| Supply current, alternating read and write at 100 MHz | at most 140 | 163.43 | uA | tt_1v20_27C | extracted core | missed |
+| Phase margin of the clamp generator's feedback loop with its load | at least 60 | 76.038 | deg | sf_1v08_m40C | schematic | met |
+| Clamp generator settles within 1% after a 1 us supply ramp, bench current applied | at most 2 | 1.4965 | us | ss_1v08_m40C | schematic | met |
+| Model latch-node differential at sense enable against the extracted column | at most 10 | 18.547 | % | ss_1v08_m40C | model against the extracted core | missed |
+| Sequencer bench failures | at most 0 | 0 |  | tt_1v20_27C | RTL | met |
+| Unknown outputs after reset | at most 0 | 0 |  | tt_1v20_27C | RTL | met |
+| Worst setup slack of the routed sequencer | at least 0 | 0.21 | ns | tt_1v20_27C | routed sequencer | met |
+| Worst hold slack of the routed sequencer | at least 0 | 0.063 | ns | tt_1v20_27C | routed sequencer | met |
+| Routing and design-rule violations of the routed sequencer | at most 0 | 0 |  | tt_1v20_27C | routed sequencer | met |
+| Read access of at most 3 ns at the worst corner | at most 3 | 3.7405 | ns | ss_1v08_m40C temp=125 | extracted core | missed (stretch) |
+| Checkerboard and inverse at 1.0 V, slow corner | at most 0 | 0 |  | ss_1v08_m40C vdd=1.0 | extracted core | met (stretch) |
+| Static write margin: VDD less the wordline voltage at which the cell flips on a slow ramp, the smaller of writing 0 and 1 | at least 0 | 98.615 | mV | sf_1v08_m40C | extracted core | met |
 
-The same run took 2390 s for both configurations on 8 cores (shared with other simulations for part of it). The benches' ngspice time was 203 CPU minutes in all, the longest run the pattern at tt with 896 s. The clamp, snm and write decks end in a control block or print no time line, so they are not in that total.
+The model bench's worst corner is ss at 18.5%. It is within 10% at sf (2.4%) and misses at tt (11.0%), ff (17.9%) and fs (17.8%), after three recorded attempts (doc/attempts.md). Supply current is the one binding row of the circuit that is missed. Both stand on the open-items list with their reasons. Of the planted faults, the PMOS latch pair typed ten times too wide (sense_margin fell to 49.4 mV at ss) and the layout slip of the core (LVS) were caught, and the NMOS latch pair a tenth as wide, which moved offset sigma only to 11.2 mV, is a listed miss.
+
+.ci/run took 28 minutes on 8 cores, of which the two signoff runs took 1658 s. The benches' ngspice time was 120.6 CPU minutes in all, the longest run the read at ss with 347 s. The model, clamp and snm benches run ngspice from a control block or from their own scripts, which print no time line, so they are not in that total (the model bench takes about 1.5 CPU minutes a corner, doc/model.md).
 
 ## Building and checking
 
