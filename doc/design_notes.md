@@ -81,3 +81,7 @@ The offset bench's deck as written by `signoff sim signoff/datasensecolumn.toml 
 The sizing sweeps run again with the local write decode (doc/block_sweeps.md) showed the write taking most of the wordline window: 764 ps of 802 ps at ss with the floating bitline at VSS, and 612 ps of 623 ps at ff with it at V_BL. At ff with the bitline at VSS the storage node crossed mid-rail 31 ps after the wordline had closed, and the cell completed the flip on its own. The pull-down now turns on three gates after WRS, while the wordline is two gates after WLE, and the long access device that keeps the read stable is slow to flip the cell. The pattern testbench still passed at every corner, but a slower cell under mismatch would have reverted.
 
 A write fires no SAE, so the sequencer now holds the wordline and WRS open from tap_c to tap_f in a write, twice the read's window, with no change to the cycle. Written first as one expression for synthesis, the window became an inverter and a four-input NOR ahead of the WLE buffer, whose four series PMOS slowed the wordline's rise. The model bench's column run at tt then gave 90 mV at SAE against 163 mV before (`signoff sim signoff/datasensecolumn.toml model --corner tt_1v20_27C`). The window is now drawn from kit cells in the RTL: a mux picks tap_d or tap_f as the end, and the same nand2b and nor2 as before open it from tap_c, so only the closing edge is later. The longer window costs 3.4 uA at tt (163.4 uA against 160.0 uA, power testbench on the extracted core).
+
+## Latch node below VSS after a read
+
+The read waveform at ss (doc/read_waveform.png, from the read testbench of the README's sign-off run) shows the latch node that resolved low dropping to about -0.15 V when SAE falls, and staying there until the next access precharges it. The tail device turns off on that edge, and its 4 um gate couples the falling SAEI into the tail node, which the low side's latch NMOS still connects to its latch node. At -0.15 V the NMOS drain junctions are far from conducting, so we leave it as it is.
