@@ -104,9 +104,9 @@ them by about 1.5.
 A read raises the addressed wordline from tap_c to tap_d and fires SAE from tap_d to tap_f. Q
 changes once, one gate after the sense latch decides, and holds until the next read. A write
 raises the wordline from tap_c to tap_f, twice the read's window, with WRS high, and each column
-pulls down the bitline that its own registered bit writes. Test mode raises no wordline: TME joins the pads to the
-bitlines from tap_b to tap_f, SAE fires at tap_d and is held until the clock falls, and RDY rises
-with the falling clock.
+pulls down the bitline that its own registered bit writes. Test mode raises no wordline: TME joins
+the pads to the bitlines from tap_b to tap_f, SAE fires at tap_d and is held until the clock
+falls, and RDY rises with the falling clock.
 
 .. figure:: read_waveform.png
 
@@ -122,7 +122,8 @@ over the five corners (tt 1.20 V 27 C; ss 1.08 V -40 C with slow passives; ff 1.
 fast passives; sf 1.08 V -40 C; fs 1.08 V 125 C), and at both ends of temperature for the access
 time. "Extracted core" means the column benches ran with the drawn column core extracted whole,
 and with the sequencer's kit cells, the decoder, the clamp generator and the other columns' loads
-from their SPICE netlists.
+from their SPICE netlists. The table is written by
+`python3 scripts/results_table.py build/signoff/datasensecolumn --rst` from that run's table.
 
 .. list-table::
    :header-rows: 1

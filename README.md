@@ -38,7 +38,7 @@ The read is current-mode. An NMOS common-gate pair holds each bitline near V_BL 
 
 ## Results
 
-Figures from the sign-off run `signoff run signoff/datasensecolumn.toml` of 2026-12-24, made by `make check` through .ci/run with an empty HOME in a clean clone of commit ada4e9c. The commits after it change documents, the open-items list and the planted logic slip's patch, which no longer applied to the sequencer's new write window (that run's faults check stopped on it with an error). Every column bench simulates the drawn column core extracted whole by Magic, as signoff/datasensecolumn.toml lists it with its layout. The sequencer's kit cells, the row decoder, the clamp generator and the other fifteen columns' loads come from their SPICE netlists, so signoff's own status for those rows reads "on the schematic". The Netlist column says what each row was taken on. In the same run signoff/column_core.toml gave SIGNOFF PASS for the drawn core (DRC, LVS, and its standby leakage row), and the kit's KLayout LVS matched and its antenna rules found no marker.
+Figures from the sign-off run `signoff run signoff/datasensecolumn.toml` of 2026-12-24, made by `make check` through .ci/run with an empty HOME in a clean clone of commit ada4e9c. The commits after it change documents, the open-items list and the planted logic slip's patch, which no longer applied to the sequencer's new write window (that run's faults check stopped on it with an error). Every column bench simulates the drawn column core extracted whole by Magic, as signoff/datasensecolumn.toml lists it with its layout. The sequencer's kit cells, the row decoder, the clamp generator and the other fifteen columns' loads come from their SPICE netlists, so signoff's own status for those rows reads "on the schematic". The Netlist column says what each row was taken on, and the table is written by `python3 scripts/results_table.py build/signoff/datasensecolumn` from that run's table. In the same run signoff/column_core.toml gave SIGNOFF PASS for the drawn core (DRC, LVS, and its standby leakage row), and the kit's KLayout LVS matched and its antenna rules found no marker.
 
 | Row | Limit | Worst | Unit | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
