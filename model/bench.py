@@ -80,15 +80,7 @@ RELEASE_SPAN = (0.1, 0.2)               # of VDD
 
 def release_fall(folder, value):
     """(time, latch node, clamp-side node, isolation current, clamp current) of a release in the static deck."""
-    path = Path(folder) / f"release_{value}.txt"
-    if not path.is_file():
-        raise BenchError(f"static: waveform {path.name} was not written")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise BenchError(f"static: waveform {path.name} cannot be read: {error}") from None
-    if data.shape[1] != 8 or data.shape[0] < 2 or not np.all(np.isfinite(data)):
-        raise BenchError(f"static: waveform {path.name} is empty or garbled")
+    data = spice.table(Path(folder) / f"release_{value}.txt", columns=8)
     start, stop = (edge * 1e-9 for edge in decks.release_window(value))
     inside = (data[:, 0] >= start) & (data[:, 0] <= stop)
     return [data[inside, 0]] + [data[inside, column] for column in (1, 3, 5, 7)]

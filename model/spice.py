@@ -1,37 +1,18 @@
 """Running ngspice and reading what it printed."""
 
-import math
-import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 
-VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)", re.M)
-
-
-class SimulationError(RuntimeError):
-    pass
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+from spice_log import SimulationError, read_measures  # noqa: E402,F401  (the sweeps' own log reader)
 
 
 def measures(log, wanted, deck="deck"):
     """{name: value} of the wanted names from an ngspice log; a missing or garbled one is an error."""
-    found = {}
-    for name, text in VALUE.findall(log):
-        found[name.lower()] = text
-    values = {}
-    for name in wanted:
-        if name.lower() not in found:
-            raise SimulationError(f"{deck}: measure {name} is missing from the ngspice output")
-        text = found[name.lower()]
-        try:
-            value = float(text)
-        except ValueError:
-            raise SimulationError(f"{deck}: measure {name} is not a number: {text!r}") from None
-        if not math.isfinite(value):
-            raise SimulationError(f"{deck}: measure {name} is not finite: {text!r}")
-        values[name] = value
-    return values
+    return read_measures(log, wanted, deck)
 
 
 def run(folder, name, text):
@@ -50,8 +31,8 @@ def run(folder, name, text):
     return log
 
 
-def waveform(path):
-    """(time, value) of a two-column wrdata file."""
+def table(path, columns=None):
+    """The numbers of a wrdata file, at least two rows, every column finite (and as many as given)."""
     path = Path(path)
     if not path.is_file():
         raise SimulationError(f"waveform {path.name} was not written")
@@ -59,6 +40,13 @@ def waveform(path):
         data = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise SimulationError(f"waveform {path.name} cannot be read: {error}") from None
-    if data.shape[0] < 2 or data.shape[1] < 2 or not np.all(np.isfinite(data)):
+    wrong_width = data.shape[1] < 2 if columns is None else data.shape[1] != columns
+    if data.shape[0] < 2 or wrong_width or not np.all(np.isfinite(data)):
         raise SimulationError(f"waveform {path.name} is empty or garbled")
+    return data
+
+
+def waveform(path):
+    """(time, value) of a two-column wrdata file."""
+    data = table(path)
     return data[:, 0], data[:, 1]

@@ -24,21 +24,21 @@ def read_measures(log, names, deck_name, optional=()):
 
     A measure in optional may have failed in ngspice and is then None. Any other measure that is
     missing, a value that is not a number and an optional measure that neither printed nor failed
-    all raise.
+    all raise. A name printed more than once (a measure that a control block prints again) takes its last value.
     """
     values = {}
     for name in names:
-        match = re.search(rf"^\s*{name}\s*=\s*(\S+)", log, re.IGNORECASE | re.MULTILINE)
-        if match:
+        found = re.findall(rf"^\s*{name}\s*=\s*(\S+)", log, re.IGNORECASE | re.MULTILINE)
+        if found:
             try:
-                value = float(match.group(1))
+                value = float(found[-1])
             except ValueError:
                 value = math.nan
             if not math.isfinite(value):
-                raise SimulationError(f"measure {name} in {deck_name} is not a number: {match.group(1)}")
+                raise SimulationError(f"measure {name} in {deck_name} is not a number: {found[-1]}")
             values[name] = value
         elif name in optional and measure_failed(log, name):
             values[name] = None
         else:
-            raise SimulationError(f"measure {name} missing in {deck_name}")
+            raise SimulationError(f"measure {name} is missing from {deck_name}")
     return values

@@ -26,18 +26,18 @@ def test_failed_optional_measure_is_none():
 
 
 def test_failed_measure_fails():
-    with pytest.raises(SimulationError, match="reach missing"):
+    with pytest.raises(SimulationError, match="reach is missing"):
         read_measures(LOG, ["reach"], "reset")
 
 
 def test_missing_measure_fails_even_if_optional():
     # an optional measure must have been reported as failed, not simply left out
-    with pytest.raises(SimulationError, match="skew missing"):
+    with pytest.raises(SimulationError, match="skew is missing"):
         read_measures(LOG, ["skew"], "reset", optional=("skew",))
 
 
 def test_name_is_not_a_prefix():
-    with pytest.raises(SimulationError, match="vb missing"):
+    with pytest.raises(SimulationError, match="vb is missing"):
         read_measures(LOG, ["vb"], "reset")
 
 
