@@ -11,22 +11,8 @@ module sequencer_reset;
     localparam int  OUTPUTS = 13;
 
     logic       CLK;
-    logic [3:0] A;
-    logic       WE, D, TM;
-    logic       OUT, OUTB;
-    logic [3:0] A_R;
-    logic       WLE, PRE_N, SAE, RST, WRS, D_R, TME, Q, RDY;
-    logic       decision;
-
-    sequencer dut (
-        .CLK(CLK), .A(A), .WE(WE), .D(D), .TM(TM), .OUT(OUT), .OUTB(OUTB),
-        .A_R(A_R), .WLE(WLE), .PRE_N(PRE_N), .SAE(SAE), .RST(RST), .WRS(WRS),
-        .D_R(D_R), .TME(TME), .Q(Q), .RDY(RDY)
-    );
-
-    column_standin column (.SAE(SAE), .decision(decision), .OUT(OUT), .OUTB(OUTB));
-
-    `include "delays.svh"
+    // the sequencer, the column stand-in and the delay annotation
+    `include "harness.svh"
 
     // Unknown outputs, each bit counted once
     logic [OUTPUTS-1:0] outputs;
