@@ -13,7 +13,11 @@ import subprocess
 import sys
 from pathlib import Path
 
+import matplotlib
 import numpy as np
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -119,11 +123,16 @@ def cycle_start(time, clock, index):
     return time[rising[index]]
 
 
-def plot_read(plots, output_wave, output_diff, corner, cycles):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+def finish(figure, axis, title, output):
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=7)
+    axis.set_title(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+    plt.close(figure)
 
+
+def plot_read(plots, output_wave, output_diff, corner, cycles):
     wave = plots[-1]
     missing = [name for name in READ_NODES if name not in wave]
     if missing:
@@ -164,19 +173,10 @@ def plot_read(plots, output_wave, output_diff, corner, cycles):
     axis.set_xlabel("time from the clock edge (ns)")
     axis.set_ylabel("|SL - SLB| (mV)")
     axis.set_ylim(0, 400)
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=7)
-    axis.set_title(f"Latch-node differential, extracted core, {corner}", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(output_diff, dpi=90)
-    plt.close(figure)
+    finish(figure, axis, f"Latch-node differential, extracted core, {corner}", output_diff)
 
 
 def plot_butterfly(folder, output, corner):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
     figure, axis = plt.subplots(figsize=(4.2, 4.2))
     labels = ("bitlines at the restore level", "bitlines at V_BL")
     for index, label in enumerate(labels, start=1):
@@ -189,12 +189,7 @@ def plot_butterfly(folder, output, corner):
     axis.set_xlabel("Q (V)")
     axis.set_ylabel("QB (V)")
     axis.set_aspect("equal")
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=7)
-    axis.set_title(f"Read butterfly, {corner}", fontsize=9)
-    figure.tight_layout()
-    figure.savefig(output, dpi=90)
-    plt.close(figure)
+    finish(figure, axis, f"Read butterfly, {corner}", output)
 
 
 def main(argv):
