@@ -18,7 +18,7 @@ mkdir -p "$work"
 design=ihp-sg13g2/sequencer/base
 
 # place and route
-if ! timeout 1200 make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" finish \
+if ! make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" finish \
         > "$work/flow.log" 2>&1; then
     tail -n 30 "$work/flow.log" >&2
     echo "error: the flow stopped, see $work/flow.log" >&2
@@ -31,14 +31,14 @@ for corner in slow_1p08V_125C fast_1p32V_m40C; do
     name=${corner%%_*}
     CORNER=$name LIBERTY=$kit_lib/sg13g2_stdcell_$corner.lib RESULTS=$work/results/$design \
         SDC=$root/flow/sequencer.sdc REPORT=$work/timing_$name.txt \
-        timeout 300 openroad -no_init -exit flow/timing.tcl > "$work/timing_$name.log" 2>&1 \
+        openroad -no_init -exit flow/timing.tcl > "$work/timing_$name.log" 2>&1 \
         || { echo "error: timing at $name failed, see $work/timing_$name.log" >&2; exit 1; }
 done
 
 # cells before and after placement and routing
 for stage in synth:1_synth.odb final:6_final.odb; do
     RESULTS=$work/results/$design ODB=${stage#*:} CELLS=$work/${stage%%:*}.cells \
-        timeout 300 openroad -no_init -exit flow/cells.tcl > "$work/${stage%%:*}_cells.log" 2>&1 \
+        openroad -no_init -exit flow/cells.tcl > "$work/${stage%%:*}_cells.log" 2>&1 \
         || { echo "error: no cell list of ${stage#*:}, see $work/${stage%%:*}_cells.log" >&2; exit 1; }
 done
 

@@ -60,7 +60,7 @@ def run_ngspice(workdir, name, deck):
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
     result = subprocess.run(
         ["ngspice", "-b", path.name],
-        cwd=workdir, env=env, capture_output=True, text=True, timeout=120,
+        cwd=workdir, env=env, capture_output=True, text=True,
     )
     log = result.stdout + result.stderr
     (workdir / f"{name}.log").write_text(log)

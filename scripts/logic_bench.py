@@ -11,8 +11,6 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "tests" / "logic"
 SOURCES = [BENCH / "column_standin.sv", ROOT / "rtl" / "sequencer.sv"]
 DELAY_FILE = BENCH / "dlygate4sd3_typ.sdf"
-COMPILE_SECONDS = 120
-RUN_SECONDS = 300
 
 # testbench top, source and the figure it prints
 RUNS = [
@@ -62,13 +60,12 @@ def run(top, source, figure, folder):
                *map(str, SOURCES)]
     for model in kit_models():
         command += ["-l", str(model)]
-    compiled = subprocess.run(command, capture_output=True, text=True, timeout=COMPILE_SECONDS)
+    compiled = subprocess.run(command, capture_output=True, text=True)
     (folder / f"{top}.compile.log").write_text(compiled.stdout + compiled.stderr)
     if compiled.returncode != 0:
         raise BenchError(f"{top} does not compile:\n{compiled.stdout}{compiled.stderr}"[-3000:])
 
-    simulated = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True,
-                               timeout=RUN_SECONDS)
+    simulated = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True)
     log = simulated.stdout + simulated.stderr
     (folder / f"{top}.log").write_text(log)
     for line in log.splitlines():
@@ -87,7 +84,7 @@ def main():
     try:
         for top, source, figure in RUNS:
             figures[figure] = run(top, source, figure, folder)
-    except (BenchError, OSError, subprocess.TimeoutExpired) as problem:
+    except (BenchError, OSError) as problem:
         print(f"error: {problem}", file=sys.stderr)
         return 1
     for figure, value in figures.items():

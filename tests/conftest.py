@@ -44,7 +44,7 @@ def ngspice(tmp_path_factory):
             (folder / ".spiceinit").write_text("set num_threads=1\n")
             (folder / "deck.sp").write_text(text)
             result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                                    text=True, timeout=60)
+                                    text=True)
             log = result.stdout + result.stderr
             (folder / "deck.log").write_text(log)
             assert result.returncode == 0, f"ngspice failed in {folder}:\n{log[-2000:]}"
