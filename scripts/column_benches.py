@@ -238,8 +238,8 @@ def latch_checks(cycles, index):
     return lines
 
 
-def read():
-    """Reads of 0 and 1 from the farthest row, whose neighbours hold the other value."""
+def read_cycles():
+    """The read testbench's accesses: reads of 0 and 1 from the farthest row, whose neighbours hold the other value."""
     far, near = ROWS - 1, ROWS - 2
     cycles = [
         Cycle("test", pads="vdd"),
@@ -260,6 +260,13 @@ def read():
         Cycle("read", near, expect=0, tags=["timed"]),
         Cycle("read", far, expect=1, tags=["read of 1 after a read of 0", "timed"]),
     ]
+    return cycles
+
+
+def read():
+    """Reads of 0 and 1 from the farthest row, whose neighbours hold the other value."""
+    far = ROWS - 1
+    cycles = read_cycles()
     cells = [1] * far + [0]
     lines = header("read: access time and latch-node differential from the farthest row", cycles, cells)
     lines += sim_lines(cycles)

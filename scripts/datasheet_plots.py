@@ -20,6 +20,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+import column_benches  # noqa: E402
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 OSDI = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
 
@@ -114,6 +116,14 @@ def butterfly_deck(text):
     return "\n".join(lines) + "\n"
 
 
+def cycle_tagged(tag):
+    """Index of the read testbench's one access with this tag, from the generator of that testbench."""
+    found = [index for index, cycle in enumerate(column_benches.read_cycles()) if tag in cycle.tags]
+    if len(found) != 1:
+        raise PlotError(f"the read testbench has {len(found)} accesses tagged {tag!r}, one expected")
+    return found[0]
+
+
 def cycle_start(time, clock, index):
     """Time of the index-th rising clock edge, counted from 0."""
     level = 0.5 * clock.max()
@@ -201,9 +211,8 @@ def main(argv):
     work = ROOT / "build" / "plots"
     try:
         plots = rerun(args.runs / "spec" / "read" / args.read_corner, work / "read", read_deck)
-        # cycle 3 reads 0 after a read of 1, cycle 27 reads 1 after a read of 0
         plot_read(plots, ROOT / "doc" / "read_waveform.png", ROOT / "doc" / "latch_differential.png",
-                  args.read_corner, (3, 27))
+                  args.read_corner, (cycle_tagged("read of 0 after a read of 1"), cycle_tagged("read of 1 after a read of 0")))
         rerun(args.runs / "spec" / "snm" / args.snm_corner, work / "snm", butterfly_deck, raw_file=False)
         plot_butterfly(work / "snm", ROOT / "doc" / "read_butterfly.png", args.snm_corner)
     except (PlotError, OSError, KeyError, ValueError) as error:
