@@ -128,8 +128,8 @@ table comes from. "Later" names the part that will cover the case and stands on 
      - The pattern, read and model benches will run with the extracted column_core in place of its
        four leaf blocks, and the extracted rows will be taken from those runs.
      - signoff/datasensecolumn.toml lists column_core with its layout, so the pattern, read, power,
-       testmode, offset, write and snm benches simulate the core extracted whole. Later: the model
-       bench (model_agreement in signoff/pending).
+       testmode, offset, write and snm benches simulate the core extracted whole, and the model
+       bench takes its block simulations and its column run on the same extraction.
    * - D1
      - With PRE_N low only after the reset, the latch node that the last read left at VSS came up
        late, and the bitlines were 56 mV apart at wordline rise.

@@ -85,3 +85,11 @@ A write fires no SAE, so the sequencer now holds the wordline and WRS open from 
 ## Latch node below VSS after a read
 
 The read waveform at ss (doc/read_waveform.png, from the read testbench of the README's sign-off run) shows the latch node that resolved low dropping to about -0.15 V when SAE falls, and staying there until the next access precharges it. The tail device turns off on that edge, and its 4 um gate couples the falling SAEI into the tail node, which the low side's latch NMOS still connects to its latch node. At -0.15 V the NMOS drain junctions are far from conducting, so we leave it as it is.
+
+## Clock buffer over its fanout
+
+The first OpenROAD flow of the sequencer routed clean but counted one violation: the clock buffer drove twelve pins (the seven registers, the first delay cell and four window gates) against the kit Liberty's fanout limit of eight, and the flow does not repair clock nets. Two buffers side by side on CLK gave the clock tree step two sinks, and it stopped on the kept cells. The registers now take their clock from a second sg13g2_buf_2 behind the first, so CLK keeps one sink and each buffer drives at most seven pins. `make flow` then gave no violation (doc/attempts.md, flow_violations).
+
+## Latch quad that shorted SL and SLB
+
+With the latch NMOS parts shorter than about 0.7 um (the planted narrow-pair slip, or any resize below 1.4 um a pair), scripts/draw_core.py drew the top row's SLB drain stub within the SL drain's Metal2 pad. DRC passed, but LVS found SL and SLB as one net. The stub now keeps 0.21 um below that pad and leaves a short part through a Metal1 extension, and the gap between the two rows widens for parts under 0.4 um. The drawn core at its own sizes did not change (same area, same extraction).
