@@ -92,4 +92,4 @@ The first OpenROAD flow of the sequencer routed clean but counted one violation:
 
 ## Latch quad that shorted SL and SLB
 
-With the latch NMOS parts shorter than about 0.7 um (the planted narrow-pair slip, or any resize below 1.4 um a pair), scripts/draw_core.py drew the top row's SLB drain stub within the SL drain's Metal2 pad. DRC passed, but LVS found SL and SLB as one net. The stub now keeps 0.21 um below that pad and leaves a short part through a Metal1 extension, and the gap between the two rows widens for parts under 0.4 um. The drawn core at its own sizes did not change (same area, same extraction).
+With the latch NMOS parts shorter than about 0.7 um (the planted narrow-pair slip, or any resize below 1.4 um a pair), scripts/draw_core.py drew the top row's SLB drain stub within the SL drain's Metal2 pad. DRC passed, but LVS found SL and SLB as one net. The stub now keeps 0.21 um below that pad and leaves a short part through a Metal1 extension, and the gap between the two rows widens for parts under 0.4 um. At the core's own sizes both rules give the positions of before, so the drawn core did not change.
