@@ -11,7 +11,7 @@ amplifier offset.
 
 The read is current-mode. An NMOS common-gate pair holds each bitline near V_BL (0.4 VDD) and
 passes the read cell's current through PMOS isolation devices into the latch nodes SL and SLB,
-which carry about 27 fF each instead of the bitline. Every access starts by pulling both bitlines
+which carry about 27 fF each (the model bench's C_SL at tt in the run under Performance) instead of the bitline. Every access starts by pulling both bitlines
 to VSS while the latch nodes are precharged to VDD, and the clamps then lift both bitlines
 together, so the two sides start equal whatever the last access left.
 

@@ -13,7 +13,7 @@ All figures are `idd_ua` from `signoff sim signoff/datasensecolumn.toml power --
 | 3 | sense window one sg13g2_dlygate4sd3_1 and one sg13g2_dlygate4sd2_1 instead of two sd3, SAE on sg13g2_buf_2 | 164.9 |
 | 4 | precharge 1 um and equalizer 0.4 um in all sixteen columns (PRE_N load); undone after attempt 5, because it cut the latch-node differential at ss to 118 mV | 160.6 |
 | 5 | sense window back to two sd3 (attempt 3 cut the latch-node differential at ss to 93.8 mV), pull-downs 1.5 um in all sixteen columns | 158.3 |
-| 6 | precharge back to 1.5 um and 0.6 um, clamp_bias replica at half width (read SNM at fs); this is the design as it stands. 163.9 uA at reltol 1e-3; the sign-off run of the README, at 1e-4, gives 162.5 uA | 162.5 |
+| 6 | precharge back to 1.5 um and 0.6 um, clamp_bias replica at half width (read SNM at fs); this is the design as it stands. 163.9 uA at reltol 1e-3; the sign-off run that the README reported at the time, at 1e-4, gave 162.5 uA | 162.5 |
 
 The review repairs of the whole column moved idd_ua as below. These are not attempts on the row, which stays open until the whole specification is built; they record what each repair cost or saved, from the same power testbench at tt (schematic).
 

@@ -42,21 +42,21 @@ Each corner takes about 30 s, the signoff command included.
 
 ## Results
 
-From the snm testbench in the whole sign-off run of the README's results table (`signoff run signoff/datasensecolumn.toml`), schematic, without mismatch.
+From the snm testbench in the clean-clone sign-off run of 5f8093f that the README's results table comes from (`signoff run signoff/datasensecolumn.toml`), without mismatch. The butterfly cells are the schematic bitcell, and the bitline levels come from the extracted column core.
 
 | Corner | V_BL (mV) | Restore level (mV) | SNM at V_BL (mV) | SNM at restore (mV) | read_snm_mv | I_cell (uA) | Restore (ns) |
 |---|---|---|---|---|---|---|---|
-| tt_1v20_27C | 419.1 | 530.3 | 179.2 | 268.2 | 179.2 | 19.3 | 0.48 |
-| ss_1v08_m40C | 397.5 | 498.9 | 187.9 | 270.8 | 187.9 | 15.3 | 0.65 |
-| ff_1v32_125C | 465.4 | 554.0 | 216.3 | 244.9 | 216.3 | 18.7 | 0.42 |
-| sf_1v08_m40C | 389.4 | 496.8 | 202.5 | 283.2 | 202.5 | 17.2 | 0.54 |
-| fs_1v08_125C | 407.2 | 505.5 | 135.8 | 196.7 | 135.8 | 12.7 | 0.65 |
+| tt_1v20_27C | 414.1 | 519.8 | 174.7 | 260.9 | 174.7 | 19.2 | 0.46 |
+| ss_1v08_m40C | 388.3 | 491.9 | 180.0 | 265.6 | 180.0 | 15.2 | 0.64 |
+| ff_1v32_125C | 464.1 | 539.5 | 215.8 | 240.5 | 215.8 | 18.7 | 0.40 |
+| sf_1v08_m40C | 381.8 | 483.3 | 196.2 | 274.3 | 196.2 | 17.0 | 0.51 |
+| fs_1v08_125C | 404.9 | 497.3 | 134.1 | 192.2 | 134.1 | 12.6 | 0.63 |
 
 The limit is 120 mV at every corner, and fs has the least margin. The clamp lifts the bitlines above V_BL during the restore, because its current falls below I_cell as it approaches its level, so the butterfly at V_BL is the smaller one at every corner.
 
 With the first clamp_bias, whose replica was a full copy of the clamp at 5 uA, V_BL was 343 to 408 mV and fs gave 94.6 mV. Its replica now has half the clamp's width (doc/clamp_bias.md), which lifted V_BL by 45 to 60 mV.
 
-I_cell at ss, -40 C, 1.08 V is 15.3 uA with both bitlines at V_BL (from the ss run above), against 12 uA.
+I_cell at ss, -40 C, 1.08 V is 15.2 uA with both bitlines at V_BL (from the ss run above), against 12 uA.
 
 With the first clamp_bias, `signoff sim signoff/datasensecolumn.toml snm --corner ss_1v08_m40C --at vdd=1.32` gave 206.3 mV and `--corner ff_1v32_125C --at vdd=1.08` gave 138.4 mV. These crossings were not run again with the present clamp_bias.
 
