@@ -112,13 +112,14 @@ falls, and RDY rises with the falling clock.
 
    A read of 0 from the farthest row after a read of 1, on the extracted core at ss, 1.08 V,
    -40 C. The plots of this datasheet come from `python3 scripts/datasheet_plots.py` on the decks
-   of the clean-clone sign-off run of ada4e9c, whose circuits and benches are those of 5f8093f.
+   of the clean-clone sign-off run of ada4e9c, whose circuits and benches simulate as those of b0ac073
+   (the results tables of the two runs are the same).
 
 Performance
 -----------
 
 Every figure below is from the sign-off run `signoff run signoff/datasensecolumn.toml` of
-2026-12-24, made by `make check` in a clean clone of commit 5f8093f, and the worst value is given
+2026-12-24, made by `make check` in a clean clone of commit b0ac073, and the worst value is given
 over the five corners (tt 1.20 V 27 C; ss 1.08 V -40 C with slow passives; ff 1.32 V 125 C with
 fast passives; sf 1.08 V -40 C; fs 1.08 V 125 C), and at both ends of temperature for the access
 time. "Extracted core" means the column benches ran with the drawn column core extracted whole,

@@ -99,8 +99,8 @@ table comes from. "Later" names the part that will cover the case and stands on 
        The clamp, snm and offset decks end in a control block, after which ngspice prints no
        time line, so the printed table shows no time for them. With the extracted core the
        pattern and testmode decks moved to reltol 1e-3, which judges only logic levels at the clock
-       edges, and the sign-off run of the README then took 127.5 CPU minutes of benches, the
-       longest run 401 s, and 29.5 minutes for the whole of .ci/run.
+       edges, and the sign-off run of the README then took 120.8 CPU minutes of benches, the
+       longest run 367 s, and 29.9 minutes for the whole of .ci/run.
      - Covered now: `make check` prints each bench's ngspice time, the longest run and the run's
        duration.
    * - R9

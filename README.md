@@ -38,7 +38,7 @@ The read is current-mode. An NMOS common-gate pair holds each bitline near V_BL 
 
 ## Results
 
-Figures from the sign-off run `signoff run signoff/datasensecolumn.toml` of 2026-12-24, made by `make check` through .ci/run with an empty HOME in a clean clone of commit 5f8093f, which ended SIGNOFF OPEN with make check exiting 0. The commits after it change documents only. An earlier clean-clone run of ada4e9c gave the same table, but its faults check stopped with an error on the planted logic slip's patch, which no longer applied to the sequencer's new write window; the patch was redone for 5f8093f. Every column bench simulates the drawn column core extracted whole by Magic, as signoff/datasensecolumn.toml lists it with its layout. The sequencer's kit cells, the row decoder, the clamp generator and the other fifteen columns' loads come from their SPICE netlists, so signoff's own status for those rows reads "on the schematic". The Netlist column says what each row was taken on, and the table is written by `python3 scripts/results_table.py build/signoff/datasensecolumn` from that run's table. In the same run signoff/column_core.toml gave SIGNOFF PASS for the drawn core (DRC, LVS, and its standby leakage row), and the kit's KLayout LVS matched and its antenna rules found no marker.
+Figures from the sign-off run `signoff run signoff/datasensecolumn.toml` of 2026-12-24, made by `make check` through .ci/run with an empty HOME in a clean clone of commit b0ac073, which ended SIGNOFF OPEN with make check exiting 0. The commits after it change documents only. Earlier clean-clone runs of ada4e9c and 5f8093f gave the same table. The faults check of the first stopped with an error on the planted logic slip's patch, which no longer applied to the sequencer's new write window, and the patch was redone for 5f8093f. Every column bench simulates the drawn column core extracted whole by Magic, as signoff/datasensecolumn.toml lists it with its layout. The sequencer's kit cells, the row decoder, the clamp generator and the other fifteen columns' loads come from their SPICE netlists, so signoff's own status for those rows reads "on the schematic". The Netlist column says what each row was taken on, and the table is written by `python3 scripts/results_table.py build/signoff/datasensecolumn` from that run's table. In the same run signoff/column_core.toml gave SIGNOFF PASS for the drawn core (DRC, LVS, and its standby leakage row), and the kit's KLayout LVS matched and its antenna rules found no marker.
 
 | Row | Limit | Worst | Unit | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -65,7 +65,7 @@ Figures from the sign-off run `signoff run signoff/datasensecolumn.toml` of 2026
 
 The model bench's worst corner is ss at 18.5%. It is within 10% at sf (2.4%) and misses at tt (11.0%), ff (17.9%) and fs (17.8%), after three recorded attempts (doc/attempts.md). Supply current is the one binding row of the circuit that is missed. Both stand on the open-items list with their reasons. Of the planted faults, the PMOS latch pair typed ten times too wide (sense_margin fell to 49.4 mV at ss), the write strobe decoded without test mode (the logic testbench) and the layout slip of the core (LVS) were caught, and the NMOS latch pair a tenth as wide, which moved offset sigma only to 11.2 mV, is a listed miss.
 
-.ci/run took 29.5 minutes on 8 cores, of which the two signoff runs took 1750 s. The benches' ngspice time was 127.5 CPU minutes in all, the longest run the pattern at ff with 401 s. The model, clamp and snm benches run ngspice from a control block or from their own scripts, which print no time line, so they are not in that total (the model bench takes about 1.5 CPU minutes a corner, doc/model.md).
+.ci/run took 29.9 minutes on 8 cores, of which the two signoff runs took 1777 s. The benches' ngspice time was 120.8 CPU minutes in all, the longest run the read at ss with 367 s. The model, clamp and snm benches run ngspice from a control block or from their own scripts, which print no time line, so they are not in that total (the model bench takes about 1.5 CPU minutes a corner, doc/model.md).
 
 ## Building and checking
 

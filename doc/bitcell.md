@@ -42,7 +42,7 @@ Each corner takes about 30 s, the signoff command included.
 
 ## Results
 
-From the snm testbench in the clean-clone sign-off run of 5f8093f that the README's results table comes from (`signoff run signoff/datasensecolumn.toml`), without mismatch. The butterfly cells are the schematic bitcell, and the bitline levels come from the extracted column core.
+From the snm testbench in the clean-clone sign-off run of b0ac073 that the README's results table comes from (5f8093f gave the same figures) (`signoff run signoff/datasensecolumn.toml`), without mismatch. The butterfly cells are the schematic bitcell, and the bitline levels come from the extracted column core.
 
 | Corner | V_BL (mV) | Restore level (mV) | SNM at V_BL (mV) | SNM at restore (mV) | read_snm_mv | I_cell (uA) | Restore (ns) |
 |---|---|---|---|---|---|---|---|

@@ -28,7 +28,7 @@ The first tap chain started the reset one delay cell after the clock, so that th
 
 At ss the testmode testbench found the rising ramp of the pad differential tripping at +10 mV and the falling one at -6 mV. Near the trip point a firing starts from a few millivolts on the latch nodes, and the latch took about 0.6 ns to resolve, longer than the SAE pulse of a read. The output latch opens only on a resolved decision, so Q kept the previous decision and the trip point moved with the ramp's direction.
 
-In test mode SAE is now held from tap_d until the clock falls, and RDY rises with the falling clock. The same scratch run at ss then gave -2 mV rising and +2 mV falling, within one 4 mV step of the staircase. In the sign-off run of the README (5f8093f, extracted core) the two ramps agree at ss, sf and fs (trip_hysteresis_mv = 0) and are one step apart at tt and ff (-4 mV).
+In test mode SAE is now held from tap_d until the clock falls, and RDY rises with the falling clock. The same scratch run at ss then gave -2 mV rising and +2 mV falling, within one 4 mV step of the staircase. In the sign-off run of the README (b0ac073, extracted core) the two ramps agree at ss, sf and fs (trip_hysteresis_mv = 0) and are one step apart at tt and ff (-4 mV).
 
 ## Precharge cut for supply current
 
