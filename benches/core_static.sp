@@ -36,7 +36,7 @@ CTPB tpb 0 2p
 
 * the core with every wordline, SAE, WRS, D and TME low, and the other fifteen columns on RST and PRE_N
 XCORE 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vclamp 0 pre_n rst 0 0 0 tpa tpb out outb vdd_core 0 column_core
-XREST 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vclamp rst 0 0 pre_n 0 vdd 0 other_columns
+XREST 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vclamp rst 0 0 pre_n 0 0 tpa tpb vdd 0 other_columns
 
 * BL at VDD and BLB at VSS, as a write leaves them, cells alternate
 .ic v(xcore.bl)={vdd} v(xcore.blb)=0

@@ -38,7 +38,7 @@ XBSAE sae sae_src vdd 0 sg13g2_buf_4
 XCORE 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vclamp sae pre_n rst 0 0 tme tpa tpb out outb vdd 0 column_core
 
 * the other fifteen columns on the shared strobes and VCLAMP
-XREST 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vclamp rst 0 0 pre_n sae vdd 0 other_columns
+XREST 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vclamp rst 0 0 pre_n sae tme tpa tpb vdd 0 other_columns
 
 * control wiring and the sequencer's output latch, as in the whole column
 XCSAE sae 0 cparasitic c=6f

@@ -44,7 +44,7 @@ RTPB tp_src tpb 1k
 CTPB tpb 0 2p
 
 XCORE wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vclamp sae pre_n rst wrs data tme tpa tpb out outb vdd 0 column_core
-XREST wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vclamp rst wrs data pre_n sae vdd 0 other_columns
+XREST wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vclamp rst wrs data pre_n sae tme tpa tpb vdd 0 other_columns
 XCOUT out 0 cparasitic c=4f
 XCOUTB outb 0 cparasitic c=4f
 

@@ -4,9 +4,9 @@
 .include clamp_bias.sp
 .include ../build/sequencer/sequencer.sp
 
-* WL0..WL15, VCLAMP, PRE_N, SAE, RST and WRS also leave the column for the macro's other columns,
+* WL0..WL15, VCLAMP, PRE_N, SAE, RST, WRS and TME also leave the column for the macro's other columns,
 * and D_R stands for the data register of each of them.
-.subckt datasensecolumn CLK A0 A1 A2 A3 WE D TM TPA TPB IBIAS Q RDY VDD VSS WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VCLAMP PRE_N SAE RST WRS D_R
+.subckt datasensecolumn CLK A0 A1 A2 A3 WE D TM TPA TPB IBIAS Q RDY VDD VSS WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VCLAMP PRE_N SAE RST WRS D_R TME
 
 XSEQ CLK A0 A1 A2 A3 WE D TM OUT OUTB AR0 AR1 AR2 AR3 WLE PRE_N SAE RST WRS D_R TME Q RDY VDD VSS sequencer
 XDEC AR0 AR1 AR2 AR3 WLE WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDD VSS row_decoder

@@ -1,5 +1,5 @@
-* The other fifteen columns of the macro, as load on the shared wordlines, strobes and VCLAMP
-.subckt other_columns WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VCLAMP RST WRS DO PRE_N SAE VDD VSS
+* The other fifteen columns of the macro, as load on the shared wordlines, strobes, VCLAMP and test pads
+.subckt other_columns WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VCLAMP RST WRS DO PRE_N SAE TME TPA TPB VDD VSS
 
 * Each device below stands for fifteen columns in parallel (ng=15), so it carries
 * their gate and junction charge and their current. Every cell of those columns is
@@ -73,6 +73,14 @@ XMGRD PDRO NRO VDD VDD sg13_lv_pmos w=22.5u l=0.13u ng=15 as=7.65p ad=7.65p ps=5
 * bitline reset and write pull-downs
 XMRL BLO PDLO VSS VSS sg13_lv_nmos w=22.5u l=0.13u ng=15 as=3.83p ad=3.83p ps=32u pd=32u
 XMRR BLOB PDRO VSS VSS sg13_lv_nmos w=22.5u l=0.13u ng=15 as=3.83p ad=3.83p ps=32u pd=32u
+
+* test gates to the shared pads, and their TME inverter, as in write_driver
+XMTNA BLO TME TPA VSS sg13_lv_nmos w=45u l=1u ng=30 as=15.3p ad=8.55p ps=110.4u pd=56.4u
+XMTNB BLOB TME TPB VSS sg13_lv_nmos w=45u l=1u ng=30 as=15.3p ad=8.55p ps=110.4u pd=56.4u
+XMTPA BLO TMEBO TPA VDD sg13_lv_pmos w=15u l=0.13u ng=15 as=5.1p ad=5.1p ps=40.2u pd=40.2u
+XMTPB BLOB TMEBO TPB VDD sg13_lv_pmos w=15u l=0.13u ng=15 as=5.1p ad=5.1p ps=40.2u pd=40.2u
+XMIN TMEBO TME VSS VSS sg13_lv_nmos w=7.5u l=0.13u ng=15 as=2.55p ad=2.55p ps=25.2u pd=25.2u
+XMIP TMEBO TME VDD VDD sg13_lv_pmos w=15u l=0.13u ng=15 as=5.1p ad=5.1p ps=40.2u pd=40.2u
 
 * SAE buffers, as in sense_amp, with the gates they drive as load
 * The load devices have source and drain on their own supply, so they carry gate charge only.

@@ -109,8 +109,8 @@ def header(title, cycles, cells):
         *pad_sources(cycles, "0.4*vdd"),
         "",
         "* the column and the rest of the macro",
-        f"XDUT clk a0 a1 a2 a3 we d tm tpa tpb ibias q rdy vdd 0 {wordlines} vclamp pre_n sae rst wrs d_r datasensecolumn",
-        f"XREST {wordlines} vclamp rst wrs d_other pre_n sae vddm 0 other_columns",
+        f"XDUT clk a0 a1 a2 a3 we d tm tpa tpb ibias q rdy vdd 0 {wordlines} vclamp pre_n sae rst wrs d_r tme datasensecolumn",
+        f"XREST {wordlines} vclamp rst wrs d_other pre_n sae tme tpa tpb vddm 0 other_columns",
         "* the other columns write the opposite bit, so every written word has bits that differ",
         "XDOTHER d_other d_r vddm 0 sg13g2_inv_1",
         "",
@@ -195,7 +195,7 @@ def pattern():
     begin, end = edge(standby) + 1.0, edge(len(cycles))
     lines += ["", "* standby: every control that can drive a bitline must stay off with the clock stopped"]
     drives = []
-    for name in ["xdut.xcore.xwd_pdl", "xdut.xcore.xwd_pdr", "xdut.tme"] + [f"wl{row}" for row in range(ROWS)]:
+    for name in ["xdut.xcore.xwd_pdl", "xdut.xcore.xwd_pdr", "tme"] + [f"wl{row}" for row in range(ROWS)]:
         label = name.split(".")[-1]
         lines.append(f".meas tran on_{label} max v({name}) from={begin:.1f}n to={end:.1f}n")
         drives.append(f"(on_{label} > 0.1*vdd)")
@@ -244,14 +244,19 @@ def read_cycles():
     cycles = [
         Cycle("test", pads="vdd"),
         Cycle("read", far, expect=0, tags=["first read of 0 after test mode"]),
+        Cycle("read", far, expect=0, tags=["read of 0 after a read of 0"]),
         Cycle("read", near, expect=1, tags=["timed"]),
         Cycle("read", far, expect=0, tags=["read of 0 after a read of 1", "timed"]),
         Cycle("read", near, expect=1, tags=["timed"]),
         Cycle("write", near, 1),
         Cycle("read", far, expect=0, tags=["read of 0 after a write of 1", "timed"]),
+        Cycle("write", far, 0),
+        Cycle("test", pads="vdd"),
+        Cycle("write", far, 0),
+        Cycle("read", far, expect=0, tags=["read of 0 after a write of 0"]),
         Cycle("write", far, 1),
     ]
-    # the last of these writes is the near row's, so the read after it is the read after a write of 0
+    # the last of these writes is the near row's, so the read after them is the read after a write of 0
     cycles += [Cycle("write", row, 0) for row in range(far)]
     cycles += [
         Cycle("read", far, expect=1, tags=["read of 1 after a write of 0", "timed"]),
@@ -259,8 +264,40 @@ def read_cycles():
         Cycle("read", far, expect=1, tags=["first read of 1 after test mode"]),
         Cycle("read", near, expect=0, tags=["timed"]),
         Cycle("read", far, expect=1, tags=["read of 1 after a read of 0", "timed"]),
+        Cycle("read", far, expect=1, tags=["read of 1 after a read of 1"]),
+        Cycle("write", far, 1),
+        Cycle("read", far, expect=1, tags=["read of 1 after a write of 1"]),
     ]
     return cycles
+
+
+def isolation_checks(cycles, index):
+    """Drop across the read side's isolation device at SAE, in volts, after latch_checks.
+
+    A read of 0 draws its current through SL and XL, a read of 1 through SLB and XR.
+    """
+    node, inner = ("sl", "xl") if cycles[index].expect == 0 else ("slb", "xr")
+    return [
+        f".meas tran {inner}{index} find v(xdut.xcore.xsa_{inner}) when v(sae)=v(vhalf) rise=1 {within(index)}",
+        f".meas tran iso{index} param='{node}{index} - {inner}{index}'",
+    ]
+
+
+def mode_checks(cycles):
+    """Strobes of another mode found high in a test or write access, each over its own cycle."""
+    lines, terms = [], []
+    for index, cycle in enumerate(cycles):
+        if cycle.kind == "test":
+            nodes = [f"wl{row}" for row in range(ROWS)] + ["wrs"]
+        elif cycle.kind == "write":
+            nodes = ["tme", "sae"]
+        else:
+            continue
+        for node in nodes:
+            lines.append(f".meas tran {node}_in{index} max v({node}) {within(index)}")
+            terms.append(f"({node}_in{index} > 0.1*vdd)")
+    lines.append(f".meas tran mode_errors param='{' + '.join(terms)}'")
+    return lines
 
 
 def read():
@@ -281,11 +318,19 @@ def read():
     zeros = [f"dv{index}" for index in cases if cycles[index].expect == 0]
     ones = [f"dv{index}" for index in cases if cycles[index].expect == 1]
     lines.append(f".meas tran dv_balance_mv param='1000 * ({nested('min', zeros)} - ({nested('min', ones)}))'")
-    lines += ["", "* clock edge to Q, for reads that move Q, each in its own cycle"]
+    lines += ["", "* isolation drop at SAE on the read side, for each case"]
+    for index in cases:
+        lines += isolation_checks(cycles, index)
+    lines.append(f".meas tran iso_drop_mv param='1000 * {nested('max', [f'iso{index}' for index in cases])}'")
+    lines += ["", "* clock edge to Q, and Q to RDY, for reads that move Q, each in its own cycle"]
     for index in timed:
         lines.append(f".meas tran tclk{index} when v(clk)=v(vhalf) rise=1 from={edge(index) - 1:.2f}n to={edge(index) + 1:.2f}n")
         lines.append(f".meas tran tq{index} when v(q)=v(vhalf) cross=1 {within(index)}")
+        lines.append(f".meas tran trdy{index} when v(rdy)=v(vhalf) rise=1 {within(index)}")
     lines.append(f".meas tran t_access_ns param='1e9 * {nested('max', [f'(tq{index} - tclk{index})' for index in timed])}'")
+    lines.append(f".meas tran q_to_rdy_ps param='1e12 * {nested('min', [f'(trdy{index} - tq{index})' for index in timed])}'")
+    lines += ["", "* no wordline or write strobe in a test access, no test gate or sense enable in a write"]
+    lines += mode_checks(cycles)
     lines += ["", "* the read cell keeps its value, and the bitlines stay up after the latch fires",
               "* (bitlines seen only while SAE is high, VDD otherwise, through a smooth gate",
               "* so that the measure adds no step to the simulation)",
@@ -330,22 +375,29 @@ def power():
 
 TRIP_STEP = 0.004
 TRIP_SPAN = 5
+CONDITION = 0.04
 
 
 def testmode():
-    """Test-mode firings on a forced pad differential: a staircase up and one down, with wide steps at the ends."""
+    """Test-mode firings on a forced pad differential, each staircase step after a firing of known decision.
+
+    One staircase climbs with every step after a decision of 0 (CONDITION below zero), the
+    other descends with every step after a decision of 1, so their trips differ by the
+    amplifier's memory of its last decision.
+    """
     def firing(diff, tags=()):
         expect = None if abs(diff) < 0.030 else int(diff > 0)
         return Cycle("test", pads=(diff / 2, -diff / 2), expect=expect, tags=list(tags))
 
     up = [step * TRIP_STEP for step in range(-TRIP_SPAN, TRIP_SPAN + 1)]
-    cycles = [Cycle("read", 0, expect=0), firing(-0.04)]
-    first_up = len(cycles)
-    cycles += [firing(diff, ["up"]) for diff in up]
-    cycles += [firing(0.04)]
-    first_down = len(cycles)
-    cycles += [firing(diff, ["down"]) for diff in reversed(up)]
-    cycles += [firing(-0.04)]
+    staircases = (("after0", up, -CONDITION, 1), ("after1", list(reversed(up)), CONDITION, -1))
+    cycles, steps = [Cycle("read", 0, expect=0)], {}
+    for tag, levels, condition, _ in staircases:
+        steps[tag] = []
+        for diff in levels:
+            cycles.append(firing(condition, ["condition"]))
+            steps[tag].append(len(cycles))
+            cycles.append(firing(diff, [tag]))
     cells = [0] * ROWS
     lines = header("testmode: amplifier firings on forced pad differentials, no wordline", cycles, cells)
     lines += sim_lines(cycles, reltol="1e-3")
@@ -366,20 +418,20 @@ def testmode():
         if expect is not None:
             terms.append(f"(qt{index} < 0.5*vdd)" if expect else f"(qt{index} > 0.5*vdd)")
     lines.append(f".meas tran errors param='{' + '.join(terms)}'")
-    lines += ["* trip point: the staircase step where Q turns, each way, in mV at the pads",
+    lines += ["* trip point: the staircase step where Q turns, after each decision, in mV at the pads",
               "* A staircase that starts past the trip or never reaches it divides by zero, so its",
               "* figure fails instead of reading a value at the edge. Where Q turns more than once,",
               "* the count of steps before the trip puts the figure at the centre of the turns."]
-    for tag, first, sign in (("up", first_up, 1), ("down", first_down, -1)):
+    for tag, _, _, sign in staircases:
         compare = "<" if sign > 0 else ">"
-        before = [f"(qt{index} {compare} 0.5*vdd)" for index in range(first, first + len(up))]
+        before = [f"(qt{index} {compare} 0.5*vdd)" for index in steps[tag]]
         turns = " + ".join(f"abs({later} - {earlier})" for earlier, later in zip(before, before[1:]))
         lines.append(f".meas tran turns_{tag} param='{turns}'")
         inside = f"{before[0]} * (1 - {before[-1]})"
         count = " + ".join(before)
         lines.append(f".meas tran trip_{tag}_mv param='{sign} * 1000 * ({up[0]:.4f} + {TRIP_STEP:.4f} * (({count}) - 0.5)) / ({inside})'")
-    lines.append(".meas tran trip_mv param='0.5 * (trip_up_mv + trip_down_mv)'")
-    lines.append(".meas tran trip_hysteresis_mv param='trip_up_mv - trip_down_mv'")
+    lines.append(".meas tran trip_mv param='0.5 * (trip_after0_mv + trip_after1_mv)'")
+    lines.append(".meas tran trip_history_mv param='trip_after0_mv - trip_after1_mv'")
     return finish(lines)
 
 

@@ -213,39 +213,64 @@ def test_nested_pairs():
 
 
 # Read deck
-def read_column(cycles, cells, flips=(), order="middle", silent=(), drop=()):
-    """A column whose reads give the latch differentials, access times and bitline dips in read_known().
+def read_column(cycles, cells, flips=(), order="middle", silent=(), drop=(), late=(), strays=()):
+    """A column whose reads give the figures in read_known().
 
-    Reads in silent never fire and leave Q where it was; nodes in drop are left out.
+    Reads in silent never fire and leave Q where it was, reads in late raise RDY only in the
+    next cycle, strays lists (cycle, node, level) pulses planted late in a cycle, and nodes in
+    drop are left out.
     """
     known = read_known(cycles, order)
     column = Column()
-    clk, q, sae = column.wave("clk"), column.wave("q"), column.wave("sae")
+    clk, q, sae, rdy = column.wave("clk"), column.wave("q"), column.wave("sae"), column.wave("rdy", VDD)
     sl, slb = column.wave("xdut.xcore.sl", VDD), column.wave("xdut.xcore.slb", VDD)
+    xl, xr = column.wave("xdut.xcore.xsa_xl", 0.6), column.wave("xdut.xcore.xsa_xr", 0.6)
     bl, blb = column.wave("xdut.xcore.bl", 0.45), column.wave("xdut.xcore.blb", 0.45)
-    for index, cycle in enumerate(cycles):
+    wordlines = [column.wave(f"wl{row}") for row in range(16)]
+    wrs, tme = column.wave("wrs"), column.wave("tme")
+
+    def access(index, cycle):
         start = edge(index)
-        if cycle.kind == "idle":
-            continue
         clk.pulse(start + CLOCK_DELAY, start + 5 + CLOCK_DELAY, VDD)
+        rdy.to(start + 0.2, 0.0)
         bl.pulse(start + 0.3, start + 0.8, 0.0)
         blb.pulse(start + 0.3, start + 0.8, 0.0)
         if cycle.kind == "write":
+            wordlines[cycle.row].pulse(start + 1.0, start + 2.9, VDD)
+            wrs.pulse(start + 1.0, start + 2.9, VDD)
             (bl if cycle.data == 0 else blb).pulse(start + 1.2, start + 2.2, 0.0)
         if cycle.kind == "test":
+            tme.pulse(start + 0.5, start + 2.9, VDD)
             sae.pulse(start + 1.9, start + 3.0, VDD)
         if cycle.kind != "read" or index in silent:
-            continue
+            rdy.to(start + 3.0, VDD)
+            return
+        wordlines[cycle.row].pulse(start + 1.0, start + 1.9, VDD)
         high, low = (sl, slb) if cycle.expect == 1 else (slb, sl)
+        inner, other = (xl, xr) if cycle.expect == 0 else (xr, xl)
+        level = VDD - 0.05 - known["dv"].get(index, 0.2)
         high.to(start + 1.0, VDD - 0.05)
-        low.to(start + 1.0, VDD - 0.05 - known["dv"].get(index, 0.2))
+        low.to(start + 1.0, level)
+        # the drop on the read side, and a larger one on the other side, both gone once SAE is up
+        inner.pulse(start + 1.0, start + 2.3, level - known["iso"].get(index, 0.02))
+        other.pulse(start + 1.0, start + 2.3, VDD - 0.05 - 0.25)
         sae.pulse(start + 1.9, start + 3.0, VDD)
         low.to(start + 2.4, 0.0)
         high.to(start + 3.5, VDD)
         low.to(start + 3.6, VDD)
-        q.to(start + known["access"].get(index, 2.5), cycle.expect * VDD)
+        access = known["access"].get(index, 2.5)
+        q.to(start + access, cycle.expect * VDD)
+        ready = access + known["ready"].get(index, 0.4)
+        rdy.to(edge(index + 1) + 0.08 if index in late else start + ready, VDD)
         # the side that holds the cell's 0 dips while SAE is high; the reset dip before it must not count
         (blb if cycle.expect == 1 else bl).pulse(start + 2.0, start + 2.8, known["dip"].get(index, 0.40))
+
+    for index, cycle in enumerate(cycles):
+        if cycle.kind != "idle":
+            access(index, cycle)
+        for stray, node, level in strays:
+            if stray == index:
+                column[node].pulse(edge(index) + 5.5, edge(index) + 6.5, level)
     cell_waves(column, cycles, cells, sorted({cycle.row for cycle in cycles if cycle.kind == "read"}), flips)
     for node in drop:
         del column.nodes[node]
@@ -268,11 +293,15 @@ def read_known(cycles, order="middle"):
     cases = [index for index, cycle in enumerate(cycles) if cycle.kind == "read" and cycle.row == far]
     timed = [index for index, cycle in enumerate(cycles) if "timed" in cycle.tags]
     dv = {index: 0.190 - 0.060 * weight for index, weight in zip(cases, ranked(len(cases), order))}
+    iso = {index: 0.010 + 0.030 * weight for index, weight in zip(cases, ranked(len(cases), order))}
     access = {index: 2.40 + 0.40 * weight for index, weight in zip(timed, ranked(len(timed), order))}
+    # RDY 0.5 ns after Q at most, 0.15 ns before it at least
+    ready = {index: 0.50 - 0.65 * weight for index, weight in zip(timed, ranked(len(timed), order))}
     dip = {cases[1]: 0.33, timed[0]: 0.29}
     zeros = min(dv[index] for index in cases if cycles[index].expect == 0)
     ones = min(dv[index] for index in cases if cycles[index].expect == 1)
-    return {"cases": cases, "timed": timed, "dv": dv, "access": access, "dip": dip, "balance": zeros - ones}
+    return {"cases": cases, "timed": timed, "dv": dv, "iso": iso, "access": access, "ready": ready, "dip": dip,
+            "balance": zeros - ones}
 
 
 @pytest.fixture(scope="module")
@@ -284,6 +313,19 @@ def test_read_sequence(read_deck):
     cycles, cells, _ = read_deck
     known = read_known(cycles)
     assert stored_words(cycles, cells) == {index: cycle.expect for index, cycle in enumerate(cycles) if cycle.kind == "read"}
+    # for each value, a far read right after a far read of it and right after a write of it over itself
+    far, before, held, word = 15, [None] + cycles[:-1], [], cells[15]
+    for cycle in cycles:
+        held.append(word)
+        if cycle.kind == "write" and cycle.row == far:
+            word = cycle.data
+    for value in (0, 1):
+        reads = [index for index in known["cases"] if cycles[index].expect == value]
+        assert any(before[index].kind == "read" and before[index].row == far and before[index].expect == value for index in reads)
+        assert any(before[index].kind == "write" and before[index].row == far and before[index].data == value
+                   and held[index - 1] == value for index in reads)
+    pairs = {(earlier.kind, later.kind) for earlier, later in zip(cycles, cycles[1:])}
+    assert ("test", "write") in pairs and ("write", "test") in pairs
     # a timed read must move Q, so the one before it read the other value and no firing came between
     for index in known["timed"]:
         before = [cycle for cycle in cycles[:index] if cycle.kind in ("read", "test")][-1]
@@ -301,7 +343,7 @@ def test_read_dv_latch(read_deck, ngspice, order):
     assert result["dv_latch_mv"] == pytest.approx(1000 * min(known["dv"].values()), abs=0.1)
 
 
-@pytest.mark.parametrize("order, balance", [("middle", 20.0), ("first", -30.0), ("last", 30.0)])
+@pytest.mark.parametrize("order, balance", [("middle", 12.0), ("first", -30.0), ("last", 30.0)])
 def test_read_balance(read_deck, ngspice, order, balance):
     cycles, cells, lines = read_deck
     known = read_known(cycles, order)
@@ -320,6 +362,75 @@ def test_read_access_time(read_deck, ngspice, order):
     assert result["t_access_ns"] == pytest.approx(worst, abs=2e-3)
 
 
+@pytest.mark.parametrize("order", ["middle", "first", "last"])
+def test_read_isolation_drop(read_deck, ngspice, order):
+    cycles, cells, lines = read_deck
+    known = read_known(cycles, order)
+    result = ngspice(read_column(cycles, cells, order=order).deck(lines))
+    for index, value in known["iso"].items():
+        assert result[f"iso{index}"] == pytest.approx(value, abs=1e-4)
+    assert result["iso_drop_mv"] == pytest.approx(40.0, abs=0.1)
+
+
+@pytest.mark.parametrize("order", ["middle", "first", "last"])
+def test_read_q_to_rdy(read_deck, ngspice, order):
+    cycles, cells, lines = read_deck
+    known = read_known(cycles, order)
+    result = ngspice(read_column(cycles, cells, order=order).deck(lines))
+    for index, value in known["ready"].items():
+        assert result[f"trdy{index}"] - result[f"tq{index}"] == pytest.approx(1e-9 * value, abs=2e-12)
+    # RDY ahead of Q reads negative
+    assert min(known["ready"].values()) == pytest.approx(-0.15)
+    assert result["q_to_rdy_ps"] == pytest.approx(-150.0, abs=2)
+
+
+def test_read_late_rdy_fails(read_deck, ngspice):
+    cycles, cells, lines = read_deck
+    known = read_known(cycles)
+    # RDY of one timed read rises just after the next clock edge
+    result = ngspice(read_column(cycles, cells, late={known["timed"][2]}).deck(lines))
+    assert result.get(f"trdy{known['timed'][2]}") is None
+    assert result.get("q_to_rdy_ps") is None
+    assert result["t_access_ns"] == pytest.approx(2.80 - CLOCK_DELAY, abs=2e-3)
+
+
+def mode_changes(cycles):
+    """(test after a write, write after a test, write before a test, a read)."""
+    pairs = list(zip(range(len(cycles)), cycles, cycles[1:]))
+    test_after_write = next(index + 1 for index, earlier, later in pairs if (earlier.kind, later.kind) == ("write", "test"))
+    write_after_test = next(index + 1 for index, earlier, later in pairs if (earlier.kind, later.kind) == ("test", "write"))
+    write_before_test = test_after_write - 1
+    read = next(index for index, cycle in enumerate(cycles) if cycle.kind == "read")
+    return test_after_write, write_after_test, write_before_test, read
+
+
+def test_read_mode_changes_clean(read_deck, ngspice):
+    cycles, cells, lines = read_deck
+    result = ngspice(read_column(cycles, cells).deck(lines))
+    assert result["mode_errors"] == 0
+
+
+def test_read_mode_errors_counted(read_deck, ngspice):
+    cycles, cells, lines = read_deck
+    test, write, last_write, read = mode_changes(cycles)
+    first_test = next(index for index, cycle in enumerate(cycles) if cycle.kind == "test")
+    strays = [
+        (test, "wl5", 0.12 * VDD), (first_test, "wrs", 0.15 * VDD), (write, "tme", 0.12 * VDD), (last_write, "sae", 0.5 * VDD),
+        # none of these counts: below 10% of VDD, or a strobe that belongs to the access
+        (test, "wl9", 0.08 * VDD), (write, "sae", 0.08 * VDD), (test, "tme", VDD), (test, "sae", VDD),
+        (write, "wl3", VDD), (write, "wrs", VDD), (read, "tme", VDD), (read, "wrs", VDD),
+    ]
+    result = ngspice(read_column(cycles, cells, strays=strays).deck(lines))
+    assert result["mode_errors"] == 4
+
+
+@pytest.mark.parametrize("node", ["wrs", "tme", "wl7"])
+def test_read_mode_missing_node_fails(read_deck, ngspice, node):
+    cycles, cells, lines = read_deck
+    result = ngspice(read_column(cycles, cells, drop=[node]).deck(lines))
+    assert result.get("mode_errors") is None
+
+
 def test_read_that_never_fires_fails(read_deck, ngspice):
     cycles, cells, lines = read_deck
     known = read_known(cycles)
@@ -328,14 +439,16 @@ def test_read_that_never_fires_fails(read_deck, ngspice):
     assert silent in known["cases"] and cycles[silent].expect == 0
     result = ngspice(read_column(cycles, cells, silent={silent}).deck(lines))
     assert result.get(f"dv{silent}") is None
-    for name in ("dv_latch_mv", "dv_balance_mv", "t_access_ns"):
+    for name in ("dv_latch_mv", "dv_balance_mv", "t_access_ns", "iso_drop_mv", "q_to_rdy_ps"):
         assert result.get(name) is None, name
     assert result["cell_flips"] == 0
 
 
 @pytest.mark.parametrize("node, figures", [
-    ("q", ["t_access_ns"]),
-    ("xdut.xcore.slb", ["dv_latch_mv", "dv_balance_mv"]),
+    ("q", ["t_access_ns", "q_to_rdy_ps"]),
+    ("rdy", ["q_to_rdy_ps"]),
+    ("xdut.xcore.slb", ["dv_latch_mv", "dv_balance_mv", "iso_drop_mv"]),
+    ("xdut.xcore.xsa_xr", ["iso_drop_mv"]),
 ])
 def test_read_missing_node_fails(read_deck, ngspice, node, figures):
     cycles, cells, lines = read_deck
@@ -378,8 +491,10 @@ def trip_column(cycles, rise, fall, fault=None):
     target = {
         "wordline": tests[3], "small wordline": tests[3], "missed firing": tests[3], "weak firing": tests[3],
         "extra firing": tests[3],
-        "wobble": next(index for index in tests if "up" in cycles[index].tags and pad_difference(cycles[index]) == pytest.approx(0.016)),
+        "wobble": next(index for index in tests if "after0" in cycles[index].tags and pad_difference(cycles[index]) == pytest.approx(0.016)),
         "wrong output": next(index for index in tests if pad_difference(cycles[index]) == pytest.approx(0.04)),
+        "wrong conditioning": next(index for index in tests if pad_difference(cycles[index]) == pytest.approx(-0.04)
+                                   and index > tests[10]),
     }.get(fault)
     state = 0
     for index, cycle in enumerate(cycles):
@@ -396,7 +511,7 @@ def trip_column(cycles, rise, fall, fault=None):
         if index == target:
             if fault in ("wordline", "small wordline"):
                 wordlines[5].pulse(start + 1.0, start + 1.9, 0.15 if fault == "wordline" else 0.09)
-            elif fault in ("wrong output", "wobble"):
+            elif fault in ("wrong output", "wrong conditioning", "wobble"):
                 output = 1 - state
             elif fault == "missed firing":
                 firing = 0.0
@@ -421,6 +536,13 @@ def test_testmode_sequence(testmode_deck):
         if cycle.kind == "test":
             difference = pad_difference(cycle)
             assert cycle.expect == (None if abs(difference) < 0.030 else int(difference > 0))
+    # every staircase step comes right after a checked firing that decides the staircase's own way
+    for tag, decision in (("after0", 0), ("after1", 1)):
+        steps = [index for index, cycle in enumerate(cycles) if tag in cycle.tags]
+        assert [round(1000 * pad_difference(cycles[index])) for index in steps] == sorted(range(-20, 21, 4), reverse=bool(decision))
+        for index in steps:
+            assert cycles[index - 1].kind == "test" and "condition" in cycles[index - 1].tags
+            assert cycles[index - 1].expect == decision
 
 
 @pytest.mark.parametrize("rise, fall, up, down", [
@@ -430,20 +552,20 @@ def test_testmode_trip_point(testmode_deck, ngspice, rise, fall, up, down):
     cycles, _, lines = testmode_deck
     result = ngspice(trip_column(cycles, rise, fall).deck(lines))
     assert result["errors"] == 0
-    assert result["trip_up_mv"] == pytest.approx(up, abs=0.01)
-    assert result["trip_down_mv"] == pytest.approx(down, abs=0.01)
+    assert result["trip_after0_mv"] == pytest.approx(up, abs=0.01)
+    assert result["trip_after1_mv"] == pytest.approx(down, abs=0.01)
     assert result["trip_mv"] == pytest.approx((up + down) / 2, abs=0.01)
 
 
-def test_testmode_hysteresis_sign(testmode_deck, ngspice):
+def test_testmode_history_sign(testmode_deck, ngspice):
     cycles, _, lines = testmode_deck
     result = ngspice(trip_column(cycles, 0.006, -0.002).deck(lines))
-    assert result["trip_hysteresis_mv"] == pytest.approx(8.0, abs=0.01)
+    assert result["trip_history_mv"] == pytest.approx(8.0, abs=0.01)
 
 
 @pytest.mark.parametrize("fault, errors", [
     ("wordline", 1), ("small wordline", 0), ("missed firing", 1), ("weak firing", 1),
-    ("extra firing", 1), ("wrong output", 1),
+    ("extra firing", 1), ("wrong output", 1), ("wrong conditioning", 1),
 ])
 def test_testmode_errors(testmode_deck, ngspice, fault, errors):
     cycles, _, lines = testmode_deck
@@ -452,8 +574,8 @@ def test_testmode_errors(testmode_deck, ngspice, fault, errors):
 
 
 @pytest.mark.parametrize("rise, fall, up, down", [
-    (0.025, -0.002, None, -2.0),    # never turns going up
-    (0.006, -0.025, 6.0, None),     # never turns going down
+    (0.025, -0.002, None, -2.0),    # never turns after a 0
+    (0.006, -0.025, 6.0, None),     # never turns after a 1
     (-0.025, -0.028, None, None),   # turned before either staircase starts
     (0.025, 0.022, None, None),
 ])
@@ -461,12 +583,12 @@ def test_testmode_trip_outside_the_staircase_fails(testmode_deck, ngspice, rise,
     cycles, _, lines = testmode_deck
     result = ngspice(trip_column(cycles, rise, fall).deck(lines))
     assert result["errors"] == 0
-    for name, value in (("trip_up_mv", up), ("trip_down_mv", down)):
+    for name, value in (("trip_after0_mv", up), ("trip_after1_mv", down)):
         if value is None:
             assert result.get(name) is None, name
         else:
             assert result[name] == pytest.approx(value, abs=0.01)
-    assert result.get("trip_mv") is None and result.get("trip_hysteresis_mv") is None
+    assert result.get("trip_mv") is None and result.get("trip_history_mv") is None
 
 
 def test_testmode_staircase_that_turns_three_times(testmode_deck, ngspice):
@@ -474,9 +596,9 @@ def test_testmode_staircase_that_turns_three_times(testmode_deck, ngspice):
     result = ngspice(trip_column(cycles, 0.006, -0.002, "wobble").deck(lines))
     # low at every step up to 4 mV and again at 16 mV, so eight steps count before the trip
     assert result["errors"] == 0
-    assert result["turns_up"] == 3 and result["turns_down"] == 1
-    assert result["trip_up_mv"] == pytest.approx(10.0, abs=0.01)
-    assert result["trip_down_mv"] == pytest.approx(-2.0, abs=0.01)
+    assert result["turns_after0"] == 3 and result["turns_after1"] == 1
+    assert result["trip_after0_mv"] == pytest.approx(10.0, abs=0.01)
+    assert result["trip_after1_mv"] == pytest.approx(-2.0, abs=0.01)
 
 
 def test_testmode_missing_output_fails(testmode_deck, ngspice):
@@ -484,7 +606,7 @@ def test_testmode_missing_output_fails(testmode_deck, ngspice):
     column = trip_column(cycles, 0.006, -0.002)
     del column.nodes["q"]
     result = ngspice(column.deck(lines))
-    for name in ("errors", "trip_up_mv", "trip_down_mv"):
+    for name in ("errors", "trip_after0_mv", "trip_after1_mv"):
         assert result.get(name) is None, name
 
 
@@ -493,7 +615,7 @@ def pattern_column(cycles, cells, stuck=(), standby=()):
     """Reads return their word at 2.5 ns except those in stuck; standby lists (node, level) left on while stopped."""
     column = Column()
     q = column.wave("q")
-    column.wave("xdut.tme")
+    column.wave("tme")
     pdl, pdr = column.wave(PULL_DOWNS[0]), column.wave(PULL_DOWNS[1])
     pre_n = column.wave("pre_n", VDD)
     wordlines = [column.wave(f"wl{row}") for row in range(16)]
@@ -546,7 +668,7 @@ def test_pattern_faults(pattern_deck, ngspice):
     counted = counted_reads(lines)
     # a read that returns nothing fails, and so does the next read, which then finds Q already at its value
     stuck = (counted[4], counted[-1])
-    standby = [(PULL_DOWNS[1], 0.2), ("wl9", 0.15), ("pre_n", 1.0), ("xdut.tme", 0.2), (PULL_DOWNS[0], 0.08)]
+    standby = [(PULL_DOWNS[1], 0.2), ("wl9", 0.15), ("pre_n", 1.0), ("tme", 0.2), (PULL_DOWNS[0], 0.08)]
     result = ngspice(pattern_column(cycles, cells, stuck, standby).deck(lines))
     assert {index: result[f"err{index}"] for index in counted if result[f"err{index}"]} == {counted[4]: 1, counted[5]: 1, counted[-1]: 1}
     assert result["errors"] == 3
@@ -608,7 +730,8 @@ def offset_cells(gain, offset, fires=True, gated=True):
         LOGIC.format(name="sg13g2_buf_2"), LOGIC.format(name="sg13g2_buf_4"),
         ".subckt cell", "RQ q 0 1meg", ".ends cell",
         ".subckt clamp_bias IBIAS VCLAMP VDD VSS", "RB IBIAS VSS 60k", "RC VCLAMP VSS 1meg", ".ends clamp_bias",
-        f".subckt other_columns {WORDLINES} VCLAMP RST WRS DO PRE_N SAE VDD VSS", "C1 SAE VSS 200f", ".ends other_columns",
+        f".subckt other_columns {WORDLINES} VCLAMP RST WRS DO PRE_N SAE TME TPA TPB VDD VSS", "C1 SAE VSS 200f",
+        ".ends other_columns",
         f".subckt column_core {WORDLINES} VCLAMP SAE PRE_N RST WRS D TME TPA TPB OUT OUTB VDD VSS",
         cells,
         "BRAMP ramp VSS v = max(0, (time - 0.9e-9) / 0.8e-9)",
