@@ -1,4 +1,4 @@
-* offset: latch offset at the latch nodes, by a bisection on the test-pad differential through the column core
+* offset: latch offset at the latch nodes after a decision of each sign, by bisections on the test-pad differential through the column core
 .include ../circuits/column_core.sp
 .include ../circuits/clamp_bias.sp
 .include ../circuits/other_columns.sp
@@ -13,22 +13,26 @@ RIBIAS vdd ibias 10meg
 CIBIAS vdd ibias 1p
 XBIAS ibias vclamp vdd 0 clamp_bias
 
-* test pads at 0.4 VDD through 1 kOhm and 2 pF, VDIFP and VDIFN carry the search differential
+* test pads at 0.4 VDD, VDIFP and VDIFN carry the conditioning and then the search differential
+* The tester forces the pads through 50 Ohm here, so the pads settle within 1 ns of the step.
+* Through the 1 kOhm of the other testbenches the 2 pF alone would hold half of the conditioning
+* level until the second firing's latch nodes are released.
 VCM cm 0 {0.4*vdd}
-VDIFP cmp cm dc 0
-VDIFN cmn cm dc 0
-RTPA cmp tpa 1k
-RTPB cmn tpb 1k
+VDIFP cmp cm pwl(0 0)
+VDIFN cmn cm pwl(0 0)
+RTPA cmp tpa 50
+RTPB cmn tpb 50
 CTPA tpa 0 2p
 CTPB tpb 0 2p
 
-* strobes of one test-mode access, through the sequencer's own driver cells
+* strobes of two test-mode accesses 3 ns apart, through the sequencer's own driver cells
 * Each phase lasts one delay cell at tt. RST is high from 0.1 to 0.5 ns with PRE_N low, the test
-* gates open at 0.5 ns, PRE_N releases the latch nodes at 0.9 ns and SAE rises at 1.7 ns.
-VRST rst_src 0 pwl(0 0 0.05n 0 0.15n {vdd} 0.45n {vdd} 0.55n 0)
-VPRE pre_src 0 pwl(0 {vdd} 0.05n {vdd} 0.15n 0 0.85n 0 0.95n {vdd})
-VTME tme_src 0 pwl(0 0 0.45n 0 0.55n {vdd})
-VSAE sae_src 0 pwl(0 0 1.65n 0 1.75n {vdd})
+* gates open at 0.5 ns, PRE_N releases the latch nodes at 0.9 ns and SAE rises at 1.7 ns. The
+* first access closes TME and SAE at 2.7 ns, when the pads step to the search differential.
+VRST rst_src 0 pwl(0 0 0.05n 0 0.15n {vdd} 0.45n {vdd} 0.55n 0 3.05n 0 3.15n {vdd} 3.45n {vdd} 3.55n 0)
+VPRE pre_src 0 pwl(0 {vdd} 0.05n {vdd} 0.15n 0 0.85n 0 0.95n {vdd} 3.05n {vdd} 3.15n 0 3.85n 0 3.95n {vdd})
+VTME tme_src 0 pwl(0 0 0.45n 0 0.55n {vdd} 2.65n {vdd} 2.75n 0 3.45n 0 3.55n {vdd})
+VSAE sae_src 0 pwl(0 0 1.65n 0 1.75n {vdd} 2.65n {vdd} 2.75n 0 4.65n 0 4.75n {vdd})
 XBRST rst rst_src vdd 0 sg13g2_buf_2
 XBPRE pre_n pre_src vdd 0 sg13g2_buf_4
 XBTME tme tme_src vdd 0 sg13g2_buf_4
@@ -61,43 +65,86 @@ XCOUTB outb 0 cparasitic c=4f
 .control
 save v(out) v(outb) v(sae) v(vhalf) v(xcore.sl) v(xcore.slb)
 
-* bisection on the pad differential, OUT high means the trip lies below
-let lo = -0.06
-let hi = 0.06
-let ones = 0
-let zeros = 0
-let step = 0
-while step < 14
-  let mid = (lo + hi) / 2
-  alter vdifp dc = $&mid / 2
-  alter vdifn dc = -$&mid / 2
-  tran 50p 2.6n
-  meas tran vout find v(out) at=2.55n
-  meas tran voutb find v(outb) at=2.55n
-  if vout > voutb
-    let hi = mid
-    let ones = ones + 1
-  else
-    let lo = mid
-    let zeros = zeros + 1
+* A bisection on the pad differential after each decision, OUT high meaning the trip lies below.
+* Each run fires first on 60 mV of fixed sign at the pads, so the firing under test follows a
+* known decision. Every run reads the latch nodes at SAE, and the offset is the mean of the two
+* runs that bracket the trip at the end.
+* A count only grows on a line whose measures all exist, because a failed measure leaves no
+* vector and voids the whole line. A figure is printed only when every count is complete.
+let runs = 0
+let conditioned = 0
+let measured = 0
+let searches = 0
+let side = 0
+while side < 2
+  let condition = 0.12 * side - 0.06
+  let lo = -0.06
+  let hi = 0.06
+  let dv_lo = 0
+  let dv_hi = 0
+  let ones = 0
+  let zeros = 0
+  let step = 0
+  while step < 10
+    let mid = (lo + hi) / 2
+    let level = condition / 2
+    let search = mid / 2
+    alter @vdifp[pwl] = [ 0 $&level 2.7e-9 $&level 2.8e-9 $&search ]
+    let level = -level
+    let search = -search
+    alter @vdifn[pwl] = [ 0 $&level 2.7e-9 $&level 2.8e-9 $&search ]
+    tran 50p 5.6n
+    let runs = runs + 1
+    meas tran vcout find v(out) at=2.55n
+    meas tran vcoutb find v(outb) at=2.55n
+    let conditioned = conditioned + ((vcout gt vcoutb) eq side)
+    meas tran vout find v(out) at=5.55n
+    meas tran voutb find v(outb) at=5.55n
+    meas tran vsl find v(xcore.sl) when v(sae)=v(vhalf) rise=1 from=4.5n to=5.2n
+    meas tran vslb find v(xcore.slb) when v(sae)=v(vhalf) rise=1 from=4.5n to=5.2n
+    let measured = measured + 1 + 0 * (vout - voutb + vsl - vslb)
+    if vout > voutb
+      let hi = mid
+      let dv_hi = vsl - vslb
+      let ones = ones + 1
+    else
+      let lo = mid
+      let dv_lo = vsl - vslb
+      let zeros = zeros + 1
+    end
+    destroy all
+    let step = step + 1
   end
-  destroy all
-  let step = step + 1
+
+  * A search that never turned ended at its bound, so the sample gets no figure.
+  if ones = 0 or zeros = 0
+    echo "Error: offset search after a decision of $&side ended at its bound, the trip lies beyond 60 mV at the pads"
+  else
+    let searches = searches + 1
+  end
+  if side = 0
+    let offset_after0 = 500 * (dv_lo + dv_hi)
+    let trip_after0 = 500 * (lo + hi)
+  else
+    let offset_after1 = 500 * (dv_lo + dv_hi)
+    let trip_after1 = 500 * (lo + hi)
+  end
+  let side = side + 1
 end
 
-* A search that never turned ended at its bound, so the sample gets no figure.
-if ones = 0 or zeros = 0
-  echo "Error: offset search ended at its bound, the trip lies beyond 60 mV at the pads"
-else
-  let mid = (lo + hi) / 2
-  alter vdifp dc = $&mid / 2
-  alter vdifn dc = -$&mid / 2
-  tran 50p 2.6n
-  meas tran vsl find v(xcore.sl) when v(sae)=v(vhalf) rise=1 from=1.5n to=2.2n
-  meas tran vslb find v(xcore.slb) when v(sae)=v(vhalf) rise=1 from=1.5n to=2.2n
-  let offset_mv = 1000 * (vsl - vslb)
-  let trip_pad_mv = 1000 * mid
-  print offset_mv trip_pad_mv
+if conditioned < runs
+  echo "Error: a conditioning firing at 60 mV decided against its sign"
+end
+if measured < runs
+  echo "Error: a firing left OUT, OUTB or the latch nodes at SAE unmeasured"
+end
+if searches = 2 and conditioned = runs and measured = runs
+  let offset_after0_mv = offset_after0
+  let offset_after1_mv = offset_after1
+  let offset_mv = (offset_after0 + offset_after1) / 2
+  let offset_history_mv = abs(offset_after0 - offset_after1)
+  let trip_pad_mv = (trip_after0 + trip_after1) / 2
+  print offset_after0_mv offset_after1_mv offset_mv offset_history_mv trip_pad_mv
 end
 rusage
 .endc

@@ -714,15 +714,17 @@ BX X VSS v = v(VDD) * 0.5 * (1 + tanh((v(A) - 0.5 * v(VDD)) / 0.3))
 """
 
 
-def offset_cells(gain, offset, fires=True, gated=True):
+def offset_cells(gain, offset, memory=0.0, fires=True, gated=True):
     """Stand-ins for the cells that the offset deck instantiates.
 
-    The latch-node differential grows from the PRE_N release at 0.9 ns to gain times the pad
-    differential at 1.7 ns, SAE's 50% point, and on beyond it. OUT wins when that differential
-    at SAE exceeds offset. OUT and OUTB stay low while SAE is low, unless gated is False.
+    In each of the two firings the latch-node differential grows from the PRE_N release (0.9 and
+    3.9 ns) to gain times the pad differential at SAE's 50% point (1.7 and 4.7 ns), and on beyond
+    it. OUT wins when the gained pad differential exceeds offset less memory after a decision of 0,
+    or offset plus memory after a 1, in the second firing. MEM holds OUT - OUTB from the first. OUT and OUTB stay
+    low while SAE is low, unless gated is False.
     """
     enable = "0.5 * (1 + tanh((v(SAE) - 0.5 * v(VDD)) / 0.01))" if gated else "1"
-    decision = f"tanh(({gain} * (v(TPA) - v(TPB)) - {offset}) / 1e-6)"
+    decision = f"tanh(({gain} * (v(TPA) - v(TPB)) - {offset} - {memory} * (time > 3e-9) * v(mem) / v(VDD)) / 1e-6)"
     cells = "".join(f"XCELL{row} cell\n" for row in range(16))
     return [
         ".param vdd=1.2",
@@ -734,9 +736,11 @@ def offset_cells(gain, offset, fires=True, gated=True):
         ".ends other_columns",
         f".subckt column_core {WORDLINES} VCLAMP SAE PRE_N RST WRS D TME TPA TPB OUT OUTB VDD VSS",
         cells,
-        "BRAMP ramp VSS v = max(0, (time - 0.9e-9) / 0.8e-9)",
+        "BRAMP ramp VSS v = time < 3e-9 ? max(0, (time - 0.9e-9) / 0.8e-9) : max(0, (time - 3.9e-9) / 0.8e-9)",
         f"BSL SL VSS v = v(VDD) - 0.3 + 0.5 * {gain} * (v(TPA) - v(TPB)) * v(ramp)",
         f"BSLB SLB VSS v = v(VDD) - 0.3 - 0.5 * {gain} * (v(TPA) - v(TPB)) * v(ramp)",
+        "CMEM mem VSS 1p",
+        "BMEM VSS mem I = (time < 2.6e-9) * 1e-2 * (v(OUT) - v(OUTB) - v(mem))",
         f"BEN en VSS v = {enable}",
         f"BOUT OUT VSS v = {int(fires)} * v(VDD) * v(en) * 0.5 * (1 + {decision})",
         f"BOUTB OUTB VSS v = {int(fires)} * v(VDD) * v(en) * 0.5 * (1 - {decision})",
@@ -753,20 +757,41 @@ def offset_deck(cells, replace=None):
     return "\n".join([lines[0], *cells, *body]) + "\n"
 
 
-@pytest.mark.parametrize("gain, offset, trip", [(2.5, 0.012, 4.8), (0.5, -0.007, -14.0), (0.8, 0.044, 55.0)])
-def test_offset_known_answer(ngspice, gain, offset, trip):
-    result = ngspice(offset_deck(offset_cells(gain, offset)))
+# The bisection ends on a bracket of 120 mV / 1024 at the pads.
+BRACKET = 0.12 / 1024
+
+
+@pytest.mark.parametrize("gain, offset, memory", [
+    (2.5, 0.012, 0.0), (0.5, -0.007, 0.0), (0.8, 0.044, 0.0),
+    (2.5, 0.012, 0.004), (0.5, -0.007, -0.005), (1.2, -0.030, 0.020),
+])
+def test_offset_known_answer(ngspice, gain, offset, memory):
+    result = ngspice(offset_deck(offset_cells(gain, offset, memory)))
     assert not result.errors
-    assert result["trip_pad_mv"] == pytest.approx(trip, abs=0.01)
-    # the stand-in's differential doubles again by the decision time, so a measure at the wrong time shows
-    assert result["offset_mv"] == pytest.approx(1000 * offset, abs=0.05)
+    # half a bracket at the pads, and the gained half bracket at the latch nodes
+    pads, latch = 1000 * BRACKET / 2, 1000 * gain * BRACKET / 2
+    assert result["trip_pad_mv"] == pytest.approx(1000 * offset / gain, abs=pads)
+    assert result["offset_after0_mv"] == pytest.approx(1000 * (offset - memory), abs=latch)
+    assert result["offset_after1_mv"] == pytest.approx(1000 * (offset + memory), abs=latch)
+    assert result["offset_mv"] == pytest.approx(1000 * offset, abs=latch)
+    assert result["offset_history_mv"] == pytest.approx(2000 * abs(memory), abs=2 * latch)
 
 
-@pytest.mark.parametrize("gain, offset", [(0.5, 0.040), (0.5, -0.031), (1.0, -0.2)])
-def test_offset_search_at_its_bound_fails(ngspice, gain, offset):
-    result = ngspice(offset_deck(offset_cells(gain, offset)))
-    assert "offset_mv" not in result and "trip_pad_mv" not in result
+@pytest.mark.parametrize("gain, offset, memory", [(0.5, 0.040, 0.0), (0.5, -0.031, 0.0), (1.0, -0.2, 0.0), (1.0, 0.050, 0.015)])
+def test_offset_search_at_its_bound_fails(ngspice, gain, offset, memory):
+    # the last one leaves the trip beyond 60 mV after a 1 only
+    result = ngspice(offset_deck(offset_cells(gain, offset, memory)))
+    assert not {"offset_mv", "trip_pad_mv", "offset_after0_mv", "offset_after1_mv", "offset_history_mv"} & set(result)
     assert any("bound" in line for line in result.errors)
+
+
+def test_offset_conditioning_against_its_sign_fails(ngspice):
+    # 60 mV at the pads is 30 mV at the latch, under the 32 mV offset, so the firing meant to
+    # decide 1 decides 0. After that 0 the trip lies at 44 mV, so no search ends at its bound.
+    result = ngspice(offset_deck(offset_cells(0.5, 0.032, 0.010)))
+    assert "offset_mv" not in result and "trip_pad_mv" not in result
+    assert not any("bound" in line for line in result.errors)
+    assert any("conditioning" in line for line in result.errors)
 
 
 def test_offset_latch_that_never_fires_fails(ngspice):
@@ -779,23 +804,36 @@ def test_offset_without_sae_edge_fails(ngspice):
     # the decisions still come, but the latch nodes have no SAE edge to be read at
     result = ngspice(offset_deck(offset_cells(2.5, 0.012, gated=False), {"VSAE": "VSAE sae_src 0 dc 0"}))
     assert "offset_mv" not in result
-    assert result.errors
+    assert any("unmeasured" in line for line in result.errors)
 
 
 def test_offset_strobe_order():
     found = sources(OFFSET_DECK.read_text().splitlines())
 
-    def crossing(name, rising):
-        points = found[name]
+    def crossings(name, rising):
+        points, times = found[name], []
         for (t0, v0), (t1, v1) in zip(points, points[1:]):
             if (v0 < VDD / 2 <= v1) if rising else (v0 > VDD / 2 >= v1):
-                return t0 + (t1 - t0) * (VDD / 2 - v0) / (v1 - v0)
-        raise AssertionError(f"{name} never crosses mid-rail")
+                times.append(t0 + (t1 - t0) * (VDD / 2 - v0) / (v1 - v0))
+        return times
 
-    reset = crossing("VRST", True)
-    assert crossing("VPRE", False) == pytest.approx(reset)
-    assert crossing("VRST", False) == pytest.approx(crossing("VTME", True))
-    assert reset < crossing("VRST", False) < crossing("VPRE", True) < crossing("VSAE", True)
+    period = 3.0
+    for name, count in (("VRST", 2), ("VPRE", 2), ("VTME", 2), ("VSAE", 2)):
+        assert len(crossings(name, True)) == count, name
+    for first in range(2):
+        shift = first * period
+
+        def crossing(name, rising):
+            return crossings(name, rising)[first] - shift
+
+        reset = crossing("VRST", True)
+        assert crossing("VPRE", False) == pytest.approx(reset)
+        assert crossing("VRST", False) == pytest.approx(crossing("VTME", True))
+        assert reset < crossing("VRST", False) < crossing("VPRE", True) < crossing("VSAE", True)
+        assert crossing("VSAE", True) == pytest.approx(1.7)
+    # the first access lets go of SAE and the test gates before the second one's reset
+    assert crossings("VSAE", False)[0] < crossings("VRST", True)[1]
+    assert crossings("VTME", False)[0] < crossings("VRST", True)[1]
     for name in ("VRST", "VPRE", "VTME", "VSAE"):
         ramps = [t1 - t0 for (t0, v0), (t1, v1) in zip(found[name], found[name][1:]) if v0 != v1]
         assert ramps and all(ramp == pytest.approx(0.1) for ramp in ramps), name
