@@ -7,9 +7,10 @@ XMCL XL VCLAMP BL VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=
 XMCR XR VCLAMP BLB VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * isolation, open while SAE is low
-* 1u: well under the clamp's output resistance at I_cell
-XMIL SL SAEI XL VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMIR SLB SAEI XR VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* 2.5u: at most 31 mV across it at SAE at ss, -40 C, so the clamp stays saturated; 1u dropped
+* 0.2 V there and took 15 mV off the latch-node differential. Drawn as two matched halves a side.
+XMIL SL SAEI XL VDD sg13_lv_pmos w=2.5u l=0.13u ng=2 as=0.85p ad=0.475p ps=3.86u pd=3.26u
+XMIR SLB SAEI XR VDD sg13_lv_pmos w=2.5u l=0.13u ng=2 as=0.85p ad=0.475p ps=3.86u pd=3.26u
 
 * latch pair
 * NMOS 2.0u x 0.42u (0.84 um2): 5.6 mV pair sigma from the kit's matching
@@ -36,6 +37,9 @@ XMH HEAD SAEB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 as=0.88p ad=0.68p ps=6.2u p
 * output gates, NOR of the latch node and SAEB
 * OUT and OUTB are held low while SAE is low, so a latch node that floats at mid-rail in
 * standby draws no current here and the sequencer sees clean levels.
+* The series nodes OUTBP and OUTP are pulled to VSS while SAEB is high. Left floating they kept
+* the level of the last decision and coupled it into SL or SLB as the latch decided, which moved
+* the offset by about 39 mV with the history.
 * series PMOS 2u each and NMOS 0.6u: trip point near 0.45 VDD, below the nodes' droop before SAE
 XMOPLE OUTBP SAEB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMOPL OUTB SL OUTBP VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -45,4 +49,6 @@ XMOPRE OUTP SAEB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.6
 XMOPR OUT SLB OUTP VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMONR OUT SLB VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMONRE OUT SAEB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMOXL OUTBP SAEB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMOXR OUTP SAEB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 .ends sense_amp
