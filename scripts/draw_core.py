@@ -26,8 +26,8 @@ SIZES = {
     # sense_amp
     "XMCL": ("nmos", 2.0, 1.0, 1),
     "XMCR": ("nmos", 2.0, 1.0, 1),
-    "XMIL": ("pmos", 1.0, 0.13, 1),
-    "XMIR": ("pmos", 1.0, 0.13, 1),
+    "XMIL": ("pmos", 2.5, 0.13, 2),
+    "XMIR": ("pmos", 2.5, 0.13, 2),
     "XMNL": ("nmos", 2.0, 0.42, 1),
     "XMNR": ("nmos", 2.0, 0.42, 1),
     "XMPL": ("pmos", 1.5, 0.4, 1),
@@ -46,6 +46,8 @@ SIZES = {
     "XMOPR": ("pmos", 2.0, 0.13, 1),
     "XMONR": ("nmos", 0.6, 0.13, 1),
     "XMONRE": ("nmos", 0.3, 0.13, 1),
+    "XMOXL": ("nmos", 0.3, 0.13, 1),
+    "XMOXR": ("nmos", 0.3, 0.13, 1),
     # write_driver
     "XMRN": ("nmos", 0.5, 0.13, 1),
     "XMRP": ("pmos", 1.0, 0.13, 1),
@@ -522,20 +524,27 @@ def nand2(row, frame, names, u, input_d):
 
 def nor2(row, frame, names, u, input_d):
     """Series PMOS and parallel NMOS as separate devices two gate pitches apart (the NMOS widths
-    differ, so they can't share a diffusion). Gate 0 at u + 0.405, gate 1 one device further."""
+    differ, so they can't share a diffusion). Gate 0 at u + 0.405, gate 1 one device further.
+    names[4] is the series node's reset NMOS, stacked on gate 0's column over the first NMOS."""
     step = 1.02
     pb = row.pmos(names[0], u, frame)
     pa = row.pmos(names[1], u + step, frame)
     nb = row.nmos(names[2], u, frame)
     na = row.nmos(names[3], u + step, frame)
+    reset = frame.device(names[4], u, nb.top + STACK_GAP)
     for lower, upper in ((nb.gate(), pb.gate()), (na.gate(), pa.gate())):
         join_gates(frame, lower, upper)
     rail_strip(frame, nb.strip(0), RAIL)
     rail_strip(frame, na.strip(1), RAIL)
     rail_strip(frame, pb.strip(0), row.height - RAIL)
-    pads = [frame.polypad(g, d) for g, d in ((nb.gate(), input_d[0]), (na.gate(), input_d[1]))]
+    # gate 0's pad sits left of its column, clear of the series node's riser
+    pads = [frame.polypad(nb.gate(), input_d[0], shift=-0.205), frame.polypad(na.gate(), input_d[1])]
     for pad, d in zip(pads, input_d):
         frame.stack("Metal1", "Metal3", pad, d, pad=TRACK_PAD)
+
+    # reset source onto the first NMOS's rail strip, drain up to the series node
+    frame.rect("Metal1", reset.strip(0)[0], nb.top, reset.strip(0)[2], reset.bottom)
+    frame.rect("Metal1", reset.strip(1)[0], reset.top, reset.strip(1)[2], pb.bottom)
 
     # series node and the NMOS output joined across the gap between the devices
     frame.rect("Metal1", pb.strip(1)[0], pb.mid() - 0.13, pa.strip(0)[2], pb.mid() + 0.13)
@@ -760,31 +769,40 @@ SAEI_LANE = CENTER
 SAEB_LANE = CENTER
 SAEB_TAP = 1.6    # where SAEB drops from Metal5 to its gates, in a Metal4 column left free
 TAP_M4 = (0.3, 0.5)  # Metal4 pad of a drop, large enough for the area rule
+STACK_GAP = 0.21  # diffusion space between an output NMOS and the reset NMOS stacked on it
 
 
-def row_plan(nmos, pmos, pitch):
-    """Two input tracks over the tallest NMOS, then the PMOS; returns tracks, PMOS bottom and row height."""
+def row_plan(nmos, pmos, pitch, stacked=None):
+    """Two input tracks over the tallest NMOS, or over a device stacked on the first NMOS, then the
+    PMOS; returns tracks, PMOS bottom and row height."""
     first = Row.N_EDGE + max(SIZES[name][1] for name in nmos) + 0.4
+    if stacked:
+        first = max(first, Row.N_EDGE + SIZES[nmos[0]][1] + STACK_GAP + SIZES[stacked][1] + 0.35)
     tracks = (first, first + pitch)
     p_bottom = tracks[1] + 0.35
     return tracks, p_bottom, p_bottom + max(SIZES[name][1] for name in pmos) + Row.P_EDGE
 
 
+def part_size(name):
+    """Half of a matched device: half its width and half its fingers, at least one."""
+    kind, w, l, ng = SIZES[name]
+    return kind, w / 2, l, max(1, ng // 2)
+
+
 def unit(block, name, x, y, tag):
     """One of the two equal parts a matched device is split into; the parts sum to the schematic's width."""
-    kind, w, l, ng = SIZES[name]
-    device = Device(block, kind, w / 2, l, ng, x, y)
+    device = Device(block, *part_size(name), x, y)
     block.devices[name + tag] = device
     return device
 
 
 def dummy(block, name, x, y, contact_y, plate):
     """A dummy part with gate, source and drain all on one supply plate (LVS drops it)."""
-    kind, w, l, ng = SIZES[name]
-    device = Device(block, kind, w / 2, l, ng, x, y)
+    device = Device(block, *part_size(name), x, y)
     gate = um_box(device.gates[0])
     gx = (gate[0] + gate[2]) / 2
     block.rect("GatPoly", gate[0], min(gate[1], contact_y - 0.15), gate[2], max(gate[3], contact_y + 0.15))
+    block.rect("GatPoly", min(gate[0], gx - 0.15), contact_y - 0.15, max(gate[2], gx + 0.15), contact_y + 0.15)
     block.rect("Cont", gx - 0.08, contact_y - 0.08, gx + 0.08, contact_y + 0.08)
     activ = um_box(device.activ)
     block.rect("Metal1", activ[0], plate[0], activ[2], plate[1])
@@ -798,8 +816,7 @@ def stub(block, metal, x1, x2, y):
 def latch_quad(block, names, top, supply_y):
     """Cross-coupled pair as two rows of merged parts, A B above B A, with a dummy at each row end.
     names: (A, B) with A's drain on SL and gate on SLB. Returns the y below the quad."""
-    kind, w, l, ng = SIZES[names[0]]
-    width, height = activ_size(kind, w / 2, l, ng)
+    width, height = activ_size(*part_size(names[0]))
     pitch = width - 0.30
     x0 = CENTER - (width + pitch) / 2
     # Short parts (under 0.4 um) get a wider gap between the rows, for the top row's SLB drop below.
@@ -868,8 +885,8 @@ def draw_sense_amp():
     block.stack("Metal1", "Metal4", VSS_X, 0)
     block.tap("ptap1", CENTER - 0.3, -0.36, 0.6, 0.36)
     block.rect("Metal1", 1.0, -0.5, PITCH - 1.0, 0)
-    kind, w, l, ng = SIZES["XMCL"]
-    width, height = activ_size(kind, w / 2, l, ng)
+    l = SIZES["XMCL"][2]
+    width, height = activ_size(*part_size("XMCL"))
     columns = (CENTER - 0.15 - width, CENTER + 0.15)
     if columns[0] + 0.15 < BL_X + 0.41:
         sys.exit("error: the clamp parts (L = %g um) are too long for the column pitch" % l)
@@ -922,51 +939,95 @@ def draw_sense_amp():
     block.rect("Metal1", inner[0] - 0.08, middle - 0.08, inner[0] + 0.08, active_rows[0])
     block.rect("Metal1", inner[0] - 0.08, middle - 0.08, inner[1] + 0.08, middle + 0.08)
     block.rect("Metal1", inner[1] - 0.08, active_rows[1] + height, inner[1] + 0.08, middle + 0.08)
-    block.via("Metal1", inner[1], top_y, bottom_pad=(0.29, 0.31), top_pad=False)
-    block.vwire("Metal2", inner[1], middle - 0.1, top_y + 0.145, 0.2)
+    block.via("Metal1", inner[1], active_rows[0] + 0.2, bottom_pad=(0.29, 0.31), top_pad=False)
+    block.vwire("Metal2", inner[1], middle - 0.1, active_rows[0] + 0.345, 0.2)
     block.hwire("Metal2", inner[0] - 0.1, inner[1] + 0.1, middle, 0.2)
     block.vwire("Metal2", inner[0], bottom_y, middle + 0.1, 0.2)
     xr, xl = inner
     for x in inner:
         block.via("Metal1", x, bottom_y, bottom_pad=(0.29, 0.31), top_pad=False)
+    # XL gets Metal2 over its strips where XR has its crossing, so the two load VCLAMP alike
+    block.via("Metal1", inner[0], active_rows[0] + 0.2, bottom_pad=(0.29, 0.31), top_pad=False)
+    block.vwire("Metal2", inner[0], middle + 0.31, middle + 0.81, 0.3)
+    block.vwire("Metal2", inner[1], bottom_y, middle - 0.31, 0.2)
 
-    # isolation and header, PMOS tops level
-    nwell_top, y_b = clamp_end - 0.3, clamp_end - 1.5
-    iso_width, iso_height = activ_size(*SIZES["XMIR"])
-    head_width, head_height = activ_size(*SIZES["XMH"])
-    iso_r = block.device("XMIR", 0.9, y_b - iso_height)
-    iso_l = block.device("XMIL", PITCH - 0.9 - iso_width, y_b - iso_height)
-    head = block.device("XMH", CENTER - head_width / 2, y_b - head_height)
-    block.vwire("Metal2", xr, y_b - 0.4, bottom_y + 0.145, 0.2)
-    block.vwire("Metal2", xl, y_b - 0.4, bottom_y + 0.145, 0.2)
-    for device, node_x, out_x in ((iso_r, xr, SLB_X), (iso_l, xl, SL_X)):
-        strips = sorted((um_box(b) for b in device.strips), key=lambda b: b[0])
-        source_strip = strips[1] if device is iso_r else strips[0]
-        source_x = center(source_strip)[0]
-        block.via("Metal1", source_x, y_b - 0.3, bottom_pad=(0.29, 0.31), top_pad=False)
-        stub(block, "Metal2", source_x, node_x, y_b - 0.3)
-        block.via("Metal1", out_x, y_b - 0.5, bottom_pad=(0.29, 0.31), top_pad=False)
-        gate = um_box(device.gates[0])
+    # isolation pair: two rows of parts, XMIR XMIL above XMIL XMIR, a dummy at each row end
+    nwell_top, saei_top = clamp_end - 0.3, clamp_end - 0.45
+    width, height = activ_size(*part_size("XMIL"))
+    left = 1.4
+    right = PITCH - left - width
+    top_row = saei_top - 0.6 - height
+    gaps = (top_row - 0.335, top_row - 0.825)
+    rows = (top_row, gaps[1] - 0.55 - height)
+    order = (("XMIR", "XMIL"), ("XMIL", "XMIR"))
+    parts = {}
+    for row_index, (row_y, pair) in enumerate(zip(rows, order)):
+        for column, (x, name) in enumerate(zip((left, right), pair)):
+            parts[(row_index, column)] = unit(block, name, x, row_y, "%d" % (2 * row_index + column))
+    strip = lambda part, index: center(um_box(sorted(part.strips, key=lambda b: b.left)[index]))[0]
+    outer = (strip(parts[(0, 0)], 0), strip(parts[(0, 1)], 1))
+    inner = (strip(parts[(0, 0)], 1), strip(parts[(0, 1)], 0))
+
+    # gates run through both rows to one contact each above the top row, then SAEI in Metal3
+    for column in range(2):
+        gate = um_box(parts[(1, column)].gates[0])
         gx = (gate[0] + gate[2]) / 2
-        block.rect("GatPoly", gate[0], gate[3] - 0.01, gate[2], y_b + 1.2)
-        block.rect("GatPoly", gx - 0.15, y_b + 0.9, gx + 0.15, y_b + 1.2)
-        block.rect("Cont", gx - 0.08, y_b + 0.97, gx + 0.08, y_b + 1.13)
-        block.rect("Metal1", gx - 0.15, y_b + 0.9, gx + 0.15, y_b + 1.2)
-        block.stack("Metal1", "Metal3", gx, y_b + 1.05, pad={"Metal2": (0.3, 0.5), "Metal3": (0.72, 0.2)})
-        if device is iso_r:
+        block.rect("GatPoly", gate[0], gate[1], gate[2], saei_top + 0.15)
+        block.rect("GatPoly", gx - 0.15, saei_top - 0.15, gx + 0.15, saei_top + 0.15)
+        block.rect("Cont", gx - 0.08, saei_top - 0.08, gx + 0.08, saei_top + 0.08)
+        block.rect("Metal1", gx - 0.15, saei_top - 0.15, gx + 0.15, saei_top + 0.15)
+        block.stack("Metal1", "Metal3", gx, saei_top, pad={"Metal2": (0.3, 0.5), "Metal3": (0.72, 0.2)})
+        if column == 0:
             saei_left = gx
-    block.hwire("Metal3", saei_left - 0.36, PITCH - saei_left + 0.36, y_b + 1.05, 0.2)
-    block.stack("Metal3", "Metal4", SAEI_LANE, y_b + 1.05, pad=ON_TRACK)
-    saei_top = y_b + 1.05
-    # one p+ implant over the isolation devices and the header, whose own implants sit too close
-    block.rect("pSD", 0.72, y_b - iso_height - 0.3, PITCH - 0.72, y_b + 0.3)
+    block.hwire("Metal3", saei_left - 0.36, PITCH - saei_left + 0.36, saei_top, 0.2)
+    block.stack("Metal3", "Metal4", SAEI_LANE, saei_top, pad=ON_TRACK)
+
+    # top row: short Metal2 stubs out to SLB and XR on the left, SL and XL on the right
+    node_top = rows[0] + height / 2
+    for x, column_x in ((outer[0], SLB_X), (inner[0], xr), (inner[1], xl), (outer[1], SL_X)):
+        block.via("Metal1", x, node_top, bottom_pad=(0.29, 0.31), top_pad=False)
+        stub(block, "Metal2", x, column_x, node_top)
+
+    # bottom row: XL crosses the gap in Metal2, XR below it in Metal1, the reverse of the clamp's crossing
+    bottom_top = rows[1] + height
+    turn = gaps[0] + 0.49
+    block.vwire("Metal2", xl, gaps[0] - 0.1, bottom_y + 0.145, 0.2)
+    block.hwire("Metal2", inner[0] - 0.145, xl + 0.1, gaps[0], 0.2)
+    block.via("Metal1", inner[0], gaps[0], bottom_pad=(0.29, 0.31), top_pad=False)
+    block.rect("Metal1", inner[0] - 0.08, bottom_top - 0.01, inner[0] + 0.08, gaps[0])
+    block.vwire("Metal2", xr, turn - 0.145, bottom_y + 0.145, 0.2)
+    block.via("Metal1", xr, turn, bottom_pad=(0.29, 0.31), top_pad=False)
+    block.rect("Metal1", xr - 0.08, gaps[1] - 0.1, xr + 0.08, turn)
+    block.rect("Metal1", xr - 0.08, gaps[1] - 0.1, inner[1] + 0.08, gaps[1] + 0.1)
+    block.rect("Metal1", inner[1] - 0.08, bottom_top - 0.01, inner[1] + 0.08, gaps[1])
+
+    # SL and SLB cross in Metal2 through the bottom row, SLB above
+    middle = rows[1] + height / 2
+    for part_x, column_x, y in ((outer[0], SL_X, middle - 0.4), (outer[1], SLB_X, middle + 0.4)):
+        block.via("Metal1", part_x, y, bottom_pad=(0.29, 0.31), top_pad=False)
+        stub(block, "Metal2", part_x, column_x, y)
+
+    # header below; the dummies' VDD plates run down to those of the PMOS latch pair
+    head_width, head_height = activ_size(*SIZES["XMH"])
+    y_b = rows[1] - 0.9
+    head = block.device("XMH", CENTER - head_width / 2, y_b - head_height)
+    y_q = y_b - head_height - 1.0
+    plate = (y_q + 0.5, saei_top + 0.15)
+    for row_y in rows:
+        dummy(block, "XMIL", left - 0.21 - width, row_y, saei_top, plate)
+        dummy(block, "XMIL", right + width + 0.21, row_y, saei_top, plate)
+    # one p+ implant over the isolation parts and the header, whose own implants sit too close
+    block.rect("pSD", 0.2, y_b - head_height - 0.18, PITCH - 0.2, rows[0] + height + 0.18)
 
     head_strips = sorted((um_box(b) for b in head.strips), key=lambda b: b[0])
     gates = sorted((um_box(b) for b in head.gates), key=lambda b: b[0])
     block.rect("GatPoly", gates[0][0], y_b + 0.15, gates[1][2], y_b + 0.45)
     block.rect("Cont", CENTER - 0.08, y_b + 0.22, CENTER + 0.08, y_b + 0.38)
-    block.rect("Metal1", SAEB_TAP - 0.15, y_b + 0.2, CENTER + 0.15, y_b + 0.4)
+    # SAEB bar and drop repeated by SL, so that the isolation parts above see them alike
+    block.rect("Metal1", SAEB_TAP - 0.15, y_b + 0.2, PITCH - SAEB_TAP + 0.15, y_b + 0.4)
     saeb_drop(block, y_b + 0.3, {"Metal1": (0.39, 0.21), "Metal2": (0.3, 0.5), "Metal3": (0.3, 0.5)})
+    block.stack("Metal1", "Metal3", PITCH - SAEB_TAP, y_b + 0.3, pad={"Metal1": (0.39, 0.21), "Metal2": (0.3, 0.5), "Metal3": (0.3, 0.5)})
+    block.via("Metal3", PITCH - SAEB_TAP, y_b + 0.3, bottom_pad=False, top_pad=False)
     saeb_top = y_b + 0.3
     supply_y = y_b - 0.75 * head_height
     for strip_box in (head_strips[0], head_strips[2]):
@@ -975,7 +1036,6 @@ def draw_sense_amp():
     block.stack("Metal2", "Metal4", center(head_strips[2])[0], supply_y, pad={"Metal2": False, "Metal3": (0.3, 0.5), "Metal4": (0.3, 0.5)})
 
     # PMOS latch pair, its n-well tap below
-    y_q = y_b - head_height - 1.0
     ntap_y = y_q - 2 * activ_size("pmos", SIZES["XMPL"][1] / 2, SIZES["XMPL"][2], 1)[1] - 0.6 - 1.4 - 0.6
     quad = latch_quad(block, ("XMPL", "XMPR"), y_q, ntap_y + 0.43)
     block.rect("Metal1", head_strips[1][0], quad["source"][0][3], head_strips[1][2], head_strips[1][1])
@@ -1017,16 +1077,16 @@ def draw_sense_amp():
     # latch nodes continue down in Metal4 to the output gates and the precharge
     switch = quad_n["bottom"] + 0.15
     for x in (SLB_X, SL_X):
-        block.vwire("Metal2", x, switch - 0.145, y_b - 0.5 + 0.145, 0.2)
+        block.vwire("Metal2", x, switch - 0.145, node_top + 0.1, 0.2)
         block.stack("Metal2", "Metal4", x, switch, pad={"Metal2": False, "Metal3": (0.2, 0.72), "Metal4": (0.2, 0.72)})
     logic_top = saei_y - 0.6
 
     # output NOR gates, then the SAE buffers
-    tracks, p_bottom, height_l1 = row_plan(("XMONR", "XMONRE"), ("XMOPR", "XMOPRE"), 0.6)
+    tracks, p_bottom, height_l1 = row_plan(("XMONRE", "XMONR"), ("XMOPR", "XMOPRE"), 0.6, stacked="XMOXR")
     row = Row(block, logic_top - height_l1, height_l1, flip=True, nwell=p_bottom - 0.31)
     left, right = row.half(False), row.half(True)
-    out = nor2(row, left, ("XMOPRE", "XMOPR", "XMONRE", "XMONR"), 0.36, tracks)
-    outb = nor2(row, right, ("XMOPLE", "XMOPL", "XMONLE", "XMONL"), 0.36, tracks)
+    out = nor2(row, left, ("XMOPRE", "XMOPR", "XMONRE", "XMONR", "XMOXR"), 0.36, tracks)
+    outb = nor2(row, right, ("XMOPLE", "XMOPL", "XMONLE", "XMONL", "XMOXL"), 0.36, tracks)
     row.hwire("Metal3", out["pads"][0] - 0.36, PITCH - out["pads"][0] + 0.36, tracks[0])
     saeb_drop(block, row.y(tracks[0]), {"Metal3": False})
     for frame, gate in ((left, out), (right, outb)):
