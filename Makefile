@@ -68,12 +68,13 @@ lvs-klayout: layout
 	echo "KLayout LVS of column_core: netlists match"
 
 # The kit's antenna rules on the drawn core, which signoff's DRC leaves out; any marker fails.
+# The deck takes its thread count from --density_thr, which defaults to every core.
 KIT_DRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py
 
 antenna: layout
 	rm -rf build/antenna
 	mkdir -p build/antenna
-	$(KLAYOUT_PYTHON) $(KIT_DRC) --path=build/layout/column_core.gds --topcell=column_core --antenna_only \
+	$(KLAYOUT_PYTHON) $(KIT_DRC) --path=build/layout/column_core.gds --topcell=column_core --antenna_only --density_thr=1 \
 		--run_dir=build/antenna > build/antenna/run.log 2>&1 || true
 	@report=build/antenna/column_core_column_core_antenna.lyrdb; \
 	if [ ! -f "$$report" ] || ! grep -q "Completed running Antenna checks" build/antenna/run.log; then \
