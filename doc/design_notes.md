@@ -93,3 +93,21 @@ The first OpenROAD flow of the sequencer routed clean but counted one violation:
 ## Latch quad that shorted SL and SLB
 
 With the latch NMOS parts shorter than about 0.7 um (the planted narrow-pair slip, or any resize below 1.4 um a pair), scripts/draw_core.py drew the top row's SLB drain stub within the SL drain's Metal2 pad. DRC passed, but LVS found SL and SLB as one net. The stub now keeps 0.21 um below that pad and leaves a short part through a Metal1 extension, and the gap between the two rows widens for parts under 0.4 um. At the core's own sizes both rules give the positions of before, so the drawn core did not change.
+
+## Clamp-side nodes loaded unequally
+
+The isolation pair was widened to 2.5 um a side, so its drawing was redone. The extraction of the drawing before that already showed XR with 13% more wire than XL, mostly from the header's SAEB bar, which ran under XR's column alone, and from the clamp's drain crossing, where XR's Metal2 lies over XL's Metal1 and takes most of the coupling to VCLAMP.
+
+The pair is now drawn like the clamp and latch pairs. Each device is two 1.25 um parts, with XMIR and XMIL in the top row, XMIL and XMIR below, and a dummy on VDD at each row end. The gates of a column run through both rows to one SAEI contact above. The bottom row's parts sit on the far side from their nets, so SL and SLB cross that row in Metal2 (SLB above), and XL and XR cross the gap between the rows. We gave XL the Metal2 crossing there and XR the Metal1 one, the reverse of the clamp, and put Metal2 over XL's clamp strips where XR has its crossing. The header's SAEB bar and drop are repeated on the SL side. The two parts of a device share no diffusion, so the extracted netlist has 0.85 um2 of junction on SL and on SLB, where the schematic's shared middle drain gives 0.475 um2.
+
+Wire capacitance of `signoff extract signoff/datasensecolumn.toml column_core` (the Cw elements on each net):
+
+| Nets | Before | After |
+|---|---|---|
+| SL, SLB | 9.19 fF, 9.08 fF (1.2% apart) | 11.03 fF, 10.87 fF (1.5% apart) |
+| SL to SLB | 1.90 fF | 2.28 fF |
+| XL, XR | 1.84 fF, 2.09 fF (12.9% apart) | 2.88 fF, 2.85 fF (0.9% apart) |
+| XL to XR | 0.80 fF | 1.31 fF |
+| BL, BLB | 12.75 fF, 12.78 fF | 12.75 fF, 12.76 fF |
+
+Most of the latch nodes' added wire is the bottom row's crossing. The reset NMOS of each output gate's series node (XMOXR for OUTP, XMOXL for OUTBP) sits on that gate's SAEB column, above the SAEB NMOS, with its source on that NMOS's VSS strip and its drain run up in Metal1 to the series node. The sense amplifier grew from 37.15 um to 41.64 um, and the core from 117.0 um to 121.5 um (716.7 um2 by the sign-off figure).
