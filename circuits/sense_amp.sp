@@ -9,8 +9,8 @@ XMCR XR VCLAMP BLB VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 * isolation, open while SAE is low
 * 2.5u: at most 31 mV across it at SAE at ss, -40 C, so the clamp stays saturated; 1u dropped
 * 0.2 V there and took 15 mV off the latch-node differential. Drawn as two matched halves a side.
-XMIL SL SAEI XL VDD sg13_lv_pmos w=2.5u l=0.13u ng=2 as=0.85p ad=0.475p ps=6.36u pd=3.26u
-XMIR SLB SAEI XR VDD sg13_lv_pmos w=2.5u l=0.13u ng=2 as=0.85p ad=0.475p ps=6.36u pd=3.26u
+XMIL SL SAEI XL VDD sg13_lv_pmos w=2.5u l=0.13u ng=2 as=0.85p ad=0.85p ps=6.36u pd=6.36u
+XMIR SLB SAEI XR VDD sg13_lv_pmos w=2.5u l=0.13u ng=2 as=0.85p ad=0.85p ps=6.36u pd=6.36u
 
 * latch pair
 * NMOS 2.0u x 0.42u (0.84 um2): 5.6 mV pair sigma from the kit's matching
