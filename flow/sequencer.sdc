@@ -26,3 +26,16 @@ set_output_delay -clock clk -min 0.0 [all_outputs]
 # name that arc. OUT then has no timed path to Q. Its path is one NOR gate
 # longer than the timed path from OUTB through set_gate/A.
 set_disable_timing [get_pins set_gate/B]
+
+# The ready latch and the two latches that hold OUT and OUTB for it are loops
+# of two gates as well. Each is cut at its feedback input, so the timed paths
+# run from the set and clear terms to RDY.
+set_disable_timing [get_pins ready_set_gate/B]
+set_disable_timing [get_pins out_seen_n_gate/A]
+set_disable_timing [get_pins outb_seen_n_gate/A]
+
+# done falls when the set terms end, which leaves a set latch as it is. Only
+# the reset window lowers RDY, so no path through that fall is timed. Without
+# the exception the falling clock's run down the chain to tap_f would reach RDY
+# through more gates than it reaches WLE.
+set_false_path -fall_through [get_pins done_gate/Y]

@@ -6,7 +6,8 @@
 // by the registered mode, so nothing is cleared by its own output and a
 // falling CLK, which runs down the chain in the same order, opens no window.
 // The read data are held by a set-reset latch that the sense amplifier's two
-// outputs set and clear directly.
+// outputs set and clear directly, and RDY by a second one that the clock edge
+// clears and the access's completion sets.
 
 module sequencer #(
     // Delay cells per tap segment
@@ -68,18 +69,16 @@ module sequencer #(
     assign write = we_r & ~tm_r;
 
     // Phase windows
-    logic reset_window, restore_window, sense_window, test_window, test_sense_window, busy;
+    logic reset_window, restore_window, sense_window, test_sense_window;
     assign reset_window      = clock & ~tap_b;
     assign restore_window    = clock & ~tap_c;
     assign sense_window      = tap_d & ~tap_f;
-    assign test_window       = tap_b & ~tap_f;
-    assign busy              = clock & ~(tap_f & ~test);
 
     // A test firing near the trip point starts from a few mV on the latch
     // nodes and resolves slowly, so SAE is held until the clock falls. With
     // the read's short pulse the output latch missed such decisions and Q
     // kept the previous one, which made the trip point depend on the ramp's
-    // direction. RDY rises with the falling clock in test mode for the same reason.
+    // direction.
     assign test_sense_window = tap_d & clock;
 
     // Each column decodes its own registered data bit against the two shared
@@ -88,8 +87,6 @@ module sequencer #(
     assign precharge_n     = ~restore_window;
     assign sense_enable    = (sense_window & ~write & ~test) | (test_sense_window & test);
     assign reset_strobe    = reset_window;
-    assign test_enable     = test_window & test;
-    assign ready           = ~busy;
     assign D_R             = d_r;
 
     // Wordline window
@@ -116,14 +113,50 @@ module sequencer #(
     sg13g2_nor2_1 set_gate   (.A(OUTB), .B(data_n), .Y(data));
     sg13g2_nor2_1 clear_gate (.A(OUT),  .B(data),   .Y(data_n));
 
+    // Test window
+    // TME carries the test gates of all sixteen columns, about 1.3 pF, so it has
+    // the kit's largest buffer, and a double-strength NOR drives that buffer.
+    logic test_open_n;
+    sg13g2_nand2_1 test_open_gate   (.A(test), .B(tap_b), .Y(test_open_n));
+    sg13g2_nor2_2  test_window_gate (.A(test_open_n), .B(tap_f), .Y(test_enable));
+
+    // Ready latch
+    // RDY must not rise before Q holds the new bit, so a read completes on the
+    // Q port itself: matched is high once Q agrees with the side that the sense
+    // amplifier has chosen. OUT and OUTB fall with SAE, which can be only a few
+    // gates after a late decision has reached Q, so each is first caught in a
+    // latch that is held clear while tap_d is low. Both stay low until the
+    // decision and exactly one is high after it, so matched rises once and
+    // never glitches, and it is low again before the next edge. A write
+    // completes at tap_f, and a test firing with the falling clock, when its
+    // sense window ends. No set term is high in the reset window, which clears
+    // the latch.
+    logic out_seen, out_seen_n, outb_seen, outb_seen_n;
+    sg13g2_nor2b_1 out_seen_gate    (.A(out_seen_n),  .B_N(tap_d), .Y(out_seen));
+    sg13g2_nor2_1  out_seen_n_gate  (.A(out_seen),    .B(OUT),     .Y(out_seen_n));
+    sg13g2_nor2b_1 outb_seen_gate   (.A(outb_seen_n), .B_N(tap_d), .Y(outb_seen));
+    sg13g2_nor2_1  outb_seen_n_gate (.A(outb_seen),   .B(OUTB),    .Y(outb_seen_n));
+
+    // Completion terms
+    logic q_n, matched_n, test_low, late_done_n, done, ready_n;
+    sg13g2_inv_1   q_inverter     (.A(Q), .Y(q_n));
+    sg13g2_a22oi_1 match_gate     (.A1(Q), .A2(out_seen), .B1(q_n), .B2(outb_seen), .Y(matched_n));
+    sg13g2_nor2b_1 test_low_gate  (.A(clock), .B_N(test), .Y(test_low));
+    sg13g2_o21ai_1 late_done_gate (.A1(write), .A2(test_low), .B1(tap_f), .Y(late_done_n));
+    sg13g2_o21ai_1 done_gate      (.A1(matched_n), .A2(test), .B1(late_done_n), .Y(done));
+
+    // The clear is the reset window itself, so RDY falls with RST.
+    sg13g2_nor2_1  ready_set_gate   (.A(done),         .B(ready),   .Y(ready_n));
+    sg13g2_nor2_1  ready_clear_gate (.A(reset_strobe), .B(ready_n), .Y(ready));
+
     // Output drivers
-    // PRE_N, SAE, RST and WRS are shared by all sixteen columns of the macro.
+    // PRE_N, SAE, RST, WRS and TME are shared by all sixteen columns of the macro.
     sg13g2_buf_4 wle_driver   (.A(wordline_enable), .X(WLE));
     sg13g2_buf_4 pre_n_driver (.A(precharge_n),     .X(PRE_N));
     sg13g2_buf_4 sae_driver   (.A(sense_enable),    .X(SAE));
     sg13g2_buf_2 rst_driver   (.A(reset_strobe),    .X(RST));
     sg13g2_buf_2 wrs_driver   (.A(write_strobe),    .X(WRS));
-    sg13g2_buf_4 tme_driver   (.A(test_enable),     .X(TME));
+    sg13g2_buf_16 tme_driver  (.A(test_enable),     .X(TME));
     sg13g2_buf_2 q_driver     (.A(data),            .X(Q));
     sg13g2_buf_2 rdy_driver   (.A(ready),           .X(RDY));
 

@@ -10,11 +10,14 @@ module column_standin #(
     output logic OUTB
 );
 
+    // a testbench may set its own decision time for each access
+    real resolve_ns = RESOLVE_NS;
+
     // OUT and OUTB are NOR gates of the latch nodes with SAEB, so both stay
     // low while SAE is low and follow an unknown SAE as unknown.
     always @(SAE) begin
         if (SAE === 1'b1) begin
-            #(RESOLVE_NS);
+            #(resolve_ns);
             if (SAE === 1'b1) begin
                 OUT  = decision;
                 OUTB = !decision;

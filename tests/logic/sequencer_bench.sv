@@ -12,6 +12,8 @@ module sequencer_bench;
     localparam real EDGE      = 0.5;  // a control driven from the clock itself moves within this
     localparam real SKEW      = 0.1;  // two controls taken from one tap
     localparam real MIN_WIDTH = 0.1;
+    localparam real RESOLVE   = 0.3;  // the stand-in's decision after SAE rises
+    localparam real LATE      = 0.6;  // latest random decision, inside the read's sense window
     localparam int  RANDOM_ACCESSES = 240;
 
     typedef enum int {READ, WRITE, TEST} mode_t;
@@ -42,8 +44,8 @@ module sequencer_bench;
     real fall_at  [CONTROLS];
 
     int  address_changes, data_changes, q_changes;
-    real last_address_change, last_data_change, first_q_change, last_q_change;
-    logic q_at_ready;
+    logic q_at_edge;
+    real last_address_change, last_data_change, first_q_change, last_q_change, decided_at;
 
     function automatic real now();
         return $realtime - edge_time;
@@ -85,7 +87,8 @@ module sequencer_bench;
         last_q_change = now();
     end
 
-    always @(posedge RDY) q_at_ready = Q;
+    // the sense amplifier's decision, as the stand-in gives it
+    always @(posedge OUT or posedge OUTB) decided_at = now();
 
     task automatic clear_records();
         for (int i = 0; i < CONTROLS; i++) begin
@@ -98,7 +101,8 @@ module sequencer_bench;
         address_changes = 0;
         data_changes = 0;
         q_changes = 0;
-        q_at_ready = 1'bx;
+        decided_at = -1.0;
+        q_at_edge = Q;
     endtask
 
     // Checks
@@ -158,6 +162,10 @@ module sequencer_bench;
     endtask
 
     task automatic check_access();
+        // The first read after power-up compares the new bit with an unknown Q,
+        // so RDY passes through unknown in the time step where Q settles.
+        if (q_at_edge === 1'bx && mode == READ) unknowns[C_RDY] = 0;
+
         // every mode: reset and restore from the edge, address and data registered
         expect_pulse(C_RST, 0);
         expect_pulse(C_PRE_N, 1);
@@ -179,9 +187,11 @@ module sequencer_bench;
                 expect_quiet(C_TME);
                 expect_order("WLE rises before PRE_N is released", rise_at[C_PRE_N], rise_at[C_WLE], SKEW);
                 expect_order("SAE rises before the wordline closes", fall_at[C_WLE], rise_at[C_SAE], SKEW);
-                expect_order("RDY rises before SAE falls", fall_at[C_SAE], rise_at[C_RDY], SKEW);
+                expect_true(decided_at >= 0, "the sense amplifier did not decide");
+                expect_order("RDY rises before the sense amplifier decides", decided_at, rise_at[C_RDY], 0.0);
+                expect_true(rise_at[C_RDY] <= decided_at + SKEW, "RDY does not rise with the decision");
+                expect_order("RDY rises after SAE falls", rise_at[C_RDY], fall_at[C_SAE], 0.0);
                 expect_true(fall_at[C_SAE] < HIGH, "SAE still high when the clock falls");
-                expect_true(rise_at[C_RDY] < HIGH, "RDY still low when the clock falls");
             end
             WRITE: begin
                 expect_pulse(C_WLE, 0);
@@ -193,7 +203,8 @@ module sequencer_bench;
                             "WRS does not open with WLE");
                 expect_true(fall_at[C_WRS] >= fall_at[C_WLE] - SKEW && fall_at[C_WRS] <= fall_at[C_WLE] + SKEW,
                             "WRS does not close with WLE");
-                expect_order("RDY rises before the wordline closes", fall_at[C_WLE], rise_at[C_RDY], SKEW);
+                expect_true(rise_at[C_RDY] >= fall_at[C_WLE] - SKEW && rise_at[C_RDY] <= fall_at[C_WLE] + SKEW,
+                            "RDY does not rise as the wordline closes");
                 expect_true(rise_at[C_RDY] < HIGH, "RDY still low when the clock falls");
             end
             TEST: begin
@@ -212,24 +223,25 @@ module sequencer_bench;
             end
         endcase
 
-        // Q changes only while the sense amplifier decides, and never in a write
+        // Q changes only while the sense amplifier decides, and never in a write.
+        // The kit's cell models have no delay, so Q and RDY can move in the same
+        // time step; Q must then have moved first, and never after RDY's rise.
         if (mode == WRITE) begin
             expect_true(q_changes == 0, "Q changes in a write");
         end else if (q_changes != 0) begin
             expect_true(first_q_change >= rise_at[C_SAE] && last_q_change <= fall_at[C_SAE] + EDGE,
                         "Q changes outside the sense window");
+            expect_order("Q changes after RDY rises", last_q_change, rise_at[C_RDY], 0.0);
         end
-        if (expected_q !== 1'bx) begin
+        if (expected_q !== 1'bx)
             expect_true(Q === expected_q, $sformatf("Q is %b, %b expected", Q, expected_q));
-            expect_true(q_at_ready === expected_q, $sformatf("Q is %b when RDY rises", q_at_ready));
-        end
     endtask
 
     // One access. Its inputs are set 3 ns before its rising edge, while the
     // previous access is still in its cycle, so that access is checked just
     // before this edge.
     task automatic access(input logic we, input logic tm, input logic [3:0] where,
-                          input logic bit_in, input logic test_bit);
+                          input logic bit_in, input logic test_bit, input real resolve = RESOLVE);
         A  = where;
         WE = we;
         D  = bit_in;
@@ -238,6 +250,7 @@ module sequencer_bench;
         #(SETUP - 0.01);
         finish_access();
         #0.01;
+        column.resolve_ns = resolve;
 
         clear_records();
         if (tm)      mode = TEST;
@@ -266,8 +279,8 @@ module sequencer_bench;
         end
     endtask
 
-    task automatic read(input logic [3:0] where);
-        access(1'b0, 1'b0, where, $urandom % 2, 1'bx);
+    task automatic read(input logic [3:0] where, input real resolve = RESOLVE);
+        access(1'b0, 1'b0, where, $urandom % 2, 1'bx, resolve);
     endtask
 
     task automatic write(input logic [3:0] where, input logic bit_in);
@@ -308,6 +321,8 @@ module sequencer_bench;
         fire(1'b0);
         read(4'd7);
         read(4'd3);
+        read(4'd3, LATE);    // a slow decision, Q unchanged
+        read(4'd12, LATE);   // a slow decision that changes Q
         fire(1'b1, 1'b1);    // TM wins over WE: no write
         read(4'd0);
         fire(1'b0);
@@ -316,7 +331,7 @@ module sequencer_bench;
         // random accesses
         for (int i = 0; i < RANDOM_ACCESSES; i++) begin
             pick = $urandom % 10;
-            if (pick < 4)      read($urandom % 16);
+            if (pick < 4)      read($urandom % 16, 0.05 + ($urandom % 56) * 0.01);
             else if (pick < 8) write($urandom % 16, $urandom % 2);
             else               fire($urandom % 2, $urandom % 2);
         end

@@ -8,6 +8,7 @@ module sequencer_reset;
     localparam real PERIOD = 10.0;
     localparam real HIGH   = 5.0;
     localparam real SETUP  = 3.0;
+    localparam real EDGE   = 0.5;
     localparam int  OUTPUTS = 13;
 
     logic       CLK;
@@ -38,6 +39,15 @@ module sequencer_reset;
 
     always @(outputs) if (watching) look();
 
+    // RDY has no reset pin either, so the first edge's reset window must set it low.
+    task automatic first_edge();
+        #(SETUP + EDGE);
+        if (RDY !== 1'b0 && !unknown[0]) begin
+            unknown[0] = 1'b1;
+            $display("UNKNOWN RDY is %b after the first clock edge", RDY);
+        end
+    endtask
+
     task automatic cycle(input logic we, input logic tm, input logic [3:0] where, input logic bit_in,
                          input logic sensed);
         CLK = 1'b0;
@@ -58,7 +68,10 @@ module sequencer_reset;
         #(PERIOD);
 
         // a read that senses 1, then a test firing that senses 0
-        cycle(1'b0, 1'b0, 4'd6, 1'b1, 1'b1);
+        fork
+            cycle(1'b0, 1'b0, 4'd6, 1'b1, 1'b1);
+            first_edge();
+        join
         watching = 1'b1;
         look();
         cycle(1'b0, 1'b1, 4'd9, 1'b0, 1'b0);
