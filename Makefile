@@ -8,6 +8,7 @@ CORE_CONFIG := signoff/column_core.toml
 PYTHON ?= python3
 STDCELL_LIB = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 STDCELL_SPICE = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+LAYOUT := build/layout/column_core.gds
 TOOLS := ngspice yosys iverilog vvp openroad signoff $(PYTHON)
 
 # ngspice and the kit's start-up file read PDK
@@ -16,7 +17,8 @@ export TMPDIR := /tmp
 
 .PHONY: all tools sequencer logic flow test check pending tables plots clean layout lvs-klayout antenna
 
-all: tools sequencer
+# the pattern bench reads the sequencer's netlist and the drawn core
+all: tools sequencer $(LAYOUT)
 	signoff sim $(CONFIG) pattern --corner tt_1v20_27C
 
 tools:
@@ -51,7 +53,8 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 KIT_LVS = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
 CORE_SPICE = circuits/bitcell.sp circuits/precharge.sp circuits/sense_amp.sp circuits/write_driver.sp circuits/column_core.sp
 
-layout: tools
+# The file target is always redrawn too, because tools is phony.
+layout $(LAYOUT): tools
 	$(KLAYOUT_PYTHON) scripts/draw_core.py
 
 lvs-klayout: layout

@@ -73,7 +73,7 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Yosys (with rea
 
 | Command | What it does |
 |---|---|
-| `make` | checks the tools and the kit, synthesises the sequencer to the kit's cells, and runs the whole column's pattern at the typical corner |
+| `make` | checks the tools and the kit, synthesises the sequencer to the kit's cells, draws the column core, and runs the whole column's pattern at the typical corner |
 | `make logic` | the sequencer's self-checking Icarus testbench and power-up test (`failures`, `reset_unknowns`) |
 | `make flow` | the sequencer through the stock OpenROAD flow under build/flow, timed at the kit's slow and fast Liberty corners (`setup_slack_ns`, `hold_slack_ns`, `violations`) |
 | `make layout` | draws the column core with scripts/draw_core.py into build/layout/column_core.gds (never committed) and doc/column_core.png |
