@@ -45,6 +45,11 @@ logic: tools
 flow: tools
 	bash flow/run.sh
 
+# Q to RDY and the TME rise on the synthesised sequencer at ff and ss, kept out of CI
+.PHONY: sequencer-edges
+sequencer-edges: tools sequencer
+	$(PYTHON) scripts/sequencer_edges.py
+
 # drawn column core, and the kit's KLayout LVS on it
 # The kit's KLayout deck reads devices as M cards, so its schematic is the core's SPICE in
 # one file with the sg13_lv subcircuit calls turned into M cards. Deep mode compares block by

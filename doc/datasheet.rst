@@ -67,7 +67,7 @@ Ports
      - data out, held until the next read or test firing completes
    * - RDY
      - out
-     - low from the clock edge until the access has finished
+     - low from the clock edge until the access has completed (on a read, until Q holds the new bit)
    * - VDD, VSS
      - supply
      - core supply
@@ -99,14 +99,15 @@ them by about 1.5.
    WRS     ______________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________   tap_c to tap_f (write)
    SAE     __________________________/‾‾‾‾‾‾‾‾‾‾‾\_______________   tap_d to tap_f (read)
    Q       ================================X=====================   one gate after the latch
-   RDY     ‾‾\_______________________________________/‾‾‾‾‾‾‾‾‾‾‾   low until tap_f
+   RDY     ‾‾\________________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾   read: low until Q holds the bit
 
 A read raises the addressed wordline from tap_c to tap_d and fires SAE from tap_d to tap_f. Q
-changes once, one gate after the sense latch decides, and holds until the next read. A write
-raises the wordline from tap_c to tap_f, twice the read's window, with WRS high, and each column
-pulls down the bitline that its own registered bit writes. Test mode raises no wordline: TME joins
-the pads to the bitlines from tap_b to tap_f, SAE fires at tap_d and is held until the clock
-falls, and RDY rises with the falling clock.
+changes once, one gate after the sense latch decides, and holds until the next read. RDY rises
+once the Q port holds the new bit, a few gates later. A write raises the wordline from tap_c to
+tap_f, twice the read's window, with WRS high, and each column pulls down the bitline that its own
+registered bit writes. RDY then rises at tap_f. Test mode raises no wordline: TME joins the pads to
+the bitlines from tap_b to tap_f, SAE fires at tap_d and is held until the clock falls, and RDY
+rises with the falling clock.
 
 .. figure:: read_waveform.png
 

@@ -33,7 +33,7 @@ The read is current-mode. An NMOS common-gate pair holds each bitline near V_BL 
 | TPA, TPB | analog | test pads, joined to BL and BLB only in test mode |
 | IBIAS | in | 10 uA sourced into the pin |
 | Q | out | data out, held until the next read completes |
-| RDY | out | low from the clock edge until the access has finished |
+| RDY | out | low from the clock edge until the access has completed (on a read, until Q holds the new bit) |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
 ## Results
@@ -76,6 +76,7 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Yosys (with rea
 | `make` | checks the tools and the kit, synthesises the sequencer to the kit's cells, draws the column core, and runs the whole column's pattern at the typical corner |
 | `make logic` | the sequencer's self-checking Icarus testbench and power-up test (`failures`, `reset_unknowns`) |
 | `make flow` | the sequencer through the stock OpenROAD flow under build/flow, timed at the kit's slow and fast Liberty corners (`setup_slack_ns`, `hold_slack_ns`, `violations`) |
+| `make sequencer-edges` | Q to RDY, RDY's other edges and the TME rise on the synthesised sequencer at ff and ss (doc/sequencer.md); kept out of CI |
 | `make layout` | draws the column core with scripts/draw_core.py into build/layout/column_core.gds (never committed) and doc/column_core.png |
 | `make lvs-klayout` | the kit's KLayout LVS deck on the drawn core, which fails on any mismatch |
 | `make antenna` | the kit's KLayout antenna rules on the drawn core, which fail on any marker |

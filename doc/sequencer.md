@@ -1,6 +1,6 @@
 # Sequencer
 
-The sequencer in rtl/sequencer.sv turns every rising CLK edge into one access of the column. It registers A, WE, D and TM on that edge and sends the buffered clock down a chain of kit delay cells. Each phase control is a window between two taps of the chain (the buffered clock counts as the first), on from an earlier tap and off from a later one, gated by the registered mode. Nothing is cleared by its own output and there is no reset pin, so the first clock edge defines every output except Q, which the first read defines.
+The sequencer in rtl/sequencer.sv turns every rising CLK edge into one access of the column. It registers A, WE, D and TM on that edge and sends the buffered clock down a chain of kit delay cells. Each phase control is a window between two taps of the chain (the buffered clock counts as the first), on from an earlier tap and off from a later one, gated by the registered mode. Nothing is cleared by its own output and there is no reset pin, so the first clock edge defines every output except Q, which the first read defines. RDY is held by a set-reset latch that the clock edge clears and the end of the access sets, so it rises only once the access has taken effect.
 
 | Port | Direction | Meaning |
 |---|---|---|
@@ -16,9 +16,9 @@ The sequencer in rtl/sequencer.sv turns every rising CLK edge into one access of
 | D_R | out | registered data bit of this column |
 | TME | out | test gates to the pads |
 | Q | out | data out |
-| RDY | out | low while an access runs |
+| RDY | out | low from the clock edge until the access has completed |
 
-PRE_N, SAE, WLE and TME each have a sg13g2_buf_4, because PRE_N and SAE are shared by all sixteen columns of the macro and WLE and TME drive wide gates. RST, WRS, Q and RDY have a sg13g2_buf_2. RST and WRS are shared too, but each column puts only a small inverter or two small NAND inputs on them, because the pull-downs are decoded in each write_driver. The buffers were sg13g2_buf_8 at first, and we halved them because their own switching was a large share of the supply current.
+PRE_N, SAE and WLE each have a sg13g2_buf_4, because PRE_N and SAE are shared by all sixteen columns of the macro and WLE drives wide gates. TME has a sg13g2_buf_16 (see Test enable below). RST, WRS, Q and RDY have a sg13g2_buf_2. RST and WRS are shared too, but each column puts only a small inverter or two small NAND inputs on them, because the pull-downs are decoded in each write_driver. The buffers were sg13g2_buf_8 at first, and we halved them because their own switching was a large share of the supply current.
 
 ## Tap chain
 
@@ -47,7 +47,8 @@ The reset and the restore read no mode bit and start from the buffered clock its
 | TME | tap_b to tap_f | off | off | on |
 | SAE | tap_d to tap_f | on | off | |
 | SAE | tap_d to the falling clock | | | on |
-| RDY low | clock to tap_f | on | on | |
+| RDY low | clock to Q holding the sensed bit | on | | |
+| RDY low | clock to tap_f | | on | |
 | RDY low | clock to the falling clock | | | on |
 
 Every access, test mode too, starts by pulling both bitlines to VSS from the clock edge to tap_b while PRE_N restores the latch nodes to VDD. PRE_N stays low for one more delay cell, while the clamps lift both bitlines together. A read then raises the wordline from tap_c to tap_d and fires SAE from tap_d to tap_f. A write raises the wordline from tap_c to tap_f with WRS high, so each column turns on one pull-down, PDL to write a 0 and PDR to write a 1, and never fires SAE. The write's window is twice the read's, because the cell's long access device took most of the read window to flip the cell at ss and ff (doc/block_sweeps.md, 764 of 802 ps at ss and 612 of 623 ps at ff with BLB at V_BL), and a write has no sense phase to fit in. The window's end is picked by a sg13g2_mux2_1 on the registered mode, and a sg13g2_nand2b_1 and two sg13g2_nor2_1 make WLE and WRS from it, all drawn cells in the RTL. The opening edge thus passes the same two gates from tap_c as before, and only the closing edge gains the mux. The mode is decoded as test = TM and write = WE and not TM, so TM wins over WE.
@@ -60,15 +61,58 @@ Both clock phases must outlast the chain, about 3.5 ns at the slow corner agains
 
 Q comes from two cross-coupled sg13g2_nor2_1 that OUT sets and OUTB clears, followed by the Q buffer. OUT and OUTB are NOR gates of the latch nodes with SAEB inside the sense amplifier, so both are low until the sense latch resolves and exactly one is high after it. Q therefore changes once, one gate after the decision, and holds until the next read or test-mode firing. A write leaves it unchanged. The gates are instantiated in the RTL like the delay cells. A gated sg13g2_dlhq_1 opened by the sense enable and OUT or OUTB was used first, and its three gates cost 0.24 ns of access at ss, 125 C (doc/design_notes.md).
 
+## Ready
+
+RDY is a completion flag. It falls at the clock edge and rises once the access has taken effect: on a read once the Q port holds the sensed bit, on a write at tap_f when the wordline closes, and in test mode with the falling clock, when SAE ends. An earlier RDY was the inverse of a window that closed at tap_f, and on reads of 1 at the slow cold corner it rose before Q.
+
+The flag is a set-reset latch of two sg13g2_nor2_1 (ready_set_gate and ready_clear_gate). The reset window (clock and not tap_b, the same net that drives RST) clears it, so the first clock edge defines RDY. It is set by done (done_gate, a sg13g2_o21ai_1), which is high while any of three terms is:
+
+| Set term | Cells | Mode |
+|---|---|---|
+| matched = (Q and OUT seen) or (not Q and OUTB seen), and not test | sg13g2_inv_1 on the Q port, sg13g2_a22oi_1 (match_gate), done_gate | read |
+| write and tap_f | sg13g2_o21ai_1 (late_done_gate) | write |
+| test and not clock and tap_f | sg13g2_nor2b_1 (test_low_gate) into late_done_gate | test |
+
+The read term is taken from the Q port itself, after q_driver, so RDY cannot rise before Q has switched. OUT and OUTB are both low until the sense latch resolves and exactly one is high after it, so the term rises once and does not glitch. A read that senses the bit Q already holds completes as soon as OUT or OUTB rises.
+
+OUT and OUTB fall again with SAE. We first compared Q with OUT and OUTB directly, and in the edge deck below a decision one delay cell after SAE had fallen off OUT again by the time Q had switched at ff, so the match term peaked at 0.67 V and RDY stayed low. Each of OUT and OUTB is therefore caught in its own latch of a sg13g2_nor2_1 and a sg13g2_nor2b_1 (out_seen, outb_seen), which is held clear while tap_d is low. These latches need OUT for two gate delays, as the output latch does, and they are clear again well before the next edge, so no set term overlaps the next clear.
+
+scripts/sequencer_edges.py checks the timing on the synthesised netlist with the kit's transistor models. It runs build/sequencer/sequencer.sp at ff, 1.32 V, 125 C and ss, 1.08 V, -40 C, with Q and RDY each loaded by 20 fF and a sg13g2_buf_4, TME by 1.3 pF and the other strobes by 100 fF. The sense amplifier's outputs are modelled as the amplifier makes them, by NOR gates of SAEB and a latch side that falls one delay cell after SAE. The accesses are a read that defines Q, a read of 1, a read of 0, a second read of 0, a write and a test firing. Times are between 50% points.
+
+| Figure | ff, 1.32 V, 125 C | ss, 1.08 V, -40 C |
+|---|---|---|
+| Q rising to RDY rising (read of 1) | 299 ps | 650 ps |
+| Q falling to RDY rising (read of 0) | 308 ps | 679 ps |
+| OUTB to RDY, Q unchanged | 385 ps | 895 ps |
+| tap_f to RDY (write) | 264 ps | 558 ps |
+| falling clock to RDY (test firing) | 339 ps | 730 ps |
+| clock to RDY falling | 254 ps | 552 ps |
+| accesses in which RDY did not fall once and rise once | 0 | 0 |
+| one delay cell (tap_b to tap_c) | 349 ps | 478 ps |
+
+Q must lead RDY by at least 100 ps at ff, 1.32 V, 125 C with these loads, and the script fails if it does not at either corner or if RDY moves more than once each way. The four gates and the RDY buffer give 299 ps, so no gate was added for delay. The figures are from `make sequencer-edges` (scripts/sequencer_edges.py) on the sequencer of this document.
+
+## Test enable
+
+TME carries the test gates of all sixteen columns. Each column puts two NMOS of 3 um by 1 um in two fingers and a small inverter on it, about 85 fF, so TME sees about 1.3 pF. It has the kit's largest buffer, a sg13g2_buf_16, driven by a sg13g2_nor2_2 (test_window_gate) after a sg13g2_nand2_1 of test and tap_b. TME should be fully up well within one delay cell after tap_b, because PRE_N releases the latch nodes at tap_c and SAE fires at tap_d.
+
+| Figure, 1.3 pF lumped | ff, 1.32 V, 125 C | ss, 1.08 V, -40 C |
+|---|---|---|
+| TME rise, 10% to 90% | 361 ps | 701 ps |
+| tap_b to TME at 50% | 340 ps | 810 ps |
+| tap_b to TME at 90% | 568 ps | 1231 ps |
+
+These come from the same run of scripts/sequencer_edges.py. The earlier sg13g2_buf_4 behind a sg13g2_nor2_1 took 3.39 ns at ss and 1.69 ns at ff from tap_b to 90% in a scratch deck that was not kept (tap_b from a delay cell, then the window's NAND and NOR and the buffer into 1.3 pF), and a sg13g2_buf_8 took 1.93 ns at ss. TME still misses the one-delay-cell target at ss, where it reaches 90% about 2.6 delay cells after tap_b, after SAE has fired. Even two sg13g2_buf_16 in parallel took 0.94 ns at ss in that scratch deck, so the load has to be split in the columns, for example with a local buffer in each column's write driver, which would leave the shared TME net with sixteen small inputs. The whole-column benches do not show this, because they load TME with one column and 6 fF of wire.
+
 ## Synthesis
 
-`make sequencer` runs scripts/synth_sequencer.tcl in Yosys, which maps the RTL to sg13g2_stdcell with the typical Liberty and writes build/sequencer/sequencer.json. scripts/spice_netlist.py then writes build/sequencer/sequencer.sp, a subcircuit of kit cells with each instance's pins in the order of the kit's SPICE subcircuit and VDD and VSS connected. Its ports are CLK A0..A3 WE D TM OUT OUTB A_R0..A_R3 WLE PRE_N SAE RST WRS D_R TME Q RDY VDD VSS. The registers are sg13g2_dfrbpq_1 with RESET_B tied high through a sg13g2_tiehi. The synthesis log prints the cell count (40 cells and 404 transistors for the file as it stands).
+`make sequencer` runs scripts/synth_sequencer.tcl in Yosys, which maps the RTL to sg13g2_stdcell with the typical Liberty and writes build/sequencer/sequencer.json. scripts/spice_netlist.py then writes build/sequencer/sequencer.sp, a subcircuit of kit cells with each instance's pins in the order of the kit's SPICE subcircuit and VDD and VSS connected. Its ports are CLK A0..A3 WE D TM OUT OUTB A_R0..A_R3 WLE PRE_N SAE RST WRS D_R TME Q RDY VDD VSS. The registers are sg13g2_dfrbpq_1 with RESET_B tied high through a sg13g2_tiehi. The synthesis log prints the cell count (50 cells and 456 transistors for the file as it stands).
 
 ## Testbench
 
-tests/logic/sequencer_bench.sv simulates rtl/sequencer.sv in Icarus Verilog with the kit's own cell models. Those models give every cell zero delay, which would close every window, so each delay cell is annotated from tests/logic/dlygate4sd3_typ.sdf with its typical Liberty delay (0.39 ns rising and 0.40 ns falling at the kit models' 10 ps precision). The other cells keep zero delay, so every window is exactly one tap segment wide. A stand-in for the column (tests/logic/column_standin.sv) answers each rising SAE 0.3 ns later by raising OUT or OUTB and drops both when SAE falls.
+tests/logic/sequencer_bench.sv simulates rtl/sequencer.sv in Icarus Verilog with the kit's own cell models. Those models give every cell zero delay, which would close every window, so each delay cell is annotated from tests/logic/dlygate4sd3_typ.sdf with its typical Liberty delay (0.39 ns rising and 0.40 ns falling at the kit models' 10 ps precision). The other cells keep zero delay, so every window is exactly one tap segment wide. A stand-in for the column (tests/logic/column_standin.sv) answers each rising SAE after a decision time (0.3 ns unless the bench sets another) by raising OUT or OUTB and drops both when SAE falls.
 
-The bench keeps a reference model of the access: a memory of 16 bits, the Q that the next read or test firing must give, and the mode decode (test = TM, write = WE and not TM). In a read the stand-in answers with the stored bit, and in a test firing with a bit that the bench chooses. The inputs change 3 ns before each rising edge at 100 MHz, and each access is checked over its whole cycle just before the next edge. A run has 289 accesses: every address written with both values and read back, a scripted sequence that passes through every pair of modes (read after write, write after test, test after read and so on, and one access with TM and WE both high), and 240 random accesses.
+The bench keeps a reference model of the access: a memory of 16 bits, the Q that the next read or test firing must give, and the mode decode (test = TM, write = WE and not TM). In a read the stand-in answers with the stored bit, and in a test firing with a bit that the bench chooses. The inputs change 3 ns before each rising edge at 100 MHz, and each access is checked over its whole cycle just before the next edge. A run has 291 accesses: every address written with both values and read back, a scripted sequence that passes through every pair of modes (read after write, write after test, test after read and so on, two reads with a decision 0.6 ns after SAE, and one access with TM and WE both high), and 240 random accesses. The random reads take a decision time between 0.05 and 0.6 ns, inside the read's sense window.
 
 | Check | Read | Write | Test mode |
 |---|---|---|---|
@@ -78,13 +122,13 @@ The bench keeps a reference model of the access: a memory of 16 bits, the Q that
 | WRS, one pulse | never | with WLE | never |
 | SAE, one pulse | from WLE's end, off before the clock falls | never | after TME and PRE_N, off with the falling clock |
 | TME, one pulse | never | never | from RST's end, a delay cell before PRE_N's release |
-| RDY, one low pulse | from the edge to SAE's end | from the edge to WLE's end | from the edge to the falling clock |
+| RDY, one low pulse | from the edge to the decision, rising after OUT or OUTB and while SAE is high | from the edge to WLE's end | from the edge to the falling clock |
 | A_R, D_R | the access's address and bit, settled at the edge | as read | as read |
-| Q | the stored bit at RDY and at the cycle's end, changed only while SAE is high | unchanged | the chosen bit, as read |
+| Q | the stored bit at the cycle's end, changed only while SAE is high and never after RDY rises | unchanged | the chosen bit, as read |
 
-"From the edge" means within 0.5 ns of the rising CLK edge, two controls taken from one tap may differ by 0.1 ns, and every pulse must be at least 0.1 ns wide. The bench prints a line for each of the first 50 failed checks and then `failures = N`, counting every one.
+"From the edge" means within 0.5 ns of the rising CLK edge, two controls taken from one tap may differ by 0.1 ns, and every pulse must be at least 0.1 ns wide. The kit's cell models have no delay, so Q and RDY can change in the same time step. The bench therefore checks that Q's last change in the access is not later than RDY's rise, and that RDY rises within 0.1 ns of the decision. The first read after power-up compares the sensed bit with an unknown Q, so RDY may pass through unknown there. The bench prints a line for each of the first 50 failed checks and then `failures = N`, counting every one.
 
-tests/logic/sequencer_reset.sv is the power-up test. The sequencer has no reset pin, so its registers, every net and the bench's own inputs start unknown and stay so for one period. A read and then a test firing follow, and from the end of the read every output bit that is ever X or Z is counted once (`reset_unknowns = N`).
+tests/logic/sequencer_reset.sv is the power-up test. The sequencer has no reset pin, so its registers, every net and the bench's own inputs start unknown and stay so for one period. A read and then a test firing follow, and from the end of the read every output bit that is ever X or Z is counted once (`reset_unknowns = N`). RDY must also be low 0.5 ns after the first edge, and is counted if it is not.
 
 scripts/logic_bench.py compiles and runs both and fails on a compile error, an SDF annotation message, a simulator error, or a missing or unreadable count line.
 
@@ -93,15 +137,15 @@ scripts/logic_bench.py compiles and runs both and fails on a compile error, an S
 | failures | 0 |
 | reset_unknowns | 0 |
 
-Both come from `make logic` and from `signoff sim signoff/datasensecolumn.toml logic`. The planted slip tests/faults/write_strobe_in_test.patch, which decodes WRS from WE alone, gives `failures = 35` on a patched copy (WRS pulses in each test firing that has WE high).
+Both come from `make logic` and from `signoff sim signoff/datasensecolumn.toml logic`. The planted slip tests/faults/write_strobe_in_test.patch, which decodes WRS from WE alone, gives `failures = 25` on a patched copy (WRS pulses in each test firing that has WE high). RDY taken from tap_f as before gives `failures = 120`.
 
 ## Place and route
 
 `make flow` runs flow/run.sh, which takes the RTL through the stock OpenROAD-flow-scripts flow of the ihp-sg13g2 platform with flow/config.mk and flow/sequencer.sdc, working under build/flow. Synthesis reads the RTL with slang and maps it with the kit's typical Liberty, and the repair steps use the kit's slow and fast Liberty. Afterwards flow/timing.tcl times the routed block with its extracted parasitics in one OpenROAD session for each corner, and scripts/flow_report.py prints the worse slack of the two and the violation count.
 
-The die is 120 um square with an 80 um core, because the platform's power grid needs about 54 um of core width for its TopMetal1 straps. The cells use about 14 percent of the core.
+The die is 120 um square with an 80 um core, because the platform's power grid needs about 54 um of core width for its TopMetal1 straps. The cells use about 15 percent of the core.
 
-The flow must keep the phase logic as synthesised, because a resized gate or a buffer on a tap moves a window. flow/keep_drawn.tcl therefore marks every cell except the registers and their tie cells as dont_touch, with every net that such a cell drives, before the floorplan. The two drawn clock buffers are the clock tree. clock_buffer drives the delay chain, the four window gates and register_clock_buffer, which drives the seven registers, so each stays under the Liberty fanout limit of 8. Every window that reads a registered bit opens one delay cell after the edge, and a deeper tree ahead of the registers would eat that margin. CTS is pointed at the CLK port net, which has nothing on it but clock_buffer, so it builds nothing. The flow adds only seven hold delay cells, one on each of A[3:0], WE, D and TM. flow/run.sh lists every cell before and after the flow and counts each kept cell whose master or nets changed, and each cell with an open supply pin, as a violation.
+The flow must keep the phase logic as synthesised, because a resized gate or a buffer on a tap moves a window. flow/keep_drawn.tcl therefore marks every cell except the registers and their tie cells as dont_touch, with every net that such a cell drives, before the floorplan. The two drawn clock buffers are the clock tree. clock_buffer drives the delay chain, the four window gates and register_clock_buffer, which drives the seven registers, so each stays under the Liberty fanout limit of 8. Every window that reads a registered bit opens one delay cell after the edge, and a deeper tree ahead of the registers would eat that margin. CTS is pointed at the CLK port net, which has nothing on it but clock_buffer, so it builds nothing. The flow adds only seven hold delay cells, one on each of A[3:0], WE, D and TM, and one tie cell for each register. flow/run.sh lists every cell before and after the flow and counts each kept cell whose master or nets changed, and each cell with an open supply pin, as a violation.
 
 | Port | Input or output delay | Reason |
 |---|---|---|
@@ -109,21 +153,21 @@ The flow must keep the phase logic as synthesised, because a resized gate or a b
 | OUT, OUTB | 5.0 ns late, 0 early | a test firing near the trip point can resolve as late as the falling clock |
 | every output | 0 late, 0 early | each control must settle before the next access starts |
 
-The SDC sets a 5 percent derate on every cell and net delay, early and late. The latch's loop is cut at set_gate B to Y, which is the arc that OpenSTA cuts whichever arc the SDC names, so OUT has no timed path to Q. That path is one NOR gate longer than the timed one from OUTB.
+The SDC sets a 5 percent derate on every cell and net delay, early and late. The latch's loop is cut at set_gate B to Y, which is the arc that OpenSTA cuts whichever arc the SDC names, so OUT has no timed path to Q. That path is one NOR gate longer than the timed one from OUTB. The ready latch and the out_seen and outb_seen latches are cut at their feedback inputs (ready_set_gate B, out_seen_n_gate A, outb_seen_n_gate A), which leaves timed paths from OUT and OUTB through the seen latches and through Q to RDY (4.12 and 4.04 ns of slack at the slow corner). The SDC also takes every path through a falling done out of timing. done falls when the set terms end, which leaves a set latch as it is, and only the reset window lowers RDY. Without that exception the falling clock's run down the chain would reach RDY through tap_f and five more gates.
 
-The worst setup path starts at the falling clock and runs down the whole delay chain to SAE. It switches nothing, since tap_d has closed the sense window before tap_f falls, but its arrival shows how long the chain takes to clear before the next rising edge (4.7 ns at the slow corner against the 5 ns low phase).
+The worst setup path starts at the falling clock and runs down the whole delay chain to WLE. It switches nothing, since tap_c has closed the wordline window before tap_f falls, but its arrival shows how long the chain takes to clear before the next rising edge (4.87 ns at the slow corner against the 5 ns low phase). The taps now carry the seen latches, the completion gate and the TME window, so the chain is slower than before, when this path took 4.7 ns to SAE.
 
 | Figure | Slow, 1.08 V, 125 C | Fast, 1.32 V, -40 C |
 |---|---|---|
-| worst setup slack | 0.210 ns | 2.978 ns |
-| worst hold slack | 0.140 ns | 0.063 ns |
+| worst setup slack | 0.127 ns | 2.939 ns |
+| worst hold slack | 0.155 ns | 0.069 ns |
 
 | Figure | Value |
 |---|---|
-| setup_slack_ns | 0.210 |
-| hold_slack_ns | 0.063 |
+| setup_slack_ns | 0.127 |
+| hold_slack_ns | 0.069 |
 | violations | 0 |
-| cell area | 874.5 um2 (54 cells, 7 of them hold delay cells) |
+| cell area | 987.0 um2 (64 cells, 7 of them hold delay cells) |
 | die area | 14400 um2 |
 
-These come from `make flow` on the RTL with the two clock buffers in series and the write's longer window. The first flow runs, with one clock buffer driving 12 pins, had one fanout violation (doc/attempts.md, flow_violations).
+These come from `make flow` on the RTL with the ready latch and the sg13g2_buf_16 on TME. The first flow runs, with one clock buffer driving 12 pins, had one fanout violation (doc/attempts.md, flow_violations).
