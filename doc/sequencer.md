@@ -92,6 +92,8 @@ scripts/sequencer_edges.py checks the timing on the synthesised netlist with the
 
 Q must lead RDY by at least 100 ps at ff, 1.32 V, 125 C with these loads, and the script fails if it does not at either corner or if RDY moves more than once each way. The four gates and the RDY buffer give 299 ps, so no gate was added for delay. The figures are from `make sequencer-edges` (scripts/sequencer_edges.py) on the sequencer of this document.
 
+The whole column agrees. We reran the deck of `signoff sim signoff/datasensecolumn.toml read --corner ss_1v08_m40C` (extracted core, ss, 1.08 V, -40 C) with Q and RDY saved. RDY rose 652 to 679 ps after Q on each of the nine reads that changed Q, 3.50 ns after the edge on the writes and 0.72 ns after the falling clock on the two test firings, and it fell 0.55 ns after every edge. The same run gave a read access of 3.37 ns.
+
 ## Test enable
 
 TME carries the test gates of all sixteen columns. Each column puts two NMOS of 3 um by 1 um in two fingers and a small inverter on it, about 85 fF, so TME sees about 1.3 pF. It has the kit's largest buffer, a sg13g2_buf_16, driven by a sg13g2_nor2_2 (test_window_gate) after a sg13g2_nand2_1 of test and tap_b. TME should be fully up well within one delay cell after tap_b, because PRE_N releases the latch nodes at tap_c and SAE fires at tap_d.
