@@ -114,27 +114,28 @@ module sequencer #(
     sg13g2_nor2_1 clear_gate (.A(OUT),  .B(data),   .Y(data_n));
 
     // Test window
-    // TME carries the test gates of all sixteen columns, about 1.3 pF, so it has
-    // the kit's largest buffer, and a double-strength NOR drives that buffer.
+    // Each column buffers TME locally before its test gates, so TME carries
+    // sixteen small inverters and a buf_4 is enough.
     logic test_open_n;
     sg13g2_nand2_1 test_open_gate   (.A(test), .B(tap_b), .Y(test_open_n));
-    sg13g2_nor2_2  test_window_gate (.A(test_open_n), .B(tap_f), .Y(test_enable));
+    sg13g2_nor2_1  test_window_gate (.A(test_open_n), .B(tap_f), .Y(test_enable));
 
     // Ready latch
     // RDY must not rise before Q holds the new bit, so a read completes on the
     // Q port itself: matched is high once Q agrees with the side that the sense
     // amplifier has chosen. OUT and OUTB fall with SAE, which can be only a few
     // gates after a late decision has reached Q, so each is first caught in a
-    // latch that is held clear while tap_d is low. Both stay low until the
+    // latch that is held clear while PRE_N is low. Both stay low until the
     // decision and exactly one is high after it, so matched rises once and
-    // never glitches, and it is low again before the next edge. A write
-    // completes at tap_f, and a test firing with the falling clock, when its
-    // sense window ends. No set term is high in the reset window, which clears
-    // the latch.
+    // never glitches. The latches clear with the next access's restore, a few
+    // gates into the reset window that clears RDY. A write completes at tap_f,
+    // and a test firing with the falling clock, when its sense window ends.
+    // The clear is taken from the PRE_N line rather than a tap because a load
+    // on tap_d delays SAE and the read access with it.
     logic out_seen, out_seen_n, outb_seen, outb_seen_n;
-    sg13g2_nor2b_1 out_seen_gate    (.A(out_seen_n),  .B_N(tap_d), .Y(out_seen));
+    sg13g2_nor2b_1 out_seen_gate    (.A(out_seen_n),  .B_N(PRE_N), .Y(out_seen));
     sg13g2_nor2_1  out_seen_n_gate  (.A(out_seen),    .B(OUT),     .Y(out_seen_n));
-    sg13g2_nor2b_1 outb_seen_gate   (.A(outb_seen_n), .B_N(tap_d), .Y(outb_seen));
+    sg13g2_nor2b_1 outb_seen_gate   (.A(outb_seen_n), .B_N(PRE_N), .Y(outb_seen));
     sg13g2_nor2_1  outb_seen_n_gate (.A(outb_seen),   .B(OUTB),    .Y(outb_seen_n));
 
     // Completion terms
@@ -156,7 +157,7 @@ module sequencer #(
     sg13g2_buf_4 sae_driver   (.A(sense_enable),    .X(SAE));
     sg13g2_buf_2 rst_driver   (.A(reset_strobe),    .X(RST));
     sg13g2_buf_2 wrs_driver   (.A(write_strobe),    .X(WRS));
-    sg13g2_buf_16 tme_driver  (.A(test_enable),     .X(TME));
+    sg13g2_buf_4 tme_driver   (.A(test_enable),     .X(TME));
     sg13g2_buf_2 q_driver     (.A(data),            .X(Q));
     sg13g2_buf_2 rdy_driver   (.A(ready),           .X(RDY));
 

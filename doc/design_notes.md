@@ -98,7 +98,7 @@ With the latch NMOS parts shorter than about 0.7 um (the planted narrow-pair sli
 
 The isolation pair was widened to 2.5 um a side, so its drawing was redone. The extraction of the drawing before that already showed XR with 13% more wire than XL, mostly from the header's SAEB bar, which ran under XR's column alone, and from the clamp's drain crossing, where XR's Metal2 lies over XL's Metal1 and takes most of the coupling to VCLAMP.
 
-The pair is now drawn like the clamp and latch pairs. Each device is two 1.25 um parts, with XMIR and XMIL in the top row, XMIL and XMIR below, and a dummy on VDD at each row end. The gates of a column run through both rows to one SAEI contact above. The bottom row's parts sit on the far side from their nets, so SL and SLB cross that row in Metal2 (SLB above), and XL and XR cross the gap between the rows. We gave XL the Metal2 crossing there and XR the Metal1 one, the reverse of the clamp, and put Metal2 over XL's clamp strips where XR has its crossing. The header's SAEB bar and drop are repeated on the SL side. The two parts of a device share no diffusion, so the extracted netlist has 0.85 um2 of junction on SL and on SLB, where the schematic's shared middle drain gives 0.475 um2.
+The pair is now drawn like the clamp and latch pairs. Each device is two 1.25 um parts, with XMIR and XMIL in the top row, XMIL and XMIR below, and a dummy on VDD at each row end. The gates of a column run through both rows to one SAEI contact above. The bottom row's parts sit on the far side from their nets, so SL and SLB cross that row in Metal2 (SLB above), and XL and XR cross the gap between the rows. We gave XL the Metal2 crossing there and XR the Metal1 one, the reverse of the clamp, and put Metal2 over XL's clamp strips where XR has its crossing. The header's SAEB bar and drop are repeated on the SL side. The two parts of a device share no diffusion, so SL and SLB each carry 0.85 um2 of its junction, and the schematic now gives the same.
 
 Wire capacitance of `signoff extract signoff/datasensecolumn.toml column_core` (the Cw elements on each net):
 
@@ -111,3 +111,9 @@ Wire capacitance of `signoff extract signoff/datasensecolumn.toml column_core` (
 | BL, BLB | 12.75 fF, 12.78 fF | 12.75 fF, 12.76 fF |
 
 Most of the latch nodes' added wire is the bottom row's crossing. The reset NMOS of each output gate's series node (XMOXR for OUTP, XMOXL for OUTBP) sits on that gate's SAEB column, above the SAEB NMOS, with its source on that NMOS's VSS strip and its drain run up in Metal1 to the series node. The sense amplifier grew from 37.15 um to 41.64 um, and the core from 117.0 um to 121.5 um (716.7 um2 by the sign-off figure).
+
+## Sense amplifier that remembered its last decision
+
+Each output gate of the sense amplifier is a NOR of its latch node and SAEB, with the SAEB PMOS at VDD and the latch-node PMOS at the output. While SAEB was high the node between them (OUTBP, OUTP) floated at whatever the last decision had left, about 0.56 V on one side and 1.18 V on the other. When SAEB fell it stepped to VDD and coupled through the latch-node PMOS's gate into SL or SLB while the latch decided, so each firing leaned against the last one. The offset testbench, once it fired after a known decision, found the trip 27 mV apart after a 0 and after a 1 at tt on the extracted core, and the test-mode testbench found the trip after a 0 outside its staircase at tt and ss (runs of the testbenches before the fix).
+
+Each series node now has a 0.3 um NMOS to VSS on SAEB (XMOXL, XMOXR), so both start every firing from VSS and step alike. The offset testbench on the extracted core then gave -0.32 mV after a 0 and after a 1 at tt (history 0.0002 mV) and 1.38 mV and 2.47 mV at ss, and the test-mode testbench found -2 mV after either decision at tt and ss (`signoff sim signoff/datasensecolumn.toml offset --corner tt_1v20_27C --samples 0`, likewise at ss and for testmode). The nominal offset of the extracted core, -12.6 mV before, was mostly this memory. The offset row's sigma and the test mode's trip are now taken after a decision of each sign, and the project row offset_history holds their difference at 2 mV at every corner.
