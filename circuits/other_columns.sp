@@ -74,13 +74,15 @@ XMGRD PDRO NRO VDD VDD sg13_lv_pmos w=22.5u l=0.13u ng=15 as=7.65p ad=7.65p ps=5
 XMRL BLO PDLO VSS VSS sg13_lv_nmos w=22.5u l=0.13u ng=15 as=3.83p ad=3.83p ps=32u pd=32u
 XMRR BLOB PDRO VSS VSS sg13_lv_nmos w=22.5u l=0.13u ng=15 as=3.83p ad=3.83p ps=32u pd=32u
 
-* test gates to the shared pads, and their TME inverter, as in write_driver
-XMTNA BLO TME TPA VSS sg13_lv_nmos w=45u l=1u ng=30 as=15.3p ad=8.55p ps=110.4u pd=56.4u
-XMTNB BLOB TME TPB VSS sg13_lv_nmos w=45u l=1u ng=30 as=15.3p ad=8.55p ps=110.4u pd=56.4u
+* test gates to the shared pads, and their local TME buffers, as in write_driver
+XMTNA BLO TMELO TPA VSS sg13_lv_nmos w=45u l=1u ng=30 as=15.3p ad=8.55p ps=110.4u pd=56.4u
+XMTNB BLOB TMELO TPB VSS sg13_lv_nmos w=45u l=1u ng=30 as=15.3p ad=8.55p ps=110.4u pd=56.4u
 XMTPA BLO TMEBO TPA VDD sg13_lv_pmos w=15u l=0.13u ng=15 as=5.1p ad=5.1p ps=40.2u pd=40.2u
 XMTPB BLOB TMEBO TPB VDD sg13_lv_pmos w=15u l=0.13u ng=15 as=5.1p ad=5.1p ps=40.2u pd=40.2u
-XMIN TMEBO TME VSS VSS sg13_lv_nmos w=7.5u l=0.13u ng=15 as=2.55p ad=2.55p ps=25.2u pd=25.2u
-XMIP TMEBO TME VDD VDD sg13_lv_pmos w=15u l=0.13u ng=15 as=5.1p ad=5.1p ps=40.2u pd=40.2u
+XMIN TMEBO TME VSS VSS sg13_lv_nmos w=10.5u l=0.13u ng=15 as=3.57p ad=3.57p ps=31.2u pd=31.2u
+XMIP TMEBO TME VDD VDD sg13_lv_pmos w=21u l=0.13u ng=15 as=7.14p ad=7.14p ps=52.2u pd=52.2u
+XMLN TMELO TMEBO VSS VSS sg13_lv_nmos w=15u l=0.13u ng=30 as=5.1p ad=2.85p ps=50.4u pd=26.4u
+XMLP TMELO TMEBO VDD VDD sg13_lv_pmos w=45u l=0.13u ng=30 as=15.3p ad=8.55p ps=110.4u pd=56.4u
 
 * SAE buffers, as in sense_amp, with the gates they drive as load
 * The load devices have source and drain on their own supply, so they carry gate charge only.

@@ -37,14 +37,20 @@ XMPDR BLB PDR VSS VSS sg13_lv_nmos w=1.5u l=0.13u ng=2 as=0.51p ad=0.285p ps=4.3
 
 * test gates, bitline on the shared drain
 * NMOS 3u x 1u: long channel for its low threshold, 2.2 to 3.5 kOhm at 0.4 VDD, a third of the clamp's 1/gm
-XMTNA BL TME TPA VSS sg13_lv_nmos w=3u l=1u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
-XMTNB BLB TME TPB VSS sg13_lv_nmos w=3u l=1u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+XMTNA BL TMEL TPA VSS sg13_lv_nmos w=3u l=1u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
+XMTNB BLB TMEL TPB VSS sg13_lv_nmos w=3u l=1u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
 * PMOS 1u: carries the gate near VDD only, so it is kept small for the bitline's sake
 XMTPA BL TMEB TPA VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMTPB BLB TMEB TPB VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* TME inverter
-XMIN TMEB TME VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMIP TMEB TME VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* local TME buffer
+* The shared TME of sixteen columns sees only XMIN and XMIP. TMEL carries the NMOS test gates,
+* about 55 fF, which on TME itself made the sequencer's buffer too slow for SAE at ss.
+* 0.7u/1.4u: TMEB also drives the PMOS test gates and XMLN/XMLP, about 6 um of gate
+XMIN TMEB TME VSS VSS sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
+XMIP TMEB TME VDD VDD sg13_lv_pmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
+* PMOS 3u: TMEL rises 10% to 90% in about 125 ps at ss, 1.08 V, -40 C; NMOS 1u for the fall
+XMLN TMEL TMEB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u
+XMLP TMEL TMEB VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
 
 .ends write_driver

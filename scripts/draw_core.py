@@ -75,8 +75,10 @@ SIZES = {
     "XMTNB": ("nmos", 3.0, 1.0, 2),
     "XMTPA": ("pmos", 1.0, 0.13, 1),
     "XMTPB": ("pmos", 1.0, 0.13, 1),
-    "XMIN": ("nmos", 0.5, 0.13, 1),
-    "XMIP": ("pmos", 1.0, 0.13, 1),
+    "XMIN": ("nmos", 0.7, 0.13, 1),
+    "XMIP": ("pmos", 1.4, 0.13, 1),
+    "XMLN": ("nmos", 1.0, 0.13, 2),
+    "XMLP": ("pmos", 3.0, 0.13, 2),
 }
 
 # column pitch and the vertical tracks every block keeps
@@ -495,6 +497,24 @@ def inverter(row, frame, names, u, input_d):
     return {"n": n, "p": p, "out": (out[0] + out[2]) / 2, "pad": pad}
 
 
+def wide_inverter(row, names, u, input_d):
+    """Two-finger NMOS and PMOS with the output on the shared middle strip; the input pad sits left
+    of the first gate, and a poly bar at the same height joins the two fingers under the output."""
+    n = row.nmos(names[0], u)
+    p = row.pmos(names[1], u)
+    for index in (0, 1):
+        join_gates(row, n.gate(index), p.gate(index))
+    for index in (0, 2):
+        rail_strip(row, n.strip(index), RAIL)
+        rail_strip(row, p.strip(index), row.height - RAIL)
+    out = n.strip(1)
+    row.rect("Metal1", out[0], out[1], out[2], p.strip(1)[3])
+    pad = row.polypad(n.gate(0), input_d, shift=-0.205)
+    row.rect("GatPoly", n.gate(0)[0], input_d - 0.15, n.gate(1)[2], input_d + 0.15)
+    row.stack("Metal1", "Metal2", pad, input_d, pad={"Metal2": (0.2, 0.72)})
+    return {"n": n, "p": p, "out": (out[0] + out[2]) / 2, "pad": pad}
+
+
 def nand2(row, frame, names, u, input_d):
     """Series NMOS sharing a diffusion (names[0] at the rail), parallel PMOS sharing the output.
     Gate 0 (inner input) and gate 1 (output side) take pads at input_d[0] and input_d[1];
@@ -620,9 +640,10 @@ def draw_write_driver():
     row.tap("ptap1", CENTER - 0.3, 0, 0.6, 0.36)
     row.tap("ntap1", CENTER - 0.5, h - 0.6, 1.0, 0.6)
 
-    # inverters for TME, D and RST
+    # inverters for TME, D and RST, and the local TME buffer
+    # The well starts lower than in the other rows, because XMIP and XMLP are taller.
     y0, h, flip = rows["logic2"]
-    row = Row(block, y0, h, flip, nwell=2.84)
+    row = Row(block, y0, h, flip, nwell=2.3)
     tme = inverter(row, row, ("XMIN", "XMIP"), 0.6, 2.3)
     data = inverter(row, row, ("XMDN", "XMDP"), 1.65, 2.8)
     reset = inverter(row, row, ("XMRN", "XMRP"), 2.7, 1.8)
@@ -634,9 +655,7 @@ def draw_write_driver():
     row.stack("Metal3", "Metal4", d_lane, 2.8, pad=ON_TRACK)
     row.label("Metal3", "D", d_lane, 2.8)
     lane(block, d_lane, d_top, row.y(2.8))
-    tme_lane, rstb_lane = PITCH - 1.28, CENTER
-    row.stack("Metal3", "Metal4", tme_lane, 2.3, pad=ON_TRACK)
-    tme_top = row.y(2.3)
+    tmel_lane, rstb_lane = PITCH - 1.28, CENTER
 
     # DB goes up in its own lane from the PMOS drain
     up = data["p"].mid()
@@ -646,7 +665,7 @@ def draw_write_driver():
     lane(block, db_lane, db_top, row.y(up))
 
     # TMEB and RSTB go down from the NMOS drains
-    down = tme["n"].mid()
+    down = 1.15
     tmeb_lane = tme["out"]
     row.stack("Metal1", "Metal4", tmeb_lane, down, pad={"Metal2": (0.3, 0.5), "Metal3": (0.3, 0.5), "Metal4": (0.2, 0.29)})
     tmeb_top = row.y(down)
@@ -654,6 +673,14 @@ def draw_write_driver():
     row.hwire("Metal3", rstb_lane - 0.36, reset["out"] + 0.145, down)
     row.stack("Metal3", "Metal4", rstb_lane, down, pad=ON_TRACK)
     rstb_top = row.y(down)
+
+    # TMEL from the middle strip down to the test NMOS, TMEB in Metal2 under the inverters
+    local = wide_inverter(row, ("XMLN", "XMLP"), tmel_lane - 0.66, 2.0)
+    row.stack("Metal1", "Metal4", local["out"], down, pad={"Metal2": (0.29, 0.5), "Metal3": (0.3, 0.5), "Metal4": (0.2, 0.29)})
+    tmel_top = row.y(down)
+    row.vwire("Metal2", tmeb_lane, 0.42, down)
+    row.hwire("Metal2", tmeb_lane - 0.1, local["pad"] + 0.1, 0.52)
+    row.vwire("Metal2", local["pad"], 0.42, 2.0)
     row.tap("ptap1", 1.9 - 0.3, 0, 0.6, 0.36)
     row.tap("ntap1", CENTER - 0.5, h - 0.6, 1.0, 0.6)
 
@@ -739,10 +766,13 @@ def draw_write_driver():
         row.label("Metal3", pad_net, CENTER, track)
         frame.stack("Metal3", "Metal4", tpa_lane, track, pad=ON_TRACK)
         lane(block, frame.x(tpa_lane), tp_top, row.y(track))
-        tme_d = mid(gates[0])
-    row.hwire("Metal3", 0, PITCH, tme_d)
-    row.stack("Metal3", "Metal4", tme_lane, tme_d, pad=ON_TRACK)
-    lane(block, tme_lane, tme_top, row.y(tme_d))
+        tmel_d = mid(gates[0])
+        if side == "A":
+            tmel_start = edge + 0.26 - 0.36
+    # TMEL is local, so its track stops short of the neighbouring columns
+    row.hwire("Metal3", tmel_start, tmel_lane + 0.145, tmel_d)
+    row.stack("Metal3", "Metal4", tmel_lane, tmel_d, pad=ON_TRACK)
+    lane(block, tmel_lane, tmel_top, row.y(tmel_d))
     row.tap("ptap1", CENTER - 0.3, 0, 0.6, 0.36)
     row.tap("ptap1", CENTER - 0.3, h - 0.36, 0.6, 0.36)
 
