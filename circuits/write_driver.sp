@@ -49,7 +49,7 @@ XMTPB BLB TMEB TPB VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 * 0.7u/1.4u: TMEB also drives the PMOS test gates and XMLN/XMLP, about 6 um of gate
 XMIN TMEB TME VSS VSS sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
 XMIP TMEB TME VDD VDD sg13_lv_pmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
-* PMOS 3u: TMEL rises 10% to 90% in about 125 ps at ss, 1.08 V, -40 C; NMOS 1u for the fall
+* PMOS 3u: TMEL rises 10% to 90% in about 110 ps at ss, 1.08 V, -40 C; NMOS 1u for the fall
 XMLN TMEL TMEB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=2 as=0.34p ad=0.19p ps=3.36u pd=1.76u
 XMLP TMEL TMEB VDD VDD sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=0.57p ps=7.36u pd=3.76u
 

@@ -41,9 +41,10 @@ ACCESSES = [
     ("test", 1),
 ]
 
-# loads: Q and RDY as in the column's benches, TME for sixteen columns' test gates
+# loads: Q and RDY as in the column's benches, TME for sixteen columns' local TME inverters
+# (about 4 fF each) and the wire across the macro
 PORT_LOAD = 20e-15
-TME_LOAD = 1.3e-12
+TME_LOAD = 0.1e-12
 STROBE_LOAD = 100e-15
 OUT_WIRE = 4e-15
 
@@ -126,7 +127,7 @@ def deck(corner):
         "",
         "XSEQ clk a a a a we d tm out outb ar0 ar1 ar2 ar3 wle pre_n sae rst wrs d_r tme q rdy vdd 0 sequencer",
         "",
-        "* Q and RDY each drive 20 fF and a buffer, TME sixteen columns' test gates",
+        "* Q and RDY each drive 20 fF and a buffer, TME sixteen columns' local TME inverters",
         f"CQ q 0 {PORT_LOAD:g}",
         f"CRDY rdy 0 {PORT_LOAD:g}",
         "XBQ q_out q vddb 0 sg13g2_buf_4",

@@ -111,3 +111,23 @@ Wire capacitance of `signoff extract signoff/datasensecolumn.toml column_core` (
 | BL, BLB | 12.75 fF, 12.78 fF | 12.75 fF, 12.76 fF |
 
 Most of the latch nodes' added wire is the bottom row's crossing. The reset NMOS of each output gate's series node (XMOXR for OUTP, XMOXL for OUTBP) sits on that gate's SAEB column, above the SAEB NMOS, with its source on that NMOS's VSS strip and its drain run up in Metal1 to the series node. The sense amplifier grew from 37.15 um to 41.64 um, and the core from 117.0 um to 121.5 um (716.7 um2 by the sign-off figure).
+
+## TME loaded by every column's test gates
+
+Each column put its two NMOS test gates (3 um by 1 um in two fingers, about 55 fF together) and its TMEB inverter straight on the shared TME, about 1.3 pF for sixteen columns and their wire. In the sequencer's edge deck, which lumps that load (doc/sequencer.md), even the sg13g2_buf_16 took 1.23 ns from tap_b to 90% at ss, 1.08 V, -40 C, far beyond the one delay cell by which the test gates should be open.
+
+Each write driver now buffers TME itself. The TME inverter (0.7 um and 1.4 um) makes TMEB for the PMOS test gates and drives a second inverter (1 um and 3 um, two fingers each), whose output TMEL carries the NMOS test gates. The shared TME sees about 4 fF per column.
+
+We compared the two versions on copies of the deck of `signoff sim signoff/datasensecolumn.toml testmode --corner ss_1v08_m40C` (extracted core, run to the second firing with TME, TMEB, TMEL, SAE, the bitlines and the pads saved). Times are from tap_b at 50%, over the two firings.
+
+| Figure | TME on the test gates | Local buffer |
+|---|---|---|
+| TME at 90% | 635 to 692 ps | 443 to 513 ps |
+| TME rise, 10% to 90% | 220 to 231 ps | 57 to 58 ps |
+| TMEB at 10% | 661 to 728 ps | 542 to 618 ps |
+| NMOS test gates at 90% (TME, then TMEL) | 635 to 692 ps | 644 to 712 ps |
+| TMEL rise, 10% to 90% | | 109 to 114 ps |
+| PRE_N released | 809 to 813 ps | 807 to 812 ps |
+| SAE at 50% | 1846 to 1850 ps | 1846 to 1850 ps |
+
+In the whole-column testbench the old TME was faster than the lumped estimate and already reached 90% before PRE_N's release, so no firing there had started on unsettled bitlines. The NMOS gates now open no earlier, because TMEL sits two inverters behind TME, but the shared net rises four times faster and its load no longer carries the test gates. At SAE both versions gave the same bitlines, each 9 to 12 mV above its pad (the clamp's current through the gate), with BL less BLB within 3 mV of TPA less TPB. The same testbench run whole at ss found no errors and trip points of +2 mV and -2 mV after a 0 and after a 1.

@@ -77,7 +77,7 @@ The read term is taken from the Q port itself, after q_driver, so RDY cannot ris
 
 OUT and OUTB fall again with SAE. We first compared Q with OUT and OUTB directly, and in the edge deck below a decision one delay cell after SAE had fallen off OUT again by the time Q had switched at ff, so the match term peaked at 0.67 V and RDY stayed low. Each of OUT and OUTB is therefore caught in its own latch of a sg13g2_nor2_1 and a sg13g2_nor2b_1 (out_seen, outb_seen), which is held clear while tap_d is low. These latches need OUT for two gate delays, as the output latch does, and they are clear again well before the next edge, so no set term overlaps the next clear.
 
-scripts/sequencer_edges.py checks the timing on the synthesised netlist with the kit's transistor models. It runs build/sequencer/sequencer.sp at ff, 1.32 V, 125 C and ss, 1.08 V, -40 C, with Q and RDY each loaded by 20 fF and a sg13g2_buf_4, TME by 1.3 pF and the other strobes by 100 fF. The sense amplifier's outputs are modelled as the amplifier makes them, by NOR gates of SAEB and a latch side that falls one delay cell after SAE. The accesses are a read that defines Q, a read of 1, a read of 0, a second read of 0, a write and a test firing. Times are between 50% points.
+scripts/sequencer_edges.py checks the timing on the synthesised netlist with the kit's transistor models. It runs build/sequencer/sequencer.sp at ff, 1.32 V, 125 C and ss, 1.08 V, -40 C, with Q and RDY each loaded by 20 fF and a sg13g2_buf_4, TME by 0.1 pF and the other strobes by 100 fF. The sense amplifier's outputs are modelled as the amplifier makes them, by NOR gates of SAEB and a latch side that falls one delay cell after SAE. The accesses are a read that defines Q, a read of 1, a read of 0, a second read of 0, a write and a test firing. Times are between 50% points.
 
 | Figure | ff, 1.32 V, 125 C | ss, 1.08 V, -40 C |
 |---|---|---|
@@ -96,15 +96,15 @@ The whole column agrees. We reran the deck of `signoff sim signoff/datasensecolu
 
 ## Test enable
 
-TME carries the test gates of all sixteen columns. Each column puts two NMOS of 3 um by 1 um in two fingers and a small inverter on it, about 85 fF, so TME sees about 1.3 pF. It has the kit's largest buffer, a sg13g2_buf_16, driven by a sg13g2_nor2_2 (test_window_gate) after a sg13g2_nand2_1 of test and tap_b. TME should be fully up well within one delay cell after tap_b, because PRE_N releases the latch nodes at tap_c and SAE fires at tap_d.
+TME opens the test gates of all sixteen columns. Each column's write driver buffers it locally, so the shared net carries one inverter of 0.7 um and 1.4 um a column (about 4 fF) and not the NMOS test gates (doc/write_driver.md). With the wire across the macro we take 0.1 pF. TME has the kit's largest buffer, a sg13g2_buf_16, driven by a sg13g2_nor2_2 (test_window_gate) after a sg13g2_nand2_1 of test and tap_b. TME should be up within about one delay cell after tap_b, because PRE_N releases the latch nodes at tap_c and SAE fires at tap_d.
 
-| Figure, 1.3 pF lumped | ff, 1.32 V, 125 C | ss, 1.08 V, -40 C |
+| Figure, 0.1 pF lumped | ff, 1.32 V, 125 C | ss, 1.08 V, -40 C |
 |---|---|---|
-| TME rise, 10% to 90% | 361 ps | 701 ps |
-| tap_b to TME at 50% | 340 ps | 810 ps |
-| tap_b to TME at 90% | 568 ps | 1231 ps |
+| TME rise, 10% to 90% | 46 ps | 80 ps |
+| tap_b to TME at 50% | 192 ps | 499 ps |
+| tap_b to TME at 90% | 217 ps | 543 ps |
 
-These come from the same run of scripts/sequencer_edges.py. The earlier sg13g2_buf_4 behind a sg13g2_nor2_1 took 3.39 ns at ss and 1.69 ns at ff from tap_b to 90% in a scratch deck that was not kept (tap_b from a delay cell, then the window's NAND and NOR and the buffer into 1.3 pF), and a sg13g2_buf_8 took 1.93 ns at ss. TME still misses the one-delay-cell target at ss, where it reaches 90% about 2.6 delay cells after tap_b, after SAE has fired. Even two sg13g2_buf_16 in parallel took 0.94 ns at ss in that scratch deck, so the load has to be split in the columns, for example with a local buffer in each column's write driver, which would leave the shared TME net with sixteen small inputs. The whole-column benches do not show this, because they load TME with one column and 6 fF of wire.
+These come from the same run of scripts/sequencer_edges.py. At ss most of the time is now spent in the window's NAND and NOR gates before the buffer. When each column put its NMOS test gates on TME, this deck lumped 1.3 pF and gave 701 ps of rise and 1231 ps from tap_b to 90% at ss (doc/design_notes.md). The local buffer adds two inverters behind TME, and in the whole column at ss TMEL reaches 90% 0.64 to 0.71 ns after tap_b, before PRE_N's release.
 
 ## Synthesis
 

@@ -11,7 +11,7 @@ Every access starts with RST high for the reset window, which runs from the buff
 
 Both sides are built from the same two NAND gates and share one RST inverter, so the reset releases BL and BLB together. With the decode in the sequencer, PDL and PDR left through different synthesised gates and the reset let go of the two sides about 50 ps apart at ss, 125 C.
 
-The block also holds the test transmission gates from TPA to BL and from TPB to BLB, which conduct while TME is high. A local inverter makes TMEB for their PMOS halves.
+The block also holds the test transmission gates from TPA to BL and from TPB to BLB, which conduct while TME is high. TME is shared by all sixteen columns, so each column buffers it locally. An inverter on TME makes TMEB for the PMOS halves, and a second inverter on TMEB makes TMEL for the NMOS halves. The shared net then sees one small inverter per column instead of the NMOS gates' 55 fF.
 
 | Port | Direction | Meaning |
 |---|---|---|
@@ -30,7 +30,8 @@ The block also holds the test transmission gates from TPA to BL and from TPB to 
 | XMPDL, XMPDR | NMOS W = 1.5 um, L = 0.13 um, two fingers | reaches 10% of VDD from VDD within the reset pulse at every corner (164 ps of 263 ps at ss), with the least gate load on PDL and PDR |
 | XMTNA, XMTNB | NMOS W = 3 um, L = 1 um, two fingers | long channel for its lower threshold, 2.2 to 3.5 kOhm at 0.4 VDD, at most 0.36 of the clamp's 1/gm at 12 uA |
 | XMTPA, XMTPB | PMOS W = 1 um, L = 0.13 um | passes the top of the pad range, where the NMOS turns off |
-| XMIN, XMIP | NMOS 0.5 um, PMOS 1 um | TMEB for the two PMOS gates |
+| XMIN, XMIP | NMOS 0.7 um, PMOS 1.4 um | TMEB for the two PMOS gates and the local inverter, about 4 fF on the shared TME |
+| XMLN, XMLP | NMOS W = 1 um, PMOS W = 3 um, two fingers each | TMEL for the two NMOS gates, 10% to 90% in 109 to 114 ps at ss, 1.08 V, -40 C |
 | XMRN, XMRP | NMOS 0.5 um, PMOS 1 um | RSTB, the only load a column puts on the shared RST |
 | NAND gates of WRS with D and DB | NMOS 0.6 um in series, PMOS 0.6 um | two small inputs a column on the shared WRS |
 | NAND gates of RSTB with NL and NR | NMOS 1 um in series, PMOS 1.5 um | drive the 1.5 um pull-down gate within the first third of the reset window at ss |
@@ -102,4 +103,4 @@ With RST, WRS and TME low the block adds 3.7 to 3.8 fF to each bitline, out of a
 
 Every figure above, apart from the thresholds quoted from doc/device_tables.md, comes from `python3 scripts/block_sweeps.py`, which simulates circuits/write_driver.sp (and, for the reset sweep, copies of it with other pull-down widths) at all five corners and writes its tables to doc/block_sweeps.md. The columns in these testbenches are built from circuits/bitcell.sp, precharge.sp, sense_amp.sp and clamp_bias.sp as they stand, with RST, WRS, PRE_N and WLE made by the kit's cells as the sequencer makes them and the wire estimates that doc/block_sweeps.md lists. The testbenches are schematic only, without mismatch.
 
-The whole column's pattern and testmode testbenches carry these sizes at every corner on the extracted core, and their figures are in the README's results table.
+The TMEL rise time comes from a copy of the deck of `signoff sim signoff/datasensecolumn.toml testmode --corner ss_1v08_m40C` on the extracted core, run to the second firing (doc/design_notes.md). The whole column's pattern and testmode testbenches carry these sizes at every corner on the extracted core, and their figures are in the README's results table.
