@@ -117,3 +117,23 @@ Most of the latch nodes' added wire is the bottom row's crossing. The reset NMOS
 Each output gate of the sense amplifier is a NOR of its latch node and SAEB, with the SAEB PMOS at VDD and the latch-node PMOS at the output. While SAEB was high the node between them (OUTBP, OUTP) floated at whatever the last decision had left, about 0.56 V on one side and 1.18 V on the other. When SAEB fell it stepped to VDD and coupled through the latch-node PMOS's gate into SL or SLB while the latch decided, so each firing leaned against the last one. The offset testbench, once it fired after a known decision, found the trip 27 mV apart after a 0 and after a 1 at tt on the extracted core, and the test-mode testbench found the trip after a 0 outside its staircase at tt and ss (runs of the testbenches before the fix).
 
 Each series node now has a 0.3 um NMOS to VSS on SAEB (XMOXL, XMOXR), so both start every firing from VSS and step alike. The offset testbench on the extracted core then gave -0.32 mV after a 0 and after a 1 at tt (history 0.0002 mV) and 1.38 mV and 2.47 mV at ss, and the test-mode testbench found -2 mV after either decision at tt and ss (`signoff sim signoff/datasensecolumn.toml offset --corner tt_1v20_27C --samples 0`, likewise at ss and for testmode). The nominal offset of the extracted core, -12.6 mV before, was mostly this memory. The offset row's sigma and the test mode's trip are now taken after a decision of each sign, and the project row offset_history holds their difference at 2 mV at every corner.
+
+## TME loaded by every column's test gates
+
+Each column put its two NMOS test gates (3 um by 1 um in two fingers, about 55 fF together) and its TMEB inverter straight on the shared TME, about 1.3 pF for sixteen columns and their wire. In the sequencer's edge deck, which lumps that load (doc/sequencer.md), even the sg13g2_buf_16 took 1.23 ns from tap_b to 90% at ss, 1.08 V, -40 C, far beyond the one delay cell by which the test gates should be open.
+
+Each write driver now buffers TME itself. The TME inverter (0.7 um and 1.4 um) makes TMEB for the PMOS test gates and drives a second inverter (1 um and 3 um, two fingers each), whose output TMEL carries the NMOS test gates. The shared TME sees about 4 fF per column.
+
+We compared the two versions on copies of the deck of `signoff sim signoff/datasensecolumn.toml testmode --corner ss_1v08_m40C` (extracted core, run to the second firing with TME, TMEB, TMEL, SAE, the bitlines and the pads saved). Times are from tap_b at 50%, over the two firings.
+
+| Figure | TME on the test gates | Local buffer |
+|---|---|---|
+| TME at 90% | 635 to 692 ps | 443 to 513 ps |
+| TME rise, 10% to 90% | 220 to 231 ps | 57 to 58 ps |
+| TMEB at 10% | 661 to 728 ps | 542 to 618 ps |
+| NMOS test gates at 90% (TME, then TMEL) | 635 to 692 ps | 644 to 712 ps |
+| TMEL rise, 10% to 90% | | 109 to 114 ps |
+| PRE_N released | 809 to 813 ps | 807 to 812 ps |
+| SAE at 50% | 1846 to 1850 ps | 1846 to 1850 ps |
+
+In the whole-column testbench the old TME was faster than the lumped estimate and already reached 90% before PRE_N's release, so no firing there had started on unsettled bitlines. The NMOS gates now open no earlier, because TMEL sits two inverters behind TME, but the shared net rises four times faster and its load no longer carries the test gates. At SAE both versions gave the same bitlines, each 9 to 12 mV above its pad (the clamp's current through the gate), with BL less BLB within 3 mV of TPA less TPB. The same testbench run whole at ss found no errors and trip points of +2 mV and -2 mV after a 0 and after a 1.
