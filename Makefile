@@ -125,7 +125,7 @@ model-ber: tools sequencer layout
 	$(PYTHON) model/ber.py
 
 # recorded runs kept out of CI, each on its own configuration in records/
-.PHONY: write-mismatch trip-spread crossings
+.PHONY: write-mismatch trip-spread read-mismatch crossings
 
 # least, mean and sample sigma of one row's samples at each corner: $(call sample_summary,ROW,VALUES_CSV)
 sample_summary = awk -F, -v row=$(1) '$$1 == row { split($$2, where, " "); corner = where[1]; \
@@ -144,6 +144,14 @@ write-mismatch: tools layout
 trip-spread: tools sequencer layout
 	@status=0; signoff run records/trip_spread.toml -j 2 --out build/trip_spread || status=$$?; \
 	$(call sample_summary,trip_pad_samples,build/trip_spread/spec/values.csv) || status=1; \
+	exit $$status
+
+# Each sample's read and test-mode firings share one mismatch draw, so the table pairs the
+# sample's least latch-node differential with its own trip point.
+read-mismatch: tools sequencer layout
+	@status=0; signoff run records/read_mismatch.toml -j 6 --out build/read_mismatch || status=$$?; \
+	$(call sample_summary,read_margin_samples,build/read_mismatch/spec/values.csv) || status=1; \
+	$(PYTHON) scripts/read_mismatch_table.py build/read_mismatch > doc/read_mismatch_samples.md || status=1; \
 	exit $$status
 
 # the read bench stands in for the row decoder, which has no bench of its own

@@ -91,9 +91,9 @@ XMBP SAEBO SAE VDD VDD sg13_lv_pmos w=22.5u l=0.13u ng=15 as=7.65p ad=7.65p ps=5
 XMSN SAEIO SAEBO VSS VSS sg13_lv_nmos w=15u l=0.13u ng=15 as=5.1p ad=5.1p ps=40.2u pd=40.2u
 XMSP SAEIO SAEBO VDD VDD sg13_lv_pmos w=30u l=0.13u ng=15 as=10.2p ad=10.2p ps=70.2u pd=70.2u
 XMHL VDD SAEBO VDD VDD sg13_lv_pmos w=120u l=0.13u ng=15 as=40.8p ad=40.8p ps=250u pd=250u
-XMOL VSS SAEBO VSS VSS sg13_lv_nmos w=9u l=0.13u ng=15 as=3.06p ad=3.06p ps=28.2u pd=28.2u
+XMOL VSS SAEBO VSS VSS sg13_lv_nmos w=18u l=0.13u ng=30 as=6.12p ad=6.12p ps=56.4u pd=56.4u
 XMTL VSS SAEIO VSS VSS sg13_lv_nmos w=60u l=0.13u ng=15 as=20.4p ad=20.4p ps=130u pd=130u
-XMIL VDD SAEIO VDD VDD sg13_lv_pmos w=30u l=0.13u ng=15 as=10.2p ad=10.2p ps=70.2u pd=70.2u
+XMIL VDD SAEIO VDD VDD sg13_lv_pmos w=75u l=0.13u ng=30 as=25.5p ad=25.5p ps=190.8u pd=190.8u
 XCSBO SAEBO VSS cparasitic c=15f
 XCSIO SAEIO VSS cparasitic c=15f
 

@@ -8,6 +8,8 @@ from a second reading of the plan. D1 to D5 were found by our own simulations wh
 brought up, and doc/design_notes.md has their detail together with the smaller failures met on the way.
 E1 to E7 came from a review of the whole column at transistor level, read together with the
 waveforms of one read at ss, 1.08 V, 125 C, before the corners were closed and the core was drawn.
+G1 to G5 came from a review of the drawn column (commit f55b3b0), whose findings were checked in
+simulation on the extracted core before any change was made.
 
 "Covered now" means the named bench exists and ran in the sign-off run that the README's results
 table comes from. "Later" names the part that will cover the case and stands on the open-items list
@@ -229,4 +231,79 @@ table comes from. "Later" names the part that will cover the case and stands on 
      - One shared RST through identical gates on both sides of every write_driver (E2). The read
        bench prints dv_balance_mv, the difference between its reads of 0 and of 1.
      - Read bench, dv_balance_mv at every corner.
+   * - G1
+     - The sense amplifier's output gates remembered the last decision. The node between the SAEB
+       PMOS and the latch-node PMOS of each NOR gate (OUTBP, OUTP) floated at the level that the last
+       decision left and coupled into SL or SLB as the next decision was made. At tt the offset was
+       -28.5 mV or +10.3 mV by the start level of those nodes alone, about eight times the reported
+       sigma, and no read bench case read the same value twice.
+     - makes a figure untrue
+     - Each series node has a 0.3 um NMOS to VSS on SAEB (XMOXL, XMOXR), so both start every firing
+       from VSS (doc/design_notes.md). The offset and test-mode benches fire first on a differential
+       of known sign and find the trip after a decision of each sign. The read bench reads each value
+       after a read and after a write of the same value as well as of the opposite one.
+     - Project row offset_history (offset bench, the difference of the two trips, at most 2 mV at
+       every corner); the test-mode bench's trip_after0_mv, trip_after1_mv and trip_history_mv;
+       rows sense_margin and access over the added read cases. The datasheet gives the nominal
+       offset at every corner beside the sigma.
+   * - G2
+     - The 1 um isolation PMOS dropped 0.20 V at SAE on the read side at ss, 1.08 V, -40 C and took
+       the clamp out of saturation, so the read current reaching SL depended on the isolation device
+       and the clamp, whose mismatch no row sampled.
+     - degrades margin
+     - Isolation pair 2.5 um a side, drawn as a matched quad of 1.25 um parts with a dummy at each
+       row end. The drop at SAE fell from 195 mV to 31 mV at ss, -40 C, and the latch-node
+       differential there rose from 120.8 mV to about 129 mV on the extracted core (scratch runs of
+       the read bench before the sequencer changes of G3). It stays below the plan's 150 mV
+       because the matched quad adds about 1.8 fF of wire to each latch node.
+     - Project row isolation_drop (read bench, the largest drop over its reads, at most 50 mV at
+       every corner); row sense_margin; `make read-mismatch`, 30 fixed-seed samples of the read and
+       of the test mode at ss, -40 C, recorded in doc/read_mismatch.md.
+   * - G3
+     - RDY came from the delay chain's last tap while Q followed the latch, so on reads of 1 at ss,
+       1.08 V, -40 C RDY rose at 3.231 ns and Q crossed at 3.277 ns.
+     - breaks a port's function
+     - RDY is a completion latch, cleared by the reset window and set on a read once the Q port
+       agrees with the side the sense amplifier chose, on a write at tap_f and in test mode with
+       the falling clock (doc/sequencer.md). Q is driven from the output latch's data_n node, which
+       took one gate out of reads of 1.
+     - Project row q_to_ready (read bench, the least time from Q to RDY over the reads that move Q,
+       at least 100 ps at every corner and both ends of temperature); `make logic`, whose bench
+       checks that Q's last change is not after RDY's rise; `make sequencer-edges`.
+   * - G4
+     - Supply current of 163.4 uA against 140 uA, mostly the sequencer's timing cells, drivers and
+       constant bias, after six attempts at trimming drivers.
+     - breaks a row
+     - A design change of the timing path, the drivers and the clamp generator's bias, which is the
+       next piece of work.
+     - Row supply_current, open in signoff/pending with its figure.
+   * - G5
+     - TME and the test pads carried one column where the macro hangs sixteen, so the benches never
+       saw the other columns' test gates on TME or their bitlines on the pads.
+     - breaks a row
+     - other_columns carries the fifteen columns' test gates and their bitlines on TME, TPA and TPB.
+       Each write driver buffers TME locally (doc/write_driver.md), so the shared TME sees sixteen
+       small inverters and its sg13g2_buf_4 is enough.
+     - Row test_mode at every corner with the load in place; the test-mode bench's trips after each
+       decision.
 
+Smaller findings of the same review, with what answers each:
+
+* The mode bits reach the decode two buffers and a register's clock-to-Q after the edge, against
+  one delay cell to tap_b. The read bench changes from test mode to write and from write to test
+  mode at transistor level and counts any wordline or WRS in a test access and any TME or SAE in a
+  write (project row mode_windows, 0 at every corner and both ends of temperature).
+* The low latch node is kicked to about -0.17 V when SAE falls. The falling SAEI couples through
+  the tail device's gate into the tail node, which the low side's latch NMOS joins to its latch
+  node. The node floats there until the next restore, which starts at the clock edge. In the read
+  bench's waveform at ss, -40 C the clamp-side node XL stayed at 0.40 V and the bitline at 0.40 V
+  with SL at -0.18 V, because the isolation device is off at that gate-source voltage, so no
+  bitline is pulled and the next decision starts from the precharge as every other does. At
+  -0.18 V the latch node's n+ junctions are far from conducting. We leave it as it is
+  (doc/design_notes.md).
+* The latch's PMOS pair decides first because the header turns on one inverter ahead of the tail.
+  This is why the narrow NMOS pair fault moves the offset little; it stays a listed miss.
+* The crossings predated the extracted core. `make crossings` was run again on the extracted core
+  (doc/crossings.md).
+* The model's sigma_off takes the four latch devices only, and its bit-error curves inherit G1 and
+  G2. This belongs to the model's work, and model_agreement stays open in signoff/pending.

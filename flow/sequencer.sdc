@@ -23,9 +23,15 @@ set_output_delay -clock clk -min 0.0 [all_outputs]
 
 # The output latch is two cross-coupled NOR gates, a loop that the timer must
 # cut. OpenSTA cuts it at set_gate B to Y whichever arc is disabled here, so we
-# name that arc. OUT then has no timed path to Q. Its path is one NOR gate
-# longer than the timed path from OUTB through set_gate/A.
+# name that arc. Q is driven from data_n, so OUT reaches Q through clear_gate
+# and the Q inverter, and OUTB through set_gate, clear_gate and the inverter.
 set_disable_timing [get_pins set_gate/B]
+
+# OUT and OUTB are the sense amplifier's decision, which no register captures.
+# Q and RDY follow them by design, two or three gates later, so a hold check
+# from them has nothing to protect and would only ask for buffers on the
+# decision's path.
+set_false_path -hold -from [get_ports {OUT OUTB}]
 
 # The ready latch and the two latches that hold OUT and OUTB for it are loops
 # of two gates as well. Each is cut at its feedback input, so the timed paths

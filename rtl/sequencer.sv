@@ -108,7 +108,10 @@ module sequencer #(
     // OUT and OUTB are both low until the sense latch resolves and only one
     // stays high after it, so two cross-coupled NOR gates hold the decision
     // with one gate between the sense amplifier and the Q driver. A gated
-    // latch put three more gates into the read access.
+    // latch put three more gates into the read access. Q is driven by an
+    // inverter from data_n, the node that OUT pulls low, so a read of 1 takes
+    // two gates to Q and a read of 0 three. A buffer on data took four and
+    // three.
     logic data_n;
     sg13g2_nor2_1 set_gate   (.A(OUTB), .B(data_n), .Y(data));
     sg13g2_nor2_1 clear_gate (.A(OUT),  .B(data),   .Y(data_n));
@@ -158,7 +161,7 @@ module sequencer #(
     sg13g2_buf_2 rst_driver   (.A(reset_strobe),    .X(RST));
     sg13g2_buf_2 wrs_driver   (.A(write_strobe),    .X(WRS));
     sg13g2_buf_4 tme_driver   (.A(test_enable),     .X(TME));
-    sg13g2_buf_2 q_driver     (.A(data),            .X(Q));
+    sg13g2_inv_2 q_driver     (.A(data_n),          .Y(Q));
     sg13g2_buf_2 rdy_driver   (.A(ready),           .X(RDY));
 
 endmodule

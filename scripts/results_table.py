@@ -31,6 +31,10 @@ SOURCES = {
     "access_stretch": "extracted core",
     "pattern_1v0": "extracted core",
     "write_margin": "extracted core",
+    "offset_history": "extracted core",
+    "isolation_drop": "extracted core",
+    "q_to_ready": "extracted core",
+    "mode_windows": "extracted core",
 }
 
 
