@@ -98,12 +98,14 @@ them by about 1.5.
    WLn     ______________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________   tap_c to tap_f (write)
    WRS     ______________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________   tap_c to tap_f (write)
    SAE     __________________________/‾‾‾‾‾‾‾‾‾‾‾\_______________   tap_d to tap_f (read)
-   Q       ================================X=====================   one gate after the latch
-   RDY     ‾‾\________________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾   read: low until Q holds the bit
+   Q       ================================X=====================   one or two gates after the latch
+   RDY     ‾‾\___________________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾   read: low until Q holds the bit
 
 A read raises the addressed wordline from tap_c to tap_d and fires SAE from tap_d to tap_f. Q
-changes once, one gate after the sense latch decides, and holds until the next read. RDY rises
-once the Q port holds the new bit, a few gates later. A write raises the wordline from tap_c to
+changes once, one gate after the sense latch decides on a 0 and two gates after it on a 1, and
+holds until the next read. RDY rises once the Q port holds the new bit, so Q is valid whenever
+RDY is high. The least time from Q to RDY over the read testbench's reads is given under
+Performance (row q_to_ready, at least 100 ps at every corner and both ends of temperature). A write raises the wordline from tap_c to
 tap_f, twice the read's window, with WRS high, and each column pulls down the bitline that its own
 registered bit writes. RDY then rises at tap_f. Test mode raises no wordline: TME joins the pads to
 the bitlines from tap_b to tap_f, SAE fires at tap_d and is held until the clock falls, and RDY
@@ -338,9 +340,9 @@ doc/attempts.md.
 Area
 ----
 
-The column core is drawn (scripts/draw_core.py, `make layout`): 5.80 um by 117.0 um, 690.3 um2
+The column core is drawn (scripts/draw_core.py, `make layout`): 5.80 um by 121.5 um, 716.6 um2
 (figure column_core.area_um2 of `signoff run signoff/column_core.toml`), at the bitcell's pitch so
-that sixteen cores abut into the macro's array, 11 045 um2 for sixteen. The blocks that the
+that sixteen cores abut into the macro's array, 11 466 um2 for sixteen. The blocks that the
 sixteen columns share are not drawn. Their device area from the schematics
 (`python3 scripts/area_report.py`) and the sequencer's cell area from its OpenROAD flow
 (`make flow`) are:
@@ -352,7 +354,7 @@ sixteen columns share are not drawn. Their device area from the schematics
      - Area
      - Source
    * - column_core, each of sixteen
-     - 690.3 um2 drawn
+     - 716.6 um2 drawn
      - layout
    * - row_decoder
      - 32.7 um2 of gates
@@ -393,7 +395,7 @@ Plots
 
 .. figure:: column_core.png
 
-   The drawn column core on its side, 5.80 um by 117.0 um: the sixteen bitcells on the left, then the write
+   The drawn column core on its side, 5.80 um by 121.5 um: the sixteen bitcells on the left, then the write
    driver, the sense amplifier and the precharge.
 
 Open items

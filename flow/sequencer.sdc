@@ -13,8 +13,12 @@ set_input_delay -clock clk -min 0.0 [get_ports {A[*] WE D TM}]
 
 # OUT and OUTB change once the sense latch resolves. A test firing near the trip
 # point can resolve as late as the falling clock, which ends SAE, so 5 ns.
+# Neither can move before SAE rises or falls, three delay cells after the
+# edge at the least, which is more than 0.6 ns at the fast Liberty corner. With
+# Q now two gates from OUT, a least of 0 made the flow's hold repair ask for
+# buffers on the decision's path.
 set_input_delay -clock clk -max 5.0 [get_ports {OUT OUTB}]
-set_input_delay -clock clk -min 0.0 [get_ports {OUT OUTB}]
+set_input_delay -clock clk -min 0.6 [get_ports {OUT OUTB}]
 
 # Every control must be settled before the next rising edge starts the next
 # access, and none of them may change before the edge that starts its own.
@@ -27,11 +31,6 @@ set_output_delay -clock clk -min 0.0 [all_outputs]
 # and the Q inverter, and OUTB through set_gate, clear_gate and the inverter.
 set_disable_timing [get_pins set_gate/B]
 
-# OUT and OUTB are the sense amplifier's decision, which no register captures.
-# Q and RDY follow them by design, two or three gates later, so a hold check
-# from them has nothing to protect and would only ask for buffers on the
-# decision's path.
-set_false_path -hold -from [get_ports {OUT OUTB}]
 
 # The ready latch and the two latches that hold OUT and OUTB for it are loops
 # of two gates as well. Each is cut at its feedback input, so the timed paths

@@ -108,10 +108,10 @@ module sequencer #(
     // OUT and OUTB are both low until the sense latch resolves and only one
     // stays high after it, so two cross-coupled NOR gates hold the decision
     // with one gate between the sense amplifier and the Q driver. A gated
-    // latch put three more gates into the read access. Q is driven by an
-    // inverter from data_n, the node that OUT pulls low, so a read of 1 takes
-    // two gates to Q and a read of 0 three. A buffer on data took four and
-    // three.
+    // latch put three more gates into the read access. Q has its own NOR of
+    // OUTB and data_n, a copy of set_gate that drives the port, so a read of 0
+    // reaches Q in one gate and a read of 1 in two. A buffer on data took four
+    // and three, and an inverter on data_n two and three.
     logic data_n;
     sg13g2_nor2_1 set_gate   (.A(OUTB), .B(data_n), .Y(data));
     sg13g2_nor2_1 clear_gate (.A(OUT),  .B(data),   .Y(data_n));
@@ -128,18 +128,21 @@ module sequencer #(
     // Q port itself: matched is high once Q agrees with the side that the sense
     // amplifier has chosen. OUT and OUTB fall with SAE, which can be only a few
     // gates after a late decision has reached Q, so each is first caught in a
-    // latch that is held clear while PRE_N is low. Both stay low until the
-    // decision and exactly one is high after it, so matched rises once and
-    // never glitches. The latches clear with the next access's restore, a few
-    // gates into the reset window that clears RDY. A write completes at tap_f,
-    // and a test firing with the falling clock, when its sense window ends.
-    // The clear is taken from the PRE_N line rather than a tap because a load
-    // on tap_d delays SAE and the read access with it.
+    // latch that is held clear in the restore window, from the clock edge to
+    // tap_c. Both stay low until the decision and exactly one is high after it,
+    // so matched rises once and never glitches. The clear starts with the reset
+    // window that clears RDY and done falls three gates later, so RDY is low
+    // when that window ends at tap_b. A write completes at tap_f, and a test
+    // firing with the falling clock, when its sense window ends.
+    // The clear is taken from precharge_n, ahead of its buffer. A load on tap_d
+    // delays SAE and the read access, the buffered PRE_N falls too slowly at
+    // ss, -40 C under its sixteen columns, and a load on the reset window's
+    // gate narrowed RST until the bitlines were no longer reset there.
     logic out_seen, out_seen_n, outb_seen, outb_seen_n;
-    sg13g2_nor2b_1 out_seen_gate    (.A(out_seen_n),  .B_N(PRE_N), .Y(out_seen));
-    sg13g2_nor2_1  out_seen_n_gate  (.A(out_seen),    .B(OUT),     .Y(out_seen_n));
-    sg13g2_nor2b_1 outb_seen_gate   (.A(outb_seen_n), .B_N(PRE_N), .Y(outb_seen));
-    sg13g2_nor2_1  outb_seen_n_gate (.A(outb_seen),   .B(OUTB),    .Y(outb_seen_n));
+    sg13g2_nor2b_1 out_seen_gate    (.A(out_seen_n),  .B_N(precharge_n), .Y(out_seen));
+    sg13g2_nor2_1  out_seen_n_gate  (.A(out_seen),    .B(OUT),           .Y(out_seen_n));
+    sg13g2_nor2b_1 outb_seen_gate   (.A(outb_seen_n), .B_N(precharge_n), .Y(outb_seen));
+    sg13g2_nor2_1  outb_seen_n_gate (.A(outb_seen),   .B(OUTB),          .Y(outb_seen_n));
 
     // Completion terms
     logic q_n, matched_n, test_low, late_done_n, done, ready_n;
@@ -155,13 +158,14 @@ module sequencer #(
 
     // Output drivers
     // PRE_N, SAE, RST, WRS and TME are shared by all sixteen columns of the macro.
+    // SAE has a buf_8 because its edge starts every column's latch and sets the access.
     sg13g2_buf_4 wle_driver   (.A(wordline_enable), .X(WLE));
     sg13g2_buf_4 pre_n_driver (.A(precharge_n),     .X(PRE_N));
-    sg13g2_buf_4 sae_driver   (.A(sense_enable),    .X(SAE));
+    sg13g2_buf_8 sae_driver   (.A(sense_enable),    .X(SAE));
     sg13g2_buf_2 rst_driver   (.A(reset_strobe),    .X(RST));
     sg13g2_buf_2 wrs_driver   (.A(write_strobe),    .X(WRS));
     sg13g2_buf_4 tme_driver   (.A(test_enable),     .X(TME));
-    sg13g2_inv_2 q_driver     (.A(data_n),          .Y(Q));
+    sg13g2_nor2_2 q_driver    (.A(OUTB), .B(data_n), .Y(Q));
     sg13g2_buf_2 rdy_driver   (.A(ready),           .X(RDY));
 
 endmodule

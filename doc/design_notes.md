@@ -137,3 +137,22 @@ We compared the two versions on copies of the deck of `signoff sim signoff/datas
 | SAE at 50% | 1846 to 1850 ps | 1846 to 1850 ps |
 
 In the whole-column testbench the old TME was faster than the lumped estimate and already reached 90% before PRE_N's release, so no firing there had started on unsettled bitlines. The NMOS gates now open no earlier, because TMEL sits two inverters behind TME, but the shared net rises four times faster and its load no longer carries the test gates. At SAE both versions gave the same bitlines, each 9 to 12 mV above its pad (the clamp's current through the gate), with BL less BLB within 3 mV of TPA less TPB. The same testbench run whole at ss found no errors and trip points of +2 mV and -2 mV after a 0 and after a 1.
+
+## RDY ahead of Q
+
+RDY was the inverse of a window that closed at tap_f, while Q followed the sense latch through the output latch and its buffer. On reads of 1 at ss, 1.08 V, -40 C on the extracted core RDY rose 46 to 66 ps before Q (the read bench's q_to_rdy_ps of -65.8 ps before the change), so a user taking Q at RDY read the previous bit. RDY is now a completion latch (doc/sequencer.md): the reset window clears it, and on a read it is set once the Q port agrees with the side that the sense amplifier chose.
+
+The first cut caught OUT and OUTB in two small latches held clear while tap_d was low. The loads on tap_d and on OUT and OUTB, with the wider isolation pair on SAEI, moved the access at ss, 125 C from 3.74 ns to 3.86 ns. Clearing those latches from PRE_N instead took tap_d's load away, but PRE_N falls slowly at ss, -40 C under the sixteen columns' precharge, and the reset window of one delay cell ended before the old decision had left the latches, so RDY rose 1 ns after the edge, 2.3 ns before Q. The latches are now cleared by the reset window itself, which also clears RDY.
+
+## Access recovered on the output path
+
+With the wider isolation pair (G2) and the completion latch on OUT and OUTB, scratch runs of the read deck cut to its first reads at ss, 1.08 V, 125 C on the extracted core gave 3.82 ns against 3.74 ns before. The time from SAE to OUT grew by 76 ps (SAEI now drives 5 um of isolation gate beside the tail, and OUT carries one more gate input), and OUT to Q by 21 ps. The same scratch deck showed where the time could come back without redrawing the core:
+
+| Change in the scratch deck | Read of 1 (ns) | Read of 0 (ns) |
+|---|---|---|
+| Q from a buf_2 on data, the latch's set side | 3.82 | |
+| Q from an inverter on data_n | 3.65 | 3.79 |
+| Q from a NOR of OUTB and data_n (sg13g2_nor2_2) | 3.73 | 3.62 |
+| the same, and SAE on a sg13g2_buf_8 | 3.69 | 3.58 |
+
+Q is now driven by its own sg13g2_nor2_2 of OUTB and data_n, so a read of 0 reaches Q one gate after OUTB and a read of 1 two gates after OUT, and SAE has a sg13g2_buf_8. The sharper SAE edge also took 3.4 mV off the latch-node differential at ss, 125 C in that deck, because SAE now fires earlier in the same window. Larger SAE buffers in the sense amplifier gained as much in the column alone, but their fifteen copies on the shared SAE line slowed SAE by 37 ps and gave the gain back.

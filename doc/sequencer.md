@@ -18,7 +18,7 @@ The sequencer in rtl/sequencer.sv turns every rising CLK edge into one access of
 | Q | out | data out |
 | RDY | out | low from the clock edge until the access has completed |
 
-PRE_N, SAE and WLE each have a sg13g2_buf_4, because PRE_N and SAE are shared by all sixteen columns of the macro and WLE drives wide gates. TME has a sg13g2_buf_16 (see Test enable below). RST, WRS, Q and RDY have a sg13g2_buf_2. RST and WRS are shared too, but each column puts only a small inverter or two small NAND inputs on them, because the pull-downs are decoded in each write_driver. The buffers were sg13g2_buf_8 at first, and we halved them because their own switching was a large share of the supply current.
+PRE_N, WLE and TME each have a sg13g2_buf_4, because PRE_N and TME are shared by all sixteen columns of the macro and WLE drives wide gates. SAE has a sg13g2_buf_8, because its edge starts every column's latch and so sets the read access (doc/design_notes.md). RST, WRS and RDY have a sg13g2_buf_2, and Q is driven by a sg13g2_nor2_2 of the output latch (see Output latch). RST and WRS are shared too, but each column puts only a small inverter or two small NAND inputs on them, because the pull-downs are decoded in each write_driver. The buffers were sg13g2_buf_8 at first, and we halved them because their own switching was a large share of the supply current.
 
 ## Tap chain
 
@@ -59,7 +59,7 @@ Both clock phases must outlast the chain, about 3.5 ns at the slow corner agains
 
 ## Output latch
 
-Q comes from two cross-coupled sg13g2_nor2_1 that OUT sets and OUTB clears, followed by the Q buffer. OUT and OUTB are NOR gates of the latch nodes with SAEB inside the sense amplifier, so both are low until the sense latch resolves and exactly one is high after it. Q therefore changes once, one gate after the decision, and holds until the next read or test-mode firing. A write leaves it unchanged. The gates are instantiated in the RTL like the delay cells. A gated sg13g2_dlhq_1 opened by the sense enable and OUT or OUTB was used first, and its three gates cost 0.24 ns of access at ss, 125 C (doc/design_notes.md).
+The decision is held by two cross-coupled sg13g2_nor2_1 (set_gate makes data from OUTB and data_n, clear_gate makes data_n from OUT and data). OUT and OUTB are NOR gates of the latch nodes with SAEB inside the sense amplifier, so both are low until the sense latch resolves and exactly one is high after it. Q is driven by its own sg13g2_nor2_2 of OUTB and data_n (q_driver), a copy of set_gate sized for the port, so a read of 0 reaches Q one gate after OUTB and a read of 1 two gates after OUT, through clear_gate. Q therefore changes once per decision and holds until the next read or test-mode firing. A write leaves it unchanged. The gates are instantiated in the RTL like the delay cells. A gated sg13g2_dlhq_1 opened by the sense enable and OUT or OUTB was used first, and its three gates cost 0.24 ns of access at ss, 125 C (doc/design_notes.md).
 
 ## Ready
 
@@ -75,7 +75,7 @@ The flag is a set-reset latch of two sg13g2_nor2_1 (ready_set_gate and ready_cle
 
 The read term is taken from the Q port itself, after q_driver, so RDY cannot rise before Q has switched. OUT and OUTB are both low until the sense latch resolves and exactly one is high after it, so the term rises once and does not glitch. A read that senses the bit Q already holds completes as soon as OUT or OUTB rises.
 
-OUT and OUTB fall again with SAE. We first compared Q with OUT and OUTB directly, and in the edge deck below a decision one delay cell after SAE had fallen off OUT again by the time Q had switched at ff, so the match term peaked at 0.67 V and RDY stayed low. Each of OUT and OUTB is therefore caught in its own latch of a sg13g2_nor2_1 and a sg13g2_nor2b_1 (out_seen, outb_seen), which is held clear while tap_d is low. These latches need OUT for two gate delays, as the output latch does, and they are clear again well before the next edge, so no set term overlaps the next clear.
+OUT and OUTB fall again with SAE. We first compared Q with OUT and OUTB directly, and in the edge deck below a decision one delay cell after SAE had fallen off OUT again by the time Q had switched at ff, so the match term peaked at 0.67 V and RDY stayed low. Each of OUT and OUTB is therefore caught in its own latch of two sg13g2_nor2_1 (out_seen, outb_seen), which the reset window clears together with RDY. These latches need OUT for two gate delays, as the output latch does. The reset window lasts a delay cell and done falls three gates after it starts, so RDY stays low when the window ends. A clear from tap_d loaded the tap that fires SAE and cost access, and a clear from PRE_N came too late at ss, -40 C, where PRE_N falls slowly under its load (doc/design_notes.md).
 
 scripts/sequencer_edges.py checks the timing on the synthesised netlist with the kit's transistor models. It runs build/sequencer/sequencer.sp at ff, 1.32 V, 125 C and ss, 1.08 V, -40 C, with Q and RDY each loaded by 20 fF and a sg13g2_buf_4, TME by 0.1 pF and the other strobes by 100 fF. The sense amplifier's outputs are modelled as the amplifier makes them, by NOR gates of SAEB and a latch side that falls one delay cell after SAE. The accesses are a read that defines Q, a read of 1, a read of 0, a second read of 0, a write and a test firing. Times are between 50% points.
 
