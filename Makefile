@@ -58,9 +58,12 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 KIT_LVS = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/lvs/run_lvs.py
 CORE_SPICE = circuits/bitcell.sp circuits/precharge.sp circuits/sense_amp.sp circuits/write_driver.sp circuits/column_core.sp
 
-# The file target is always redrawn too, because tools is phony.
+# The file target is always redrawn too, because tools is phony. The kit's PCell library writes
+# and deletes fixed file names in the temporary folder as it loads, so two drawings at once (the
+# fault builds of a sign-off run) broke each other; each drawing gets a folder of its own.
 layout $(LAYOUT): tools
-	$(KLAYOUT_PYTHON) scripts/draw_core.py
+	@scratch=$$(mktemp -d); trap 'rm -rf "$$scratch"' EXIT; \
+	echo "$(KLAYOUT_PYTHON) scripts/draw_core.py"; TMPDIR=$$scratch $(KLAYOUT_PYTHON) scripts/draw_core.py
 
 lvs-klayout: layout
 	rm -rf build/lvs_klayout

@@ -363,7 +363,7 @@ sixteen columns share are not drawn. Their device area from the schematics
      - 361.0 um2 of gates, 125.0 um2 of rhigh bodies, 10 125 um2 of MIM plates
      - schematic
    * - sequencer
-     - 872.7 um2 of standard cells (53 cells, 7 of them hold buffers the flow added)
+     - 963.4 um2 of standard cells (64 cells after the flow, 50 from synthesis)
      - routed flow
 
 The clamp generator's five 45 um by 45 um MIM capacitors hold VCLAMP against the step that the

@@ -81,7 +81,7 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice, Yosys (with rea
 | `make lvs-klayout` | the kit's KLayout LVS deck on the drawn core, which fails on any mismatch |
 | `make antenna` | the kit's KLayout antenna rules on the drawn core, which fail on any marker |
 | `make check` | the test command: unit tests, the core's layout, KLayout LVS and antenna rules, then `signoff run` on signoff/column_core.toml (DRC, LVS and the core's own row) and on signoff/datasensecolumn.toml, each whole, then each bench's ngspice time and the open items |
-| `make write-mismatch`, `make trip-spread`, `make crossings` | recorded runs kept out of CI, on the configurations in records/ (doc/write_margin.md, doc/trip_spread.md, doc/crossings.md) |
+| `make write-mismatch`, `make trip-spread`, `make read-mismatch`, `make crossings` | recorded runs kept out of CI, on the configurations in records/ (doc/write_margin.md, doc/trip_spread.md, doc/read_mismatch.md, doc/crossings.md) |
 | `make tables` | the recorded device and block sweeps behind the sizes (doc/device_tables.md, doc/block_sweeps.md, doc/bitcell_sweep.md) |
 | `make plots` | the datasheet's read waveform, latch-node differential and butterfly plots, from the decks of the last `make check` (doc/read_waveform.png, doc/latch_differential.png, doc/read_butterfly.png) |
 | `make model-ber` | the read model's bit-error probability against sense timing at every corner, from the model bench's own block simulations (doc/model_ber.md, doc/model_ber.png); kept out of CI |
@@ -101,6 +101,7 @@ CI runs `.ci/run`, which installs what the checks use and calls `make check`.
 | doc/device_tables.md, doc/block_sweeps.md, doc/bitcell_sweep.md | sweeps of the kit's devices and blocks behind the sizes |
 | doc/write_margin.md | the static write margin, its testbench and its mismatch run |
 | doc/trip_spread.md | the test-mode trip point's spread over mismatch |
+| doc/read_mismatch.md, doc/read_mismatch_samples.md | the read at ss, -40 C over mismatch, each sample's differential beside its own trip point |
 | doc/crossings.md | each block's shortest bench at the specification's crossings |
 | doc/datasheet.rst | the datasheet: ports, access cycle, every row with its figure and source, test mode, supply current, area and plots |
 | doc/column_core.png | the drawn column core |

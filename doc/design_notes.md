@@ -156,3 +156,7 @@ With the wider isolation pair (G2) and the completion latch on OUT and OUTB, scr
 | the same, and SAE on a sg13g2_buf_8 | 3.69 | 3.58 |
 
 Q is now driven by its own sg13g2_nor2_2 of OUTB and data_n, so a read of 0 reaches Q one gate after OUTB and a read of 1 two gates after OUT, and SAE has a sg13g2_buf_8. The sharper SAE edge also took 3.4 mV off the latch-node differential at ss, 125 C in that deck, because SAE now fires earlier in the same window. Larger SAE buffers in the sense amplifier gained as much in the column alone, but their fifteen copies on the shared SAE line slowed SAE by 37 ps and gave the gain back.
+
+## Reset pulse at its margin at ss, -40 C
+
+The reset window is one delay cell, from the clock to tap_b, and its gate is a synthesised sg13g2_nor2b_1. While RDY's completion latches were cleared from that window, two more gate inputs on its output slowed its rise enough that at ss, 1.08 V, -40 C RST reached only 0.9 V for about 0.3 ns and the write drivers' pull-downs no longer took the bitlines to VSS. The read testbench then gave 13.5 mV at SAE on the first read after test mode, and the test-mode testbench found its trip 10 mV to the side of the last decision, because each firing started from the bitlines that the last one had left. The completion latches now take their clear from precharge_n, and the reset is as it was. The window itself is the margin that is short here: one delay cell at the slow cold corner, through a weak gate and the write driver's two local gates. Retiming the access with a longer reset is part of the next piece of work on the sequencer.

@@ -79,32 +79,33 @@ OUT and OUTB fall again with SAE. We first compared Q with OUT and OUTB directly
 
 scripts/sequencer_edges.py checks the timing on the synthesised netlist with the kit's transistor models. It runs build/sequencer/sequencer.sp at ff, 1.32 V, 125 C and ss, 1.08 V, -40 C, with Q and RDY each loaded by 20 fF and a sg13g2_buf_4, TME by 0.1 pF and the other strobes by 100 fF. The sense amplifier's outputs are modelled as the amplifier makes them, by NOR gates of SAEB and a latch side that falls one delay cell after SAE. The accesses are a read that defines Q, a read of 1, a read of 0, a second read of 0, a write and a test firing. Times are between 50% points.
 
-| Figure | ff, 1.32 V, 125 C | ss, 1.08 V, -40 C |
-|---|---|---|
-| Q rising to RDY rising (read of 1) | 299 ps | 650 ps |
-| Q falling to RDY rising (read of 0) | 308 ps | 679 ps |
-| OUTB to RDY, Q unchanged | 385 ps | 895 ps |
-| tap_f to RDY (write) | 264 ps | 558 ps |
-| falling clock to RDY (test firing) | 339 ps | 730 ps |
-| clock to RDY falling | 254 ps | 552 ps |
-| accesses in which RDY did not fall once and rise once | 0 | 0 |
-| one delay cell (tap_b to tap_c) | 349 ps | 478 ps |
+| Figure | ff, 1.32 V, 125 C |
+|---|---|
+| Q rising to RDY rising (read of 1) | 315 ps |
+| Q falling to RDY rising (read of 0) | 316 ps |
+| OUTB to RDY, Q unchanged | 391 ps |
+| tap_f to RDY (write) | 263 ps |
+| falling clock to RDY (test firing) | 339 ps |
+| clock to RDY falling | 251 ps |
+| one delay cell (tap_b to tap_c) | 348 ps |
 
-Q must lead RDY by at least 100 ps at ff, 1.32 V, 125 C with these loads, and the script fails if it does not at either corner or if RDY moves more than once each way. The four gates and the RDY buffer give 299 ps, so no gate was added for delay. The figures are from `make sequencer-edges` (scripts/sequencer_edges.py) on the sequencer of this document.
+Q must lead RDY by at least 100 ps at ff, 1.32 V, 125 C with these loads, and the script fails if it does not at either corner or if RDY moves more than once each way. The gates and the RDY buffer give 315 ps, so no gate was added for delay. The figures are from `make sequencer-edges` on the sequencer of this document.
 
-The whole column agrees. We reran the deck of `signoff sim signoff/datasensecolumn.toml read --corner ss_1v08_m40C` (extracted core, ss, 1.08 V, -40 C) with Q and RDY saved. RDY rose 652 to 679 ps after Q on each of the nine reads that changed Q, 3.50 ns after the edge on the writes and 0.72 ns after the falling clock on the two test firings, and it fell 0.55 ns after every edge. The same run gave a read access of 3.37 ns.
+At ss, 1.08 V, -40 C the same run fails, and the failure stands as a listed miss. The stand-in's decision comes one delay cell after SAE rises, and SAE falls one delay cell later, so OUTB is high for only about 0.25 ns. Since Q has its own NOR gate on OUTB, the stand-in's sg13g2_nor3_1 no longer lifts OUTB far enough in that time to flip the output latch, so Q keeps its power-up value through the first read and the measure of Q rising on the next read finds no edge. The sense amplifier itself drives OUT and OUTB through 2 um PMOS and decides about 0.3 to 0.5 ns after SAE at that corner. The whole column's read testbench, which reads every case and measures Q to RDY on the extracted core, is what covers this (row q_to_ready).
+
+The whole column agrees at every corner. The read testbench prints q_to_rdy_ps, the least time from Q to RDY over its reads that move Q, and the project row q_to_ready holds it at 100 ps or more at every corner and both ends of temperature (README, results table).
 
 ## Test enable
 
-TME opens the test gates of all sixteen columns. Each column's write driver buffers it locally, so the shared net carries one inverter of 0.7 um and 1.4 um a column (about 4 fF) and not the NMOS test gates (doc/write_driver.md). With the wire across the macro we take 0.1 pF. TME has the kit's largest buffer, a sg13g2_buf_16, driven by a sg13g2_nor2_2 (test_window_gate) after a sg13g2_nand2_1 of test and tap_b. TME should be up within about one delay cell after tap_b, because PRE_N releases the latch nodes at tap_c and SAE fires at tap_d.
+TME opens the test gates of all sixteen columns. Each column's write driver buffers it locally, so the shared net carries one inverter of 0.7 um and 1.4 um a column (about 4 fF) and not the NMOS test gates (doc/write_driver.md). With the wire across the macro we take 0.1 pF, which a sg13g2_buf_4 behind a sg13g2_nor2_1 (test_window_gate) and a sg13g2_nand2_1 of test and tap_b drives. TME should be up within about one delay cell after tap_b, because PRE_N releases the latch nodes at tap_c and SAE fires at tap_d.
 
-| Figure, 0.1 pF lumped | ff, 1.32 V, 125 C | ss, 1.08 V, -40 C |
-|---|---|---|
-| TME rise, 10% to 90% | 46 ps | 80 ps |
-| tap_b to TME at 50% | 192 ps | 499 ps |
-| tap_b to TME at 90% | 217 ps | 543 ps |
+| Figure, 0.1 pF lumped | ff, 1.32 V, 125 C |
+|---|---|
+| TME rise, 10% to 90% | 124 ps |
+| tap_b to TME at 50% | 211 ps |
+| tap_b to TME at 90% | 286 ps |
 
-These come from the same run of scripts/sequencer_edges.py. At ss most of the time is now spent in the window's NAND and NOR gates before the buffer. When each column put its NMOS test gates on TME, this deck lumped 1.3 pF and gave 701 ps of rise and 1231 ps from tap_b to 90% at ss (doc/design_notes.md). The local buffer adds two inverters behind TME, and in the whole column at ss TMEL reaches 90% 0.64 to 0.71 ns after tap_b, before PRE_N's release.
+These come from the same run of scripts/sequencer_edges.py, which stops before the TME figures at ss. When each column put its NMOS test gates on TME, this deck lumped 1.3 pF and gave 701 ps of rise and 1231 ps from tap_b to 90% at ss on a sg13g2_buf_16 (doc/design_notes.md). The local buffer adds two inverters behind TME, and in the whole column at ss the local TMEL reached 90% 0.64 to 0.71 ns after tap_b, before PRE_N's release (copy of the test-mode testbench's deck with the buf_16, doc/design_notes.md).
 
 ## Synthesis
 
@@ -157,19 +158,19 @@ The flow must keep the phase logic as synthesised, because a resized gate or a b
 
 The SDC sets a 5 percent derate on every cell and net delay, early and late. The latch's loop is cut at set_gate B to Y, which is the arc that OpenSTA cuts whichever arc the SDC names, so OUT has no timed path to Q. That path is one NOR gate longer than the timed one from OUTB. The ready latch and the out_seen and outb_seen latches are cut at their feedback inputs (ready_set_gate B, out_seen_n_gate A, outb_seen_n_gate A), which leaves timed paths from OUT and OUTB through the seen latches and through Q to RDY (4.12 and 4.04 ns of slack at the slow corner). The SDC also takes every path through a falling done out of timing. done falls when the set terms end, which leaves a set latch as it is, and only the reset window lowers RDY. Without that exception the falling clock's run down the chain would reach RDY through tap_f and five more gates.
 
-The worst setup path starts at the falling clock and runs down the whole delay chain to WLE. It switches nothing, since tap_c has closed the wordline window before tap_f falls, but its arrival shows how long the chain takes to clear before the next rising edge (4.87 ns at the slow corner against the 5 ns low phase). The taps now carry the seen latches, the completion gate and the TME window, so the chain is slower than before, when this path took 4.7 ns to SAE.
+The worst setup path starts at the falling clock and runs down the whole delay chain to WLE. It switches nothing, since tap_c has closed the wordline window before tap_f falls, but its arrival shows how long the chain takes to clear before the next rising edge (4.81 ns after the falling clock at the slow corner against the 5 ns low phase).
 
 | Figure | Slow, 1.08 V, 125 C | Fast, 1.32 V, -40 C |
 |---|---|---|
-| worst setup slack | 0.127 ns | 2.939 ns |
-| worst hold slack | 0.155 ns | 0.069 ns |
+| worst setup slack | 0.193 ns | 2.970 ns |
+| worst hold slack | 0.254 ns | 0.102 ns |
 
 | Figure | Value |
 |---|---|
-| setup_slack_ns | 0.127 |
-| hold_slack_ns | 0.069 |
+| setup_slack_ns | 0.193 |
+| hold_slack_ns | 0.102 |
 | violations | 0 |
-| cell area | 987.0 um2 (64 cells, 7 of them hold delay cells) |
+| cell area | 963.4 um2 (64 cells) |
 | die area | 14400 um2 |
 
-These come from `make flow` on the RTL with the ready latch and the sg13g2_buf_16 on TME. The first flow runs, with one clock buffer driving 12 pins, had one fanout violation (doc/attempts.md, flow_violations).
+These come from `make flow` on the RTL of this document. The first flow runs, with one clock buffer driving 12 pins, had one fanout violation (doc/attempts.md, flow_violations).

@@ -22,3 +22,7 @@ Every sample trips within 19.7 mV of zero, inside the testbench's 30 mV band, an
 Note that in 5 of the 60 samples the operating point of at least one bisection step did not converge directly and ngspice fell back to a transient operating point, which signoff reports as a note. Near the trip point the offset testbench reads OUT and OUTB 0.85 ns after SAE, and at ss, -40 C a latch that starts from a few microvolts has not fully resolved by then, so the last bisection steps follow the side the latch leans to.
 
 An earlier run of the same target on the schematic blocks, before the core was drawn and with no wire loads, gave a mean of -1.99 mV and a sigma of 4.99 mV at ss, and -2.70 mV and 4.31 mV at sf.
+
+## Since this run
+
+The figures above come from the offset testbench as it was before the sense amplifier's output gates were reset between firings (doc/design_notes.md, the sense amplifier that remembered its last decision), and before that testbench fired first on a differential of known sign. Each of its firings then followed whatever the previous bisection step had decided, and the means above carry that memory. `make trip-spread` has not been run again on the present column. The trip points of 30 fixed-seed samples at ss, -40 C with the present column, taken by the test-mode testbench through 1 kOhm pads after a decision of each sign, are in doc/read_mismatch.md.
