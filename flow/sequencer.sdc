@@ -27,10 +27,9 @@ set_output_delay -clock clk -min 0.0 [all_outputs]
 
 # The output latch is two cross-coupled NOR gates, a loop that the timer must
 # cut. OpenSTA cuts it at set_gate B to Y whichever arc is disabled here, so we
-# name that arc. Q is driven from data_n, so OUT reaches Q through clear_gate
-# and the Q inverter, and OUTB through set_gate, clear_gate and the inverter.
+# name that arc. Q has its own NOR of OUTB and data_n, so OUTB reaches Q
+# through q_driver alone and OUT through clear_gate and q_driver.
 set_disable_timing [get_pins set_gate/B]
-
 
 # The ready latch and the two latches that hold OUT and OUTB for it are loops
 # of two gates as well. Each is cut at its feedback input, so the timed paths
