@@ -115,14 +115,14 @@ rises with the falling clock.
 
    A read of 0 from the farthest row after a read of 1, on the extracted core at ss, 1.08 V,
    -40 C. The plots of this datasheet come from `python3 scripts/datasheet_plots.py` on the decks
-   of the clean-clone sign-off run of ada4e9c, whose circuits and benches simulate as those of b0ac073
-   (the results tables of the two runs are the same).
+   of the clean-clone sign-off run of ada4e9c, before the read-path repairs of 9785b71 (wider isolation pair,
+   reset output gates, completion RDY); they have not been made again on the present column.
 
 Performance
 -----------
 
 Every figure below is from the sign-off run `signoff run signoff/datasensecolumn.toml` of
-2026-12-24, made by `make check` in a clean clone of commit b0ac073, and the worst value is given
+2026-12-24, made by `make check` in a clean clone of commit 9785b71, and the worst value is given
 over the five corners (tt 1.20 V 27 C; ss 1.08 V -40 C with slow passives; ff 1.32 V 125 C with
 fast passives; sf 1.08 V -40 C; fs 1.08 V 125 C), and at both ends of temperature for the access
 time. "Extracted core" means the column benches ran with the drawn column core extracted whole,
@@ -170,35 +170,35 @@ from their SPICE netlists. The table is written by
      - met
    * - Read access, clock edge to data out, at every corner and both ends of temperature
      - at most 4
-     - 3.7405
+     - 3.6915
      - ns
      - ss_1v08_m40C temp=125
      - extracted core
      - met
    * - Latch-node differential at sense enable, slow corner
      - at least 100
-     - 120.77
+     - 125.36
      - mV
      - ss_1v08_m40C
      - extracted core
      - met
    * - Latch offset sigma referred to the latch nodes, no trim, fixed-seed mismatch
      - at most 15
-     - 4.97
+     - 4.1989
      - mV
      - tt_1v20_27C, sigma of 30 samples
      - extracted core
      - met
    * - Bitcell read static noise margin with both bitlines at the clamp level
      - at least 120
-     - 134.11
+     - 134.47
      - mV
      - fs_1v08_125C
      - schematic bitcell, bitline levels from the extracted core
      - met
    * - Supply current, alternating read and write at 100 MHz
      - at most 140
-     - 163.43
+     - 173.53
      - uA
      - tt_1v20_27C
      - extracted core
@@ -219,9 +219,9 @@ from their SPICE netlists. The table is written by
      - met
    * - Model latch-node differential at sense enable against the extracted column
      - at most 10
-     - 18.547
+     - 20.923
      - %
-     - ss_1v08_m40C
+     - fs_1v08_125C
      - model against the extracted core
      - missed
    * - Sequencer bench failures
@@ -240,14 +240,14 @@ from their SPICE netlists. The table is written by
      - met
    * - Worst setup slack of the routed sequencer
      - at least 0
-     - 0.21
+     - 0.193
      - ns
      - tt_1v20_27C
      - routed sequencer
      - met
    * - Worst hold slack of the routed sequencer
      - at least 0
-     - 0.063
+     - 0.102
      - ns
      - tt_1v20_27C
      - routed sequencer
@@ -261,7 +261,7 @@ from their SPICE netlists. The table is written by
      - met
    * - Read access of at most 3 ns at the worst corner
      - at most 3
-     - 3.7405
+     - 3.6915
      - ns
      - ss_1v08_m40C temp=125
      - extracted core
@@ -273,9 +273,37 @@ from their SPICE netlists. The table is written by
      - ss_1v08_m40C vdd=1.0
      - extracted core
      - met (stretch)
+   * - Offset after a decision of 0 less the offset after a decision of 1, magnitude
+     - at most 2
+     - 0.48495
+     - mV
+     - ss_1v08_m40C
+     - extracted core
+     - met
+   * - Drop across the read side's isolation device at sense enable, the largest over the reads
+     - at most 50
+     - 26.229
+     - mV
+     - ss_1v08_m40C
+     - extracted core
+     - met
+   * - Q at half of VDD to RDY at half of VDD, the least over the reads that move Q, at both ends of temperature
+     - at least 100
+     - 288.33
+     - ps
+     - ff_1v32_125C temp=-40
+     - extracted core
+     - met
+   * - Wrong windows at a change from test mode to write and from write to test mode
+     - at most 0
+     - 0
+     - 
+     - tt_1v20_27C
+     - extracted core
+     - met
    * - Static write margin: VDD less the wordline voltage at which the cell flips on a slow ramp, the smaller of writing 0 and 1
      - at least 0
-     - 98.615
+     - 85.345
      - mV
      - sf_1v08_m40C
      - extracted core
@@ -293,8 +321,47 @@ Test mode
 In test mode the tester forces a small differential between TPA and TPB around a common level of
 about 0.4 VDD (the testbenches use 1 kOhm and 2 pF at each pad) and clocks one firing per step. Q
 reads 1 when TPA is above TPB by more than the part's trip point. Ramping the differential up from
--40 mV in steps of 4 mV and back down finds the trip point at each part, and the two ramps agree
-within one step at every corner of the sign-off run (trip_hysteresis_mv of the testmode testbench).
+-40 mV in steps of 4 mV finds the trip point at each part. The trip does not depend on the firing
+before it: the test-mode testbench fires every step after a firing of known sign, and in the sign-off
+run of 9785b71 the trip after a 0 and after a 1 lie within one 4 mV step of each other at every corner
+(trip_after0_mv, trip_after1_mv), while the offset testbench finds them at most 0.48 mV apart (ss).
+
+The nominal offset at the latch nodes, after a decision of each sign and their mean, from the offset
+testbench of the same run (no mismatch), with the mean and sigma of the 30 fixed-seed samples at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - After a 0 (mV)
+     - After a 1 (mV)
+     - Mean (mV)
+   * - tt, 1.20 V, 27 C
+     - -0.294
+     - -0.294
+     - -0.294
+   * - ss, 1.08 V, -40 C
+     - 2.005
+     - 2.490
+     - 2.248
+   * - ff, 1.32 V, 125 C
+     - -0.564
+     - -0.564
+     - -0.564
+   * - sf, 1.08 V, -40 C
+     - 0.085
+     - 0.088
+     - 0.086
+   * - fs, 1.08 V, 125 C
+     - 0.124
+     - 0.155
+     - 0.139
+   * - tt, 30 samples
+     - 
+     - 
+     - mean 0.19, sigma 4.20
+
+The spread below predates the reset output gates and has not been run again (doc/trip_spread.md).
 
 The trip point spreads with the latch offset, the clamp pair's mismatch and the test gates' own
 mismatch. Over 30 fixed-seed mismatch samples of the extracted core at the two cold corners,
@@ -326,8 +393,8 @@ corners).
 Supply current
 --------------
 
-The column draws 163.4 uA from VDD at tt, 1.2 V, 27 C, in the power testbench of the
-sign-off run: eight alternating writes and reads at 100 MHz after two settling cycles, with the
+The column draws 173.5 uA from VDD at tt, 1.2 V, 27 C, in the power testbench of the
+sign-off run of 9785b71: eight alternating writes and reads at 100 MHz after two settling cycles, with the
 shared blocks and the other fifteen columns' loads on the shared nets. This misses the
 specification's 140 uA. The sequencer takes about 120 uA of it: its output buffers drive the
 precharge, sense, reset, write and wordline-enable gates of all sixteen columns, and each kit
@@ -403,7 +470,7 @@ Open items
 
 These stand in signoff/pending, the project's open-items list, with their figures:
 
-* Supply current: 163.4 uA at tt against the specification's 140 uA (Supply current above).
+* Supply current: 173.5 uA at tt against the specification's 140 uA (Supply current above).
 * Model agreement: after three recorded attempts the read model's latch-node differential is
   within 10% of the extracted column's at sf only, and 18.5% off at worst, at ss (doc/model.md,
   doc/attempts.md). The bit-error plot above is an estimate with that error.
