@@ -160,3 +160,7 @@ Q is now driven by its own sg13g2_nor2_2 of OUTB and data_n, so a read of 0 reac
 ## Reset pulse at its margin at ss, -40 C
 
 The reset window is one delay cell, from the clock to tap_b, and its gate is a synthesised sg13g2_nor2b_1. While RDY's completion latches were cleared from that window, two more gate inputs on its output slowed its rise enough that at ss, 1.08 V, -40 C RST reached only 0.9 V for about 0.3 ns and the write drivers' pull-downs no longer took the bitlines to VSS. The read testbench then gave 13.5 mV at SAE on the first read after test mode, and the test-mode testbench found its trip 10 mV to the side of the last decision, because each firing started from the bitlines that the last one had left. The completion latches now take their clear from precharge_n, and the reset is as it was. The window itself is the margin that is short here: one delay cell at the slow cold corner, through a weak gate and the write driver's two local gates. Retiming the access with a longer reset is part of the next piece of work on the sequencer.
+
+## Read waveforms after the repairs
+
+We reran the read testbench's decks of the clean-clone run of 9785b71 at ss, 1.08 V, at -40 C and at 125 C with the latch nodes, the clamp-side nodes, the output gates' series nodes, OUT, OUTB, Q and RDY saved. Before every firing OUTBP and OUTP sat at VSS. The read side dropped 25 to 26 mV across its isolation device at SAE at -40 C and 17 to 18 mV at 125 C. A read of 0 after a read of 0 gave 127 mV at SAE at -40 C, as after a read of 1 (126 mV), and a read of 1 after a read of 1 or a write of 1 gave 130 to 132 mV, as after a read of 0. On reads that moved Q, RDY rose 0.6 to 0.7 ns after Q at both temperatures, and on reads that left Q as it was, 0.85 to 0.9 ns after OUT or OUTB. The low latch node still dropped to -0.19 V at -40 C and -0.15 V at 125 C when SAE fell (design review, smaller findings).
