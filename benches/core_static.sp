@@ -21,7 +21,7 @@ XCVCL vclamp 0 cparasitic c=10f
 VCLK clock 0 pwl(0 0 2.2n 0 2.3n {vdd})
 XTAPB tap_b clock vdd 0 sg13g2_dlygate4sd3_1
 XRESET reset tap_b clock vdd 0 sg13g2_nor2b_1
-XRST rst reset vdd 0 sg13g2_buf_2
+XRST rst reset vdd 0 sg13g2_buf_4
 XPREB pre_src clock vdd 0 sg13g2_inv_1
 XPRE pre_n pre_src vdd 0 sg13g2_buf_4
 XCRST rst 0 cparasitic c=6f

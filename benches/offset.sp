@@ -33,7 +33,7 @@ VRST rst_src 0 pwl(0 0 0.05n 0 0.15n {vdd} 0.45n {vdd} 0.55n 0 3.05n 0 3.15n {vd
 VPRE pre_src 0 pwl(0 {vdd} 0.05n {vdd} 0.15n 0 0.85n 0 0.95n {vdd} 3.05n {vdd} 3.15n 0 3.85n 0 3.95n {vdd})
 VTME tme_src 0 pwl(0 0 0.45n 0 0.55n {vdd} 2.65n {vdd} 2.75n 0 3.45n 0 3.55n {vdd})
 VSAE sae_src 0 pwl(0 0 1.65n 0 1.75n {vdd} 2.65n {vdd} 2.75n 0 4.65n 0 4.75n {vdd})
-XBRST rst rst_src vdd 0 sg13g2_buf_2
+XBRST rst rst_src vdd 0 sg13g2_buf_4
 XBPRE pre_n pre_src vdd 0 sg13g2_buf_4
 XBTME tme tme_src vdd 0 sg13g2_buf_4
 XBSAE sae sae_src vdd 0 sg13g2_buf_4
@@ -59,8 +59,9 @@ XCOUTB outb 0 cparasitic c=4f
 .ic v(xcore.xcell8.q)=0 v(xcore.xcell9.q)=0 v(xcore.xcell10.q)=0 v(xcore.xcell11.q)=0
 .ic v(xcore.xcell12.q)=0 v(xcore.xcell13.q)=0 v(xcore.xcell14.q)=0 v(xcore.xcell15.q)=0
 
-* KLU takes about a sixth off each sample's time against Sparse
-.options klu
+* KLU takes about a sixth off each sample's time against Sparse. At reltol=1e-3 a search takes
+* about 60% of its time at 1e-4, and the offset at tt moved by 0.06 mV.
+.options klu reltol=1e-3
 
 .control
 save v(out) v(outb) v(sae) v(vhalf) v(xcore.sl) v(xcore.slb)
@@ -68,7 +69,9 @@ save v(out) v(outb) v(sae) v(vhalf) v(xcore.sl) v(xcore.slb)
 * A bisection on the pad differential after each decision, OUT high meaning the trip lies below.
 * Each run fires first on 60 mV of fixed sign at the pads, so the firing under test follows a
 * known decision. Every run reads the latch nodes at SAE, and the offset is the mean of the two
-* runs that bracket the trip at the end.
+* runs that bracket the trip at the end. The search after a 0 spans 30 mV either side in nine
+* steps, and the search after a 1 spans 8 mV either side of the first trip in seven, so both
+* end on a bracket of about 0.12 mV at the pads.
 * A count only grows on a line whose measures all exist, because a failed measure leaves no
 * vector and voids the whole line. A figure is printed only when every count is complete.
 let runs = 0
@@ -78,14 +81,21 @@ let searches = 0
 let side = 0
 while side < 2
   let condition = 0.12 * side - 0.06
-  let lo = -0.06
-  let hi = 0.06
+  if side = 0
+    let lo = -0.03
+    let hi = 0.03
+    let steps = 9
+  else
+    let lo = trip_after0 / 1000 - 0.008
+    let hi = trip_after0 / 1000 + 0.008
+    let steps = 7
+  end
   let dv_lo = 0
   let dv_hi = 0
   let ones = 0
   let zeros = 0
   let step = 0
-  while step < 10
+  while step < steps
     let mid = (lo + hi) / 2
     let level = condition / 2
     let search = mid / 2
@@ -118,7 +128,7 @@ while side < 2
 
   * A search that never turned ended at its bound, so the sample gets no figure.
   if ones = 0 or zeros = 0
-    echo "Error: offset search after a decision of $&side ended at its bound, the trip lies beyond 60 mV at the pads"
+    echo "Error: offset search after a decision of $&side ended at its bound, the trip lies outside its span at the pads"
   else
     let searches = searches + 1
   end

@@ -25,6 +25,6 @@ XCELL14 BL BLB WL14 VDD VSS bitcell
 XCELL15 BL BLB WL15 VDD VSS bitcell
 
 XPRE SL SLB PRE_N VDD precharge
-XSA BL BLB SL SLB VCLAMP SAE OUT OUTB VDD VSS sense_amp
-XWD BL BLB RST WRS D TME TPA TPB VDD VSS write_driver
+XSA BL BLB SL SLB VCLAMP SAE RSTB OUT OUTB VDD VSS sense_amp
+XWD BL BLB RST RSTB WRS D TME TPA TPB VDD VSS write_driver
 .ends column_core

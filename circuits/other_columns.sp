@@ -44,13 +44,19 @@ XMB15 BLOB WL15 QBO VSS sg13_lv_nmos w=2.25u l=0.7u ng=15 as=0.77p ad=0.77p ps=1
 XMPD QO VDD VSS VSS sg13_lv_nmos w=10.5u l=0.13u ng=15 as=3.57p ad=3.57p ps=31.2u pd=31.2u
 XMPU QBO VSS VDD VDD sg13_lv_pmos w=2.25u l=0.27u ng=15 as=0.77p ad=0.77p ps=14.7u pd=14.7u
 
-* clamp pairs
-XMCL SLO VCLAMP BLO VSS sg13_lv_nmos w=30u l=1u ng=15 as=10.2p ad=10.2p ps=70u pd=70u
-XMCR SLOB VCLAMP BLOB VSS sg13_lv_nmos w=30u l=1u ng=15 as=10.2p ad=10.2p ps=70u pd=70u
+* clamp pairs and their isolation devices, off for the reset and the firing as in sense_amp
+XMCL XLO VCLAMP BLO VSS sg13_lv_nmos w=30u l=1u ng=15 as=10.2p ad=10.2p ps=70u pd=70u
+XMCR XLOB VCLAMP BLOB VSS sg13_lv_nmos w=30u l=1u ng=15 as=10.2p ad=10.2p ps=70u pd=70u
+XMILO SLO ISOO XLO VDD sg13_lv_pmos w=37.5u l=0.13u ng=30 as=12.75p ad=12.75p ps=95.4u pd=95.4u
+XMIRO SLOB ISOO XLOB VDD sg13_lv_pmos w=37.5u l=0.13u ng=30 as=12.75p ad=12.75p ps=95.4u pd=95.4u
+XMKSNO ISOO SAEBO ISOSO VSS sg13_lv_nmos w=22.5u l=0.13u ng=15 as=7.65p ad=7.65p ps=55.2u pd=55.2u
+XMKRNO ISOSO RSTBO VSS VSS sg13_lv_nmos w=22.5u l=0.13u ng=15 as=7.65p ad=7.65p ps=55.2u pd=55.2u
+XMKSPO ISOO SAEBO VDD VDD sg13_lv_pmos w=22.5u l=0.13u ng=15 as=7.65p ad=7.65p ps=55.2u pd=55.2u
+XMKRPO ISOO RSTBO VDD VDD sg13_lv_pmos w=22.5u l=0.13u ng=15 as=7.65p ad=7.65p ps=55.2u pd=55.2u
 
 * write drivers' local decode, as in write_driver
-XMRN RSTBO RST VSS VSS sg13_lv_nmos w=7.5u l=0.13u ng=15 as=2.55p ad=2.55p ps=25.2u pd=25.2u
-XMRP RSTBO RST VDD VDD sg13_lv_pmos w=15u l=0.13u ng=15 as=5.1p ad=5.1p ps=40.2u pd=40.2u
+XMRN RSTBO RST VSS VSS sg13_lv_nmos w=10.5u l=0.13u ng=15 as=3.57p ad=3.57p ps=31.2u pd=31.2u
+XMRP RSTBO RST VDD VDD sg13_lv_pmos w=21u l=0.13u ng=15 as=7.14p ad=7.14p ps=52.2u pd=52.2u
 XMDN DBO DO VSS VSS sg13_lv_nmos w=4.5u l=0.13u ng=15 as=1.53p ad=1.53p ps=19.2u pd=19.2u
 XMDP DBO DO VDD VDD sg13_lv_pmos w=9u l=0.13u ng=15 as=3.06p ad=3.06p ps=28.2u pd=28.2u
 XMNLA NLO WRS NLSO VSS sg13_lv_nmos w=9u l=0.13u ng=15 as=3.06p ad=3.06p ps=28.2u pd=28.2u
@@ -93,7 +99,6 @@ XMSP SAEIO SAEBO VDD VDD sg13_lv_pmos w=30u l=0.13u ng=15 as=10.2p ad=10.2p ps=7
 XMHL VDD SAEBO VDD VDD sg13_lv_pmos w=120u l=0.13u ng=15 as=40.8p ad=40.8p ps=250u pd=250u
 XMOL VSS SAEBO VSS VSS sg13_lv_nmos w=18u l=0.13u ng=30 as=6.12p ad=6.12p ps=56.4u pd=56.4u
 XMTL VSS SAEIO VSS VSS sg13_lv_nmos w=60u l=0.13u ng=15 as=20.4p ad=20.4p ps=130u pd=130u
-XMIL VDD SAEIO VDD VDD sg13_lv_pmos w=75u l=0.13u ng=30 as=25.5p ad=25.5p ps=190.8u pd=190.8u
 XCSBO SAEBO VSS cparasitic c=15f
 XCSIO SAEIO VSS cparasitic c=15f
 

@@ -1,11 +1,13 @@
 * Bitline pull-downs with their local decode, and test-pad transmission gates
-.subckt write_driver BL BLB RST WRS D TME TPA TPB VDD VSS
+.subckt write_driver BL BLB RST RSTB WRS D TME TPA TPB VDD VSS
 
 * local decode
 * PDL = RST or (WRS and not D), PDR = RST or (WRS and D). Both sides are the same two NAND
-* gates and share RSTB, so the reset lets go of BL and BLB together.
-XMRN RSTB RST VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMRP RSTB RST VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* gates and share RSTB, so the reset lets go of BL and BLB together. RSTB also closes the sense
+* amplifier's isolation devices for the reset.
+* 0.7u/1.4u: RSTB carries both pull-down gates and the isolation gate, about 8 um of gate
+XMRN RSTB RST VSS VSS sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
+XMRP RSTB RST VDD VDD sg13_lv_pmos w=1.4u l=0.13u ng=1 as=0.476p ad=0.476p ps=3.48u pd=3.48u
 XMDN DB D VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMDP DB D VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 

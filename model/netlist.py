@@ -88,7 +88,7 @@ class Core:
 
     def isolation(self, side):
         node, inner = ("sl", "xsa_xl") if side == 0 else ("slb", "xsa_xr")
-        return self.find(f"isolation device on {node}", "xsa_saei", (node, inner), "sg13_lv_pmos")
+        return self.find(f"isolation device on {node}", "xsa_iso", (node, inner), "sg13_lv_pmos")
 
     def access(self, row, side):
         bitline, storage = ("bl", f"xcell{row}_q") if side == 0 else ("blb", f"xcell{row}_qb")

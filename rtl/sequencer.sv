@@ -70,7 +70,10 @@ module sequencer #(
 
     // Phase windows
     logic reset_window, restore_window, sense_window, test_sense_window;
-    assign reset_window      = clock & ~tap_b;
+    // The reset opens on the clock pin itself, ahead of clock_buffer and its fanout, so that the
+    // pull-downs get the whole delay cell: from the buffered clock the window lost about 0.1 ns
+    // at ss, -40 C, and left the bitlines 55 mV above VSS on the extracted core.
+    assign reset_window      = CLK & ~tap_b;
     assign restore_window    = clock & ~tap_c;
     assign sense_window      = tap_d & ~tap_f;
 
@@ -159,10 +162,13 @@ module sequencer #(
     // Output drivers
     // PRE_N, SAE, RST, WRS and TME are shared by all sixteen columns of the macro.
     // SAE has a buf_8 because its edge starts every column's latch and sets the access.
+    // RST has a buf_4: on a buf_2 its edges took about 0.4 ns at ss, -40 C under the
+    // sixteen columns' RSTB inverters, and in a mismatch sample the pull-downs saw a
+    // pulse of 0.7 V that no longer reset the bitlines.
     sg13g2_buf_4 wle_driver   (.A(wordline_enable), .X(WLE));
     sg13g2_buf_4 pre_n_driver (.A(precharge_n),     .X(PRE_N));
     sg13g2_buf_8 sae_driver   (.A(sense_enable),    .X(SAE));
-    sg13g2_buf_2 rst_driver   (.A(reset_strobe),    .X(RST));
+    sg13g2_buf_4 rst_driver   (.A(reset_strobe),    .X(RST));
     sg13g2_buf_2 wrs_driver   (.A(write_strobe),    .X(WRS));
     sg13g2_buf_4 tme_driver   (.A(test_enable),     .X(TME));
     sg13g2_nor2_2 q_driver    (.A(OUTB), .B(data_n), .Y(Q));

@@ -166,7 +166,7 @@ def column_lines(cells, wordline="0"):
         f"XCWSLX sl slb cparasitic c={femto(LATCH_COUPLING)}",
         "IBIAS vdd ibias 10u",
         "XBIAS ibias vclamp vdd 0 clamp_bias",
-        "XSA bl blb sl slb vclamp 0 out outb vdd 0 sense_amp",
+        "XSA bl blb sl slb vclamp 0 vdd out outb vdd 0 sense_amp",
     ]
 
 

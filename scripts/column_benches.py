@@ -65,8 +65,12 @@ def input_sources(cycles):
     return lines
 
 
+TESTER_OHMS = 50   # the tester's source on each pad, as the datasheet defines it
+PAD_FARADS = "2p"  # pad, probe and tester channel
+
+
 def pad_sources(cycles, common):
-    """Tester levels on TPA and TPB, changed with the inputs, behind 1 kOhm and 2 pF of pad and tester."""
+    """Tester levels on TPA and TPB, changed with the inputs, through the tester's source and the pad's capacitance."""
     points = {"tpa": [(0.0, "{vdd}")], "tpb": [(0.0, "{vdd}")]}
     for index, cycle in enumerate(cycles):
         if cycle.pads is None:
@@ -78,9 +82,10 @@ def pad_sources(cycles, common):
             levels = tuple(f"{{{common}+{volts:.4f}}}" for volts in cycle.pads)
         for node, level in zip(("tpa", "tpb"), levels):
             points[node].append((at, level))
-    lines = ["* test pads: tester source, 1 kOhm and 2 pF"]
+    lines = [f"* test pads: tester source, {TESTER_OHMS} Ohm, and {PAD_FARADS}F of pad and probe"]
     for node, steps in points.items():
-        lines += [pwl(f"V{node.upper()}", f"{node}_src", steps), f"R{node.upper()} {node}_src {node} 1k", f"C{node.upper()} {node} 0 2p"]
+        lines += [pwl(f"V{node.upper()}", f"{node}_src", steps), f"R{node.upper()} {node}_src {node} {TESTER_OHMS}",
+                  f"C{node.upper()} {node} 0 {PAD_FARADS}"]
     return lines
 
 
@@ -251,8 +256,6 @@ def read_cycles():
         Cycle("write", near, 1),
         Cycle("read", far, expect=0, tags=["read of 0 after a write of 1", "timed"]),
         Cycle("write", far, 0),
-        Cycle("test", pads="vdd"),
-        Cycle("write", far, 0),
         Cycle("read", far, expect=0, tags=["read of 0 after a write of 0"]),
         Cycle("write", far, 1),
     ]
@@ -269,6 +272,37 @@ def read_cycles():
         Cycle("read", far, expect=1, tags=["read of 1 after a write of 1"]),
     ]
     return cycles
+
+
+def reset_checks(cycles):
+    """The higher bitline as each side's pull-down lets go at the end of the reset, over every access, in mV.
+
+    Each side is read when its own pull-down gate falls through half of VDD for the first
+    time in the access, so a reset that never reaches half of VDD fails its measure.
+    """
+    lines, terms = [], []
+    for index, cycle in enumerate(cycles):
+        if cycle.kind == "idle":
+            continue
+        for side, bitline, gate in (("l", "bl", "pdl"), ("r", "blb", "pdr")):
+            name = f"reset_{side}{index}"
+            lines.append(f".meas tran {name} find v(xdut.xcore.{bitline}) when v(xdut.xcore.xwd_{gate})=v(vhalf) fall=1 {within(index)}")
+            terms.append(name)
+    lines.append(f".meas tran bl_reset_mv param='1000 * {nested('max', terms)}'")
+    return lines
+
+
+def ready_checks(cycles):
+    """Accesses in which RDY does not fall after the clock edge, or is not high by the next one."""
+    lines, terms = [], []
+    for index, cycle in enumerate(cycles):
+        if cycle.kind == "idle":
+            continue
+        lines.append(f".meas tran rdy_low{index} min v(rdy) {within(index)}")
+        lines.append(f".meas tran rdy_end{index} find v(rdy) at={edge(index + 1) - 0.05:.2f}n")
+        terms += [f"(rdy_low{index} > 0.1*vdd)", f"(rdy_end{index} < 0.9*vdd)"]
+    lines.append(f".meas tran rdy_errors param='{' + '.join(terms)}'")
+    return lines
 
 
 def isolation_checks(cycles, index):
@@ -329,8 +363,10 @@ def read():
         lines.append(f".meas tran trdy{index} when v(rdy)=v(vhalf) rise=1 {within(index)}")
     lines.append(f".meas tran t_access_ns param='1e9 * {nested('max', [f'(tq{index} - tclk{index})' for index in timed])}'")
     lines.append(f".meas tran q_to_rdy_ps param='1e12 * {nested('min', [f'(trdy{index} - tq{index})' for index in timed])}'")
-    lines += ["", "* no wordline or write strobe in a test access, no test gate or sense enable in a write"]
-    lines += mode_checks(cycles)
+    lines += ["", "* RDY low after every clock edge and high again before the next"]
+    lines += ready_checks(cycles)
+    lines += ["", "* bitlines at the end of every reset"]
+    lines += reset_checks(cycles)
     lines += ["", "* the read cell keeps its value, and the bitlines stay up after the latch fires",
               "* (bitlines seen only while SAE is high, VDD otherwise, through a smooth gate",
               "* so that the measure adds no step to the simulation)",
@@ -379,32 +415,40 @@ CONDITION = 0.04
 
 
 def testmode():
-    """Test-mode firings on a forced pad differential, each staircase step after a firing of known decision.
+    """Test-mode firings on forced pad differentials, as a tester ramps them, and the changes of mode.
 
-    One staircase climbs with every step after a decision of 0 (CONDITION below zero), the
-    other descends with every step after a decision of 1, so their trips differ by the
-    amplifier's memory of its last decision.
+    One staircase climbs from a decision of 0 (CONDITION below zero) and the other descends
+    from a decision of 1, so every step before the trip follows a decision of the ramp's
+    start, and the two trips differ by the amplifier's memory of its last decision.
     """
     def firing(diff, tags=()):
         expect = None if abs(diff) < 0.030 else int(diff > 0)
         return Cycle("test", pads=(diff / 2, -diff / 2), expect=expect, tags=list(tags))
 
     up = [step * TRIP_STEP for step in range(-TRIP_SPAN, TRIP_SPAN + 1)]
-    staircases = (("after0", up, -CONDITION, 1), ("after1", list(reversed(up)), CONDITION, -1))
-    cycles, steps = [Cycle("read", 0, expect=0)], {}
-    for tag, levels, condition, _ in staircases:
+    staircases = (("after0", up, 1), ("after1", list(reversed(up)), -1))
+    cycles = [
+        Cycle("read", 0, expect=0),
+        Cycle("write", 0, 0),
+        firing(-CONDITION, ["condition"]),
+        Cycle("write", 0, 0),
+        firing(-CONDITION, ["condition"]),
+    ]
+    steps = {}
+    for (tag, levels, sign), end in zip(staircases, (CONDITION, -CONDITION)):
         steps[tag] = []
         for diff in levels:
-            cycles.append(firing(condition, ["condition"]))
             steps[tag].append(len(cycles))
             cycles.append(firing(diff, [tag]))
+        cycles.append(firing(end, ["condition"]))
     cells = [0] * ROWS
     lines = header("testmode: amplifier firings on forced pad differentials, no wordline", cycles, cells)
     lines += sim_lines(cycles, reltol="1e-3")
     tests = [index for index, cycle in enumerate(cycles) if cycle.kind == "test"]
-    begin, end = edge(tests[0]), edge(tests[-1] + 1)
+    last_write = max(index for index, cycle in enumerate(cycles) if cycle.kind != "test")
+    begin, end = edge(last_write + 1), edge(tests[-1] + 1)
     terms = []
-    lines.append("* no wordline rises")
+    lines.append("* no wordline rises through the ramps (mode_errors covers the test access between the writes)")
     for row in range(ROWS):
         lines.append(f".meas tran wlmax{row} max v(wl{row}) from={begin:.1f}n to={end:.1f}n")
         terms.append(f"(wlmax{row} > 0.1*vdd)")
@@ -422,7 +466,7 @@ def testmode():
               "* A staircase that starts past the trip or never reaches it divides by zero, so its",
               "* figure fails instead of reading a value at the edge. Where Q turns more than once,",
               "* the count of steps before the trip puts the figure at the centre of the turns."]
-    for tag, _, _, sign in staircases:
+    for tag, _, sign in staircases:
         compare = "<" if sign > 0 else ">"
         before = [f"(qt{index} {compare} 0.5*vdd)" for index in steps[tag]]
         turns = " + ".join(f"abs({later} - {earlier})" for earlier, later in zip(before, before[1:]))
@@ -432,7 +476,31 @@ def testmode():
         lines.append(f".meas tran trip_{tag}_mv param='{sign} * 1000 * ({up[0]:.4f} + {TRIP_STEP:.4f} * (({count}) - 0.5)) / ({inside})'")
     lines.append(".meas tran trip_mv param='0.5 * (trip_after0_mv + trip_after1_mv)'")
     lines.append(".meas tran trip_history_mv param='trip_after0_mv - trip_after1_mv'")
+    lines += ["", "* the pads as the latch fires: how far one forced level lands apart on the two staircases,",
+              "* which have come to it from opposite sides, the pads' share of the forced differential and the",
+              "* rise of their common level, and the gain from the pads to the latch nodes, the last three",
+              "* between the climbing staircase's first and last steps"]
+    ramp = steps["after0"] + steps["after1"]
+    for index in ramp:
+        for name, node in ((f"pad{index}", "v(tpa) - v(tpb)"), (f"pcm{index}", "0.5 * (v(tpa) + v(tpb))"),
+                           (f"lat{index}", "v(xdut.xcore.sl) - v(xdut.xcore.slb)")):
+            if name.startswith("pad") or index in (steps["after0"][0], steps["after0"][-1]):
+                lines.append(f".meas tran {name} find par('{node}') when v(sae)=v(vhalf) rise=1 {within(index)}")
+    pairs = [f"abs(pad{rising} - pad{falling})" for rising, falling in zip(steps["after0"], reversed(steps["after1"]))]
+    low, high = steps["after0"][0], steps["after0"][-1]
+    span = pad_difference(cycles[high]) - pad_difference(cycles[low])
+    lines.append(f".meas tran pad_settle_mv param='1000 * {nested('max', pairs)}'")
+    lines.append(f".meas tran pad_share param='(pad{high} - pad{low}) / {span:.4f}'")
+    lines.append(f".meas tran pad_shift_mv param='1000 * max(pcm{low}, pcm{high}) - 400 * vdd'")
+    lines.append(f".meas tran latch_gain param='(lat{high} - lat{low}) / (pad{high} - pad{low})'")
+    lines += ["", "* no wordline or write strobe in a test access, no test gate or sense enable in a write"]
+    lines += mode_checks(cycles)
     return finish(lines)
+
+
+def pad_difference(cycle):
+    """The tester's differential TPA less TPB in volts."""
+    return cycle.pads[0] - cycle.pads[1]
 
 
 def main(argv):

@@ -36,6 +36,10 @@ SIZES = {
     "XMBP": ("pmos", 1.5, 0.13, 1),
     "XMSN": ("nmos", 1.0, 0.13, 1),
     "XMSP": ("pmos", 2.0, 0.13, 1),
+    "XMKSN": ("nmos", 1.5, 0.13, 1),
+    "XMKRN": ("nmos", 1.5, 0.13, 1),
+    "XMKSP": ("pmos", 1.5, 0.13, 1),
+    "XMKRP": ("pmos", 1.5, 0.13, 1),
     "XMT": ("nmos", 4.0, 0.13, 2),
     "XMH": ("pmos", 4.0, 0.13, 2),
     "XMOPLE": ("pmos", 2.0, 0.13, 1),
@@ -49,8 +53,8 @@ SIZES = {
     "XMOXL": ("nmos", 0.3, 0.13, 1),
     "XMOXR": ("nmos", 0.3, 0.13, 1),
     # write_driver
-    "XMRN": ("nmos", 0.5, 0.13, 1),
-    "XMRP": ("pmos", 1.0, 0.13, 1),
+    "XMRN": ("nmos", 0.7, 0.13, 1),
+    "XMRP": ("pmos", 1.4, 0.13, 1),
     "XMDN": ("nmos", 0.3, 0.13, 1),
     "XMDP": ("pmos", 0.6, 0.13, 1),
     "XMNLA": ("nmos", 0.6, 0.13, 1),
@@ -641,21 +645,24 @@ def draw_write_driver():
     row.tap("ntap1", CENTER - 0.5, h - 0.6, 1.0, 0.6)
 
     # inverters for TME, D and RST, and the local TME buffer
-    # The well starts lower than in the other rows, because XMIP and XMLP are taller.
+    # The well starts lower than in the other rows, because XMIP, XMRP and XMLP are taller.
+    # The TME and RST pads both sit between a 0.7 um NMOS and a 1.4 um PMOS, which leaves
+    # room for two tracks only 0.45 um apart, so D goes above them.
     y0, h, flip = rows["logic2"]
     row = Row(block, y0, h, flip, nwell=2.3)
-    tme = inverter(row, row, ("XMIN", "XMIP"), 0.6, 2.3)
-    data = inverter(row, row, ("XMDN", "XMDP"), 1.65, 2.8)
-    reset = inverter(row, row, ("XMRN", "XMRP"), 2.7, 1.8)
-    row.hwire("Metal3", 0, PITCH, 1.8)
-    row.hwire("Metal3", 0, PITCH, 2.3)
-    row.label("Metal3", "RST", CENTER, 1.8)
-    row.label("Metal3", "TME", CENTER, 2.3)
-    row.hwire("Metal3", data["pad"] - 0.36, d_lane + 0.145, 2.8)
-    row.stack("Metal3", "Metal4", d_lane, 2.8, pad=ON_TRACK)
-    row.label("Metal3", "D", d_lane, 2.8)
-    lane(block, d_lane, d_top, row.y(2.8))
-    tmel_lane, rstb_lane = PITCH - 1.28, CENTER
+    rst_d, tme_d, data_d = 1.95, 2.4, 2.9
+    tme = inverter(row, row, ("XMIN", "XMIP"), 0.6, tme_d)
+    data = inverter(row, row, ("XMDN", "XMDP"), 1.65, data_d)
+    reset = inverter(row, row, ("XMRN", "XMRP"), 2.7, rst_d)
+    row.hwire("Metal3", 0, PITCH, rst_d)
+    row.hwire("Metal3", 0, PITCH, tme_d)
+    row.label("Metal3", "RST", CENTER, rst_d)
+    row.label("Metal3", "TME", CENTER, tme_d)
+    row.hwire("Metal3", data["pad"] - 0.36, d_lane + 0.145, data_d)
+    row.stack("Metal3", "Metal4", d_lane, data_d, pad=ON_TRACK)
+    row.label("Metal3", "D", d_lane, data_d)
+    lane(block, d_lane, d_top, row.y(data_d))
+    tmel_lane = PITCH - 1.28
 
     # DB goes up in its own lane from the PMOS drain
     up = data["p"].mid()
@@ -670,8 +677,9 @@ def draw_write_driver():
     row.stack("Metal1", "Metal4", tmeb_lane, down, pad={"Metal2": (0.3, 0.5), "Metal3": (0.3, 0.5), "Metal4": (0.2, 0.29)})
     tmeb_top = row.y(down)
     row.stack("Metal1", "Metal3", reset["out"], down, pad={"Metal2": (0.3, 0.5), "Metal3": (0.29, 0.2)})
-    row.hwire("Metal3", rstb_lane - 0.36, reset["out"] + 0.145, down)
-    row.stack("Metal3", "Metal4", rstb_lane, down, pad=ON_TRACK)
+    row.hwire("Metal3", RSTB_LANE - 0.36, reset["out"] + 0.145, down)
+    row.stack("Metal3", "Metal4", RSTB_LANE, down, pad=ON_TRACK)
+    row.label("Metal3", "RSTB", RSTB_LANE, down)
     rstb_top = row.y(down)
 
     # TMEL from the middle strip down to the test NMOS, TMEB in Metal2 under the inverters
@@ -696,8 +704,9 @@ def draw_write_driver():
         lane(block, frame.x(source["column"]), top_y, row.y(2.25))
         frame.stack("Metal2", "Metal4", gate["column"], gate["p_mid"])
     row.hwire("Metal3", pdl["pads"][1] - 0.36, PITCH - pdl["pads"][1] + 0.36, 2.75)
-    row.stack("Metal3", "Metal4", rstb_lane, 2.75, pad=ON_TRACK)
-    lane(block, rstb_lane, rstb_top, row.y(2.75))
+    row.stack("Metal3", "Metal5", RSTB_LANE, 2.75, pad={"Metal3": False, "Metal4": False, "Metal5": (0.2, 0.29)})
+    lane(block, RSTB_LANE, rstb_top, row.y(2.75))
+    rstb_turn = row.y(2.75)
     pd_top = {"L": row.y(pdl["p_mid"]), "R": row.y(pdr["p_mid"])}
     pd_column = pdl["column"]
     row.tap("ptap1", CENTER - 0.3, 0, 0.6, 0.36)
@@ -776,6 +785,11 @@ def draw_write_driver():
     row.tap("ptap1", CENTER - 0.3, 0, 0.6, 0.36)
     row.tap("ptap1", CENTER - 0.3, h - 0.36, 0.6, 0.36)
 
+    # RSTB on down to the sense amplifier's isolation gate NAND
+    # It runs in Metal5 over the straps. In Metal4 between them it put about 7 fF on RSTB instead
+    # of about 3 fF, and at ss the reset pulse only just reaches the pull-downs.
+    block.vwire("Metal5", RSTB_LANE, 0, rstb_turn + 0.145, 0.2)
+
     # bitlines, straps, supply labels
     block.vwire("Metal2", BL_X, 0, height, 0.2)
     block.vwire("Metal2", BLB_X, 0, height, 0.2)
@@ -791,12 +805,16 @@ def draw_write_driver():
 # sense amplifier, drawn top down from the write driver's VSS edge (y = 0) and moved up at the end
 SL_X = PITCH - 1.05
 SLB_X = 1.05
-# The two internal enables run the block's height on the centre line, where the supply straps
-# shield them from SL and SLB alike: SAEI in Metal4 between the straps, SAEB above it in Metal5.
-# A lane beside one latch node kicks that node alone at firing (the first drawing had SAEB by SLB
-# and SAEI by SL, about 2 fF each, which the extraction showed as a latch offset of about -145 mV).
+# The internal enables run the block's height on the centre line, where the supply straps
+# shield them from SL and SLB alike: SAEI in Metal4 between the straps from its driver up to the
+# tail, ISO in Metal4 from its NAND at the block's top down to the isolation gates, and SAEB
+# above them in Metal5. A lane beside one latch node kicks that node alone at firing (the first
+# drawing had SAEB by SLB and SAEI by SL, about 2 fF each, which the extraction showed as a latch
+# offset of about -145 mV).
 SAEI_LANE = CENTER
 SAEB_LANE = CENTER
+ISO_LANE = CENTER
+RSTB_LANE = CENTER  # the write driver's RSTB, down into the isolation gate NAND
 SAEB_TAP = 1.6    # where SAEB drops from Metal5 to its gates, in a Metal4 column left free
 TAP_M4 = (0.3, 0.5)  # Metal4 pad of a drop, large enough for the area rule
 STACK_GAP = 0.21  # diffusion space between an output NMOS and the reset NMOS stacked on it
@@ -910,28 +928,47 @@ def latch_quad(block, names, top, supply_y):
 def draw_sense_amp():
     block = Block("sense_amp")
 
+    # isolation gate NAND under the write driver's VSS rail, its output column on the ISO lane
+    tracks, p_bottom, height_k = row_plan(("XMKRN", "XMKSN"), ("XMKRP", "XMKSP"), 0.5)
+    nand_row = Row(block, -height_k, height_k, flip=True, nwell=p_bottom - 0.31)
+    iso = nand2(nand_row, nand_row, ("XMKRN", "XMKSN", "XMKRP", "XMKSP"), ISO_LANE - 1.33, tracks)
+    nand_row.hwire("Metal3", iso["pads"][0], RSTB_LANE + 0.145, tracks[0])
+    nand_row.stack("Metal3", "Metal5", RSTB_LANE, tracks[0], pad={"Metal3": False, "Metal4": (0.2, 0.72), "Metal5": False})
+    block.vwire("Metal5", RSTB_LANE, nand_row.y(tracks[0]) - 0.145, 0, 0.2)
+    nand_row.label("Metal3", "RSTB", RSTB_LANE, tracks[0])
+    nand_row.hwire("Metal3", SAEB_TAP - 0.145, iso["pads"][1], tracks[1])
+    saeb_drop(block, nand_row.y(tracks[1]), {"Metal3": False})
+    saeb_end = nand_row.y(tracks[1])
+    nand_row.stack("Metal2", "Metal4", ISO_LANE, iso["p_mid"], pad={"Metal4": False})
+    iso_end = nand_row.y(iso["p_mid"])
+    nand_row.tap("ptap1", CENTER - 0.3, 0, 0.6, 0.36)
+    nand_row.tap("ntap1", CENTER - 0.5, height_k - 0.6, 1.0, 0.6)
+
     # clamp pair: two columns of parts, A over B and B over A, dummies at both column ends
-    block.rect("Metal1", 0, -RAIL, PITCH, 0)
-    block.stack("Metal1", "Metal4", VSS_X, 0)
-    block.tap("ptap1", CENTER - 0.3, -0.36, 0.6, 0.36)
-    block.rect("Metal1", 1.0, -0.5, PITCH - 1.0, 0)
+    # Its VSS rail keeps 0.75 um below the NAND's VDD rail, where the ntap's buried layer is far
+    # enough from the clamp's tap and dummies.
+    top = -height_k - 0.75
+    block.rect("Metal1", 0, top - RAIL, PITCH, top)
+    block.stack("Metal1", "Metal4", VSS_X, top)
+    block.tap("ptap1", CENTER - 0.3, top - 0.36, 0.6, 0.36)
+    block.rect("Metal1", 1.0, top - 0.5, PITCH - 1.0, top)
     l = SIZES["XMCL"][2]
     width, height = activ_size(*part_size("XMCL"))
     columns = (CENTER - 0.15 - width, CENTER + 0.15)
     if columns[0] + 0.15 < BL_X + 0.41:
         sys.exit("error: the clamp parts (L = %g um) are too long for the column pitch" % l)
     gap = 0.6
-    dummy_rows = (-0.9 - height, -0.9 - 4 * height - 3 * gap)
+    dummy_rows = (top - 0.9 - height, top - 0.9 - 4 * height - 3 * gap)
     active_rows = (dummy_rows[0] - gap - height, dummy_rows[0] - 2 * gap - 2 * height)
     middle = active_rows[0] - gap / 2
     clamp_end = dummy_rows[1] - 0.4
     for x in columns:
-        dummy(block, "XMCL", x, dummy_rows[0], dummy_rows[0] + height + 0.22, (dummy_rows[0], 0))
+        dummy(block, "XMCL", x, dummy_rows[0], dummy_rows[0] + height + 0.22, (dummy_rows[0], top))
         dummy(block, "XMCL", x, dummy_rows[1], dummy_rows[1] - 0.22, (clamp_end, dummy_rows[1] + height))
     block.rect("Metal1", 0, clamp_end, columns[0], clamp_end + 0.3)
     block.rect("Metal1", columns[1] + width, clamp_end, PITCH, clamp_end + 0.3)
-    block.rect("Metal1", 0, clamp_end, 0.16, 0)
-    block.rect("Metal1", PITCH - 0.16, clamp_end, PITCH, 0)
+    block.rect("Metal1", 0, clamp_end, 0.16, top)
+    block.rect("Metal1", PITCH - 0.16, clamp_end, PITCH, top)
     parts = {}
     for row_index, (row_y, pair) in enumerate(zip(active_rows, (("XMCL", "XMCR"), ("XMCR", "XMCL")))):
         for column, (x, name) in enumerate(zip(columns, pair)):
@@ -982,11 +1019,11 @@ def draw_sense_amp():
     block.vwire("Metal2", inner[1], bottom_y, middle - 0.31, 0.2)
 
     # isolation pair: two rows of parts, XMIR XMIL above XMIL XMIR, a dummy at each row end
-    nwell_top, saei_top = clamp_end - 0.3, clamp_end - 0.45
+    nwell_top, iso_y = clamp_end - 0.3, clamp_end - 0.45
     width, height = activ_size(*part_size("XMIL"))
     left = 1.4
     right = PITCH - left - width
-    top_row = saei_top - 0.6 - height
+    top_row = iso_y - 0.6 - height
     gaps = (top_row - 0.335, top_row - 0.825)
     rows = (top_row, gaps[1] - 0.55 - height)
     order = (("XMIR", "XMIL"), ("XMIL", "XMIR"))
@@ -998,19 +1035,20 @@ def draw_sense_amp():
     outer = (strip(parts[(0, 0)], 0), strip(parts[(0, 1)], 1))
     inner = (strip(parts[(0, 0)], 1), strip(parts[(0, 1)], 0))
 
-    # gates run through both rows to one contact each above the top row, then SAEI in Metal3
+    # gates run through both rows to one contact each above the top row, then ISO in Metal3
     for column in range(2):
         gate = um_box(parts[(1, column)].gates[0])
         gx = (gate[0] + gate[2]) / 2
-        block.rect("GatPoly", gate[0], gate[1], gate[2], saei_top + 0.15)
-        block.rect("GatPoly", gx - 0.15, saei_top - 0.15, gx + 0.15, saei_top + 0.15)
-        block.rect("Cont", gx - 0.08, saei_top - 0.08, gx + 0.08, saei_top + 0.08)
-        block.rect("Metal1", gx - 0.15, saei_top - 0.15, gx + 0.15, saei_top + 0.15)
-        block.stack("Metal1", "Metal3", gx, saei_top, pad={"Metal2": (0.3, 0.5), "Metal3": (0.72, 0.2)})
+        block.rect("GatPoly", gate[0], gate[1], gate[2], iso_y + 0.15)
+        block.rect("GatPoly", gx - 0.15, iso_y - 0.15, gx + 0.15, iso_y + 0.15)
+        block.rect("Cont", gx - 0.08, iso_y - 0.08, gx + 0.08, iso_y + 0.08)
+        block.rect("Metal1", gx - 0.15, iso_y - 0.15, gx + 0.15, iso_y + 0.15)
+        block.stack("Metal1", "Metal3", gx, iso_y, pad={"Metal2": (0.3, 0.5), "Metal3": (0.72, 0.2)})
         if column == 0:
-            saei_left = gx
-    block.hwire("Metal3", saei_left - 0.36, PITCH - saei_left + 0.36, saei_top, 0.2)
-    block.stack("Metal3", "Metal4", SAEI_LANE, saei_top, pad=ON_TRACK)
+            iso_left = gx
+    block.hwire("Metal3", iso_left - 0.36, PITCH - iso_left + 0.36, iso_y, 0.2)
+    block.stack("Metal3", "Metal4", ISO_LANE, iso_y, pad=ON_TRACK)
+    lane(block, ISO_LANE, iso_y, iso_end)
 
     # top row: short Metal2 stubs out to SLB and XR on the left, SL and XL on the right
     node_top = rows[0] + height / 2
@@ -1042,10 +1080,10 @@ def draw_sense_amp():
     y_b = rows[1] - 0.9
     head = block.device("XMH", CENTER - head_width / 2, y_b - head_height)
     y_q = y_b - head_height - 1.0
-    plate = (y_q + 0.5, saei_top + 0.15)
+    plate = (y_q + 0.5, iso_y + 0.15)
     for row_y in rows:
-        dummy(block, "XMIL", left - 0.21 - width, row_y, saei_top, plate)
-        dummy(block, "XMIL", right + width + 0.21, row_y, saei_top, plate)
+        dummy(block, "XMIL", left - 0.21 - width, row_y, iso_y, plate)
+        dummy(block, "XMIL", right + width + 0.21, row_y, iso_y, plate)
     # one p+ implant over the isolation parts and the header, whose own implants sit too close
     block.rect("pSD", 0.2, y_b - head_height - 0.18, PITCH - 0.2, rows[0] + height + 0.18)
 
@@ -1058,7 +1096,6 @@ def draw_sense_amp():
     saeb_drop(block, y_b + 0.3, {"Metal1": (0.39, 0.21), "Metal2": (0.3, 0.5), "Metal3": (0.3, 0.5)})
     block.stack("Metal1", "Metal3", PITCH - SAEB_TAP, y_b + 0.3, pad={"Metal1": (0.39, 0.21), "Metal2": (0.3, 0.5), "Metal3": (0.3, 0.5)})
     block.via("Metal3", PITCH - SAEB_TAP, y_b + 0.3, bottom_pad=False, top_pad=False)
-    saeb_top = y_b + 0.3
     supply_y = y_b - 0.75 * head_height
     for strip_box in (head_strips[0], head_strips[2]):
         block.via("Metal1", center(strip_box)[0], supply_y, bottom_pad=(0.29, 0.31), top_pad=False)
@@ -1102,7 +1139,6 @@ def draw_sense_amp():
     block.rect("Metal1", CENTER - 0.25, saei_y - 0.16, CENTER + 0.25, saei_y + 0.1)
     saei_y -= 0.05
     block.stack("Metal1", "Metal4", SAEI_LANE, saei_y, pad={"Metal1": False, "Metal2": (0.3, 0.5), "Metal3": (0.3, 0.5), "Metal4": (0.2, 0.29)})
-    lane(block, SAEI_LANE, saei_y, saei_top)
 
     # latch nodes continue down in Metal4 to the output gates and the precharge
     switch = quad_n["bottom"] + 0.15
@@ -1136,7 +1172,7 @@ def draw_sense_amp():
     saeb_drop(block, row2.y(up), {"Metal2": (0.29, 0.5), "Metal3": (0.29, 0.2)})
     row2.hwire("Metal3", SAEB_TAP - 0.145, driver["pad"] + 0.1, up)
     row2.vwire("Metal3", driver["pad"], tracks[1], up + 0.1)
-    block.vwire("Metal5", SAEB_LANE, row2.y(up) - 0.1, saeb_top + 0.1, 0.2)
+    block.vwire("Metal5", SAEB_LANE, row2.y(up) - 0.1, saeb_end + 0.1, 0.2)
     up2 = driver["p"].mid()
     row2.stack("Metal1", "Metal4", SAEI_LANE, up2, pad={"Metal2": (0.29, 0.5), "Metal3": (0.2, 0.72), "Metal4": (0.2, 0.29)})
     lane(block, SAEI_LANE, row2.y(up2), saei_y)

@@ -9,7 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from spice_log import SimulationError, read_measures  # noqa: E402
 
-READ = ("dv_latch_mv", "dv_balance_mv", "iso_drop_mv")
+READ = ("dv_latch_mv", "dv_balance_mv", "iso_drop_mv", "bl_reset_mv")
 TESTMODE = ("trip_after0_mv", "trip_after1_mv", "trip_mv")
 
 
@@ -36,11 +36,11 @@ def table(folder):
         raise SimulationError(f"no read samples under {folder / 'spec' / 'read'}")
     if sorted(reads) != sorted(firings):
         raise SimulationError(f"the read and test-mode samples differ: {sorted(reads)} against {sorted(firings)}")
-    lines = ["| Sample | dv_latch_mv | dv_balance_mv | iso_drop_mv | trip_after0_mv | trip_after1_mv | trip_mv |",
-             "|---|---|---|---|---|---|---|"]
+    names = READ + TESTMODE
+    lines = ["| Sample | " + " | ".join(names) + " |", "|---" * (len(names) + 1) + "|"]
     for number in sorted(reads):
         values = figures(reads[number], READ) | figures(firings[number], TESTMODE)
-        lines.append(f"| {number} | " + " | ".join(f"{values[name]:.2f}" for name in READ + TESTMODE) + " |")
+        lines.append(f"| {number} | " + " | ".join(f"{values[name]:.2f}" for name in names) + " |")
     return "\n".join(lines)
 
 

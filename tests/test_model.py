@@ -247,7 +247,7 @@ CORE = """* a core cut down to its read path
 .subckt column_core WL0 VCLAMP VDD VSS
 X1 bl VCLAMP xsa_xl VSS sg13_lv_nmos w=1u l=1u
 X2 xsa_xl VCLAMP bl VSS sg13_lv_nmos w=1u l=1u
-X3 sl xsa_saei xsa_xl VDD sg13_lv_pmos w=1u l=0.13u
+X3 sl xsa_iso xsa_xl VDD sg13_lv_pmos w=1u l=0.13u
 X4 xcell0_q WL0 bl VSS sg13_lv_nmos w=0.15u l=0.7u
 Cw1 bl VSS 1f
 .ends column_core
