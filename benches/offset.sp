@@ -14,9 +14,8 @@ CIBIAS vdd ibias 1p
 XBIAS ibias vclamp vdd 0 clamp_bias
 
 * test pads at 0.4 VDD, VDIFP and VDIFN carry the conditioning and then the search differential
-* The tester forces the pads through 50 Ohm here, so the pads settle within 1 ns of the step.
-* Through the 1 kOhm of the other testbenches the 2 pF alone would hold half of the conditioning
-* level until the second firing's latch nodes are released.
+* The tester forces each pad through 50 Ohm with 2 pF of pad and probe, as in every testbench
+* that drives the pads, so the pads settle within 1 ns of the step.
 VCM cm 0 {0.4*vdd}
 VDIFP cmp cm pwl(0 0)
 VDIFN cmn cm pwl(0 0)

@@ -92,7 +92,7 @@ them by about 1.5.
 .. code-block:: text
 
    CLK     __/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________
-   RST     __/‾‾‾‾‾\_____________________________________________   clock to tap_b
+   RST     __/‾‾‾‾‾\_____________________________________________   CLK pin to tap_b
    PRE_N   ‾‾\___________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾   clock to tap_c
    WLn     ______________/‾‾‾‾‾‾‾‾‾‾‾\___________________________   tap_c to tap_d (read)
    WLn     ______________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________   tap_c to tap_f (write)
@@ -103,7 +103,8 @@ them by about 1.5.
 
 A read raises the addressed wordline from tap_c to tap_d and fires SAE from tap_d to tap_f. Q
 changes once, one gate after the sense latch decides on a 0 and two gates after it on a 1, and
-holds until the next read. RDY rises once the Q port holds the new bit, so Q is valid whenever
+holds until the next read. While RST is high the sense amplifier's isolation devices are off, so
+the clamps draw nothing from the precharged latch nodes and the bitlines reach VSS. RDY rises once the Q port holds the new bit, so Q is valid whenever
 RDY is high. The least time from Q to RDY over the read testbench's reads is given under
 Performance (row q_to_ready, at least 100 ps at every corner and both ends of temperature). A write raises the wordline from tap_c to
 tap_f, twice the read's window, with WRS high, and each column pulls down the bitline that its own

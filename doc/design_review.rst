@@ -10,6 +10,9 @@ E1 to E7 came from a review of the whole column at transistor level, read togeth
 waveforms of one read at ss, 1.08 V, 125 C, before the corners were closed and the core was drawn.
 G1 to G5 came from a review of the drawn column (commit f55b3b0), whose findings were checked in
 simulation on the extracted core before any change was made.
+H1 to H5 came from a review of the read-path repairs (commit 187fa25), checked in simulation on
+the extracted core with the project's own read-mismatch samples, and from a clean-clone run of its
+CI, which took 7035 s.
 
 "Covered now" means the named bench exists and ran in the sign-off run that the README's results
 table comes from. "Later" names the part that will cover the case and stands on the open-items list
@@ -307,3 +310,85 @@ Smaller findings of the same review, with what answers each:
   (doc/crossings.md).
 * The model's sigma_off takes the four latch devices only, and its bit-error curves inherit G1 and
   G2. This belongs to the model's work, and model_agreement stays open in signoff/pending.
+
+Findings of the review of the read-path repairs (commit 187fa25):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 25 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - H1
+     - The bitline reset was a runt at ss, 1.08 V, -40 C. In read-mismatch sample 8, RST peaked at
+       1.00 V for about 260 ps, the pull-down gates reached 0.66 to 0.75 V and the bitlines stayed
+       at 0.37 to 0.72 V, so every read inherited the access before it (51.8 mV at SAE). The
+       isolation devices were on during the reset, so each clamp also conducted into its grounded
+       bitline and held it about 70 mV above VSS even at full gate drive.
+     - degrades margin
+     - The isolation devices are off for the reset (ISO, a NAND of SAEB and the write driver's
+       RSTB, in each sense amplifier and in other_columns). RST has a sg13g2_buf_4 and its window
+       opens on the CLK pin, so the pull-downs get full gate drive for about 0.3 ns at ss, -40 C
+       (doc/design_notes.md, bitline reset held up by the clamps).
+     - Covered now: row reset_level (read.bl_reset_mv at most 20 mV at every corner and both ends
+       of temperature); `make read-mismatch` with its row read_reset_samples and every sample's
+       differential (doc/read_mismatch.md).
+   * - H2
+     - The tester's source set the trip point it read: through the testbench's 1 kOhm the pads
+       carried 0.58 of the forced differential, sat 55 mV above the forced common level and did
+       not settle within the window, while the offset testbench forced through 50 Ohm.
+     - makes a figure untrue
+     - The tester's forcing is defined once in the datasheet (50 Ohm and 2 pF at each pad, the
+       level set half a clock before the edge), and the test-mode, offset and latch testbenches use
+       it. The test-mode testbench prints the pads' share of the forced differential, the rise of
+       their common level, the gain from the pads to the latch nodes and how far one forced level
+       lands apart when the ramp climbs and when it descends to it.
+     - Covered now: row pad_settling (testmode.pad_settle_mv at most 1 mV at every corner);
+       pad_share, pad_shift_mv and latch_gain printed at every corner and quoted in the
+       datasheet's test-mode section.
+   * - H3
+     - CI took 7035 s on a clean clone against the 7200 s after which nothing lands. The read deck
+       ran at fifteen points where its rows read eleven and carried the mode-window cycles at all
+       of them, the test-mode staircase was 45 firings, each offset sample ran twenty
+       bisection steps, and the narrow latch pair fault reran 30 offset samples.
+     - breaks the CI aim
+     - Every read row takes both ends of temperature, so the read deck runs at the eleven points
+       that its rows read. The mode-window cycles moved to the test-mode testbench, which ramps as a
+       tester does (26 firings). The offset searches take sixteen steps at reltol 1e-3. The
+       narrow latch pair fault now aims at row latch_resolve, a figure of the latch itself, five
+       short runs. scripts/bench_times.py counts fault runs and prints each phase's wall time.
+     - The clean-clone run in the README, and doc/ci_cost.md with the old and the new run side by
+       side on one machine.
+   * - H4
+     - RDY was timed only on the seven reads that move Q, so a write, a test firing or a read of the
+       held value that left RDY low or raised it early would pass.
+     - makes a figure untrue
+     - The read testbench counts the accesses in which RDY does not fall after the clock edge or is
+       not high 50 ps before the next one, over every read, write and test cycle.
+     - Covered now: row ready_cycles (read.rdy_errors, 0 at every corner and both ends of
+       temperature).
+   * - H5
+     - The isolation-drop row stands in for the clamp's saturation. Checked at ss, -40 C: the clamps
+       had 0.41 to 0.43 V across them at SAE.
+     - none
+     - No change.
+     - Row isolation_drop as it stands (see the open items for its figure with the gated reset).
+
+Smaller findings of the same review, with what answers each:
+
+* Every whole-column deck reaches its operating point only by gmin stepping. A nodeset of VCLAMP
+  and the generator's inner nodes was tried in the offset deck: with the nodes given as
+  expressions of vdd ngspice stopped with "out of memory", and with VCLAMP alone it still went
+  through gmin stepping, so the decks keep the plain operating point, which converges in every run
+  so far.
+* A read of 0 reaches Q one gate after OUTB and the output latch needs two, so a very short OUTB
+  pulse could leave a runt on Q. The latch testbench shows the losing output gate lifting to 12 to
+  94% of VDD for a moment when the latch starts from 20 mV (loser_peak_pct), because both latch
+  nodes first dip together. No runt on Q has been seen in a read; the figure is printed at every
+  corner.
+* Clock to RDY falling (0.6 ns at ss, -40 C in the review's waveforms) is not measured by the read
+  testbench yet. It stands on the open-items list.
+

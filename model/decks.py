@@ -107,9 +107,9 @@ def column(setting, core):
 
     wordlines = " ".join(f"wl{row}" for row in range(ROWS))
     lines += [
-        "* test pads at VDD behind 1 kOhm and 2 pF",
-        "VTPA tpa_src 0 dc {vdd}", "RTPA tpa_src tpa 1k", "CTPA tpa 0 2p",
-        "VTPB tpb_src 0 dc {vdd}", "RTPB tpb_src tpb 1k", "CTPB tpb 0 2p",
+        "* test pads at VDD behind the tester's 50 Ohm and 2 pF",
+        "VTPA tpa_src 0 dc {vdd}", "RTPA tpa_src tpa 50", "CTPA tpa 0 2p",
+        "VTPB tpb_src 0 dc {vdd}", "RTPB tpb_src tpb 50", "CTPB tpb 0 2p",
         "",
         f"XDUT clk a0 a1 a2 a3 we d tm tpa tpb ibias q rdy vdd 0 {wordlines} vclamp pre_n sae rst wrs d_r tme datasensecolumn",
         f"XREST {wordlines} vclamp rst wrs d_other pre_n sae tme tpa tpb vdd 0 other_columns",
@@ -230,8 +230,8 @@ def static(setting, core):
         pwl("VWLN", "wln_src", [(0.0, "0"), (near_on, "{vdd}"), (near_on + STATIC_HOLD, "0"),
                                 (release_on[1], "{vdd}"), (release[1] + RELEASE_HOLD, "0")]),
         f"XBWLN wl{NEAR} wln_src vdd 0 sg13g2_buf_4",
-        "VTPA tpa_src 0 dc {vdd}", "RTPA tpa_src tpa 1k",
-        "VTPB tpb_src 0 dc {vdd}", "RTPB tpb_src tpb 1k",
+        "VTPA tpa_src 0 dc {vdd}", "RTPA tpa_src tpa 50",
+        "VTPB tpb_src 0 dc {vdd}", "RTPB tpb_src tpb 50",
         "",
     ]
     wordlines = ["0"] * ROWS
@@ -323,10 +323,10 @@ def latch(setting, netlist, core, shifts):
     lines += supplies() + [
         "XBIAS ibias vclamp vdd 0 clamp_bias",
         "",
-        "* test pads at 0.4 VDD through 1 kOhm and 2 pF, VDIFP and VDIFN carry the differential",
+        "* test pads at 0.4 VDD through the tester's 50 Ohm and 2 pF, VDIFP and VDIFN carry the differential",
         "VCM cm 0 {0.4*vdd}",
         "VDIFP cmp cm dc 0", "VDIFN cmn cm dc 0",
-        "RTPA cmp tpa 1k", "RTPB cmn tpb 1k", "CTPA tpa 0 2p", "CTPB tpb 0 2p",
+        "RTPA cmp tpa 50", "RTPB cmn tpb 50", "CTPA tpa 0 2p", "CTPB tpb 0 2p",
         "",
         "* strobes of one test-mode access through kit buffers, as in the offset testbench",
         "VRST rst_src 0 pwl(0 0 0.05n 0 0.15n {vdd} 0.45n {vdd} 0.55n 0)",
@@ -417,8 +417,8 @@ def noise(setting, core):
         "VPRE pre_src 0 dc 0", "XBPRE pre_n pre_src vdd 0 sg13g2_buf_4",
         "VRST rst_src 0 dc 0", "XBRST rst rst_src vdd 0 sg13g2_buf_4",
         "VSAE sae_src 0 dc 0", "XBSAE sae sae_src vdd 0 sg13g2_buf_4",
-        "VTPA tpa_src 0 dc {vdd}", "RTPA tpa_src tpa 1k",
-        "VTPB tpb_src 0 dc {vdd}", "RTPB tpb_src tpb 1k",
+        "VTPA tpa_src 0 dc {vdd}", "RTPA tpa_src tpa 50",
+        "VTPB tpb_src 0 dc {vdd}", "RTPB tpb_src tpb 50",
         "XCORE 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vclamp sae pre_n rst 0 0 0 tpa tpb out outb vdd 0 column_core",
         "XREST 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vclamp rst 0 0 pre_n sae 0 tpa tpb vdd 0 other_columns",
         ".nodeset " + " ".join(f"v(xcore.xcell{row}_q)=0 v(xcore.xcell{row}_qb)={{vdd}}" for row in range(ROWS)),

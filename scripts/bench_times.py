@@ -73,7 +73,7 @@ def main(argv):
         print("usage: bench_times.py SIGNOFF_FOLDER", file=sys.stderr)
         return 2
     runs = run_times(argv[1])
-    if not runs:
+    if not any(run[0] == "spec" for run in runs):
         print(f"error: no bench logs under {argv[1]}/spec", file=sys.stderr)
         return 1
     phases = sorted({run[0] for run in runs}, key=lambda name: (name != "spec", name))

@@ -274,6 +274,11 @@ def read_cycles():
     return cycles
 
 
+# ns from the clock edge in which the reset must end. The reset lets go one delay cell after the
+# edge, about 1.3 ns at ss, -40 C, and a write's own pull-down six cells after it, about 2 ns at ff.
+RESET_SPAN = 1.7
+
+
 def reset_checks(cycles):
     """The higher bitline as each side's pull-down lets go at the end of the reset, over every access, in mV.
 
@@ -286,9 +291,16 @@ def reset_checks(cycles):
             continue
         for side, bitline, gate in (("l", "bl", "pdl"), ("r", "blb", "pdr")):
             name = f"reset_{side}{index}"
-            lines.append(f".meas tran {name} find v(xdut.xcore.{bitline}) when v(xdut.xcore.xwd_{gate})=v(vhalf) fall=1 {within(index)}")
+            # The reset ends well before the write strobe's own release of the pull-down, so a
+            # reset that never reaches half of VDD finds no fall here instead of the write's.
+            lines.append(f".meas tran {name} find v(xdut.xcore.{bitline}) when v(xdut.xcore.xwd_{gate})=v(vhalf) fall=1 "
+                         f"from={edge(index):.2f}n to={edge(index) + RESET_SPAN:.2f}n")
             terms.append(name)
-    lines.append(f".meas tran bl_reset_mv param='1000 * {nested('max', terms)}'")
+    # A bitline node that the netlist lacks reads 0 V, so each must be seen to rise to its clamp level.
+    span = f"from={edge(0):.2f}n to={edge(len(cycles)):.2f}n"
+    lines.append(f".meas tran bl_peak max v(xdut.xcore.bl) {span}")
+    lines.append(f".meas tran blb_peak max v(xdut.xcore.blb) {span}")
+    lines.append(f".meas tran bl_reset_mv param='1000 * {nested('max', terms)} / ((bl_peak > 0.2*vdd) * (blb_peak > 0.2*vdd))'")
     return lines
 
 
@@ -481,17 +493,24 @@ def testmode():
               "* rise of their common level, and the gain from the pads to the latch nodes, the last three",
               "* between the climbing staircase's first and last steps"]
     ramp = steps["after0"] + steps["after1"]
+    # Each node is read on its own, so that a node the netlist lacks fails its measure.
     for index in ramp:
-        for name, node in ((f"pad{index}", "v(tpa) - v(tpb)"), (f"pcm{index}", "0.5 * (v(tpa) + v(tpb))"),
-                           (f"lat{index}", "v(xdut.xcore.sl) - v(xdut.xcore.slb)")):
-            if name.startswith("pad") or index in (steps["after0"][0], steps["after0"][-1]):
-                lines.append(f".meas tran {name} find par('{node}') when v(sae)=v(vhalf) rise=1 {within(index)}")
+        nodes = ["tpa", "tpb"]
+        if index in (steps["after0"][0], steps["after0"][-1]):
+            nodes += ["xdut.xcore.sl", "xdut.xcore.slb"]
+        for node in nodes:
+            label = node.split(".")[-1]
+            lines.append(f".meas tran {label}{index} find v({node}) when v(sae)=v(vhalf) rise=1 {within(index)}")
+        lines.append(f".meas tran pad{index} param='tpa{index} - tpb{index}'")
+        if len(nodes) > 2:
+            lines.append(f".meas tran pcm{index} param='0.5 * (tpa{index} + tpb{index})'")
+            lines.append(f".meas tran lat{index} param='sl{index} - slb{index}'")
     pairs = [f"abs(pad{rising} - pad{falling})" for rising, falling in zip(steps["after0"], reversed(steps["after1"]))]
     low, high = steps["after0"][0], steps["after0"][-1]
     span = pad_difference(cycles[high]) - pad_difference(cycles[low])
     lines.append(f".meas tran pad_settle_mv param='1000 * {nested('max', pairs)}'")
     lines.append(f".meas tran pad_share param='(pad{high} - pad{low}) / {span:.4f}'")
-    lines.append(f".meas tran pad_shift_mv param='1000 * max(pcm{low}, pcm{high}) - 400 * vdd'")
+    lines.append(f".meas tran pad_shift_mv param='1000 * ({nested('max', [f'pcm{low}', f'pcm{high}'])}) - 400 * vdd'")
     lines.append(f".meas tran latch_gain param='(lat{high} - lat{low}) / (pad{high} - pad{low})'")
     lines += ["", "* no wordline or write strobe in a test access, no test gate or sense enable in a write"]
     lines += mode_checks(cycles)

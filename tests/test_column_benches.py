@@ -213,37 +213,50 @@ def test_nested_pairs():
 
 
 # Read deck
-def read_column(cycles, cells, flips=(), order="middle", silent=(), drop=(), late=(), strays=()):
+def read_column(cycles, cells, flips=(), order="middle", silent=(), drop=(), late=(), ready=None, resets=None):
     """A column whose reads give the figures in read_known().
 
     Reads in silent never fire and leave Q where it was, reads in late raise RDY only in the
-    next cycle, strays lists (cycle, node, level) pulses planted late in a cycle, and nodes in
-    drop are left out.
+    next cycle, and nodes in drop are left out. ready maps an access to RDY's lowest level and
+    the time of its rise after the access's own edge (None for no rise), and resets maps an
+    access to the peak of its left pull-down gate and the level of BL as the gate lets go.
     """
     known = read_known(cycles, order)
+    ready, resets = ready or {}, resets or {}
     column = Column()
     clk, q, sae, rdy = column.wave("clk"), column.wave("q"), column.wave("sae"), column.wave("rdy", VDD)
     sl, slb = column.wave("xdut.xcore.sl", VDD), column.wave("xdut.xcore.slb", VDD)
     xl, xr = column.wave("xdut.xcore.xsa_xl", 0.6), column.wave("xdut.xcore.xsa_xr", 0.6)
     bl, blb = column.wave("xdut.xcore.bl", 0.45), column.wave("xdut.xcore.blb", 0.45)
+    pdl, pdr = column.wave(PULL_DOWNS[0]), column.wave(PULL_DOWNS[1])
     wordlines = [column.wave(f"wl{row}") for row in range(16)]
     wrs, tme = column.wave("wrs"), column.wave("tme")
 
     def access(index, cycle):
         start = edge(index)
         clk.pulse(start + CLOCK_DELAY, start + 5 + CLOCK_DELAY, VDD)
-        rdy.to(start + 0.2, 0.0)
-        bl.pulse(start + 0.3, start + 0.8, 0.0)
-        blb.pulse(start + 0.3, start + 0.8, 0.0)
+        bottom, rise = ready.get(index, (0.0, 3.0 if cycle.kind != "read" or index in silent else None))
+        rdy.to(start + 0.2, bottom)
+
+        # reset: each bitline flat at its own level as its gate falls through half of VDD
+        gate, level = resets.get(index, (VDD, known["reset"][index, "l"]))
+        bl.pulse(start + 0.3, start + 0.85, level)
+        blb.pulse(start + 0.3, start + 0.85, known["reset"][index, "r"])
+        pdl.pulse(start + 0.25, start + 0.7, gate)
+        pdr.pulse(start + 0.25, start + 0.7, VDD)
+
         if cycle.kind == "write":
             wordlines[cycle.row].pulse(start + 1.0, start + 2.9, VDD)
             wrs.pulse(start + 1.0, start + 2.9, VDD)
+            # the write's own release comes as its bitline rises again, and must not count
             (bl if cycle.data == 0 else blb).pulse(start + 1.2, start + 2.2, 0.0)
+            (pdl if cycle.data == 0 else pdr).pulse(start + 1.2, start + 2.2, VDD)
         if cycle.kind == "test":
             tme.pulse(start + 0.5, start + 2.9, VDD)
             sae.pulse(start + 1.9, start + 3.0, VDD)
         if cycle.kind != "read" or index in silent:
-            rdy.to(start + 3.0, VDD)
+            if rise is not None:
+                rdy.to(start + rise, VDD)
             return
         wordlines[cycle.row].pulse(start + 1.0, start + 1.9, VDD)
         high, low = (sl, slb) if cycle.expect == 1 else (slb, sl)
@@ -260,17 +273,13 @@ def read_column(cycles, cells, flips=(), order="middle", silent=(), drop=(), lat
         low.to(start + 3.6, VDD)
         access = known["access"].get(index, 2.5)
         q.to(start + access, cycle.expect * VDD)
-        ready = access + known["ready"].get(index, 0.4)
-        rdy.to(edge(index + 1) + 0.08 if index in late else start + ready, VDD)
+        rdy.to(edge(index + 1) + 0.08 if index in late else start + access + known["ready"].get(index, 0.4), VDD)
         # the side that holds the cell's 0 dips while SAE is high; the reset dip before it must not count
         (blb if cycle.expect == 1 else bl).pulse(start + 2.0, start + 2.8, known["dip"].get(index, 0.40))
 
     for index, cycle in enumerate(cycles):
         if cycle.kind != "idle":
             access(index, cycle)
-        for stray, node, level in strays:
-            if stray == index:
-                column[node].pulse(edge(index) + 5.5, edge(index) + 6.5, level)
     cell_waves(column, cycles, cells, sorted({cycle.row for cycle in cycles if cycle.kind == "read"}), flips)
     for node in drop:
         del column.nodes[node]
@@ -292,6 +301,7 @@ def read_known(cycles, order="middle"):
     far = max(cycle.row for cycle in cycles)
     cases = [index for index, cycle in enumerate(cycles) if cycle.kind == "read" and cycle.row == far]
     timed = [index for index, cycle in enumerate(cycles) if "timed" in cycle.tags]
+    accesses = [index for index, cycle in enumerate(cycles) if cycle.kind != "idle"]
     dv = {index: 0.190 - 0.060 * weight for index, weight in zip(cases, ranked(len(cases), order))}
     iso = {index: 0.010 + 0.030 * weight for index, weight in zip(cases, ranked(len(cases), order))}
     access = {index: 2.40 + 0.40 * weight for index, weight in zip(timed, ranked(len(timed), order))}
@@ -300,8 +310,11 @@ def read_known(cycles, order="middle"):
     dip = {cases[1]: 0.33, timed[0]: 0.29}
     zeros = min(dv[index] for index in cases if cycles[index].expect == 0)
     ones = min(dv[index] for index in cases if cycles[index].expect == 1)
+    # bitlines at the end of each reset, from 3 mV below VSS to 15 mV above it, BL and BLB in turn
+    sides = [(index, side) for index in accesses for side in "lr"]
+    reset = {key: -0.003 + 0.018 * weight for key, weight in zip(sides, ranked(len(sides), order))}
     return {"cases": cases, "timed": timed, "dv": dv, "iso": iso, "access": access, "ready": ready, "dip": dip,
-            "balance": zeros - ones}
+            "balance": zeros - ones, "reset": reset}
 
 
 @pytest.fixture(scope="module")
@@ -310,7 +323,7 @@ def read_deck():
 
 
 def test_read_sequence(read_deck):
-    cycles, cells, _ = read_deck
+    cycles, cells, lines = read_deck
     known = read_known(cycles)
     assert stored_words(cycles, cells) == {index: cycle.expect for index, cycle in enumerate(cycles) if cycle.kind == "read"}
     # for each value, a far read right after a far read of it and right after a write of it over itself
@@ -324,12 +337,17 @@ def test_read_sequence(read_deck):
         assert any(before[index].kind == "read" and before[index].row == far and before[index].expect == value for index in reads)
         assert any(before[index].kind == "write" and before[index].row == far and before[index].data == value
                    and held[index - 1] == value for index in reads)
-    pairs = {(earlier.kind, later.kind) for earlier, later in zip(cycles, cycles[1:])}
-    assert ("test", "write") in pairs and ("write", "test") in pairs
     # a timed read must move Q, so the one before it read the other value and no firing came between
     for index in known["timed"]:
         before = [cycle for cycle in cycles[:index] if cycle.kind in ("read", "test")][-1]
         assert before.kind == "read" and before.expect != cycles[index].expect, f"read {index} does not move Q"
+    # every kind of access is checked for RDY and the reset, and the mode windows moved to the test-mode deck
+    measures = measures_of(lines)
+    assert {cycle.kind for cycle in cycles} == {"read", "write", "test"}
+    for index, cycle in enumerate(cycles):
+        for name in (f"rdy_low{index}", f"rdy_end{index}", f"reset_l{index}", f"reset_r{index}"):
+            assert name in measures, name
+    assert "mode_errors" not in measures
 
 
 @pytest.mark.parametrize("order", ["middle", "first", "last"])
@@ -392,43 +410,81 @@ def test_read_late_rdy_fails(read_deck, ngspice):
     assert result.get(f"trdy{known['timed'][2]}") is None
     assert result.get("q_to_rdy_ps") is None
     assert result["t_access_ns"] == pytest.approx(2.80 - CLOCK_DELAY, abs=2e-3)
+    assert result["rdy_errors"] == 1
 
 
-def mode_changes(cycles):
-    """(test after a write, write after a test, write before a test, a read)."""
-    pairs = list(zip(range(len(cycles)), cycles, cycles[1:]))
-    test_after_write = next(index + 1 for index, earlier, later in pairs if (earlier.kind, later.kind) == ("write", "test"))
-    write_after_test = next(index + 1 for index, earlier, later in pairs if (earlier.kind, later.kind) == ("test", "write"))
-    write_before_test = test_after_write - 1
-    read = next(index for index, cycle in enumerate(cycles) if cycle.kind == "read")
-    return test_after_write, write_after_test, write_before_test, read
+# RDY in every access
+def accesses_of(cycles, kind):
+    return [index for index, cycle in enumerate(cycles) if cycle.kind == kind]
 
 
-def test_read_mode_changes_clean(read_deck, ngspice):
+def test_read_ready_clean(read_deck, ngspice):
     cycles, cells, lines = read_deck
     result = ngspice(read_column(cycles, cells).deck(lines))
-    assert result["mode_errors"] == 0
+    assert result["rdy_errors"] == 0
 
 
-def test_read_mode_errors_counted(read_deck, ngspice):
+def test_read_ready_errors_counted(read_deck, ngspice):
     cycles, cells, lines = read_deck
-    test, write, last_write, read = mode_changes(cycles)
-    first_test = next(index for index, cycle in enumerate(cycles) if cycle.kind == "test")
-    strays = [
-        (test, "wl5", 0.12 * VDD), (first_test, "wrs", 0.15 * VDD), (write, "tme", 0.12 * VDD), (last_write, "sae", 0.5 * VDD),
-        # none of these counts: below 10% of VDD, or a strobe that belongs to the access
-        (test, "wl9", 0.08 * VDD), (write, "sae", 0.08 * VDD), (test, "tme", VDD), (test, "sae", VDD),
-        (write, "wl3", VDD), (write, "wrs", VDD), (read, "tme", VDD), (read, "wrs", VDD),
-    ]
-    result = ngspice(read_column(cycles, cells, strays=strays).deck(lines))
-    assert result["mode_errors"] == 4
+    known = read_known(cycles)
+    writes, tests = accesses_of(cycles, "write"), accesses_of(cycles, "test")
+    period = edge(1) - edge(0)
+    ready = {
+        writes[0]: (VDD, 3.0),                   # never falls
+        tests[1]: (0.15 * VDD, 3.0),             # falls, but not below 10% of VDD
+        writes[2]: (0.0, period - 0.02),         # at 20% of VDD 50 ps before the next edge
+        writes[4]: (0.0, None),                  # stays low into the next access
+        # none of these counts
+        writes[1]: (0.08 * VDD, 3.0),
+        writes[3]: (0.0, period - 0.15),
+        tests[0]: (0.0, 8.0),
+    }
+    result = ngspice(read_column(cycles, cells, late={known["timed"][5]}, ready=ready).deck(lines))
+    # the access after the one that stays low still falls, so that fault counts once
+    assert result["rdy_errors"] == 5
+    assert result[f"rdy_low{writes[0]}"] == pytest.approx(VDD, abs=1e-3)
+    assert result[f"rdy_end{writes[2]}"] == pytest.approx(0.2 * VDD, abs=1e-3)
 
 
-@pytest.mark.parametrize("node", ["wrs", "tme", "wl7"])
-def test_read_mode_missing_node_fails(read_deck, ngspice, node):
+# Bitlines at the end of the reset
+@pytest.mark.parametrize("order", ["middle", "first", "last"])
+def test_read_reset_level(read_deck, ngspice, order):
     cycles, cells, lines = read_deck
-    result = ngspice(read_column(cycles, cells, drop=[node]).deck(lines))
-    assert result.get("mode_errors") is None
+    known = read_known(cycles, order)
+    result = ngspice(read_column(cycles, cells, order=order).deck(lines))
+    for (index, side), value in list(known["reset"].items())[::7]:
+        assert result[f"reset_{side}{index}"] == pytest.approx(value, abs=1e-5)
+    assert result["bl_reset_mv"] == pytest.approx(15.0, abs=0.01)
+
+
+@pytest.mark.parametrize("kind", ["read", "write", "test"])
+def test_read_bitline_left_high_by_a_reset(read_deck, ngspice, kind):
+    cycles, cells, lines = read_deck
+    # a gate that rises only to 0.7 V lets go of a bitline still at 250 mV
+    index = accesses_of(cycles, kind)[-1]
+    result = ngspice(read_column(cycles, cells, resets={index: (0.7, 0.25)}).deck(lines))
+    assert result["bl_reset_mv"] == pytest.approx(250.0, abs=0.01)
+
+
+def weak_reset_cases():
+    cycles = benches.read_cycles()
+    writes = accesses_of(cycles, "write")
+    cases = [("read", accesses_of(cycles, "read")[0]), ("test", accesses_of(cycles, "test")[0]),
+             ("write of 1", next(index for index in writes if cycles[index].data == 1))]
+    # In a write of 0 the write's own release of PDL comes after the reset's span, so a reset
+    # that never got there must still fail.
+    zero = next(index for index in writes if cycles[index].data == 0)
+    cases.append(("write of 0", zero))
+    return cases
+
+
+@pytest.mark.parametrize("kind, index", weak_reset_cases())
+def test_read_reset_below_half_vdd_fails(read_deck, ngspice, kind, index):
+    cycles, cells, lines = read_deck
+    result = ngspice(read_column(cycles, cells, resets={index: (0.45 * VDD, 0.0)}).deck(lines))
+    assert result.get(f"reset_l{index}") is None
+    assert result.get("bl_reset_mv") is None
+    assert result["rdy_errors"] == 0
 
 
 def test_read_that_never_fires_fails(read_deck, ngspice):
@@ -442,13 +498,17 @@ def test_read_that_never_fires_fails(read_deck, ngspice):
     for name in ("dv_latch_mv", "dv_balance_mv", "t_access_ns", "iso_drop_mv", "q_to_rdy_ps"):
         assert result.get(name) is None, name
     assert result["cell_flips"] == 0
+    assert result["rdy_errors"] == 0
 
 
 @pytest.mark.parametrize("node, figures", [
     ("q", ["t_access_ns", "q_to_rdy_ps"]),
-    ("rdy", ["q_to_rdy_ps"]),
+    ("rdy", ["q_to_rdy_ps", "rdy_errors"]),
     ("xdut.xcore.slb", ["dv_latch_mv", "dv_balance_mv", "iso_drop_mv"]),
     ("xdut.xcore.xsa_xr", ["iso_drop_mv"]),
+    ("xdut.xcore.blb", ["bl_reset_mv"]),
+    (PULL_DOWNS[0], ["bl_reset_mv"]),
+    (PULL_DOWNS[1], ["bl_reset_mv"]),
 ])
 def test_read_missing_node_fails(read_deck, ngspice, node, figures):
     cycles, cells, lines = read_deck
@@ -482,15 +542,50 @@ def pad_difference(cycle):
     return cycle.pads[0] - cycle.pads[1]
 
 
-def trip_column(cycles, rise, fall, fault=None):
-    """A column whose latch turns to 1 above rise and back to 0 below fall, with one planted fault."""
+def staircase(cycles, tag):
+    return [index for index, cycle in enumerate(cycles) if tag in cycle.tags]
+
+
+def pad_known(cycles, peak=None, commons=(0.0031, 0.0052), share=1.0):
+    """Pad differential, common level and latch-node differential at SAE for each firing.
+
+    The pads carry share of the forced differential and miss it by a few tenths of a mV, by 0.6
+    and -0.9 mV at the climbing staircase's first and last steps. peak names the climbing step
+    whose level the descending staircase meets 1.3 mV higher. The common level sits commons
+    above 0.4 VDD at the climbing staircase's first and last steps and 10 mV above it elsewhere.
+    """
+    rising, falling = staircase(cycles, "after0"), list(reversed(staircase(cycles, "after1")))
+    first, last = rising[0], rising[-1]
+    tests = [index for index, cycle in enumerate(cycles) if cycle.kind == "test"]
+    error = {index: 0.0001 * (index * 7 % 9) - 0.0004 for index in tests}
+    error |= {first: 0.0006, last: -0.0009}
+    if peak is not None:
+        error[falling[rising.index(peak)]] = error[peak] + 0.0013
+    pads = {index: share * pad_difference(cycles[index]) + error[index] for index in tests}
+    common = {index: 0.4 * VDD + 0.010 for index in tests} | {first: 0.4 * VDD + commons[0], last: 0.4 * VDD + commons[1]}
+    latch = {index: 0.8 * pads[index] + 0.003 for index in tests} | {first: -0.0150, last: 0.0212}
+    settle = max(abs(pads[up] - pads[down]) for up, down in zip(rising, falling))
+    return {"error": error, "pads": pads, "common": common, "latch": latch, "first": first, "last": last,
+            "settle": settle}
+
+
+def trip_column(cycles, rise, fall, fault=None, strays=(), pads=None):
+    """A column whose latch turns to 1 above rise and back to 0 below fall, with one planted fault.
+
+    strays lists (cycle, node, level) pulses planted late in a cycle, and pads the levels of
+    pad_known().
+    """
+    pads = pads or pad_known(cycles)
     column = Column()
-    q, sae = column.wave("q"), column.wave("sae")
+    q, sae, tme, wrs = column.wave("q"), column.wave("sae"), column.wave("tme"), column.wave("wrs")
+    tpa, tpb = column.wave("tpa", VDD), column.wave("tpb", VDD)
+    sl, slb = column.wave("xdut.xcore.sl", VDD), column.wave("xdut.xcore.slb", VDD)
     wordlines = [column.wave(f"wl{row}") for row in range(16)]
     tests = [index for index, cycle in enumerate(cycles) if cycle.kind == "test"]
     target = {
         "wordline": tests[3], "small wordline": tests[3], "missed firing": tests[3], "weak firing": tests[3],
-        "extra firing": tests[3],
+        "extra firing": tests[3], "missed first step": staircase(cycles, "after0")[0],
+        "missed last step": staircase(cycles, "after0")[-1],
         "wobble": next(index for index in tests if "after0" in cycles[index].tags and pad_difference(cycles[index]) == pytest.approx(0.016)),
         "wrong output": next(index for index in tests if pad_difference(cycles[index]) == pytest.approx(0.04)),
         "wrong conditioning": next(index for index in tests if pad_difference(cycles[index]) == pytest.approx(-0.04)
@@ -501,26 +596,40 @@ def trip_column(cycles, rise, fall, fault=None):
         start = edge(index)
         if cycle.kind == "read":
             wordlines[cycle.row].pulse(start + 1.0, start + 1.9, VDD)
+            sae.pulse(start + 1.9, start + 3.0, VDD)
             state = cycle.expect
+        elif cycle.kind == "write":
+            wordlines[cycle.row].pulse(start + 1.0, start + 2.9, VDD)
+            wrs.pulse(start + 1.0, start + 2.9, VDD)
         else:
             difference = pad_difference(cycle)
             if state == 0 and difference > rise or state == 1 and difference < fall:
                 state = 1 - state
+            # the tester steps the pads half a period ahead, and they settle short of its levels
+            common, differential = pads["common"][index], pads["pads"][index]
+            tpa.to(start - 5.0, common + differential / 2)
+            tpb.to(start - 5.0, common - differential / 2)
+            sl.pulse(start + 1.0, start + 3.5, VDD - 0.05 + pads["latch"][index] / 2)
+            slb.pulse(start + 1.0, start + 3.5, VDD - 0.05 - pads["latch"][index] / 2)
+            tme.pulse(start + 0.5, start + 2.9, VDD)
+            firing = VDD
+            if index == target:
+                if fault in ("wordline", "small wordline"):
+                    wordlines[5].pulse(start + 1.0, start + 1.9, 0.15 if fault == "wordline" else 0.09)
+                elif fault in ("missed firing", "missed first step", "missed last step"):
+                    firing = 0.0
+                elif fault == "weak firing":
+                    firing = 0.85 * VDD
+            sae.pulse(start + 1.9, start + 3.0, firing)
+            if index == target and fault == "extra firing":
+                sae.pulse(start + 7.0, start + 8.0, VDD)
         output = state
-        firing = VDD
-        if index == target:
-            if fault in ("wordline", "small wordline"):
-                wordlines[5].pulse(start + 1.0, start + 1.9, 0.15 if fault == "wordline" else 0.09)
-            elif fault in ("wrong output", "wrong conditioning", "wobble"):
-                output = 1 - state
-            elif fault == "missed firing":
-                firing = 0.0
-            elif fault == "weak firing":
-                firing = 0.85 * VDD
-        sae.pulse(start + 1.9, start + 3.0, firing)
-        if index == target and fault == "extra firing":
-            sae.pulse(start + 7.0, start + 8.0, VDD)
+        if index == target and fault in ("wrong output", "wrong conditioning", "wobble"):
+            output = 1 - state
         q.to(start + 2.5, output * VDD)
+        for stray, node, level in strays:
+            if stray == index:
+                column[node].pulse(start + 5.5, start + 6.5, level)
     return column
 
 
@@ -536,13 +645,21 @@ def test_testmode_sequence(testmode_deck):
         if cycle.kind == "test":
             difference = pad_difference(cycle)
             assert cycle.expect == (None if abs(difference) < 0.030 else int(difference > 0))
-    # every staircase step comes right after a checked firing that decides the staircase's own way
+    # a read, then writes and firings at -40 mV, then the two ramps, each closed by a firing of the other sign
+    kinds = [cycle.kind if cycle.kind != "test" else round(1000 * pad_difference(cycle)) for cycle in cycles]
+    up = list(range(-20, 21, 4))
+    assert kinds == ["read", "write", -40, "write", -40, *up, 40, *reversed(up), -40]
+    assert [index for index, cycle in enumerate(cycles) if "condition" in cycle.tags] == [2, 4, 16, 28]
+    # Every step before the trip follows the decision of the step before it, and the first step
+    # follows a checked firing that decides the ramp's own way.
     for tag, decision in (("after0", 0), ("after1", 1)):
-        steps = [index for index, cycle in enumerate(cycles) if tag in cycle.tags]
-        assert [round(1000 * pad_difference(cycles[index])) for index in steps] == sorted(range(-20, 21, 4), reverse=bool(decision))
-        for index in steps:
-            assert cycles[index - 1].kind == "test" and "condition" in cycles[index - 1].tags
-            assert cycles[index - 1].expect == decision
+        steps = staircase(cycles, tag)
+        assert [round(1000 * pad_difference(cycles[index])) for index in steps] == sorted(up, reverse=bool(decision))
+        assert steps == list(range(steps[0], steps[0] + len(steps)))
+        assert "condition" in cycles[steps[0] - 1].tags and cycles[steps[0] - 1].expect == decision
+        assert "condition" in cycles[steps[-1] + 1].tags and cycles[steps[-1] + 1].expect == 1 - decision
+    pairs = {(earlier.kind, later.kind) for earlier, later in zip(cycles, cycles[1:])}
+    assert ("test", "write") in pairs and ("write", "test") in pairs
 
 
 @pytest.mark.parametrize("rise, fall, up, down", [
@@ -555,6 +672,7 @@ def test_testmode_trip_point(testmode_deck, ngspice, rise, fall, up, down):
     assert result["trip_after0_mv"] == pytest.approx(up, abs=0.01)
     assert result["trip_after1_mv"] == pytest.approx(down, abs=0.01)
     assert result["trip_mv"] == pytest.approx((up + down) / 2, abs=0.01)
+    assert result["turns_after0"] == 1 and result["turns_after1"] == 1
 
 
 def test_testmode_history_sign(testmode_deck, ngspice):
@@ -571,6 +689,21 @@ def test_testmode_errors(testmode_deck, ngspice, fault, errors):
     cycles, _, lines = testmode_deck
     result = ngspice(trip_column(cycles, 0.006, -0.002, fault).deck(lines))
     assert result["errors"] == errors
+
+
+def test_testmode_wordline_window(testmode_deck, ngspice):
+    cycles, _, lines = testmode_deck
+    # the write between the two -40 mV firings raises its own wordline, which is no error
+    assert cycles[3].kind == "write" and cycles[2].kind == cycles[4].kind == "test"
+    measures = measures_of(lines)
+    assert f"from={edge(4):.1f}n" in measures["wlmax0"]
+    result = ngspice(trip_column(cycles, 0.006, -0.002).deck(lines))
+    assert result["wlmax0"] == 0 and result["errors"] == 0
+    # a wordline in the firing between the writes is left to mode_errors
+    result = ngspice(trip_column(cycles, 0.006, -0.002, strays=[(2, "wl4", 0.2 * VDD)]).deck(lines))
+    assert result["errors"] == 0 and result["mode_errors"] == 1
+    result = ngspice(trip_column(cycles, 0.006, -0.002, strays=[(4, "wl4", 0.2 * VDD)]).deck(lines))
+    assert result["errors"] == 1 and result["mode_errors"] == 1
 
 
 @pytest.mark.parametrize("rise, fall, up, down", [
@@ -608,6 +741,130 @@ def test_testmode_missing_output_fails(testmode_deck, ngspice):
     result = ngspice(column.deck(lines))
     for name in ("errors", "trip_after0_mv", "trip_after1_mv"):
         assert result.get(name) is None, name
+
+
+# Pads and latch nodes at SAE
+@pytest.mark.parametrize("peak", [5, 10, 15])
+@pytest.mark.parametrize("commons", [(0.0031, 0.0052), (0.0052, -0.0031)])
+def test_testmode_pad_figures(testmode_deck, ngspice, peak, commons):
+    cycles, _, lines = testmode_deck
+    known = pad_known(cycles, peak, commons)
+    result = ngspice(trip_column(cycles, 0.006, -0.002, pads=known).deck(lines))
+    assert result["errors"] == 0
+    for index in staircase(cycles, "after0") + staircase(cycles, "after1"):
+        assert result[f"pad{index}"] == pytest.approx(known["pads"][index], abs=1e-6)
+    assert known["settle"] == pytest.approx(0.0013)
+    assert result["pad_settle_mv"] == pytest.approx(1.3, abs=1e-3)
+    # 40 mV forced, 38.5 mV at the pads
+    assert result["pad_share"] == pytest.approx(0.0385 / 0.04, abs=1e-4)
+    assert result["pad_shift_mv"] == pytest.approx(5.2, abs=1e-3)
+    # 36.2 mV at the latch nodes for 38.5 mV at the pads
+    assert result["latch_gain"] == pytest.approx(0.0362 / 0.0385, abs=1e-4)
+
+
+def test_testmode_pads_short_of_the_tester(testmode_deck, ngspice):
+    cycles, _, lines = testmode_deck
+    # Pads at 90% of the forced differential land alike from both sides, so only the share
+    # shows it. Their common level sits below 0.4 VDD at both steps.
+    known = pad_known(cycles, commons=(-0.0042, -0.0017), share=0.9)
+    result = ngspice(trip_column(cycles, 0.006, -0.002, pads=known).deck(lines))
+    assert result["pad_settle_mv"] == pytest.approx(1000 * known["settle"], abs=1e-3)
+    assert result["pad_share"] == pytest.approx((0.9 * 0.04 - 0.0015) / 0.04, abs=1e-4)
+    assert result["pad_shift_mv"] == pytest.approx(-1.7, abs=1e-3)
+
+
+def test_testmode_condition_firings_bear_on_no_pad_figure(testmode_deck, ngspice):
+    cycles, _, lines = testmode_deck
+    known = pad_known(cycles)
+    for index in (2, 4, 16, 28):
+        known["pads"][index] += 0.01
+    result = ngspice(trip_column(cycles, 0.006, -0.002, pads=known).deck(lines))
+    assert result["pad_settle_mv"] == pytest.approx(1000 * known["settle"], abs=1e-3)
+    assert result["pad_share"] == pytest.approx(0.0385 / 0.04, abs=1e-4)
+
+
+# The pad and latch measures read their nodes through par(), whose expression source creates a
+# node that the netlist lacks. Held by rshunt, such a node reads 0 V instead of failing.
+PAR_NODE = ("the pad and latch measures find par('v(tpa) - v(tpb)') and par('v(xdut.xcore.sl) - "
+            "v(xdut.xcore.slb)'), and ngspice creates a node that only such an expression names, which "
+            "rshunt holds at 0 V, so a missing node gives a figure instead of failing it")
+
+
+@pytest.mark.parametrize("node, void, kept", [
+    ("sae", ["pad_settle_mv", "pad_share", "pad_shift_mv", "latch_gain"], []),
+    ("tpa", ["pad_settle_mv", "pad_share", "pad_shift_mv", "latch_gain"], []),
+    ("xdut.xcore.sl", ["latch_gain"], ["pad_settle_mv", "pad_share", "pad_shift_mv"]),
+])
+def test_testmode_pad_figures_missing_node_fails(testmode_deck, ngspice, node, void, kept):
+    cycles, _, lines = testmode_deck
+    column = trip_column(cycles, 0.006, -0.002)
+    del column.nodes[node]
+    result = ngspice(column.deck(lines))
+    for name in void:
+        assert result.get(name) is None, name
+    for name in kept:
+        assert result.get(name) is not None, name
+
+
+@pytest.mark.parametrize("fault", ["missed first step", "missed last step"])
+def test_testmode_step_without_firing_voids_pad_figures(testmode_deck, ngspice, fault):
+    cycles, _, lines = testmode_deck
+    result = ngspice(trip_column(cycles, 0.006, -0.002, fault).deck(lines))
+    assert result["errors"] >= 1
+    for name in ("pad_settle_mv", "pad_share", "latch_gain"):
+        assert result.get(name) is None, name
+
+
+@pytest.mark.parametrize("fault", [
+    "missed first step",
+    "missed last step",
+])
+def test_testmode_step_without_firing_voids_pad_shift(testmode_deck, ngspice, fault):
+    cycles, _, lines = testmode_deck
+    result = ngspice(trip_column(cycles, 0.006, -0.002, fault).deck(lines))
+    assert result.get("pad_shift_mv") is None
+
+
+# Changes of mode
+def mode_changes(cycles):
+    """(test after a write, write after a test, write before a test, a read)."""
+    pairs = list(zip(range(len(cycles)), cycles, cycles[1:]))
+    test_after_write = next(index + 1 for index, earlier, later in pairs if (earlier.kind, later.kind) == ("write", "test"))
+    write_after_test = next(index + 1 for index, earlier, later in pairs if (earlier.kind, later.kind) == ("test", "write"))
+    write_before_test = test_after_write - 1
+    read = next(index for index, cycle in enumerate(cycles) if cycle.kind == "read")
+    return test_after_write, write_after_test, write_before_test, read
+
+
+def test_testmode_mode_changes_clean(testmode_deck, ngspice):
+    cycles, _, lines = testmode_deck
+    result = ngspice(trip_column(cycles, 0.006, -0.002).deck(lines))
+    assert result["mode_errors"] == 0
+
+
+def test_testmode_mode_errors_counted(testmode_deck, ngspice):
+    cycles, _, lines = testmode_deck
+    test, write, last_write, read = mode_changes(cycles)
+    assert (test, write, last_write, read) == (2, 3, 1, 0)
+    last_test = max(index for index, cycle in enumerate(cycles) if cycle.kind == "test")
+    strays = [
+        (test, "wl5", 0.12 * VDD), (write + 1, "wrs", 0.15 * VDD), (write, "tme", 0.12 * VDD), (last_write, "sae", 0.5 * VDD),
+        (last_test, "wl15", 0.2 * VDD),
+        # none of these counts: below 10% of VDD, or a strobe that belongs to the access
+        (test, "wl9", 0.08 * VDD), (write, "sae", 0.08 * VDD), (test, "tme", VDD), (test, "sae", VDD),
+        (write, "wl3", VDD), (write, "wrs", VDD), (read, "tme", VDD), (read, "wrs", VDD),
+    ]
+    result = ngspice(trip_column(cycles, 0.006, -0.002, strays=strays).deck(lines))
+    assert result["mode_errors"] == 5
+
+
+@pytest.mark.parametrize("node", ["wrs", "tme", "wl7"])
+def test_testmode_mode_missing_node_fails(testmode_deck, ngspice, node):
+    cycles, _, lines = testmode_deck
+    column = trip_column(cycles, 0.006, -0.002)
+    del column.nodes[node]
+    result = ngspice(column.deck(lines))
+    assert result.get("mode_errors") is None
 
 
 # Pattern deck
@@ -757,38 +1014,55 @@ def offset_deck(cells, replace=None):
     return "\n".join([lines[0], *cells, *body]) + "\n"
 
 
-# The bisection ends on a bracket of 120 mV / 1024 at the pads.
-BRACKET = 0.12 / 1024
+# Brackets at the pads at the end of each search: 60 mV in nine halvings after a 0, and 16 mV
+# around the first trip in seven after a 1.
+BRACKET_AFTER0 = 0.06 / 512
+BRACKET_AFTER1 = 0.016 / 128
 
 
 @pytest.mark.parametrize("gain, offset, memory", [
-    (2.5, 0.012, 0.0), (0.5, -0.007, 0.0), (0.8, 0.044, 0.0),
-    (2.5, 0.012, 0.004), (0.5, -0.007, -0.005), (1.2, -0.030, 0.020),
+    (2.5, 0.012, 0.0), (0.5, -0.007, 0.0), (0.8, 0.020, 0.0), (1.2, -0.0345, 0.0),
+    (2.5, 0.012, 0.004), (0.5, -0.007, -0.0015), (1.2, -0.030, 0.004),
+    # 28 mV after a 0 and 34 mV after a 1, beyond the first search's span but inside the second's
+    (1.0, 0.031, 0.003),
 ])
 def test_offset_known_answer(ngspice, gain, offset, memory):
     result = ngspice(offset_deck(offset_cells(gain, offset, memory)))
     assert not result.errors
     # half a bracket at the pads, and the gained half bracket at the latch nodes
-    pads, latch = 1000 * BRACKET / 2, 1000 * gain * BRACKET / 2
-    assert result["trip_pad_mv"] == pytest.approx(1000 * offset / gain, abs=pads)
-    assert result["offset_after0_mv"] == pytest.approx(1000 * (offset - memory), abs=latch)
-    assert result["offset_after1_mv"] == pytest.approx(1000 * (offset + memory), abs=latch)
-    assert result["offset_mv"] == pytest.approx(1000 * offset, abs=latch)
-    assert result["offset_history_mv"] == pytest.approx(2000 * abs(memory), abs=2 * latch)
+    after0, after1 = 1000 * BRACKET_AFTER0 / 2, 1000 * BRACKET_AFTER1 / 2
+    assert result["trip_pad_mv"] == pytest.approx(1000 * offset / gain, abs=(after0 + after1) / 2)
+    assert result["offset_after0_mv"] == pytest.approx(1000 * (offset - memory), abs=gain * after0)
+    assert result["offset_after1_mv"] == pytest.approx(1000 * (offset + memory), abs=gain * after1)
+    assert result["offset_mv"] == pytest.approx(1000 * offset, abs=gain * (after0 + after1) / 2)
+    assert result["offset_history_mv"] == pytest.approx(2000 * abs(memory), abs=gain * (after0 + after1))
 
 
-@pytest.mark.parametrize("gain, offset, memory", [(0.5, 0.040, 0.0), (0.5, -0.031, 0.0), (1.0, -0.2, 0.0), (1.0, 0.050, 0.015)])
-def test_offset_search_at_its_bound_fails(ngspice, gain, offset, memory):
-    # the last one leaves the trip beyond 60 mV after a 1 only
+def test_offset_brackets():
+    text = OFFSET_DECK.read_text()
+    spans = re.findall(r"let lo = (.*)\n\s*let hi = (.*)\n\s*let steps = (\d+)", text)
+    assert spans == [("-0.03", "0.03", "9"), ("trip_after0 / 1000 - 0.008", "trip_after0 / 1000 + 0.008", "7")]
+    assert 0.06 / 2 ** 9 == pytest.approx(BRACKET_AFTER0) and 0.016 / 2 ** 7 == pytest.approx(BRACKET_AFTER1)
+
+
+@pytest.mark.parametrize("gain, offset, memory, side", [
+    # trips beyond 30 mV at the pads after a 0, the nearest at 32.5 mV
+    (0.5, 0.040, 0.0, 0), (0.5, -0.031, 0.0, 0), (1.0, -0.2, 0.0, 0), (0.8, 0.026, 0.0, 0), (0.8, -0.026, 0.0, 0),
+    # the trip after a 1 more than 8 mV from the one after a 0
+    (1.0, 0.0, 0.005, 1), (1.0, 0.0, -0.0045, 1), (0.5, -0.007, -0.005, 1),
+])
+def test_offset_search_at_its_bound_fails(ngspice, gain, offset, memory, side):
     result = ngspice(offset_deck(offset_cells(gain, offset, memory)))
     assert not {"offset_mv", "trip_pad_mv", "offset_after0_mv", "offset_after1_mv", "offset_history_mv"} & set(result)
-    assert any("bound" in line for line in result.errors)
+    # a search after a 1 around a first trip stuck at 30 mV may end at its bound as well
+    bounds = {int(line.split("decision of ")[1][0]) for line in result.errors if "bound" in line}
+    assert side in bounds and (side == 0 or bounds == {1}), result.errors
 
 
 def test_offset_conditioning_against_its_sign_fails(ngspice):
     # 60 mV at the pads is 30 mV at the latch, under the 32 mV offset, so the firing meant to
-    # decide 1 decides 0. After that 0 the trip lies at 44 mV, so no search ends at its bound.
-    result = ngspice(offset_deck(offset_cells(0.5, 0.032, 0.010)))
+    # decide 1 decides 0. After that 0 the trip lies at 24 mV, inside both searches' spans.
+    result = ngspice(offset_deck(offset_cells(0.5, 0.032, 0.020)))
     assert "offset_mv" not in result and "trip_pad_mv" not in result
     assert not any("bound" in line for line in result.errors)
     assert any("conditioning" in line for line in result.errors)

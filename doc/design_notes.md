@@ -164,3 +164,13 @@ The reset window is one delay cell, from the clock to tap_b, and its gate is a s
 ## Read waveforms after the repairs
 
 We reran the read testbench's decks of the clean-clone run of 9785b71 at ss, 1.08 V, at -40 C and at 125 C with the latch nodes, the clamp-side nodes, the output gates' series nodes, OUT, OUTB, Q and RDY saved. Before every firing OUTBP and OUTP sat at VSS. The read side dropped 25 to 26 mV across its isolation device at SAE at -40 C and 17 to 18 mV at 125 C. A read of 0 after a read of 0 gave 127 mV at SAE at -40 C, as after a read of 1 (126 mV), and a read of 1 after a read of 1 or a write of 1 gave 130 to 132 mV, as after a read of 0. On reads that moved Q, RDY rose 0.6 to 0.7 ns after Q at both temperatures, and on reads that left Q as it was, 0.85 to 0.9 ns after OUT or OUTB. The low latch node still dropped to -0.19 V at -40 C and -0.15 V at 125 C when SAE fell (design review, smaller findings).
+
+## Bitline reset held up by the clamps
+
+The reset pulled both bitlines to VSS while PRE_N held the latch nodes at VDD and the isolation devices were on, so each clamp conducted from its precharged latch node into its grounded bitline for the whole reset, about 100 uA a side at tt. Even with full gate drive the pull-down then settled about 70 mV above VSS against the clamp. At ss, 1.08 V, -40 C the window is one delay cell from the clock edge, and it reached the pull-downs through the buffered clock, a sg13g2_nor2b_1, a sg13g2_buf_2 under sixteen columns and two local gates. RST rose in about 0.4 ns there, and in read-mismatch sample 8 the pull-down gates peaked at 0.66 to 0.75 V, so the bitlines stayed at 0.37 to 0.72 V and every read started from what the access before it left (51.8 mV at SAE in that sample).
+
+The isolation devices are now off for the reset as well as for the firing. Their gate ISO is a NAND of SAEB and the write driver's RSTB, drawn in the sense amplifier, so the clamps carry no current while the pull-downs work and a longer reset costs no charge. RST has a sg13g2_buf_4, and its window opens on the CLK pin itself instead of the buffered clock, which gives the pull-downs about 0.15 ns more of the delay cell at ss, -40 C. In the read testbench on the extracted core at ss, 1.08 V, -40 C the pull-down gates now reach VDD for about 0.3 ns and both bitlines end the reset within a few mV of VSS (row reset_level, `signoff sim signoff/datasensecolumn.toml read --corner ss_1v08_m40C` on commit 3fd4185 and after).
+
+Two steps on the way did not work. With the isolation gated but RST still from the buffered clock, the extracted core left the bitlines 55 mV above VSS at ss, -40 C, because the pulse at the pull-downs stayed about 0.3 ns wide. Splitting the second delay cell into a sg13g2_dlygate4sd1_1 and a sg13g2_dlygate4sd2_1, with the reset ending between them, gave a reset of 0.6 ns, but left only about 0.15 ns between the isolation devices opening and PRE_N releasing the latch nodes. The clamps were still lifting the bitlines from VSS when the latch nodes were let go, and both fell to about 0.57 V, so the schematic read at ss, -40 C gave 3.5 mV at SAE. The restore needs most of its delay cell, and the reset can only grow at its start.
+
+The reset starts the restore from bitlines at VSS instead of about 70 mV, so the bitlines are lower when the wordline opens and keep rising on the side that does not read. That takes charge from both latch nodes before SAE, and at ss, -40 C the read side's latch node is lower at SAE than before. The latch-node differential at SAE there fell from 125.4 to 119.6 mV, and the drop across the read side's isolation device rose from 26 to 69 mV, over the 50 mV of row isolation_drop. In the waveforms of that read (reltol 1e-3) the read side's clamp still has about 0.25 V across it at SAE. The row stays on the open-items list with this figure, and the restore's end level is the lever for it.

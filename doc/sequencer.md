@@ -18,7 +18,7 @@ The sequencer in rtl/sequencer.sv turns every rising CLK edge into one access of
 | Q | out | data out |
 | RDY | out | low from the clock edge until the access has completed |
 
-PRE_N, WLE and TME each have a sg13g2_buf_4, because PRE_N and TME are shared by all sixteen columns of the macro and WLE drives wide gates. SAE has a sg13g2_buf_8, because its edge starts every column's latch and so sets the read access (doc/design_notes.md). RST, WRS and RDY have a sg13g2_buf_2, and Q is driven by a sg13g2_nor2_2 of the output latch (see Output latch). RST and WRS are shared too, but each column puts only a small inverter or two small NAND inputs on them, because the pull-downs are decoded in each write_driver. The buffers were sg13g2_buf_8 at first, and we halved them because their own switching was a large share of the supply current.
+PRE_N, WLE and TME each have a sg13g2_buf_4, because PRE_N and TME are shared by all sixteen columns of the macro and WLE drives wide gates. SAE has a sg13g2_buf_8, because its edge starts every column's latch and so sets the read access (doc/design_notes.md). RST has a sg13g2_buf_4, because on a sg13g2_buf_2 its edges took about 0.4 ns at ss, -40 C under the sixteen columns' RSTB inverters and the reset pulse reached the pull-downs as a runt (doc/design_notes.md, bitline reset held up by the clamps). WRS and RDY have a sg13g2_buf_2, and Q is driven by a sg13g2_nor2_2 of the output latch (see Output latch). RST and WRS are shared too, but each column puts only a small inverter or two small NAND inputs on them, because the pull-downs are decoded in each write_driver. The buffers were sg13g2_buf_8 at first, and we halved them because their own switching was a large share of the supply current.
 
 ## Tap chain
 
@@ -40,7 +40,7 @@ The reset and the restore read no mode bit and start from the buffered clock its
 
 | Control | Window | Read | Write | Test mode |
 |---|---|---|---|---|
-| RST (reset) | clock to tap_b | on | on | on |
+| RST (reset) | CLK pin to tap_b | on | on | on |
 | PRE_N low (restore) | clock to tap_c | on | on | on |
 | WLE | tap_c to tap_d (read), tap_c to tap_f (write) | on | on | off |
 | WRS | tap_c to tap_f | off | on | off |
@@ -51,7 +51,7 @@ The reset and the restore read no mode bit and start from the buffered clock its
 | RDY low | clock to tap_f | | on | |
 | RDY low | clock to the falling clock | | | on |
 
-Every access, test mode too, starts by pulling both bitlines to VSS from the clock edge to tap_b while PRE_N restores the latch nodes to VDD. PRE_N stays low for one more delay cell, while the clamps lift both bitlines together. A read then raises the wordline from tap_c to tap_d and fires SAE from tap_d to tap_f. A write raises the wordline from tap_c to tap_f with WRS high, so each column turns on one pull-down, PDL to write a 0 and PDR to write a 1, and never fires SAE. The write's window is twice the read's, because the cell's long access device took most of the read window to flip the cell at ss and ff (doc/block_sweeps.md, 764 of 802 ps at ss and 612 of 623 ps at ff with BLB at V_BL), and a write has no sense phase to fit in. The window's end is picked by a sg13g2_mux2_1 on the registered mode, and a sg13g2_nand2b_1 and two sg13g2_nor2_1 make WLE and WRS from it, all drawn cells in the RTL. The opening edge thus passes the same two gates from tap_c as before, and only the closing edge gains the mux. The mode is decoded as test = TM and write = WE and not TM, so TM wins over WE.
+Every access, test mode too, starts by pulling both bitlines to VSS from the clock edge to tap_b while PRE_N restores the latch nodes to VDD. The reset window opens on the CLK pin itself, ahead of clock_buffer, so the pull-downs get the whole delay cell, and each sense amplifier holds its isolation devices off while RST is high, so the clamps draw nothing from the latch nodes during the reset. PRE_N stays low for one more delay cell, while the clamps lift both bitlines together. A read then raises the wordline from tap_c to tap_d and fires SAE from tap_d to tap_f. A write raises the wordline from tap_c to tap_f with WRS high, so each column turns on one pull-down, PDL to write a 0 and PDR to write a 1, and never fires SAE. The write's window is twice the read's, because the cell's long access device took most of the read window to flip the cell at ss and ff (doc/block_sweeps.md, 764 of 802 ps at ss and 612 of 623 ps at ff with BLB at V_BL), and a write has no sense phase to fit in. The window's end is picked by a sg13g2_mux2_1 on the registered mode, and a sg13g2_nand2b_1 and two sg13g2_nor2_1 make WLE and WRS from it, all drawn cells in the RTL. The opening edge thus passes the same two gates from tap_c as before, and only the closing edge gains the mux. The mode is decoded as test = TM and write = WE and not TM, so TM wins over WE.
 
 Test mode raises no wordline. TME opens at tap_b, when the reset ends, so the pads pull the bitlines up from VSS before PRE_N releases the latch nodes at tap_c. SAE fires once at tap_d and is held until the clock falls. A firing near the trip point starts from a few millivolts on the latch nodes and resolves slowly, and with the read's pulse the output latch missed such decisions at ss. Q then kept the previous decision, so a rising and a falling ramp of the pads gave trip points 16 mV apart. RDY rises with the falling clock in test mode.
 

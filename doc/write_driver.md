@@ -17,10 +17,11 @@ The block also holds the test transmission gates from TPA to BL and from TPB to 
 |---|---|---|
 | BL, BLB | inout | bitlines of the column |
 | RST | in | reset strobe, shared by the sixteen columns |
+| RSTB | out | inverted reset strobe, to the sense amplifier's isolation gate |
 | WRS | in | write strobe, shared by the sixteen columns |
 | D | in | this column's registered data bit |
 | TME | in | test gate enable, high joins TPA to BL and TPB to BLB |
-| TPA, TPB | analog | test pads, seen through 1 kOhm and 2 pF in the testbenches |
+| TPA, TPB | analog | test pads, forced by the tester through 50 Ohm with 2 pF of pad and probe |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
 ## Sizes
@@ -32,7 +33,7 @@ The block also holds the test transmission gates from TPA to BL and from TPB to 
 | XMTPA, XMTPB | PMOS W = 1 um, L = 0.13 um | passes the top of the pad range, where the NMOS turns off |
 | XMIN, XMIP | NMOS 0.7 um, PMOS 1.4 um | TMEB for the two PMOS gates and the local inverter, about 4 fF on the shared TME |
 | XMLN, XMLP | NMOS W = 1 um, PMOS W = 3 um, two fingers each | TMEL for the two NMOS gates, 10% to 90% in 109 to 114 ps at ss, 1.08 V, -40 C |
-| XMRN, XMRP | NMOS 0.5 um, PMOS 1 um | RSTB, the only load a column puts on the shared RST |
+| XMRN, XMRP | NMOS 0.7 um, PMOS 1.4 um | RSTB, the only load a column puts on the shared RST; it drives both pull-down NAND gates and the sense amplifier's isolation NAND, about 8 um of gate |
 | NAND gates of WRS with D and DB | NMOS 0.6 um in series, PMOS 0.6 um | two small inputs a column on the shared WRS |
 | NAND gates of RSTB with NL and NR | NMOS 1 um in series, PMOS 1.5 um | drive the 1.5 um pull-down gate within the first third of the reset window at ss |
 
