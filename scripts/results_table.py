@@ -35,6 +35,10 @@ SOURCES = {
     "isolation_drop": "extracted core",
     "q_to_ready": "extracted core",
     "mode_windows": "extracted core",
+    "reset_level": "extracted core",
+    "ready_cycles": "extracted core",
+    "pad_settling": "extracted core",
+    "latch_resolve": "extracted core",
 }
 
 
