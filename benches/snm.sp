@@ -22,7 +22,7 @@ VCLK clock 0 pwl(0 0 0.2n 0 0.3n {vdd})
 XTAPB tap_b clock vdd 0 sg13g2_dlygate4sd3_1
 XTAPC tap_c tap_b vdd 0 sg13g2_dlygate4sd3_1
 XRESET reset tap_b clock vdd 0 sg13g2_nor2b_1
-XRST rst reset vdd 0 sg13g2_buf_2
+XRST rst reset vdd 0 sg13g2_buf_4
 XWORDN word_n 0 tap_c vdd 0 sg13g2_nand2b_1
 XWORDEN word_en 0 word_n vdd 0 sg13g2_nor2_1
 XWLE wle word_en vdd 0 sg13g2_buf_4
@@ -38,9 +38,9 @@ VTME tme 0 0
 VWRS wrs 0 0
 VDATA data 0 0
 VTP tp_src 0 {vdd}
-RTPA tp_src tpa 1k
+RTPA tp_src tpa 50
 CTPA tpa 0 2p
-RTPB tp_src tpb 1k
+RTPB tp_src tpb 50
 CTPB tpb 0 2p
 
 XCORE wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vclamp sae pre_n rst wrs data tme tpa tpb out outb vdd 0 column_core

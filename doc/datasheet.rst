@@ -320,12 +320,71 @@ Test mode
 ---------
 
 In test mode the tester forces a small differential between TPA and TPB around a common level of
-about 0.4 VDD (the testbenches use 1 kOhm and 2 pF at each pad) and clocks one firing per step. Q
-reads 1 when TPA is above TPB by more than the part's trip point. Ramping the differential up from
--40 mV in steps of 4 mV finds the trip point at each part. The trip does not depend on the firing
-before it: the test-mode testbench fires every step after a firing of known sign, and in the sign-off
-run of 9785b71 the trip after a 0 and after a 1 lie within one 4 mV step of each other at every corner
-(trip_after0_mv, trip_after1_mv), while the offset testbench finds them at most 0.48 mV apart (ss).
+0.4 VDD and clocks one firing per step. Q reads 1 when TPA is above TPB by more than the part's
+trip point. Ramping the differential up from -40 mV in steps of 4 mV finds the trip point of each
+part, and ramping it down again finds it after a decision of the other sign.
+
+The tester must force the pads as follows, and every testbench that drives the pads does so:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Source resistance at each pad, tester and probe
+     - 50 Ohm or less
+   * - Capacitance at each pad, pad, probe and tester channel
+     - 2 pF or less
+   * - Pad levels set before the clock edge of the firing
+     - at least half a clock period (5 ns)
+   * - Current each pad carries while TME is high, sixteen columns
+     - 110 to 160 uA, from the sixteen columns' bitlines into the tester (the rise of the common level over 50 Ohm)
+
+The sixteen columns' clamps draw their current through the pads while the test gates are open, so
+the pads sit a little above the forced common level and carry a little less than the forced
+differential. The test-mode testbench prints both at every corner, together with the gain from
+the pad differential to the latch-node differential at SAE and how far one forced level lands apart
+at SAE when the ramp climbs to it and when it descends to it (row pad_settling, at most 1 mV).
+The figures below are from the clean-clone sign-off run of c4a41db:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Share of the forced differential at the pads
+     - Pads' common level above 0.4 VDD (mV)
+     - Gain from the pads to the latch nodes
+     - Climbing against descending ramp (mV)
+   * - tt, 1.20 V, 27 C
+     - 0.937
+     - 7.0
+     - 1.62
+     - 0.025
+   * - ss, 1.08 V, -40 C
+     - 0.936
+     - 5.6
+     - 2.16
+     - 0.007
+   * - ff, 1.32 V, 125 C
+     - 0.945
+     - 8.0
+     - 1.30
+     - 0.015
+   * - sf, 1.08 V, -40 C
+     - 0.932
+     - 5.9
+     - 1.98
+     - 0.012
+   * - fs, 1.08 V, 125 C
+     - 0.954
+     - 6.5
+     - 1.65
+     - 0.020
+
+A pad differential therefore reaches the pads at 93 to 95% of what the tester forces, and the latch
+nodes at 1.3 to 2.2 times the pad differential, so a trip point read by the tester at the pads is
+the latch-node offset divided by the product of the two. The pads settle well inside the half
+period, and the trip does not depend on the direction of the ramp.
 
 The nominal offset at the latch nodes, after a decision of each sign and their mean, from the offset
 testbench of the same run (no mismatch), with the mean and sigma of the 30 fixed-seed samples at tt:
@@ -387,9 +446,9 @@ where the test gates are weakest (`make trip-spread`, doc/trip_spread.md):
      - -15.66
      - 2.96
 
-The figures are the pad differential TPA - TPB at which Q turns. A pad differential reaches the
-latch nodes about as large as it is at the pads (offset_mv sigma 4.8 and 4.4 mV at the two
-corners).
+The figures are the pad differential TPA - TPB at which Q turns, from the offset testbench as it
+was before the pads were defined as above (1 kOhm pads in the test-mode testbench). The gain from
+the pads to the latch nodes under the tester's forcing is given above.
 
 Supply current
 --------------
@@ -408,9 +467,10 @@ doc/attempts.md.
 Area
 ----
 
-The column core is drawn (scripts/draw_core.py, `make layout`): 5.80 um by 121.5 um, 716.6 um2
+The column core is drawn (scripts/draw_core.py, `make layout`): 5.80 um by 128.5 um, 745.2 um2
 (figure column_core.area_um2 of `signoff run signoff/column_core.toml`), at the bitcell's pitch so
-that sixteen cores abut into the macro's array, 11 466 um2 for sixteen. The blocks that the
+that sixteen cores abut into the macro's array, 11 923 um2 for sixteen. The sense amplifier grew
+by 7.0 um for the row that holds the isolation devices' NAND gate. The blocks that the
 sixteen columns share are not drawn. Their device area from the schematics
 (`python3 scripts/area_report.py`) and the sequencer's cell area from its OpenROAD flow
 (`make flow`) are:
@@ -422,7 +482,7 @@ sixteen columns share are not drawn. Their device area from the schematics
      - Area
      - Source
    * - column_core, each of sixteen
-     - 716.6 um2 drawn
+     - 745.2 um2 drawn
      - layout
    * - row_decoder
      - 32.7 um2 of gates
@@ -463,7 +523,7 @@ Plots
 
 .. figure:: column_core.png
 
-   The drawn column core on its side, 5.80 um by 121.5 um: the sixteen bitcells on the left, then the write
+   The drawn column core on its side, 5.80 um by 128.5 um: the sixteen bitcells on the left, then the write
    driver, the sense amplifier and the precharge.
 
 Open items

@@ -380,10 +380,10 @@ Findings of the review of the read-path repairs (commit 187fa25):
 Smaller findings of the same review, with what answers each:
 
 * Every whole-column deck reaches its operating point only by gmin stepping. A nodeset of VCLAMP
-  and the generator's inner nodes was tried in the offset deck: with the nodes given as
-  expressions of vdd ngspice stopped with "out of memory", and with VCLAMP alone it still went
-  through gmin stepping, so the decks keep the plain operating point, which converges in every run
-  so far.
+  and the generator's inner nodes was tried in the offset deck at tt: with the inner nodes set,
+  ngspice stopped with "doAnalyses: out of memory", and with VCLAMP alone (0.96 V) it still went
+  through gmin stepping, in 0.5 s of the 4 s that one firing pair takes. The decks keep the plain
+  operating point, which has converged in every run of this work.
 * A read of 0 reaches Q one gate after OUTB and the output latch needs two, so a very short OUTB
   pulse could leave a runt on Q. The latch testbench shows the losing output gate lifting to 12 to
   94% of VDD for a moment when the latch starts from 20 mV (loser_peak_pct), because both latch

@@ -275,7 +275,8 @@ def read_cycles():
 
 
 # ns from the clock edge in which the reset must end. The reset lets go one delay cell after the
-# edge, about 1.3 ns at ss, -40 C, and a write's own pull-down six cells after it, about 2 ns at ff.
+# edge, about 1.3 ns at ss, -40 C on the extracted core, and a write's own pull-down only at tap_f,
+# six cells after it.
 RESET_SPAN = 1.7
 
 

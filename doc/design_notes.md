@@ -174,3 +174,11 @@ The isolation devices are now off for the reset as well as for the firing. Their
 Two steps on the way did not work. With the isolation gated but RST still from the buffered clock, the extracted core left the bitlines 55 mV above VSS at ss, -40 C, because the pulse at the pull-downs stayed about 0.3 ns wide. Splitting the second delay cell into a sg13g2_dlygate4sd1_1 and a sg13g2_dlygate4sd2_1, with the reset ending between them, gave a reset of 0.6 ns, but left only about 0.15 ns between the isolation devices opening and PRE_N releasing the latch nodes. The clamps were still lifting the bitlines from VSS when the latch nodes were let go, and both fell to about 0.57 V, so the schematic read at ss, -40 C gave 3.5 mV at SAE. The restore needs most of its delay cell, and the reset can only grow at its start.
 
 The reset starts the restore from bitlines at VSS instead of about 70 mV, so the bitlines are lower when the wordline opens and keep rising on the side that does not read. That takes charge from both latch nodes before SAE, and at ss, -40 C the read side's latch node is lower at SAE than before. The latch-node differential at SAE there fell from 125.4 to 119.6 mV, and the drop across the read side's isolation device rose from 26 to 69 mV, over the 50 mV of row isolation_drop. In the waveforms of that read (reltol 1e-3) the read side's clamp still has about 0.25 V across it at SAE. The row stays on the open-items list with this figure, and the restore's end level is the lever for it.
+
+## Test pads whose source set the trip
+
+The test-mode testbench forced the pads through 1 kOhm, while the offset testbench forced them through 50 Ohm. Through 1 kOhm the sixteen columns' clamps, which draw their current through the pads while the test gates are open, held the pads 55 mV above the forced level and at 0.58 of the forced differential at tt, and the 2 pF did not settle between steps, so the trip that a tester reads depended on its source. The tester's forcing is now defined in the datasheet (50 Ohm and 2 pF at each pad, levels set half a clock before the firing) and every testbench that drives the pads uses it. The test-mode testbench now ramps as a tester does and prints the pads' share of the forced differential (0.93 to 0.95), their rise above the forced level (5.6 to 8.0 mV) and the gain from the pads to the latch nodes (1.3 to 2.2), in the datasheet's test-mode section.
+
+## Planted narrow latch pair aimed at the offset
+
+The planted fault that enters the latch NMOS pair a tenth as wide was aimed at offset_sigma and moved it only from 4.2 to 11.5 mV on the extracted core, under the 15 mV limit, because the latch's PMOS pair decides first. It was a listed miss, and it cost 30 offset samples on two cores after the sign-off's own runs. The same slip now aims at row latch_resolve, the time from SAE to OUT from 20 mV at the latch nodes (benches/latch.sp). In a copy with the patch applied the latch took 727 ps at tt, 994 ps at sf and 858 ps at fs against 800 ps, and at ss OUT did not reach half of VDD within the run, against 215 to 678 ps without it (`signoff sim signoff/datasensecolumn.toml latch` on 3fd4185 and a copy with the patch).
