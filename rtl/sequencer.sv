@@ -40,9 +40,10 @@ module sequencer #(
     logic tap_b, tap_c, tap_d, tap_f;
 
     // The seven registers hang on a second buffer behind the first, which
-    // keeps each under the cells' fanout limit of 8 and leaves CLK a single
-    // sink, so the flow's clock tree step adds nothing. The registers see the
-    // edge one buffer late, well inside the delay cell before tap_b.
+    // keeps each under the cells' fanout limit of 8. CLK itself drives
+    // clock_buffer and the reset window's gate, so the flow's clock tree step
+    // buffers it. The registers see the edge one buffer late, well inside the
+    // delay cell before tap_b.
     sg13g2_buf_2 clock_buffer          (.A(CLK),   .X(clock));
     sg13g2_buf_2 register_clock_buffer (.A(clock), .X(register_clock));
 
