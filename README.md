@@ -99,6 +99,7 @@ CI runs `.ci/run`, which installs what the checks use and calls `make check`.
 | doc/design_review.rst | the review findings, their fixes and the bench or run that covers each |
 | doc/design_notes.md | design failures met in simulation, with cause and fix |
 | doc/attempts.md | the recorded attempts on rows still missed |
+| doc/ci_cost.md | the sign-off's bench CPU against that of 187fa25, on one machine |
 | doc/sequencer.md | the sequencer's taps, phase windows and synthesis |
 | doc/clamp_bias.md | the clamp-voltage generator, its input range, swing, loop and start-up |
 | doc/bitcell.md, doc/write_driver.md, doc/row_decoder.md | the other blocks and their sizes |

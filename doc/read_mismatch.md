@@ -1,32 +1,25 @@
 # Read over mismatch at ss, -40 C
 
-`make read-mismatch` runs records/read_mismatch.toml: 30 fixed-seed samples of the read testbench and of the test-mode testbench at ss, 1.08 V, -40 C on the extracted core, so that each sample's latch-node differential stands beside its own trip point.
+`make read-mismatch` runs records/read_mismatch.toml: 30 fixed-seed samples of the read testbench and of the test-mode testbench at ss, 1.08 V, -40 C on the extracted core, so that each sample's latch-node differential stands beside its own trip point. Its rows hold every sample to at least 100 mV at SAE, to at most 50 mV across the read side's isolation device and to at most 20 mV on the higher bitline at the end of every reset.
 
-The run of 2026-12-24 on commit 45e22ad did not finish. Of the read samples, 24 completed and 6 were cut off, and the test-mode half was stopped after a few samples, so no trip point per sample is recorded yet. The completed read samples gave a least latch-node differential of 51.8 mV (sample 8), a mean of 120.2 mV and a sigma of 16.3 mV, and an isolation drop of at most 36.6 mV. Two samples fall below the 100 mV of the slow corner's nominal row (8 and 9, 51.8 and 103.5 mV being the two least). The sense margin over mismatch at ss is therefore short, and the run must be completed and the cause of sample 8 found.
+## Run of 2026-12-24 on the gated reset
 
-| Sample | dv_latch_mv | dv_balance_mv | iso_drop_mv |
-|---|---|---|---|
-| 7 | 120.66 | -10.53 | 25.30 |
-| 8 | 51.75 | 3.34 | 20.24 |
-| 9 | 103.50 | -19.38 | 24.00 |
-| 10 | 126.83 | 2.23 | 26.32 |
-| 11 | 124.28 | -7.76 | 26.48 |
-| 12 | 119.78 | 0.22 | 23.44 |
-| 13 | 132.09 | 4.98 | 29.02 |
-| 14 | 126.20 | -3.43 | 25.31 |
-| 15 | 126.35 | 1.25 | 23.99 |
-| 16 | 126.86 | -4.52 | 30.24 |
-| 17 | 128.03 | 6.11 | 27.71 |
-| 18 | 130.88 | -3.37 | 29.73 |
-| 19 | 121.47 | -9.12 | 29.88 |
-| 20 | 119.61 | -5.26 | 23.41 |
-| 21 | 131.30 | 1.58 | 31.21 |
-| 22 | 112.98 | 13.89 | 25.37 |
-| 23 | 124.87 | 3.00 | 28.15 |
-| 24 | 110.66 | -4.75 | 26.18 |
-| 25 | 132.70 | -5.55 | 36.61 |
-| 26 | 118.26 | 0.34 | 22.64 |
-| 27 | 114.29 | 8.28 | 24.90 |
-| 28 | 126.01 | 0.59 | 28.25 |
-| 29 | 132.46 | -6.83 | 28.29 |
-| 30 | 122.42 | 9.01 | 28.39 |
+The run of commit 3fd4185 (the isolation devices off for the reset, RST from the clock pin on a sg13g2_buf_4) is not complete. It ran beside the clean-clone CI runs, first at nice 19, and samples 1 to 12 of the read were stopped at the testbench's 30-minute limit before they finished. The samples that finished are below. Sample 8, the sample whose reset failed before, was rerun alone from sample 1's deck with its seed (`.option seed=8`), as doc/design_notes.md describes for a single sample. The test-mode samples had not started when this record was written.
+
+Of the read, 7 samples have figures (sample 8 from its rerun). Their least latch-node differential at SAE is 115.6 mV, their mean 122.5 mV and their sigma 4.8 mV. The higher bitline at the end of a reset is at most -12.8 mV over every access of every one of them, and the drop across the read side's isolation device at SAE reaches 118.6 mV.
+
+| Sample | dv_latch_mv | iso_drop_mv | bl_reset_mv | trip_mv | trip_history_mv |
+|---|---|---|---|---|---|
+| 8 (rerun alone) | 115.58 | 52.05 | -13.27 | not run | not run |
+| 13 | 122.86 | 58.99 | -14.23 | not run | not run |
+| 14 | 130.00 | 118.61 | -12.78 | not run | not run |
+| 15 | 126.39 | 60.99 | -14.65 | not run | not run |
+| 16 | 123.23 | 96.24 | -13.93 | not run | not run |
+| 17 | 119.50 | 54.85 | -14.98 | not run | not run |
+| 18 | 119.89 | 62.81 | -14.66 | not run | not run |
+
+Every finished sample resets both bitlines to a few mV below VSS, and sample 8, which gave 51.8 mV at SAE with the old reset because its bitlines stayed at 0.37 to 0.72 V, now gives 115.6 mV. Every finished sample keeps more than 100 mV at SAE. The drop across the read side's isolation device exceeds 50 mV in every finished sample, as it does at the nominal ss, -40 C point (open item isolation_drop). The remaining read samples and all 30 test-mode samples stay on the open-items list (read_mismatch).
+
+## Run of 2026-12-24 on the old reset
+
+The run on commit 45e22ad did not finish either. Its 24 completed read samples gave a least latch-node differential of 51.8 mV (sample 8), a mean of 120.2 mV and a sigma of 16.3 mV. The design review of that column traced sample 8 to the bitline reset (design review, H1).
