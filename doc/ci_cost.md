@@ -6,12 +6,27 @@ ngspice time of every run (`python3 scripts/bench_times.py FOLDER`, the sum of e
 time), taken on one machine in one session. The model, clamp and noise-margin benches run ngspice
 from their own scripts or control blocks, which print no time line, so neither total holds them.
 
-| Bench | 187fa25 runs | 187fa25 CPU (s) | OLD_OR_NEW runs | NEW CPU (s) |
-|---|---|---|---|---|
-TABLE
+| Phase | Bench | 187fa25 runs | 187fa25 CPU (s) | c4a41db runs | c4a41db CPU (s) |
+|---|---|---|---|---|---|
+| spec | latch |  |  | 5 | 16 |
+| spec | offset | 35 | 2915 | 35 | 1509 |
+| spec | pattern | 6 | 2628 | 6 | 3083 |
+| spec | power | 1 | 179 | 1 | 190 |
+| spec | read | 15 | 7968 | 11 | 6225 |
+| spec | testmode | 5 | 1552 | 5 | 1300 |
+| spec | write | 5 | 40 | 5 | 48 |
+| faults/narrow_latch_pair | latch |  |  | 5 | 15 |
+| faults/narrow_latch_pair | offset | 30 | 2778 |  |  |
+| faults/wide_latch_pmos | read | 1 | 607 | 1 | 757 |
+| all | spec | | 15282 | | 12372 |
+| all | faults | | 3384 | | 774 |
+| all | both | | 18666 | | 13146 |
+
+In minutes, 187fa25 took 311.1 (spec 254.7, faults 56.4) and c4a41db 219.1 (spec 206.2, faults 12.9), 0.70 of it. The longest run of 187fa25 was the read at tt_1v20_27C (spec), 615.2 s, that of c4a41db the read at ss_1v08_m40C (faults/wide_latch_pmos), 757.4 s. The phases' wall time was 5655 s and 2780 s for 187fa25 (at three cores) and 2004 s and 760 s for c4a41db (at eight).
 
 Both runs shared the machine with other simulations: 187fa25 ran `signoff run` at three cores beside
-design runs of this work, and the new column's figures come from its clean-clone `.ci/run`, which
+design runs of this work, and the new column's figures come from the clean-clone `.ci/run` of c4a41db (whose verdict
+failed on rows fixed in the next commits, none of which changed a bench's cost), which
 shared the cores with `make read-mismatch`. Times of the same deck differ by tens of percent with
 the load, so the ratio is good to about that.
 
