@@ -38,7 +38,7 @@ The read is current-mode. An NMOS common-gate pair holds each bitline near V_BL 
 
 ## Results
 
-Figures from the sign-off run `signoff run signoff/datasensecolumn.toml` of 2026-12-24, made by `make check` through .ci/run with an empty HOME in a clean clone of commit 9785b71, which ended SIGNOFF OPEN with make check exiting 0; an earlier clean clone of 45e22ad gave the same table and failed only on a fault build that the next commit fixed. Every column bench simulates the drawn column core extracted whole by Magic. The sequencer's kit cells, the row decoder, the clamp generator and the other fifteen columns' loads come from their SPICE netlists, so signoff's own status for those rows reads "on the schematic". The Netlist column says what each row was taken on, and the table is written by `python3 scripts/results_table.py build/signoff/datasensecolumn` from that run's table. In the same run signoff/column_core.toml gave SIGNOFF PASS for the drawn core (DRC, LVS, and its standby leakage row), and the kit's KLayout LVS matched and its antenna rules found no marker.
+Figures from the sign-off run `signoff run signoff/datasensecolumn.toml` of 2026-12-24, made by `make check` through .ci/run with an empty HOME in a clean clone of commit 067b02f, which ended SIGNOFF OPEN with make check exiting 0. Every column bench simulates the drawn column core extracted whole by Magic. The sequencer's kit cells, the row decoder, the clamp generator and the other fifteen columns' loads come from their SPICE netlists, so signoff's own status for those rows reads "on the schematic". The Netlist column says what each row was taken on, and the table is written by `python3 scripts/results_table.py build/signoff/datasensecolumn` from that run's table. In the same run signoff/column_core.toml gave SIGNOFF PASS for the drawn core (DRC, LVS, and its standby leakage row), and the kit's KLayout LVS matched and its antenna rules found no marker.
 
 | Row | Limit | Worst | Unit | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -46,30 +46,34 @@ Figures from the sign-off run `signoff run signoff/datasensecolumn.toml` of 2026
 | Checkerboard and inverse written and read in all 16 rows, errors, every corner | at most 0 | 0 |  | tt_1v20_27C | extracted core | met |
 | Bitline drivers found on in standby | at most 0 | 0 |  | tt_1v20_27C | extracted core | met |
 | Test mode: no wordline rises, one firing a clock, output follows a forced pad differential | at most 0 | 0 |  | tt_1v20_27C | extracted core | met |
-| Read access, clock edge to data out, at every corner and both ends of temperature | at most 4 | 3.6915 | ns | ss_1v08_m40C temp=125 | extracted core | met |
-| Latch-node differential at sense enable, slow corner | at least 100 | 125.36 | mV | ss_1v08_m40C | extracted core | met |
-| Latch offset sigma referred to the latch nodes, no trim, fixed-seed mismatch | at most 15 | 4.1989 | mV | tt_1v20_27C, sigma of 30 samples | extracted core | met |
-| Bitcell read static noise margin with both bitlines at the clamp level | at least 120 | 134.47 | mV | fs_1v08_125C | schematic bitcell, bitline levels from the extracted core | met |
-| Supply current, alternating read and write at 100 MHz | at most 140 | 173.53 | uA | tt_1v20_27C | extracted core | missed |
+| Read access, clock edge to data out, at every corner and both ends of temperature | at most 4 | 3.6628 | ns | ss_1v08_m40C temp=125 | extracted core | met |
+| Latch-node differential at sense enable, slow corner | at least 100 | 119.58 | mV | ss_1v08_m40C | extracted core | met |
+| Latch offset sigma referred to the latch nodes, no trim, fixed-seed mismatch | at most 15 | 4.3981 | mV | tt_1v20_27C, sigma of 30 samples | extracted core | met |
+| Bitcell read static noise margin with both bitlines at the clamp level | at least 120 | 134.48 | mV | fs_1v08_125C | schematic bitcell, bitline levels from the extracted core | met |
+| Supply current, alternating read and write at 100 MHz | at most 140 | 176.34 | uA | tt_1v20_27C | extracted core | missed |
 | Phase margin of the clamp generator's feedback loop with its load | at least 60 | 76.038 | deg | sf_1v08_m40C | schematic | met |
 | Clamp generator settles within 1% after a 1 us supply ramp, bench current applied | at most 2 | 1.4965 | us | ss_1v08_m40C | schematic | met |
-| Model latch-node differential at sense enable against the extracted column | at most 10 | 20.923 | % | fs_1v08_125C | model against the extracted core | missed |
+| Model latch-node differential at sense enable against the extracted column | at most 10 | 17.951 | % | ss_1v08_m40C | model against the extracted core | missed |
 | Sequencer bench failures | at most 0 | 0 |  | tt_1v20_27C | RTL | met |
 | Unknown outputs after reset | at most 0 | 0 |  | tt_1v20_27C | RTL | met |
-| Worst setup slack of the routed sequencer | at least 0 | 0.193 | ns | tt_1v20_27C | routed sequencer | met |
-| Worst hold slack of the routed sequencer | at least 0 | 0.102 | ns | tt_1v20_27C | routed sequencer | met |
-| Routing and design-rule violations of the routed sequencer | at most 0 | 0 |  | tt_1v20_27C | routed sequencer | met |
-| Read access of at most 3 ns at the worst corner | at most 3 | 3.6915 | ns | ss_1v08_m40C temp=125 | extracted core | missed (stretch) |
+| Worst setup slack of the routed sequencer | at least 0 | 0.145 | ns | tt_1v20_27C | routed sequencer | met |
+| Worst hold slack of the routed sequencer | at least 0 | 0.083 | ns | tt_1v20_27C | routed sequencer | met |
+| Routing and design-rule violations of the routed sequencer | at most 0 | 2 |  | tt_1v20_27C | routed sequencer | missed |
+| Read access of at most 3 ns at the worst corner | at most 3 | 3.6628 | ns | ss_1v08_m40C temp=125 | extracted core | missed (stretch) |
 | Checkerboard and inverse at 1.0 V, slow corner | at most 0 | 0 |  | ss_1v08_m40C vdd=1.0 | extracted core | met (stretch) |
-| Offset after a decision of 0 less the offset after a decision of 1, magnitude | at most 2 | 0.48495 | mV | ss_1v08_m40C | extracted core | met |
-| Drop across the read side's isolation device at sense enable, the largest over the reads | at most 50 | 26.229 | mV | ss_1v08_m40C | extracted core | met |
-| Q at half of VDD to RDY at half of VDD, the least over the reads that move Q, at both ends of temperature | at least 100 | 288.33 | ps | ff_1v32_125C temp=-40 | extracted core | met |
+| Offset after a decision of 0 less the offset after a decision of 1, magnitude | at most 2 | 0.593 | mV | fs_1v08_125C | extracted core | met |
+| Drop across the read side's isolation device at sense enable, the largest over the reads, at both ends of temperature | at most 50 | 96.185 | mV | fs_1v08_125C temp=-40 | extracted core | missed |
+| Q at half of VDD to RDY at half of VDD, the least over the reads that move Q, at both ends of temperature | at least 100 | 288.58 | ps | ff_1v32_125C temp=-40 | extracted core | met |
+| Higher bitline as its pull-down lets go at the end of the reset, the largest over every access, at both ends of temperature | at most 20 | -9.5155 | mV | fs_1v08_125C temp=125 | extracted core | met |
+| Accesses in which RDY does not fall after the clock edge or is not high by the next, over every read, write and test cycle | at most 0 | 0 |  | tt_1v20_27C temp=-40 | extracted core | met |
 | Wrong windows at a change from test mode to write and from write to test mode | at most 0 | 0 |  | tt_1v20_27C | extracted core | met |
-| Static write margin: VDD less the wordline voltage at which the cell flips on a slow ramp, the smaller of writing 0 and 1 | at least 0 | 85.345 | mV | sf_1v08_m40C | extracted core | met |
+| Pad differential at sense enable for one forced level, climbing ramp against descending ramp, the largest difference | at most 1 | 0.024866 | mV | tt_1v20_27C | extracted core | met |
+| Sense enable to OUT at half of VDD, from 20 mV at the latch nodes | at most 800 | 677.55 | ps | ss_1v08_m40C | extracted core | met |
+| Static write margin: VDD less the wordline voltage at which the cell flips on a slow ramp, the smaller of writing 0 and 1 | at least 0 | 85.346 | mV | sf_1v08_m40C | extracted core | met |
 
-The model bench's worst corner is fs at 20.9%; it is within 10% at ss (5.9%) and sf (2.5%) and misses at tt (12.0%) and ff (17.5%), after three recorded attempts (doc/attempts.md). Supply current is the one binding row of the circuit that is missed, 173.5 uA with the read-path repairs. Both stand on the open-items list with their reasons. The nominal offset is now -0.29 mV at tt and at most 2.25 mV (ss) at any corner, and the offset after a decision of 0 and after a decision of 1 differ by at most 0.48 mV (row offset_history). Of the planted faults, the PMOS latch pair typed ten times too wide, the write strobe decoded without test mode (the logic testbench) and the layout slip of the core (LVS) were caught, and the NMOS latch pair a tenth as wide, which moved offset sigma only to 11.5 mV, is a listed miss.
+Every access now starts with the sense amplifier's isolation devices off while the pull-downs reset the bitlines, and RST opens on the clock pin through a sg13g2_buf_4 (doc/design_notes.md, bitline reset held up by the clamps). Both bitlines end every reset a few mV below VSS at every corner and both ends of temperature (row reset_level). The restore now starts from bitlines at VSS, which cost margin at the slow cold corner: the latch-node differential at ss, -40 C is 119.6 mV against 125.4 mV before, and the drop across the read side's isolation device at -40 C exceeds the 50 mV of its row at ss and fs. That row, the supply current, the model's agreement and the flow's two changes to drawn cells on CLK stand on the open-items list with their reasons. Offset sigma is 4.40 mV against 4.20 mV before, with the offset searches now at reltol 1e-3. Of the planted faults, the PMOS latch pair typed ten times too wide (sense_margin), the NMOS latch pair a tenth as wide (now aimed at latch_resolve), the write strobe decoded without test mode (the logic testbench) and the layout slip of the core (LVS) were caught.
 
-.ci/run took about 55 minutes on 8 cores, of which the two signoff runs took 3124 s, against the 35-minute aim, and a record run at nice 10 shared the cores. The benches' ngspice time was 233.1 CPU minutes in all, the longest run the read at tt, -40 C with 497 s. CI time stands on the open-items list (ci_time). The model, clamp and snm benches run ngspice from a control block or from their own scripts, which print no time line, so they are not in that total.
+.ci/run took 49 minutes on 8 cores (2992 s), of which the two signoff runs' column phases took 2281 s (spec) and 647 s (faults), while `make read-mismatch` shared the cores. The benches' ngspice time was 251.2 CPU minutes (240.2 in spec, 11.0 in faults), the longest run read at tt_1v20_27C_temp_-40 (spec), 704.8 s. On the same machine in the same session 187fa25 took 311.1 CPU minutes (254.7 and 56.4), so the new column takes 0.81 of it, short of the third that the open item ci_time asks (doc/ci_cost.md). The model, clamp and snm benches run ngspice from a control block or from their own scripts, which print no time line, so they are not in that total.
 
 ## Building and checking
 

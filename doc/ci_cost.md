@@ -6,29 +6,30 @@ ngspice time of every run (`python3 scripts/bench_times.py FOLDER`, the sum of e
 time), taken on one machine in one session. The model, clamp and noise-margin benches run ngspice
 from their own scripts or control blocks, which print no time line, so neither total holds them.
 
-| Phase | Bench | 187fa25 runs | 187fa25 CPU (s) | c4a41db runs | c4a41db CPU (s) |
+| Phase | Bench | 187fa25 runs | 187fa25 CPU (s) | 067b02f runs | 067b02f CPU (s) |
 |---|---|---|---|---|---|
-| spec | latch |  |  | 5 | 16 |
-| spec | offset | 35 | 2915 | 35 | 1509 |
-| spec | pattern | 6 | 2628 | 6 | 3083 |
-| spec | power | 1 | 179 | 1 | 190 |
-| spec | read | 15 | 7968 | 11 | 6225 |
-| spec | testmode | 5 | 1552 | 5 | 1300 |
-| spec | write | 5 | 40 | 5 | 48 |
-| faults/narrow_latch_pair | latch |  |  | 5 | 15 |
+| spec | latch |  |  | 5 | 15 |
+| spec | offset | 35 | 2915 | 35 | 1603 |
+| spec | pattern | 6 | 2628 | 6 | 3865 |
+| spec | power | 1 | 179 | 1 | 210 |
+| spec | read | 15 | 7968 | 11 | 7023 |
+| spec | testmode | 5 | 1552 | 5 | 1649 |
+| spec | write | 5 | 40 | 5 | 49 |
+| faults/narrow_latch_pair | latch |  |  | 5 | 14 |
 | faults/narrow_latch_pair | offset | 30 | 2778 |  |  |
-| faults/wide_latch_pmos | read | 1 | 607 | 1 | 757 |
-| all | spec | | 15282 | | 12372 |
-| all | faults | | 3384 | | 774 |
-| all | both | | 18666 | | 13146 |
+| faults/wide_latch_pmos | read | 1 | 607 | 1 | 645 |
+| all | spec | | 15282 | | 14412 |
+| all | faults | | 3384 | | 660 |
+| all | both | | 18666 | | 15072 |
 
-In minutes, 187fa25 took 311.1 (spec 254.7, faults 56.4) and c4a41db 219.1 (spec 206.2, faults 12.9), 0.70 of it. The longest run of 187fa25 was the read at tt_1v20_27C (spec), 615.2 s, that of c4a41db the read at ss_1v08_m40C (faults/wide_latch_pmos), 757.4 s. The phases' wall time was 5655 s and 2780 s for 187fa25 (at three cores) and 2004 s and 760 s for c4a41db (at eight).
+In minutes, 187fa25 took 311.1 (spec 254.7, faults 56.4) and 067b02f 251.2 (spec 240.2, faults 11.0), 0.81 of it. The longest run of 187fa25 was the read at tt_1v20_27C (spec), 615.2 s, that of 067b02f the read at tt_1v20_27C_temp_-40 (spec), 704.8 s. The phases' wall time was 5655 s and 2780 s for 187fa25 (at three cores) and 2281 s and 647 s for 067b02f (at eight).
 
 Both runs shared the machine with other simulations: 187fa25 ran `signoff run` at three cores beside
-design runs of this work, and the new column's figures come from the clean-clone `.ci/run` of c4a41db (whose verdict
-failed on rows fixed in the next commits, none of which changed a bench's cost), which
+design runs of this work, and the new column's figures come from its clean-clone `.ci/run` of 067b02f, which
 shared the cores with `make read-mismatch`. Times of the same deck differ by tens of percent with
-the load, so the ratio is good to about that.
+the load, so the ratio is good to about that: the clean clone of c4a41db, with the same benches
+and fewer simulations beside it, took 219.1 CPU minutes (206.2 in spec, 12.9 in faults), 0.70 of
+187fa25's.
 
 ## What changed
 
