@@ -182,3 +182,7 @@ The test-mode testbench forced the pads through 1 kOhm, while the offset testben
 ## Planted narrow latch pair aimed at the offset
 
 The planted fault that enters the latch NMOS pair a tenth as wide was aimed at offset_sigma and moved it only from 4.2 to 11.5 mV on the extracted core, under the 15 mV limit, because the latch's PMOS pair decides first. It was a listed miss, and it cost 30 offset samples on two cores after the sign-off's own runs. The same slip now aims at row latch_resolve, the time from SAE to OUT from 20 mV at the latch nodes (benches/latch.sp). In a copy with the patch applied the latch took 727 ps at tt, 994 ps at sf and 858 ps at fs against 800 ps, and at ss OUT did not reach half of VDD within the run, against 215 to 678 ps without it (`signoff sim signoff/datasensecolumn.toml latch` on 3fd4185 and a copy with the patch).
+
+## Read waveforms with the gated reset
+
+We reran the read testbench's deck of the clean-clone run of 067b02f at ss, 1.08 V, 125 C for its first six accesses (reltol 1e-3) with the reset, bitline, latch, clamp-side and output-gate nodes saved, and looked at the same nodes at -40 C in the design runs above. At both temperatures the pull-down gates reach VDD for about 0.3 ns, both bitlines and both clamp-side nodes go to VSS while the isolation devices are off, and the clamps lift the bitlines to about 0.5 V before the wordline opens. The output gates' series nodes OUTBP and OUTP sit at VSS before every firing. On the read of 0 after the read of 1 at 125 C, SLB fell to VSS after SAE while SL recovered to VDD, and Q rose about 4 ns after the clock edge, in line with the run's 3.66 ns access. Reads of the same value twice, OUT, OUTB and RDY were not looked at in waveforms in this work; the testbench's own figures cover them (rows access, q_to_ready, ready_cycles).
