@@ -185,4 +185,4 @@ The planted fault that enters the latch NMOS pair a tenth as wide was aimed at o
 
 ## Read waveforms with the gated reset
 
-We reran the read testbench's deck of the clean-clone run of 067b02f at ss, 1.08 V, 125 C for its first six accesses (reltol 1e-3) with the reset, bitline, latch, clamp-side and output-gate nodes saved, and looked at the same nodes at -40 C in the design runs above. At both temperatures the pull-down gates reach VDD for about 0.3 ns, both bitlines and both clamp-side nodes go to VSS while the isolation devices are off, and the clamps lift the bitlines to about 0.5 V before the wordline opens. The output gates' series nodes OUTBP and OUTP sit at VSS before every firing. On the read of 0 after the read of 1 at 125 C, SLB fell to VSS after SAE while SL recovered to VDD, and Q rose about 4 ns after the clock edge, in line with the run's 3.66 ns access. Reads of the same value twice, OUT, OUTB and RDY were not looked at in waveforms in this work; the testbench's own figures cover them (rows access, q_to_ready, ready_cycles).
+We reran the read testbench's deck of the clean-clone run of 067b02f at ss, 1.08 V, 125 C for its first six accesses (reltol 1e-3) with the reset, bitline, latch, clamp-side and output-gate nodes saved, and looked at the same nodes at -40 C in the design runs above. At both temperatures the pull-down gates reach VDD for about 0.3 ns, both bitlines and both clamp-side nodes go to VSS while the isolation devices are off, and the clamps lift the bitlines to about 0.5 V before the wordline opens. The output gates' series nodes OUTBP and OUTP sit at VSS before every firing. On the read of 1 from the near row at 125 C, SLB fell to VSS after SAE while SL recovered to VDD, and Q was at 0.91 V 3.96 ns after the clock edge; this rerun at reltol 1e-3 reads access longer than the sign-off run at 1e-4 (doc/ci_cost.md), which gave 3.66 ns there. Reads of the same value twice, OUT, OUTB and RDY were not looked at in waveforms in this work; the testbench's own figures cover them (rows access, q_to_ready, ready_cycles).
