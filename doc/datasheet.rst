@@ -9,9 +9,9 @@ Every rising clock edge starts one access, a read, a write, or in test mode one 
 sense amplifier on a differential forced at two pads, so that a tester can find each part's
 amplifier offset.
 
-The read is current-mode. An NMOS common-gate pair holds each bitline near V_BL (0.4 VDD) and
+The read is current-mode. An NMOS common-gate pair holds the read side's bitline at V_BL (5/13 of VDD, which a replica of the read path in the clamp generator sets) and
 passes the read cell's current through PMOS isolation devices into the latch nodes SL and SLB,
-which carry about 27 fF each (the model bench's C_SL at tt in the run under Performance) instead of the bitline. Every access starts by pulling both bitlines
+which carry about 30 fF each (the model bench's C_SL at tt in the run under Performance) instead of the bitline. Every access starts by pulling both bitlines
 to VSS while the latch nodes are precharged to VDD, and the clamps then lift both bitlines
 together, so the two sides start equal whatever the last access left.
 
@@ -488,7 +488,7 @@ sixteen columns share are not drawn. Their device area from the schematics
      - 32.7 um2 of gates
      - schematic
    * - clamp_bias
-     - 361.0 um2 of gates, 125.0 um2 of rhigh bodies, 10 125 um2 of MIM plates
+     - 421.3 um2 of gates, 130.0 um2 of rhigh bodies, 10 125 um2 of MIM plates
      - schematic
    * - sequencer
      - 963.4 um2 of standard cells (64 cells after the flow, 50 from synthesis)

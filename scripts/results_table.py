@@ -19,6 +19,7 @@ SOURCES = {
     "sense_margin": "extracted core",
     "offset_sigma": "extracted core",
     "read_snm": "schematic bitcell, bitline levels from the extracted core",
+    "read_snm_crossings": "schematic bitcell, bitline levels from the extracted core",
     "supply_current": "extracted core",
     "clamp_stability": "schematic",
     "clamp_startup": "schematic",

@@ -2,7 +2,7 @@
 
 datasensecolumn is the read column of a 16-word by 16-bit SRAM macro for an automotive microcontroller, on IHP SG13G2 (sg13_lv devices, 1.08 to 1.32 V, -40 to 125 C). It holds sixteen 6T cells, the row decoder that the macro's sixteen columns share, a clamped-bitline sense amplifier with its replica-biased clamp-voltage generator, a write driver, and a sequencer in the kit's standard cells. Each rising clock edge starts one access: a read, a write, or in test mode one firing of the sense amplifier on bitline voltages forced from two pads, so that a tester can ramp a differential and find each part's amplifier offset.
 
-The read is current-mode. An NMOS common-gate pair holds each bitline near V_BL (0.4 VDD) and passes the cell current into the latch nodes SL and SLB, which carry about 27 fF (the model bench's C_SL at tt in the sign-off run of the results below) instead of the bitline. Every access starts by pulling both bitlines to VSS while the latch nodes are precharged, and the clamps then lift both together, so the two sides start equal whatever the last access left.
+The read is current-mode. An NMOS common-gate pair holds the read side's bitline at V_BL (5/13 of VDD, which a replica of the read path in the clamp generator sets) and passes the cell current into the latch nodes SL and SLB, which carry about 30 fF (the model bench's C_SL at tt in the sign-off run of the results below) instead of the bitline. Every access starts by pulling both bitlines to VSS while the latch nodes are precharged, and the clamps then lift both together, so the two sides start equal whatever the last access left.
 
 ```
              CLK  A[3:0]  WE  D  TM                           TPA   TPB

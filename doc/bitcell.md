@@ -12,7 +12,9 @@ The bitcell is a 6T cell on logic rules: two cross-coupled inverters with storag
 
 A read does not precharge the bitlines to VDD. Both bitlines are reset to VSS and then lifted by the clamps, and while the wordline is high each bitline sits near V_BL, the clamp source level. This disturbs the cell from both sides. The access device on the 0 side pulls Q up toward V_BL, which is harmless because V_BL stays well below the inverter trip point. The access device on the 1 side pulls QB down toward V_BL with a gate drive of VDD - V_BL, against the pull-up. That side sets the read margin.
 
-V_BL is not fixed by the cell. The clamp's gate is VCLAMP, which clamp_bias sets so that a clamp carrying 10 uA sits at 0.40 VDD (its replica is half the clamp's width at 5 uA). The clamp on the read side carries the cell current, so its VGS is larger and V_BL is lower, and a stronger cell pulls its own bitline further down. With the first sizes (access 0.3 um x 0.16 um) I_cell was 31 to 48 uA and V_BL fell to 0.21 to 0.27 V, where the butterfly with both bitlines held at V_BL scored 0 at tt, ff and fs. The access device is therefore long, so the cell current stays near 15 uA at ss and V_BL near 0.35 V.
+V_BL is the clamp's source level. The clamp's gate is VCLAMP, which clamp_bias sets from a replica of the read path (one finger of the clamp fed by half a cell's read current) so that the read side's bitline sits at VREF = 5/13 VDD, 405 to 412 mV at 1.08 V, whatever the cell current. With the first sizes (access 0.3 um x 0.16 um) and a clamp_bias that fed its replica a fixed current, I_cell was 31 to 48 uA, V_BL fell to 0.21 to 0.27 V, and the butterfly with both bitlines held at V_BL scored 0 at tt, ff and fs. The access device is therefore long, which keeps the cell current near 15 uA at ss and the access weak against the pull-up.
+
+The read margin rises by about 1 mV for each mV of V_BL. In the bitcell with both bitlines held at a fixed level at ff, 1.08 V, -40 C, the butterfly gave 96 mV at 363 mV, 131 mV at 400 mV and 162 mV at 432 mV (scratch deck of the two half-cells, the kit's ff models).
 
 A write turns on one write-driver pull-down (1.5 um) for the wordline window, two sg13g2_dlygate4sd3_1, while the other bitline floats. The sequencer resets and restores both bitlines at the start of every access, so at wordline rise the floating bitline is near the restore level, and its clamp keeps feeding it from the precharged latch node. The access device on the driven side has to pull Q below the trip point of the other inverter before the wordline falls.
 
@@ -24,11 +26,11 @@ The two needs pull the pull-up in opposite directions. The read at fs (fast NMOS
 |---|---|---|
 | XMDL, XMDR (pull-down) | NMOS 0.7 um x 0.13 um | gain of the half-cells in the read butterfly, and no wider because its gate load on Q and QB slows the write at ff |
 | XMUL, XMUR (pull-up) | PMOS 0.15 um x 0.27 um | strongest pull-up that still lets the access flip the cell inside the ff wordline pulse |
-| XMAL, XMAR (access) | NMOS 0.15 um x 0.7 um | holds I_cell near 15 uA at ss, which keeps V_BL near 0.35 V, with 21% margin on I_cell |
+| XMAL, XMAR (access) | NMOS 0.15 um x 0.7 um | holds I_cell near 15 uA at ss, enough for the sense margin, and keeps the access weak against the pull-up |
 
 Junction areas use a 0.34 um diffusion length on every device. The schematic carries no wire, since every column testbench simulates the drawn core extracted. The access gate is 0.105 um2, about twice the first cut's 0.048 um2, so each wordline carries about twice the gate load.
 
-The choice comes from `python3 scripts/bitcell_sweep.py`, which writes doc/bitcell_sweep.md. It holds each candidate's bitline with a copy of the column's clamp biased by clamp_bias, so every candidate is judged at its own V_BL. Its V_BL and SNM agree with the snm testbench within 5 mV. In the sweep as first run, a 0.30 um pull-up gave 0.12 ns of write spare at ff instead of 0.04 ns but only 79 mV of SNM at fs and 115 mV at tt, and a 0.25 um pull-up failed the write at ff. The sweep run again with the local write decode and the drawn core's wire estimates gives 0.15 ns against 0.09 ns, with 122 mV and 162 mV, so the chosen cell still keeps the most SNM.
+The choice comes from `python3 scripts/bitcell_sweep.py`, which writes doc/bitcell_sweep.md. It holds each candidate's bitline with a copy of the column's clamp biased by clamp_bias, so every candidate is judged at its own V_BL. Its V_BL and SNM agree with the snm testbench within 5 mV. In the sweep as first run, a 0.30 um pull-up gave 0.12 ns of write spare at ff instead of 0.04 ns but only 79 mV of SNM at fs and 115 mV at tt, and a 0.25 um pull-up failed the write at ff. The sweep run again with the local write decode and the drawn core's wire estimates gives 0.15 ns against 0.09 ns, with 122 mV and 162 mV, so the chosen cell still keeps the most SNM. The sweep ran with the clamp_bias of its date, whose replica carried a fixed 5 uA, so its V_BL at the nominal corners lies between 5 mV above and 37 mV below the present one.
 
 ## Read SNM testbench
 
@@ -42,23 +44,27 @@ Each corner takes about 30 s, the signoff command included.
 
 ## Results
 
-From the snm testbench in the clean-clone sign-off run of b0ac073 that the README's results table comes from (5f8093f gave the same figures) (`signoff run signoff/datasensecolumn.toml`), without mismatch. The butterfly cells are the schematic bitcell, and the bitline levels come from the extracted column core.
+From the snm testbench (`signoff sim signoff/datasensecolumn.toml snm`, the same decks as the sign-off run of the README's results table), without mismatch. The butterfly cells are the schematic bitcell, and the bitline levels come from the extracted column core. The first five rows are the nominal corners of row read_snm, and the rest are the crossings of supply and temperature of row read_snm_crossings.
 
 | Corner | V_BL (mV) | Restore level (mV) | SNM at V_BL (mV) | SNM at restore (mV) | read_snm_mv | I_cell (uA) | Restore (ns) |
 |---|---|---|---|---|---|---|---|
-| tt_1v20_27C | 414.1 | 519.8 | 174.7 | 260.9 | 174.7 | 19.2 | 0.46 |
-| ss_1v08_m40C | 388.3 | 491.9 | 180.0 | 265.6 | 180.0 | 15.2 | 0.64 |
-| ff_1v32_125C | 464.1 | 539.5 | 215.8 | 240.5 | 215.8 | 18.7 | 0.40 |
-| sf_1v08_m40C | 381.8 | 483.3 | 196.2 | 274.3 | 196.2 | 17.0 | 0.51 |
-| fs_1v08_125C | 404.9 | 497.3 | 134.1 | 192.2 | 134.1 | 12.6 | 0.63 |
+| tt_1v20_27C | 457.5 | 549.4 | 212.6 | 280.5 | 212.6 | 20.4 | 0.47 |
+| ss_1v08_m40C | 411.0 | 508.1 | 199.6 | 277.7 | 199.6 | 15.5 | 0.65 |
+| ff_1v32_125C | 505.7 | 566.1 | 230.9 | 248.5 | 230.9 | 19.9 | 0.41 |
+| sf_1v08_m40C | 412.7 | 503.9 | 221.6 | 287.4 | 221.6 | 17.6 | 0.53 |
+| fs_1v08_125C | 406.4 | 480.4 | 135.1 | 182.4 | 135.1 | 12.6 | 0.64 |
+| tt, 1.08 V, -40 C | 411.5 | 512.6 | 168.1 | 253.2 | 168.1 | 19.6 | 0.54 |
+| tt, 1.32 V, -40 C | 510.4 | 614.8 | 256.7 | 333.3 | 256.7 | 30.5 | 0.37 |
+| tt, 1.08 V, 125 C | 407.3 | 472.5 | 181.5 | 219.6 | 181.5 | 11.9 | 0.63 |
+| tt, 1.32 V, 125 C | 504.1 | 568.7 | 252.7 | 278.3 | 252.7 | 18.0 | 0.47 |
+| ss, 1.32 V, -40 C | 512.6 | 608.4 | 297.5 | 370.5 | 297.5 | 25.1 | 0.41 |
+| ss, 1.08 V, 125 C | 405.3 | 471.7 | 200.4 | 246.3 | 200.4 | 10.0 | 0.74 |
+| ss, 1.32 V, 125 C | 503.4 | 568.2 | 283.9 | 315.4 | 283.9 | 15.6 | 0.53 |
+| ff, 1.08 V, -40 C | 411.8 | 513.9 | 142.7 | 231.4 | 142.7 | 23.5 | 0.45 |
+| ff, 1.32 V, -40 C | 509.0 | 616.0 | 218.4 | 295.7 | 218.4 | 35.0 | 0.32 |
+| ff, 1.08 V, 125 C | 409.6 | 470.5 | 171.9 | 197.7 | 171.9 | 13.6 | 0.54 |
 
-The limit is 120 mV at every corner, and fs has the least margin. The clamp lifts the bitlines above V_BL during the restore, because its current falls below I_cell as it approaches its level, so the butterfly at V_BL is the smaller one at every corner.
-
-With the first clamp_bias, whose replica was a full copy of the clamp at 5 uA, V_BL was 343 to 408 mV and fs gave 94.6 mV. Its replica now has half the clamp's width (doc/clamp_bias.md), which lifted V_BL by 45 to 60 mV.
-
-I_cell at ss, -40 C, 1.08 V is 15.2 uA with both bitlines at V_BL (from the ss run above), against 12 uA.
-
-With the first clamp_bias, `signoff sim signoff/datasensecolumn.toml snm --corner ss_1v08_m40C --at vdd=1.32` gave 206.3 mV and `--corner ff_1v32_125C --at vdd=1.08` gave 138.4 mV. These crossings were not run again with the present clamp_bias.
+The limit is 120 mV at every corner. fs, 1.08 V, 125 C has the least margin, where the NMOS access device is fast and the PMOS pull-up slow, and ff, 1.08 V, -40 C comes next, where the cold pull-up is weak at the low supply. The clamp lifts the bitlines above V_BL during the restore, because its current falls below I_cell as it approaches its level, so the butterfly at V_BL is the smaller one everywhere.
 
 ## Write check
 

@@ -157,6 +157,16 @@ With the wider isolation pair (G2) and the completion latch on OUT and OUTB, scr
 
 Q is now driven by its own sg13g2_nor2_2 of OUTB and data_n, so a read of 0 reaches Q one gate after OUTB and a read of 1 two gates after OUT, and SAE has a sg13g2_buf_8. The sharper SAE edge also took 3.4 mV off the latch-node differential at ss, 125 C in that deck, because SAE now fires earlier in the same window. Larger SAE buffers in the sense amplifier gained as much in the column alone, but their fifteen copies on the shared SAE line slowed SAE by 37 ps and gave the gain back.
 
+## Read SNM below the limit with fast transistors cold
+
+The snm testbench gave 96.3 mV at ff, 1.08 V, -40 C against 120 mV, while every nominal corner was met. The replica in clamp_bias carried a fixed 5 uA from the bench current, so VCLAMP put a bitline carrying 10 uA at VREF and a bitline carrying more below it. Cold fast transistors gave the largest cell current at 1.08 V, 21.6 uA, and the read side's bitline settled at 363 mV against a VREF of 432 mV. The access device on the side that holds 1 then pulls that node toward a low bitline against the pull-up, which is weak when cold, and the eye closed. The nominal corners pair fast transistors with 125 C only, so no run had them cold.
+
+The replica now carries a copy of the cell's own read current. It is one finger of the drawn clamp (W = 1 um, L = 1 um) above two of the cell's access devices in series and its pull-down, so it runs at the column clamp's current density at every corner and temperature. VREF went from 2/5 to 5/13 of VDD, and the amplifier's loads from 20 um to 40 um, because at ss, 1.08 V, -40 C the clamp then needs 0.99 V on its gate. The read side's bitline sits at 405 to 413 mV at 1.08 V at every corner and temperature of the snm testbench, and ff, 1.08 V, -40 C gives 142.7 mV (row read_snm_crossings, least 142.7 mV; row read_snm, least 135.1 mV at fs).
+
+Three other ways were tried in scratch runs first. A shorter pull-up (0.22 um instead of 0.27 um) gave 134 mV at the cold ff point, but the static write margin of the schematic at ff, 1.32 V, 125 C fell from 114 mV to -66 mV. A replica of W = 0.5 um at a quarter of the cell current followed the cell, but its narrow device needed 38 mV more VGS than the drawn clamp at ss, -40 C, so VCLAMP ran into the amplifier's swing. With VREF at 3/8 and the present replica, fs, 1.08 V, 125 C fell to 129.6 mV.
+
+The higher bitline level has costs elsewhere, all in the sign-off figures of this change. The restore takes more charge from the latch nodes at -40 C, so the drop across the read side's isolation device rose from 96.2 to 124.3 mV at fs and from 69.3 to 87.5 mV at ss (row isolation_drop, still open), and the latch-node differential at ss, -40 C fell from 119.6 to 117.8 mV. The higher VCLAMP lets the driven side's clamp hold its bitline higher during a write, from 86 to 95 mV at sf, so write_margin fell from 85.3 to 77.0 mV there. The replica cell draws 11.1 uA at tt where the old sink drew 5 uA, and the supply current rose from 176.3 to 181.8 uA.
+
 ## Reset pulse at its margin at ss, -40 C
 
 The reset window is one delay cell, from the clock to tap_b, and its gate is a synthesised sg13g2_nor2b_1. While RDY's completion latches were cleared from that window, two more gate inputs on its output slowed its rise enough that at ss, 1.08 V, -40 C RST reached only 0.9 V for about 0.3 ns and the write drivers' pull-downs no longer took the bitlines to VSS. The read testbench then gave 13.5 mV at SAE on the first read after test mode, and the test-mode testbench found its trip 10 mV to the side of the last decision, because each firing started from the bitlines that the last one had left. The completion latches now take their clear from precharge_n, and the reset is as it was. The window itself is the margin that is short here: one delay cell at the slow cold corner, through a weak gate and the write driver's two local gates. Retiming the access with a longer reset is part of the next piece of work on the sequencer.
