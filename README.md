@@ -38,7 +38,7 @@ The read is current-mode. An NMOS common-gate pair holds the read side's bitline
 
 ## Results
 
-Figures from the sign-off run `signoff run signoff/datasensecolumn.toml` of 2026-12-24, made by `make check` through .ci/run with an empty HOME in a clean clone of commit 067b02f, which ended SIGNOFF OPEN with make check exiting 0. Every column bench simulates the drawn column core extracted whole by Magic. The sequencer's kit cells, the row decoder, the clamp generator and the other fifteen columns' loads come from their SPICE netlists, so signoff's own status for those rows reads "on the schematic". The Netlist column says what each row was taken on, and the table is written by `python3 scripts/results_table.py build/signoff/datasensecolumn` from that run's table. In the same run signoff/column_core.toml gave SIGNOFF PASS for the drawn core (DRC, LVS, and its standby leakage row), and the kit's KLayout LVS matched and its antenna rules found no marker.
+Figures from the sign-off run `signoff run signoff/datasensecolumn.toml` of 2026-12-25, made by `make check` through .ci/run with an empty HOME in a clean clone of commit 715db3d, which ended SIGNOFF OPEN with make check exiting 0. Every column bench simulates the drawn column core extracted whole by Magic. The sequencer's kit cells, the row decoder, the clamp generator and the other fifteen columns' loads come from their SPICE netlists, so signoff's own status for those rows reads "on the schematic". The Netlist column says what each row was taken on, and the table is written by `python3 scripts/results_table.py build/signoff/datasensecolumn` from that run's table. In the same run signoff/column_core.toml gave SIGNOFF PASS for the drawn core (DRC, LVS, and its standby leakage row), and the kit's KLayout LVS matched and its antenna rules found no marker.
 
 | Row | Limit | Worst | Unit | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -46,34 +46,35 @@ Figures from the sign-off run `signoff run signoff/datasensecolumn.toml` of 2026
 | Checkerboard and inverse written and read in all 16 rows, errors, every corner | at most 0 | 0 |  | tt_1v20_27C | extracted core | met |
 | Bitline drivers found on in standby | at most 0 | 0 |  | tt_1v20_27C | extracted core | met |
 | Test mode: no wordline rises, one firing a clock, output follows a forced pad differential | at most 0 | 0 |  | tt_1v20_27C | extracted core | met |
-| Read access, clock edge to data out, at every corner and both ends of temperature | at most 4 | 3.6628 | ns | ss_1v08_m40C temp=125 | extracted core | met |
-| Latch-node differential at sense enable, slow corner | at least 100 | 119.58 | mV | ss_1v08_m40C | extracted core | met |
-| Latch offset sigma referred to the latch nodes, no trim, fixed-seed mismatch | at most 15 | 4.3981 | mV | tt_1v20_27C, sigma of 30 samples | extracted core | met |
-| Bitcell read static noise margin with both bitlines at the clamp level | at least 120 | 134.48 | mV | fs_1v08_125C | schematic bitcell, bitline levels from the extracted core | met |
-| Supply current, alternating read and write at 100 MHz | at most 140 | 176.34 | uA | tt_1v20_27C | extracted core | missed |
-| Phase margin of the clamp generator's feedback loop with its load | at least 60 | 76.038 | deg | sf_1v08_m40C | schematic | met |
-| Clamp generator settles within 1% after a 1 us supply ramp, bench current applied | at most 2 | 1.4965 | us | ss_1v08_m40C | schematic | met |
-| Model latch-node differential at sense enable against the extracted column | at most 10 | 17.951 | % | ss_1v08_m40C | model against the extracted core | missed |
+| Read access, clock edge to data out, at every corner and both ends of temperature | at most 4 | 3.6633 | ns | ss_1v08_m40C temp=125 | extracted core | met |
+| Latch-node differential at sense enable, slow corner | at least 100 | 117.84 | mV | ss_1v08_m40C | extracted core | met |
+| Latch offset sigma referred to the latch nodes, no trim, fixed-seed mismatch | at most 15 | 3.9674 | mV | tt_1v20_27C, sigma of 30 samples | extracted core | met |
+| Bitcell read static noise margin with both bitlines at the clamp level | at least 120 | 135.14 | mV | fs_1v08_125C | schematic bitcell, bitline levels from the extracted core | met |
+| Bitcell read static noise margin with both bitlines at the clamp level, at each crossing of supply and temperature | at least 120 | 142.74 | mV | ff_1v32_125C temp=-40 vdd=1.08 | schematic bitcell, bitline levels from the extracted core | met |
+| Supply current, alternating read and write at 100 MHz | at most 140 | 181.8 | uA | tt_1v20_27C | extracted core | missed |
+| Phase margin of the clamp generator's feedback loop with its load | at least 60 | 78.751 | deg | sf_1v08_m40C | schematic | met |
+| Clamp generator settles within 1% after a 1 us supply ramp, bench current applied | at most 2 | 1.5979 | us | ss_1v08_m40C | schematic | met |
+| Model latch-node differential at sense enable against the extracted column | at most 10 | 20.809 | % | ss_1v08_m40C | model against the extracted core | missed |
 | Sequencer bench failures | at most 0 | 0 |  | tt_1v20_27C | RTL | met |
 | Unknown outputs after reset | at most 0 | 0 |  | tt_1v20_27C | RTL | met |
 | Worst setup slack of the routed sequencer | at least 0 | 0.145 | ns | tt_1v20_27C | routed sequencer | met |
 | Worst hold slack of the routed sequencer | at least 0 | 0.083 | ns | tt_1v20_27C | routed sequencer | met |
 | Routing and design-rule violations of the routed sequencer | at most 0 | 2 |  | tt_1v20_27C | routed sequencer | missed |
-| Read access of at most 3 ns at the worst corner | at most 3 | 3.6628 | ns | ss_1v08_m40C temp=125 | extracted core | missed (stretch) |
+| Read access of at most 3 ns at the worst corner | at most 3 | 3.6633 | ns | ss_1v08_m40C temp=125 | extracted core | missed (stretch) |
 | Checkerboard and inverse at 1.0 V, slow corner | at most 0 | 0 |  | ss_1v08_m40C vdd=1.0 | extracted core | met (stretch) |
-| Offset after a decision of 0 less the offset after a decision of 1, magnitude | at most 2 | 0.593 | mV | fs_1v08_125C | extracted core | met |
-| Drop across the read side's isolation device at sense enable, the largest over the reads, at both ends of temperature | at most 50 | 96.185 | mV | fs_1v08_125C temp=-40 | extracted core | missed |
-| Q at half of VDD to RDY at half of VDD, the least over the reads that move Q, at both ends of temperature | at least 100 | 288.58 | ps | ff_1v32_125C temp=-40 | extracted core | met |
-| Higher bitline as its pull-down lets go at the end of the reset, the largest over every access, at both ends of temperature | at most 20 | -9.5155 | mV | fs_1v08_125C temp=125 | extracted core | met |
+| Offset after a decision of 0 less the offset after a decision of 1, magnitude | at most 2 | 0.58605 | mV | fs_1v08_125C | extracted core | met |
+| Drop across the read side's isolation device at sense enable, the largest over the reads, at both ends of temperature | at most 50 | 124.33 | mV | fs_1v08_125C temp=-40 | extracted core | missed |
+| Q at half of VDD to RDY at half of VDD, the least over the reads that move Q, at both ends of temperature | at least 100 | 288.67 | ps | ff_1v32_125C temp=-40 | extracted core | met |
+| Higher bitline as its pull-down lets go at the end of the reset, the largest over every access, at both ends of temperature | at most 20 | -9.5436 | mV | fs_1v08_125C temp=125 | extracted core | met |
 | Accesses in which RDY does not fall after the clock edge or is not high by the next, over every read, write and test cycle | at most 0 | 0 |  | tt_1v20_27C temp=-40 | extracted core | met |
 | Wrong windows at a change from test mode to write and from write to test mode | at most 0 | 0 |  | tt_1v20_27C | extracted core | met |
-| Pad differential at sense enable for one forced level, climbing ramp against descending ramp, the largest difference | at most 1 | 0.024866 | mV | tt_1v20_27C | extracted core | met |
-| Sense enable to OUT at half of VDD, from 20 mV at the latch nodes | at most 800 | 677.55 | ps | ss_1v08_m40C | extracted core | met |
-| Static write margin: VDD less the wordline voltage at which the cell flips on a slow ramp, the smaller of writing 0 and 1 | at least 0 | 85.346 | mV | sf_1v08_m40C | extracted core | met |
+| Pad differential at sense enable for one forced level, climbing ramp against descending ramp, the largest difference | at most 1 | 0.019032 | mV | sf_1v08_m40C | extracted core | met |
+| Sense enable to OUT at half of VDD, from 20 mV at the latch nodes | at most 800 | 682.02 | ps | ss_1v08_m40C | extracted core | met |
+| Static write margin: VDD less the wordline voltage at which the cell flips on a slow ramp, the smaller of writing 0 and 1 | at least 0 | 77.034 | mV | sf_1v08_m40C | extracted core | met |
 
-Every access now starts with the sense amplifier's isolation devices off while the pull-downs reset the bitlines, and RST opens on the clock pin through a sg13g2_buf_4 (doc/design_notes.md, bitline reset held up by the clamps). Both bitlines end every reset a few mV below VSS at every corner and both ends of temperature (row reset_level). The restore now starts from bitlines at VSS, which cost margin at the slow cold corner: the latch-node differential at ss, -40 C is 119.6 mV against 125.4 mV before, and the drop across the read side's isolation device at -40 C exceeds the 50 mV of its row at ss and fs. That row, the supply current, the model's agreement and the flow's two changes to drawn cells on CLK stand on the open-items list with their reasons. Offset sigma is 4.40 mV against 4.20 mV before, with the offset searches now at reltol 1e-3. Of the planted faults, the PMOS latch pair typed ten times too wide (sense_margin), the NMOS latch pair a tenth as wide (now aimed at latch_resolve), the write strobe decoded without test mode (the logic testbench) and the layout slip of the core (LVS) were caught.
+The clamp generator now biases its replica clamp with a copy of the cell's read current, so the read side's bitline sits at 5/13 of VDD at every corner and temperature instead of falling as the cell current rises (doc/clamp_bias.md, doc/design_notes.md). The read noise margin is met at every crossing of supply and temperature at tt, ss and ff (least 142.7 mV at ff, 1.08 V, -40 C, where it was 96.3 mV) and at fs (135.1 mV). The higher bitline level at -40 C costs margin elsewhere: the drop across the read side's isolation device rose to 124.3 mV at fs and 87.5 mV at ss, the supply current to 181.8 uA, the model's worst disagreement to 20.8% and the static write margin at sf to 77.0 mV. The write margin is still met there. The isolation drop, the supply current, the model's agreement and the flow's two changes to drawn cells on CLK stand on the open-items list with their reasons. Of the planted faults, the PMOS latch pair typed ten times too wide (sense_margin), the NMOS latch pair a tenth as wide (latch_resolve), the write strobe decoded without test mode (the logic testbench) and the layout slip of the core (LVS) were caught.
 
-.ci/run took 49 minutes on 8 cores (2992 s), of which the two signoff runs' column phases took 2281 s (spec) and 647 s (faults), while `make read-mismatch` shared the cores. The benches' ngspice time was 251.2 CPU minutes (240.2 in spec, 11.0 in faults), the longest run read at tt_1v20_27C_temp_-40 (spec), 704.8 s. On the same machine in the same session 187fa25 took 311.1 CPU minutes (254.7 and 56.4), so the new column takes 0.81 of it, short of the third that the open item ci_time asks (doc/ci_cost.md). The model, clamp and snm benches run ngspice from a control block or from their own scripts, which print no time line, so they are not in that total.
+.ci/run took 33 minutes on 8 cores (1960 s), of which the two signoff runs took 1936 s, the column's spec phase 1466 s and its faults phase 453 s, with nothing else running on the machine. The benches' ngspice time was 152.6 CPU minutes (145.0 in spec, 7.7 in faults), the longest run the read at ss_1v08_m40C of the fault wide_latch_pmos, 451.7 s. The run before, of 067b02f, took 251.2 CPU minutes beside `make read-mismatch` in another session, and the same deck takes about twice as long on one machine as on another, so the two are not compared here (doc/ci_cost.md). The model, clamp and snm benches run ngspice from a control block or from their own scripts, which print no time line, so they are not in that total.
 
 ## Building and checking
 
