@@ -79,7 +79,12 @@ Ports
      - registered data bit, standing for the data register of each other column
 
 Inputs must be stable 2 ns after the clock edge at the latest (the input delay of the sequencer's
-timing constraints) and may change right after it.
+timing constraints). In the routed sequencer, whose flow adds a hold delay cell on each of A[3:0],
+WE, D and TM, they may change right after the edge. The SPICE top level (circuits/datasensecolumn.sp)
+instantiates the synthesised netlist, which has no hold cells and clocks its registers through
+clock_buffer and register_clock_buffer behind the CLK pin. There, at ff, 1.32 V, -40 C, inputs that
+change within tens of picoseconds of the CLK pin's half-VDD crossing are taken as that edge's own,
+so inputs to it must be held well past the edge. Its testbenches change them 5 ns after the edge.
 
 Access cycle
 ------------
@@ -123,7 +128,7 @@ Performance
 -----------
 
 Every figure below is from the sign-off run `signoff run signoff/datasensecolumn.toml` of
-2026-12-24, made by `make check` in a clean clone of commit 9785b71, and the worst value is given
+2026-12-25, made by `make check` in a clean clone of commit 715db3d, and the worst value is given
 over the five corners (tt 1.20 V 27 C; ss 1.08 V -40 C with slow passives; ff 1.32 V 125 C with
 fast passives; sf 1.08 V -40 C; fs 1.08 V 125 C), and at both ends of temperature for the access
 time. "Extracted core" means the column benches ran with the drawn column core extracted whole,
@@ -171,58 +176,65 @@ from their SPICE netlists. The table is written by
      - met
    * - Read access, clock edge to data out, at every corner and both ends of temperature
      - at most 4
-     - 3.6915
+     - 3.6633
      - ns
      - ss_1v08_m40C temp=125
      - extracted core
      - met
    * - Latch-node differential at sense enable, slow corner
      - at least 100
-     - 125.36
+     - 117.84
      - mV
      - ss_1v08_m40C
      - extracted core
      - met
    * - Latch offset sigma referred to the latch nodes, no trim, fixed-seed mismatch
      - at most 15
-     - 4.1989
+     - 3.9674
      - mV
      - tt_1v20_27C, sigma of 30 samples
      - extracted core
      - met
    * - Bitcell read static noise margin with both bitlines at the clamp level
      - at least 120
-     - 134.47
+     - 135.14
      - mV
      - fs_1v08_125C
      - schematic bitcell, bitline levels from the extracted core
      - met
+   * - Bitcell read static noise margin with both bitlines at the clamp level, at each crossing of supply and temperature
+     - at least 120
+     - 142.74
+     - mV
+     - ff_1v32_125C temp=-40 vdd=1.08
+     - schematic bitcell, bitline levels from the extracted core
+     - met
    * - Supply current, alternating read and write at 100 MHz
      - at most 140
-     - 173.53
+     - 181.8
      - uA
      - tt_1v20_27C
      - extracted core
      - missed
    * - Phase margin of the clamp generator's feedback loop with its load
      - at least 60
-     - 76.038
+     - 78.751
      - deg
      - sf_1v08_m40C
      - schematic
      - met
    * - Clamp generator settles within 1% after a 1 us supply ramp, bench current applied
      - at most 2
-     - 1.4965
+     - 1.5979
      - us
      - ss_1v08_m40C
      - schematic
      - met
    * - Model latch-node differential at sense enable against the extracted column
      - at most 10
-     - 20.923
+     - 20.809
      - %
-     - fs_1v08_125C
+     - ss_1v08_m40C
      - model against the extracted core
      - missed
    * - Sequencer bench failures
@@ -241,28 +253,28 @@ from their SPICE netlists. The table is written by
      - met
    * - Worst setup slack of the routed sequencer
      - at least 0
-     - 0.193
+     - 0.145
      - ns
      - tt_1v20_27C
      - routed sequencer
      - met
    * - Worst hold slack of the routed sequencer
      - at least 0
-     - 0.102
+     - 0.083
      - ns
      - tt_1v20_27C
      - routed sequencer
      - met
    * - Routing and design-rule violations of the routed sequencer
      - at most 0
-     - 0
+     - 2
      - 
      - tt_1v20_27C
      - routed sequencer
-     - met
+     - missed
    * - Read access of at most 3 ns at the worst corner
      - at most 3
-     - 3.6915
+     - 3.6633
      - ns
      - ss_1v08_m40C temp=125
      - extracted core
@@ -276,23 +288,37 @@ from their SPICE netlists. The table is written by
      - met (stretch)
    * - Offset after a decision of 0 less the offset after a decision of 1, magnitude
      - at most 2
-     - 0.48495
+     - 0.58605
      - mV
-     - ss_1v08_m40C
+     - fs_1v08_125C
      - extracted core
      - met
-   * - Drop across the read side's isolation device at sense enable, the largest over the reads
+   * - Drop across the read side's isolation device at sense enable, the largest over the reads, at both ends of temperature
      - at most 50
-     - 26.229
+     - 124.33
      - mV
-     - ss_1v08_m40C
+     - fs_1v08_125C temp=-40
      - extracted core
-     - met
+     - missed
    * - Q at half of VDD to RDY at half of VDD, the least over the reads that move Q, at both ends of temperature
      - at least 100
-     - 288.33
+     - 288.67
      - ps
      - ff_1v32_125C temp=-40
+     - extracted core
+     - met
+   * - Higher bitline as its pull-down lets go at the end of the reset, the largest over every access, at both ends of temperature
+     - at most 20
+     - -9.5436
+     - mV
+     - fs_1v08_125C temp=125
+     - extracted core
+     - met
+   * - Accesses in which RDY does not fall after the clock edge or is not high by the next, over every read, write and test cycle
+     - at most 0
+     - 0
+     - 
+     - tt_1v20_27C temp=-40
      - extracted core
      - met
    * - Wrong windows at a change from test mode to write and from write to test mode
@@ -302,9 +328,23 @@ from their SPICE netlists. The table is written by
      - tt_1v20_27C
      - extracted core
      - met
+   * - Pad differential at sense enable for one forced level, climbing ramp against descending ramp, the largest difference
+     - at most 1
+     - 0.019032
+     - mV
+     - sf_1v08_m40C
+     - extracted core
+     - met
+   * - Sense enable to OUT at half of VDD, from 20 mV at the latch nodes
+     - at most 800
+     - 682.02
+     - ps
+     - ss_1v08_m40C
+     - extracted core
+     - met
    * - Static write margin: VDD less the wordline voltage at which the cell flips on a slow ramp, the smaller of writing 0 and 1
      - at least 0
-     - 85.345
+     - 77.034
      - mV
      - sf_1v08_m40C
      - extracted core
@@ -337,15 +377,17 @@ The tester must force the pads as follows, and every testbench that drives the p
      - 2 pF or less
    * - Pad levels set before the clock edge of the firing
      - at least half a clock period (5 ns)
-   * - Current each pad carries while TME is high, sixteen columns
-     - 110 to 160 uA, from the sixteen columns' bitlines into the tester (the rise of the common level over 50 Ohm)
+   * - Current each pad carries, settled at SAE with no forced differential, sixteen columns
+     - 131 to 218 uA, from the sixteen columns' bitlines into the tester (the rise of the common level
+       over 50 Ohm). Each pad's current moves with the forced differential, and a larger transient
+       flows as TME opens while the sixteen columns' bitlines rise from VSS.
 
 The sixteen columns' clamps draw their current through the pads while the test gates are open, so
 the pads sit a little above the forced common level and carry a little less than the forced
 differential. The test-mode testbench prints both at every corner, together with the gain from
 the pad differential to the latch-node differential at SAE and how far one forced level lands apart
 at SAE when the ramp climbs to it and when it descends to it (row pad_settling, at most 1 mV).
-The figures below are from the clean-clone sign-off run of c4a41db:
+The figures below are from the clean-clone sign-off run of 715db3d:
 
 .. list-table::
    :header-rows: 1
@@ -356,33 +398,33 @@ The figures below are from the clean-clone sign-off run of c4a41db:
      - Gain from the pads to the latch nodes
      - Climbing against descending ramp (mV)
    * - tt, 1.20 V, 27 C
-     - 0.937
-     - 7.0
-     - 1.62
-     - 0.025
-   * - ss, 1.08 V, -40 C
-     - 0.936
-     - 5.6
-     - 2.16
-     - 0.007
-   * - ff, 1.32 V, 125 C
-     - 0.945
-     - 8.0
-     - 1.30
-     - 0.015
-   * - sf, 1.08 V, -40 C
-     - 0.932
-     - 5.9
-     - 1.98
+     - 0.925
+     - 10.2
+     - 1.96
      - 0.012
+   * - ss, 1.08 V, -40 C
+     - 0.929
+     - 7.0
+     - 2.33
+     - 0.010
+   * - ff, 1.32 V, 125 C
+     - 0.937
+     - 10.9
+     - 1.52
+     - 0.008
+   * - sf, 1.08 V, -40 C
+     - 0.922
+     - 8.1
+     - 2.32
+     - 0.019
    * - fs, 1.08 V, 125 C
-     - 0.954
-     - 6.5
+     - 0.953
+     - 6.6
      - 1.65
-     - 0.020
+     - 0.019
 
-A pad differential therefore reaches the pads at 93 to 95% of what the tester forces, and the latch
-nodes at 1.3 to 2.2 times the pad differential, so a trip point read by the tester at the pads is
+A pad differential therefore reaches the pads at 92 to 95% of what the tester forces, and the latch
+nodes at 1.5 to 2.3 times the pad differential, so a trip point read by the tester at the pads is
 the latch-node offset divided by the product of the two. The pads settle well inside the half
 period, and the trip does not depend on the direction of the ramp.
 
@@ -397,29 +439,29 @@ testbench of the same run (no mismatch), with the mean and sigma of the 30 fixed
      - After a 1 (mV)
      - Mean (mV)
    * - tt, 1.20 V, 27 C
-     - -0.294
-     - -0.294
-     - -0.294
+     - 1.402
+     - 1.563
+     - 1.483
    * - ss, 1.08 V, -40 C
-     - 2.005
-     - 2.490
-     - 2.248
+     - 2.110
+     - 2.442
+     - 2.276
    * - ff, 1.32 V, 125 C
-     - -0.564
-     - -0.564
-     - -0.564
+     - 1.210
+     - 1.160
+     - 1.185
    * - sf, 1.08 V, -40 C
-     - 0.085
-     - 0.088
-     - 0.086
+     - 1.380
+     - 1.334
+     - 1.357
    * - fs, 1.08 V, 125 C
-     - 0.124
-     - 0.155
-     - 0.139
+     - 0.564
+     - 1.150
+     - 0.857
    * - tt, 30 samples
      - 
      - 
-     - mean 0.19, sigma 4.20
+     - mean 2.32, sigma 3.97
 
 The spread below predates the reset output gates and has not been run again (doc/trip_spread.md).
 
@@ -453,12 +495,13 @@ the pads to the latch nodes under the tester's forcing is given above.
 Supply current
 --------------
 
-The column draws 173.5 uA from VDD at tt, 1.2 V, 27 C, in the power testbench of the
-sign-off run of 9785b71: eight alternating writes and reads at 100 MHz after two settling cycles, with the
+The column draws 181.8 uA from VDD at tt, 1.2 V, 27 C, in the power testbench of the
+clean-clone sign-off run of 715db3d: eight alternating writes and reads at 100 MHz after two settling cycles, with the
 shared blocks and the other fifteen columns' loads on the shared nets. This misses the
 specification's 140 uA. The sequencer takes about 120 uA of it: its output buffers drive the
 precharge, sense, reset, write and wordline-enable gates of all sixteen columns, and each kit
-delay cell of its tap chain draws about 4 uA at 100 MHz. The attempts so far and the split of the
+delay cell of its tap chain draws about 4 uA at 100 MHz. The clamp generator draws about 28 uA,
+11 uA of it in the replica of the read path. The attempts so far and the split of the
 current are recorded in doc/attempts.md. The figure covers this column with the shared sequencer,
 decoder and clamp generator. The other fifteen columns sit on a supply of their own in the
 testbench, so in a macro each adds its own core's current, about 14 uA at the split of
@@ -467,9 +510,10 @@ doc/attempts.md.
 Area
 ----
 
-The column core is drawn (scripts/draw_core.py, `make layout`): 5.80 um by 128.5 um, 745.2 um2
-(figure column_core.area_um2 of `signoff run signoff/column_core.toml`), at the bitcell's pitch so
-that sixteen cores abut into the macro's array, 11 923 um2 for sixteen. The sense amplifier grew
+The column core is drawn (scripts/draw_core.py, `make layout`): 5.80 um by 128.5 um, 745.2 um2,
+at the bitcell's pitch so that sixteen cores abut into the macro's array, 11 923 um2 for sixteen.
+Its bounding box, which takes in shapes that overhang the pitch by up to 0.24 um, is 757.8 um2
+(figure column_core.area_um2 of `signoff run signoff/column_core.toml` in the same run). The sense amplifier grew
 by 7.0 um for the row that holds the isolation devices' NAND gate. The blocks that the
 sixteen columns share are not drawn. Their device area from the schematics
 (`python3 scripts/area_report.py`) and the sequencer's cell area from its OpenROAD flow
@@ -482,7 +526,7 @@ sixteen columns share are not drawn. Their device area from the schematics
      - Area
      - Source
    * - column_core, each of sixteen
-     - 745.2 um2 drawn
+     - 745.2 um2 at its pitch, 757.8 um2 bounding box
      - layout
    * - row_decoder
      - 32.7 um2 of gates
@@ -531,10 +575,17 @@ Open items
 
 These stand in signoff/pending, the project's open-items list, with their figures:
 
-* Supply current: 173.5 uA at tt against the specification's 140 uA (Supply current above).
+* Supply current: 181.8 uA at tt against the specification's 140 uA (Supply current above).
 * Model agreement: after three recorded attempts the read model's latch-node differential is
-  within 10% of the extracted column's at sf only, and 18.5% off at worst, at ss (doc/model.md,
-  doc/attempts.md). The bit-error plot above is an estimate with that error.
+  within 10% of the extracted column's at tt and ff only, and 20.8% off at worst, at ss
+  (doc/model.md, doc/attempts.md). The bit-error plot above is an estimate with that error.
+* Isolation drop: at -40 C the read side's isolation device drops 124.3 mV at fs, 1.08 V and
+  87.5 mV at ss, 1.08 V at SAE against the 50 mV of its row, because the restore takes charge
+  from both latch nodes before the wordline opens (doc/design_notes.md). The column still reads
+  correctly there, and the other eight points of the row are met.
+* Routed sequencer: the clock tree step resizes clock_buffer and reconnects the reset window's
+  gate, which the flow script counts as 2 violations. Setup and hold slack are met at both
+  Liberty corners.
 * Density: the kit's density rules fail on the core alone, which holds no fill. Fill belongs to
   the macro's top level, which is not drawn. The antenna rules run on the core and find no marker.
 * The read access meets 4 ns at every corner but not the 3 ns stretch goal at ss, 125 C.

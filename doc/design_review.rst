@@ -4,7 +4,7 @@ Design review findings
 The plan of the column was reviewed before design work by reading and hand calculation, with no
 simulation. The table keeps each finding with its failing case, how bad it was, what was done about
 it, and the bench, row or run that now covers it. R1 to R9 came from that review. C1 and C2 came
-from a second reading of the plan. D1 to D6 were found by our own simulations while the column was
+from a second reading of the plan. D1 to D7 were found by our own simulations and readings while the column was
 brought up, and doc/design_notes.md has their detail together with the smaller failures met on the way.
 E1 to E7 came from a review of the whole column at transistor level, read together with the
 waveforms of one read at ss, 1.08 V, 125 C, before the corners were closed and the core was drawn.
@@ -175,6 +175,12 @@ table comes from. "Later" names the part that will cover the case and stands on 
      - breaks a row
      - Replica fed by a half-cell read path; VREF 5/13 VDD.
      - Covered now: row read_snm_crossings.
+   * - D7
+     - The datasheet let inputs change right after the edge, gave the pads' settled current as
+       their only current, and kept a table from before the gated reset.
+     - makes a figure untrue
+     - Datasheet corrected.
+     - The datasheet's ports, test mode and Performance.
    * - E1
      - SAE fires sixteen columns but the benches loaded it with one, about 230 fF against 20 fF.
        With the real load the kit's sg13g2_buf_2 would have put access at ss, 125 C near 4.3 ns.
