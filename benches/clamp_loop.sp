@@ -20,7 +20,8 @@ VAC vac 0 dc 0 ac 1
 XCLAMP vdd vclamp bitline vss sg13_lv_nmos w=2u l=1u ng=1 m=32 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCBITLINE bitline vss cparasitic c=2.4p
 RBITLINE bitline blsource 100
-VBITLINE blsource 0 {5*vdd/13}
+* bitlines held at the generator's own VREF
+EBITLINE blsource 0 xdut.vref 0 1
 XCWIRE vclamp vss cparasitic c=20f
 
 * ngspice 45 cannot read vdb() or vp() in a .meas card, so the figures are measured here

@@ -18,7 +18,8 @@ xdut ibias vclamp vdd vss clamp_bias
 XCLAMP vdd vclamp bitline vss sg13_lv_nmos w=2u l=1u ng=1 m=32 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCBITLINE bitline vss cparasitic c=2.4p
 RBITLINE bitline blsource 100
-VBITLINE blsource 0 pwl(0 0 1u {5*vdd/13})
+* bitlines held at the generator's own VREF as it ramps
+EBITLINE blsource 0 xdut.x1.vref 0 1
 XCWIRE vclamp vss cparasitic c=20f
 
 .control

@@ -29,7 +29,7 @@ XMT3 TAIL IBIAS VSS VSS sg13_lv_nmos w=10u l=2u ng=1 as=3.4p ad=3.4p ps=20.68u p
 XMA1 MIR VREF TAIL VSS sg13_lv_nmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
 XMA2 VCLAMP RS TAIL VSS sg13_lv_nmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
 
-* mirror load, wide: output reaches VDD - 0.1 V with 20 dB of loop gain at ss, -40 C
+* mirror load, wide: output reaches 0.99 V at ss, 1.08 V, -40 C with 20 dB of loop gain
 XML1 MIR MIR VDD VDD sg13_lv_pmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
 XML2 VCLAMP MIR VDD VDD sg13_lv_pmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
 

@@ -46,14 +46,14 @@ The static loop gain is 20 to 28 dB, so RS sits within 14 mV of VREF (0.402 V ag
 
 ## Results
 
-Schematic, from the clamp_loop and clamp_startup testbenches in the whole sign-off run of the README's results table (`signoff run signoff/datasensecolumn.toml`). The loop testbench loads VCLAMP with 32 clamps whose sources are held at 5/13 VDD through 100 Ohm with 2.4 pF, plus 20 fF of wire. The start-up testbench ramps the supply and the bench current together over 1 us.
+Schematic, from the clamp_loop and clamp_startup testbenches in the whole sign-off run of the README's results table (`signoff run signoff/datasensecolumn.toml`). The loop testbench loads VCLAMP with 32 clamps whose sources are held at the generator's own VREF through 100 Ohm with 2.4 pF, plus 20 fF of wire. The start-up testbench ramps the supply and the bench current together over 1 us.
 
 | Corner | phase_margin_deg | unity_gain_mhz | dc_gain_db | settle_us | vclamp_v | vrs_v |
 |---|---|---|---|---|---|---|
 | tt_1v20_27C | 79.0 | 1.29 | 28.3 | 1.29 | 1.014 | 0.452 |
-| ss_1v08_m40C | 80.5 | 1.27 | 19.6 | 1.60 | 0.988 | 0.402 |
+| ss_1v08_m40C | 80.4 | 1.27 | 19.6 | 1.60 | 0.988 | 0.402 |
 | ff_1v32_125C | 82.9 | 1.18 | 27.1 | 1.21 | 1.010 | 0.503 |
-| sf_1v08_m40C | 78.8 | 1.45 | 22.6 | 1.44 | 0.977 | 0.404 |
+| sf_1v08_m40C | 78.7 | 1.46 | 22.6 | 1.44 | 0.977 | 0.404 |
 | fs_1v08_125C | 83.2 | 0.99 | 25.3 | 1.34 | 0.860 | 0.404 |
 
 The specification's limits are a phase margin of at least 60 degrees and settling within 2 us. Both testbenches were also run outside signoff at every process with each of 1.08 V and 1.32 V and each of -40 C and 125 C, and at four crossings of passives against transistors. The phase margin stayed between 72.6 and 83.0 degrees and the settling time at or below 1.35 us. Those runs were made with the replica at a fixed 5 uA and have not been repeated with the replica cell.

@@ -165,7 +165,7 @@ The replica now carries a copy of the cell's own read current. It is one finger 
 
 Three other ways were tried in scratch runs first. A shorter pull-up (0.22 um instead of 0.27 um) gave 134 mV at the cold ff point, but the static write margin of the schematic at ff, 1.32 V, 125 C fell from 114 mV to -66 mV. A replica of W = 0.5 um at a quarter of the cell current followed the cell, but its narrow device needed 38 mV more VGS than the drawn clamp at ss, -40 C, so VCLAMP ran into the amplifier's swing. With VREF at 3/8 and the present replica, fs, 1.08 V, 125 C fell to 129.6 mV.
 
-The higher bitline level has costs elsewhere, all in the sign-off figures of this change. The restore takes more charge from the latch nodes at -40 C, so the drop across the read side's isolation device rose from 96.2 to 124.3 mV at fs and from 69.3 to 87.5 mV at ss (row isolation_drop, still open), and the latch-node differential at ss, -40 C fell from 119.6 to 117.8 mV. The higher VCLAMP lets the driven side's clamp hold its bitline higher during a write, from 86 to 95 mV at sf, so write_margin fell from 85.3 to 77.0 mV there. The replica cell draws 11.1 uA at tt where the old sink drew 5 uA, and the supply current rose from 176.3 to 181.8 uA.
+The higher bitline level has costs elsewhere, all from the clean-clone sign-off run of 715db3d. The restore takes more charge from the latch nodes at -40 C, so the drop across the read side's isolation device rose from 96.2 to 124.3 mV at fs and from 69.3 to 87.5 mV at ss (row isolation_drop, still open), and the latch-node differential at ss, -40 C fell from 119.6 to 117.8 mV. The higher VCLAMP lets the driven side's clamp hold its bitline higher during a write, from 86 to 95 mV at sf, so write_margin fell from 85.3 to 77.0 mV there. The replica cell draws 11.1 uA at tt where the old sink drew 5 uA, and the supply current rose from 176.3 to 181.8 uA.
 
 ## Reset pulse at its margin at ss, -40 C
 
