@@ -128,7 +128,7 @@ Performance
 -----------
 
 Every figure below is from the sign-off run `signoff run signoff/datasensecolumn.toml` of
-2026-12-25, made by `make check` in a clean clone of commit 715db3d, and the worst value is given
+2026-12-25, made by `make check` in a clean clone of commit adafc67, and the worst value is given
 over the five corners (tt 1.20 V 27 C; ss 1.08 V -40 C with slow passives; ff 1.32 V 125 C with
 fast passives; sf 1.08 V -40 C; fs 1.08 V 125 C), and at both ends of temperature for the access
 time. "Extracted core" means the column benches ran with the drawn column core extracted whole,
@@ -218,14 +218,14 @@ from their SPICE netlists. The table is written by
      - missed
    * - Phase margin of the clamp generator's feedback loop with its load
      - at least 60
-     - 78.751
+     - 78.662
      - deg
      - sf_1v08_m40C
      - schematic
      - met
    * - Clamp generator settles within 1% after a 1 us supply ramp, bench current applied
      - at most 2
-     - 1.5979
+     - 1.5977
      - us
      - ss_1v08_m40C
      - schematic
@@ -387,7 +387,7 @@ the pads sit a little above the forced common level and carry a little less than
 differential. The test-mode testbench prints both at every corner, together with the gain from
 the pad differential to the latch-node differential at SAE and how far one forced level lands apart
 at SAE when the ramp climbs to it and when it descends to it (row pad_settling, at most 1 mV).
-The figures below are from the clean-clone sign-off run of 715db3d:
+The figures below are from the clean-clone sign-off run of adafc67:
 
 .. list-table::
    :header-rows: 1
@@ -496,7 +496,7 @@ Supply current
 --------------
 
 The column draws 181.8 uA from VDD at tt, 1.2 V, 27 C, in the power testbench of the
-clean-clone sign-off run of 715db3d: eight alternating writes and reads at 100 MHz after two settling cycles, with the
+clean-clone sign-off run of adafc67: eight alternating writes and reads at 100 MHz after two settling cycles, with the
 shared blocks and the other fifteen columns' loads on the shared nets. This misses the
 specification's 140 uA. The sequencer takes about 120 uA of it: its output buffers drive the
 precharge, sense, reset, write and wordline-enable gates of all sixteen columns, and each kit

@@ -161,7 +161,7 @@ Q is now driven by its own sg13g2_nor2_2 of OUTB and data_n, so a read of 0 reac
 
 The snm testbench gave 96.3 mV at ff, 1.08 V, -40 C against 120 mV, while every nominal corner was met. The replica in clamp_bias carried a fixed 5 uA from the bench current, so VCLAMP put a bitline carrying 10 uA at VREF and a bitline carrying more below it. Cold fast transistors gave the largest cell current at 1.08 V, 21.6 uA, and the read side's bitline settled at 363 mV against a VREF of 432 mV. The access device on the side that holds 1 then pulls that node toward a low bitline against the pull-up, which is weak when cold, and the eye closed. The nominal corners pair fast transistors with 125 C only, so no run had them cold.
 
-The replica now carries a copy of the cell's own read current. It is one finger of the drawn clamp (W = 1 um, L = 1 um) above two of the cell's access devices in series and its pull-down, so it runs at the column clamp's current density at every corner and temperature. VREF went from 2/5 to 5/13 of VDD, and the amplifier's loads from 20 um to 40 um, because at ss, 1.08 V, -40 C the clamp then needs 0.99 V on its gate. The read side's bitline sits at 405 to 413 mV at 1.08 V at every corner and temperature of the snm testbench, and ff, 1.08 V, -40 C gives 142.7 mV (row read_snm_crossings, least 142.7 mV; row read_snm, least 135.1 mV at fs).
+The replica now carries a copy of the cell's own read current. It is one finger of the drawn clamp (W = 1 um, L = 1 um) above two of the cell's access devices in series and its pull-down, so it runs at the column clamp's current density at every corner and temperature. VREF went from 2/5 to 5/13 of VDD, and the amplifier's loads from 20 um to 40 um, because at ss, 1.08 V, -40 C the clamp then needs 0.99 V on its gate. The read side's bitline sits at 405 to 413 mV at 1.08 V at every corner and temperature of the snm testbench, and ff, 1.08 V, -40 C gives 142.7 mV in the clean-clone sign-off run of 715db3d (row read_snm_crossings, least 142.7 mV; row read_snm, least 135.1 mV at fs).
 
 Three other ways were tried in scratch runs first. A shorter pull-up (0.22 um instead of 0.27 um) gave 134 mV at the cold ff point, but the static write margin of the schematic at ff, 1.32 V, 125 C fell from 114 mV to -66 mV. A replica of W = 0.5 um at a quarter of the cell current followed the cell, but its narrow device needed 38 mV more VGS than the drawn clamp at ss, -40 C, so VCLAMP ran into the amplifier's swing. With VREF at 3/8 and the present replica, fs, 1.08 V, 125 C fell to 129.6 mV.
 
@@ -196,3 +196,7 @@ The planted fault that enters the latch NMOS pair a tenth as wide was aimed at o
 ## Read waveforms with the gated reset
 
 We reran the read testbench's deck of the clean-clone run of 067b02f at ss, 1.08 V, 125 C for its first six accesses (reltol 1e-3) with the reset, bitline, latch, clamp-side and output-gate nodes saved, and looked at the same nodes at -40 C in the design runs above. At both temperatures the pull-down gates reach VDD for about 0.3 ns, both bitlines and both clamp-side nodes go to VSS while the isolation devices are off, and the clamps lift the bitlines to about 0.5 V before the wordline opens. The output gates' series nodes OUTBP and OUTP sit at VSS before every firing. On the read of 1 from the near row at 125 C, SLB fell to VSS after SAE while SL recovered to VDD, and Q was at 0.91 V 3.96 ns after the clock edge; this rerun at reltol 1e-3 reads access longer than the sign-off run at 1e-4 (doc/ci_cost.md), which gave 3.66 ns there. Reads of the same value twice, OUT, OUTB and RDY were not looked at in waveforms in this work; the testbench's own figures cover them (rows access, q_to_ready, ready_cycles).
+
+## Read waveforms with the replica read path
+
+We reran the read testbench's decks of the clean-clone run of 715db3d at ss, 1.08 V, at -40 C and at 125 C, and at -40 C with mismatch sample 8 (seed 8, the sample that once read 51.8 mV), with the reset, bitline, latch, clamp-side and output-gate nodes, OUT, OUTB, Q and RDY saved. In every access of all three runs RST, PDL and PDR peak at 1.11 to 1.13 V, and both bitlines end the reset 10 to 19 mV below VSS. OUTBP and OUTP sit at VSS before every firing. The latch-node differential at SAE is 116 to 123 mV at -40 C, 99 to 106 mV at 125 C and 109 to 123 mV in sample 8. A read of 0 after a read of 0 gives 117 mV at -40 C against 120 mV for the first read of 0, and a read of 1 after a read of 1 gives 122 mV, as after a read of 0. On those repeated reads OUTB or OUT pulses once, Q stays where it was, and RDY rises 3.8 to 3.9 ns after the cycle starts at -40 C and 4.3 ns at 125 C. Across the read side's isolation device the drop at SAE is 72 to 85 mV at -40 C, 21 mV at 125 C and up to 62 mV in sample 8. The low latch node still drops to about -0.18 V when SAE falls. These reruns skip the .meas lines, so the figures are read from the waveforms.

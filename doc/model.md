@@ -51,7 +51,7 @@ The noise figure is an estimate. The regenerating latch adds noise of the same o
 
 ## Agreement with the column
 
-The bench prints dv_error_pct, |model - column| / column * 100 at the column's own t_SAE, the worse of reading 0 and 1, which the row model_agreement holds to at most 10% at every corner. Each figure below is from `signoff sim signoff/datasensecolumn.toml model --corner CORNER -j 1 --out build/model_ber/CORNER`, as `make model-ber` runs it. At tt and ss the same command with `--out build/m3_CORNER` gave the same figures. Differentials are in mV, the sense time t_SAE in ns and the bench's ngspice time in CPU seconds. The column "without isolation" is the ramp with the whole clamp current on the latch node, which the bench also prints (dv_free). These runs were made before the write window's drawn gates went into the sequencer; the sign-off runs of ada4e9c, 5f8093f and b0ac073, with them, gave dv_error_pct 11.0% at tt, 18.5% at ss, 17.9% at ff, 2.4% at sf and 17.8% at fs. With the replica read path in clamp_bias, which holds the read side's bitline at 5/13 VDD, `signoff sim signoff/datasensecolumn.toml model` gives 3.4% at tt, 20.8% at ss, 7.8% at ff, 10.8% at sf and 11.8% at fs.
+The bench prints dv_error_pct, |model - column| / column * 100 at the column's own t_SAE, the worse of reading 0 and 1, which the row model_agreement holds to at most 10% at every corner. Each figure below is from `signoff sim signoff/datasensecolumn.toml model --corner CORNER -j 1 --out build/model_ber/CORNER`, as `make model-ber` runs it. At tt and ss the same command with `--out build/m3_CORNER` gave the same figures. Differentials are in mV, the sense time t_SAE in ns and the bench's ngspice time in CPU seconds. The column "without isolation" is the ramp with the whole clamp current on the latch node, which the bench also prints (dv_free). These runs were made before the write window's drawn gates went into the sequencer; the sign-off runs of ada4e9c, 5f8093f and b0ac073, with them, gave dv_error_pct 11.0% at tt, 18.5% at ss, 17.9% at ff, 2.4% at sf and 17.8% at fs. With the replica read path in clamp_bias, which holds the read side's bitline at 5/13 VDD, the model bench in the clean-clone sign-off run of 715db3d gives 3.4% at tt, 20.8% at ss, 7.8% at ff, 10.8% at sf and 11.8% at fs.
 
 | Corner | t_SAE | Column, read 0 | Model, read 0 | Column, read 1 | Model, read 1 | Without isolation, read 1 | dv_error_pct | Row | ngspice CPU s |
 |---|---|---|---|---|---|---|---|---|---|
