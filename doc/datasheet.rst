@@ -576,9 +576,6 @@ Open items
 These stand in signoff/pending, the project's open-items list, with their figures:
 
 * Supply current: 181.8 uA at tt against the specification's 140 uA (Supply current above).
-* Model agreement: after three recorded attempts the read model's latch-node differential is
-  within 10% of the extracted column's at tt and ff only, and 20.8% off at worst, at ss
-  (doc/model.md, doc/attempts.md). The bit-error plot above is an estimate with that error.
 * Isolation drop: at -40 C the read side's isolation device drops 124.3 mV at fs, 1.08 V and
   87.5 mV at ss, 1.08 V at SAE against the 50 mV of its row, because the restore takes charge
   from both latch nodes before the wordline opens (doc/design_notes.md). The column still reads

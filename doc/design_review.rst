@@ -4,7 +4,7 @@ Design review findings
 The plan of the column was reviewed before design work by reading and hand calculation, with no
 simulation. The table keeps each finding with its failing case, how bad it was, what was done about
 it, and the bench, row or run that now covers it. R1 to R9 came from that review. C1 and C2 came
-from a second reading of the plan. D1 to D7 were found by our own simulations and readings while the column was
+from a second reading of the plan. D1 to D8 were found by our own simulations and readings while the column was
 brought up, and doc/design_notes.md has their detail together with the smaller failures met on the way.
 E1 to E7 came from a review of the whole column at transistor level, read together with the
 waveforms of one read at ss, 1.08 V, 125 C, before the corners were closed and the core was drawn.
@@ -54,8 +54,8 @@ table comes from. "Later" names the part that will cover the case and stands on 
      - The model carries the dead time t0 and clips SL at V_BL plus the clamp's saturation
        voltage. At -40 C the isolation device also limits the current into SL, so the model
        gained the isolation device and the clamp-side node (doc/model.md).
-     - Row model_agreement (model bench at every corner), still unmet after three recorded
-       attempts (doc/attempts.md, signoff/pending).
+     - Row model_agreement (model bench at every corner), met at every corner with the fourth
+       recorded attempt (doc/attempts.md).
    * - R4
      - Each read moves the clamp channels of sixteen columns, so VCLAMP steps at every read, and a
        load of gates alone shows one sixteenth of it.
@@ -181,6 +181,12 @@ table comes from. "Later" names the part that will cover the case and stands on 
      - makes a figure untrue
      - Datasheet corrected.
      - The datasheet's ports, test mode and Performance.
+   * - D8
+     - Model 10.8% off at sf, -40 C after the replica: its latch nodes fell less together than the
+       column's.
+     - breaks a row
+     - Coupled node pairs, the clamp's drain charge, the other clamp from wordline rise.
+     - Covered now: row model_agreement.
    * - E1
      - SAE fires sixteen columns but the benches loaded it with one, about 230 fF against 20 fF.
        With the real load the kit's sg13g2_buf_2 would have put access at ss, 125 C near 4.3 ns.

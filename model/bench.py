@@ -18,6 +18,7 @@ from model.netlist import Core, NetlistError  # noqa: E402
 from model.parameters import ParameterError, Parameters  # noqa: E402
 
 READS = (0, 1)
+CLAMP_SIDE_NODES = ("xsa_xl", "xsa_xr")
 DEVICE_KINDS = {"mnl": "nmos", "mnr": "nmos", "mpl": "pmos", "mpr": "pmos"}
 
 
@@ -78,12 +79,38 @@ def static_read(folder, setting, core):
 RELEASE_SPAN = (0.1, 0.2)               # of VDD
 
 
+def static_window(folder, value, window):
+    """(time, latch node, clamp-side node, isolation current, clamp current, bitline) of the static deck
+    within a window in ns."""
+    data = spice.table(Path(folder) / f"static_{value}.txt", columns=10)
+    start, stop = (edge * 1e-9 for edge in window)
+    inside = (data[:, 0] >= start) & (data[:, 0] <= stop)
+    return [data[inside, 0]] + [data[inside, column] for column in (1, 3, 5, 7, 9)]
+
+
 def release_fall(folder, value):
     """(time, latch node, clamp-side node, isolation current, clamp current) of a release in the static deck."""
-    data = spice.table(Path(folder) / f"release_{value}.txt", columns=8)
-    start, stop = (edge * 1e-9 for edge in decks.release_window(value))
-    inside = (data[:, 0] >= start) & (data[:, 0] <= stop)
-    return [data[inside, 0]] + [data[inside, column] for column in (1, 3, 5, 7)]
+    return static_window(folder, value, decks.release_window(value))[:5]
+
+
+def drain_charge(folder, value, v_from, c_x):
+    """The clamp's drain charge against its source level: while the wordline first comes on and the
+    bitline falls from v_from (its level at wordline rise in the column) to its static level, the charge
+    that the clamp takes from its clamp-side node beyond the isolation device's current and the node's
+    own fall, over the bitline's fall."""
+    time, _, inner, through, clamp, line = static_window(folder, value, decks.hold_window(value))
+    below = np.nonzero(line <= v_from)[0]
+    if below.size == 0 or below[0] == 0:
+        raise BenchError(f"static: the bitline of the read of {value} did not fall through {v_from:.3f} V")
+    i = below[0]
+    start = time[i - 1] + (line[i - 1] - v_from) / (line[i - 1] - line[i]) * (time[i] - time[i - 1])
+    grid = np.linspace(start, time[-1], 2001)
+    spill = np.trapezoid(np.interp(grid, time, clamp) - np.interp(grid, time, through), grid)
+    inner_fall = np.interp(start, time, inner) - inner[-1]
+    line_fall = v_from - line[-1]
+    if line_fall <= 0:
+        raise BenchError(f"static: the bitline of the read of {value} ends above its level at wordline rise")
+    return (spill - c_x * inner_fall) / line_fall
 
 
 def isolation_law(folder, value, v_start, vdd):
@@ -188,7 +215,7 @@ def latch_noise(folder, setting, core):
 
 
 # Model against the column
-def parameters(folder, static, column, latch, v_n, setting, temp):
+def parameters(folder, static, column, latch, v_n, setting, temp, core):
     records = {}
     for value in READS:
         other = 1 - value
@@ -199,10 +226,12 @@ def parameters(folder, static, column, latch, v_n, setting, temp):
             "i_cell": static[f"i_cell_{value}"],
             "i_tail": column[f"i_tail_{value}"],
             "g_m": static[f"g_m_{value}"],
-            # each read takes the latch-node capacitance from the other read, not from its own waveform
+            # each read takes the latch-node capacitances from the other read, not from its own waveform
             "c_sl": column[f"c_dm_{other}"],
+            "c_cm": column[f"c_cm_{other}"],
             "c_bl": column[f"c_bl_{value}"],
             "v_start": column[f"v_start_{value}"],
+            "v_other": column[f"v_other_{value}"],
             "v_bl": static[f"v_bl_{value}"],
             "v_dsat": static[f"v_dsat_{value}"],
             "tau_latch": latch["tau_latch"],
@@ -212,6 +241,8 @@ def parameters(folder, static, column, latch, v_n, setting, temp):
             "offset": -latch["latch_offset"] if value == 0 else latch["latch_offset"],
         }
         record |= isolation_law(folder, value, record["v_start"], setting.vdd)
+        record["c_xx"] = core.coupling(*CLAMP_SIDE_NODES)
+        record["c_ds"] = drain_charge(folder, value, column[f"v_bl_wl_{value}"], record["c_x"])
         step = column[f"v_bl_wl_{value}"] - record["v_bl"]
         if record["i_cell"] > record["i_tail"] and step > 0:
             record["n"] = eq.slope_factor(step, u_t, record["i_cell"], record["i_tail"])
@@ -280,7 +311,7 @@ def main():
         column = column_read(folder, setting, core)
         latch = latch_runs(folder, setting, text, core)
         v_n = latch_noise(folder, setting, core)
-        records = parameters(folder, static, column, latch, v_n, setting, temp)
+        records = parameters(folder, static, column, latch, v_n, setting, temp, core)
         cases = compare(records, column)
         lines = report(records, cases, latch)
     except (BenchError, NetlistError, ParameterError, spice.SimulationError, OSError) as error:

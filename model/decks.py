@@ -147,6 +147,7 @@ def column(setting, core):
     control = [".control", "save " + " ".join(saved), f"tran 20p {stop:.1f}n 0 {MAX_STEP}n"]
     control += [f"let {name} = {expression}" for name, expression in vectors.items()]
     control.append("let leaving = leaving0 - leaving1")
+    control.append("let leaving_both = leaving0 + leaving1")
     for value, index in COMPARED.items():
         start = edge(index)
         row = COLUMN_READS[index][0]
@@ -166,6 +167,7 @@ def column(setting, core):
             f"meas tran i_tail_{value} find clamp{value} at=$&t_wl_{value}",
             f"meas tran v_bl_wl_{value} find v({instance}.{read_line}) at=$&t_wl_{value}",
             f"meas tran v_start_{value} find v({instance}.{read_node}) at=$&t_wl_{value}",
+            f"meas tran v_other_{value} find v({instance}.{other_node}) at=$&t_wl_{value}",
             # restore: the read bitline rises from 0.2 VDD to its level at wordline rise on its clamp's current
             f"meas tran t_lift_{value} when v({instance}.{read_line})={0.2 * vdd} rise=1 {window}",
             f"meas tran q_lift_{value} integ clamp{value} from=$&t_lift_{value} to=$&t_wl_{value}",
@@ -177,6 +179,9 @@ def column(setting, core):
             f"meas tran slb_end_{value} find v({instance}.slb) at=$&t_quiet_{value}",
             f"meas tran q_diff_{value} integ leaving from=$&t_pre_{value} to=$&t_quiet_{value}",
             f"let c_dm_{value} = q_diff_{value} / ((sl_start_{value} - sl_end_{value}) - (slb_start_{value} - slb_end_{value}))",
+            # and their common-mode charge balance over the same span
+            f"meas tran q_both_{value} integ leaving_both from=$&t_pre_{value} to=$&t_quiet_{value}",
+            f"let c_cm_{value} = q_both_{value} / ((sl_start_{value} - sl_end_{value}) + (slb_start_{value} - slb_end_{value}))",
         ]
     names = []
     for value in (0, 1):
@@ -185,7 +190,7 @@ def column(setting, core):
     return lines + control
 
 
-COLUMN_NAMES = ("dv_column", "t_sense", "i_tail", "v_bl_wl", "v_start", "c_bl", "c_dm")
+COLUMN_NAMES = ("dv_column", "t_sense", "i_tail", "v_bl_wl", "v_start", "v_other", "c_bl", "c_dm", "c_cm")
 
 
 # Static read
@@ -196,9 +201,18 @@ COLUMN_NAMES = ("dv_column", "t_sense", "i_tail", "v_bl_wl", "v_start", "c_bl", 
 # through the isolation device on the clamp's current. The bench reads the isolation device's
 # square law from this fall, over the span that the latch node covers in a read, and the
 # clamp-side node's capacitance from the charge that the clamp takes from it meanwhile.
+# While each wordline first comes on, the bitline falls to its level with the latch node held by
+# the precharge; the charge that the clamp then takes from its clamp-side node beyond the
+# isolation device's current gives the clamp's drain charge against its source.
 STATIC_HOLD = 4.0                       # ns, each wordline's time high
 RELEASE_SETTLE = 2.0                    # ns, wordline high before the precharge lets go
 RELEASE_HOLD = 3.0                      # ns, latch node falling
+
+
+def hold_window(value):
+    """(start, stop) in ns of the first time the wordline of the read of value is high in the static deck."""
+    on = 0.3 + value * (STATIC_HOLD + 0.5)
+    return on, on + STATIC_HOLD - 0.1
 
 
 def release_window(value):
@@ -211,7 +225,7 @@ def release_window(value):
 def static(setting, core):
     lines = preamble("model: static read of 0 and 1 on the extracted core", setting, "clamp_bias", "other_columns")
     lines += supplies()
-    far_on, near_on = 0.3, 0.3 + STATIC_HOLD + 0.5
+    far_on, near_on = (hold_window(value)[0] for value in (0, 1))
     release = {value: release_window(value)[0] for value in (0, 1)}
     release_on = {value: start - RELEASE_SETTLE for value, start in release.items()}
     precharge = [(0.0, "0")]
@@ -245,14 +259,14 @@ def static(setting, core):
         "",
     ]
     saved, control = [], []
-    for value, row, on in ((0, FAR, far_on), (1, NEAR, near_on)):
+    for value, row in ((0, FAR), (1, NEAR)):
         line, storage = ("bl", f"xcell{row}_q") if value == 0 else ("blb", f"xcell{row}_qb")
         node, inner = ("sl", "xsa_xl") if value == 0 else ("slb", "xsa_xr")
         clamp, access, isolation = core.clamp(value), core.access(row, value), core.isolation(value)
         probes = [device.probe("xcore", "ids") for device in access + clamp + isolation]
         probes += [device.probe("xcore", "gm") for device in clamp] + [clamp[0].probe("xcore", "vdss")]
         saved += probes + [f"v(xcore.{line})", f"v(xcore.{storage})", f"v(xcore.{node})", f"v(xcore.{inner})"]
-        at = f"at={on + STATIC_HOLD - 0.1:.2f}n"
+        at = f"at={hold_window(value)[1]:.2f}n"
         control += [
             f"let cell{value} = {total(access, 'xcore', 'ids')}",
             f"let gm{value} = {total(clamp, 'xcore', 'gm')}",
@@ -263,7 +277,7 @@ def static(setting, core):
             f"meas tran v_dsat_{value} find {clamp[0].probe('xcore', 'vdss')} {at}",
             f"meas tran v_bl_{value} find v(xcore.{line}) {at}",
             f"meas tran v_store_{value} find v(xcore.{storage}) {at}",
-            f"wrdata release_{value}.txt v(xcore.{node}) v(xcore.{inner}) iso{value} clamp{value}",
+            f"wrdata static_{value}.txt v(xcore.{node}) v(xcore.{inner}) iso{value} clamp{value} v(xcore.{line})",
         ]
     stop = release[1] + RELEASE_HOLD + 0.2
     control = [".control", "save " + " ".join(saved), f"tran 20p {stop:.1f}n 0 {MAX_STEP}n"] + control

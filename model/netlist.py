@@ -41,9 +41,16 @@ def spice_number(text):
     return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
 
 
+@dataclass
+class Capacitor:
+    name: str
+    nets: tuple
+    value: float
+
+
 def subcircuit(text, name):
-    """(ports, devices) of one subcircuit in a SPICE text, continuation lines joined."""
-    lines, inside, ports, devices = [], False, None, []
+    """(ports, devices, capacitors) of one subcircuit in a SPICE text, continuation lines joined."""
+    lines, inside, ports, devices, capacitors = [], False, None, [], []
     for raw in text.splitlines():
         if raw.startswith("+") and lines:
             lines[-1] += " " + raw[1:]
@@ -61,16 +68,18 @@ def subcircuit(text, name):
         elif inside and head.startswith("x") and len(words) >= 6 and words[5].lower().startswith("sg13_lv_"):
             params = dict(word.split("=", 1) for word in words[6:] if "=" in word)
             devices.append(Device(words[0], *words[1:5], words[5].lower(), params))
+        elif inside and head.startswith("c") and len(words) >= 4:
+            capacitors.append(Capacitor(words[0], (words[1].lower(), words[2].lower()), spice_number(words[3])))
     if ports is None:
         raise NetlistError(f"no subcircuit {name} in the netlist")
-    return ports, devices
+    return ports, devices, capacitors
 
 
 class Core:
     """The extracted column core's devices that the model's decks probe or alter."""
 
     def __init__(self, text):
-        self.ports, self.devices = subcircuit(text, "column_core")
+        self.ports, self.devices, self.capacitors = subcircuit(text, "column_core")
 
     def find(self, what, gate, channel, model=None):
         """Every device (one per finger) with this gate net and these channel nets; at least one must exist."""
@@ -93,6 +102,11 @@ class Core:
     def access(self, row, side):
         bitline, storage = ("bl", f"xcell{row}_q") if side == 0 else ("blb", f"xcell{row}_qb")
         return self.find(f"access device of row {row} on {bitline}", f"WL{row}", (bitline, storage), "sg13_lv_nmos")
+
+    def coupling(self, first, second):
+        """Sum of the capacitors drawn between two nets (zero where there are none, as in a schematic)."""
+        pair = {first.lower(), second.lower()}
+        return sum(capacitor.value for capacitor in self.capacitors if set(capacitor.nets) == pair)
 
     def on_node(self, node):
         """Every device with a channel terminal on an inner node, with the net at its other end."""

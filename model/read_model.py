@@ -17,13 +17,14 @@ def clip(p):
 
 def free_differential(p, t):
     """Latch-node differential with the whole clamp current on the latch node."""
-    return eq.latch_differential(t, p.i_cell, p.c_sl, dead_time(p), clamp_time_constant(p), clip(p))
+    return eq.latch_differential(t, p.i_cell, p.i_tail, p.c_sl, dead_time(p), clamp_time_constant(p), clip(p))
 
 
 def differential(p, t):
     """Latch-node differential at t after the wordline's 50% point."""
-    return eq.isolated_differential(t, p.i_cell, p.i_tail, p.c_sl, p.c_x, dead_time(p), clamp_time_constant(p),
-                                    p.v_start, p.v_t_iso, p.beta_iso, clip(p))
+    return eq.isolated_differential(t, p.i_cell, p.i_tail, p.c_sl, p.c_cm, p.c_x, p.c_xx, p.c_ds, p.c_bl,
+                                    dead_time(p), clamp_time_constant(p), p.v_start, p.v_other, p.v_t_iso, p.beta_iso,
+                                    clip(p))
 
 
 def error_probability(p, t):

@@ -14,7 +14,7 @@ from model.parameters import ParameterError, Parameters  # noqa: E402
 
 GOOD = {
     "vdd": 1.2, "temp": 27.0, "i_cell": 10e-6, "i_tail": 1e-6, "n": 1.5, "g_m": 100e-6,
-    "c_sl": 20e-15, "c_bl": 20e-15, "c_x": 4e-15, "v_t_iso": 0.5, "beta_iso": 1e-3, "v_start": 1.1,
+    "c_sl": 20e-15, "c_cm": 12e-15, "c_bl": 20e-15, "c_x": 4e-15, "c_xx": 1e-15, "c_ds": 3e-15, "v_t_iso": 0.5, "beta_iso": 1e-3, "v_start": 1.1, "v_other": 1.1,
     "v_bl": 0.4, "v_dsat": 0.2, "tau_latch": 0.1e-9,
     "sigma_off": 3e-3, "v_n": 4e-3, "offset": 0.0,
 }
@@ -35,17 +35,35 @@ def test_clamp_time_constant():
     assert eq.clamp_time_constant(20e-15, 100e-6) == pytest.approx(2e-10)
 
 
+def test_clamp_charges():
+    # read: 1 uA * 0.5 ns + 9 uA * (0.4 ns - 0.2 ns * (1 - exp(-2))) = 2.543604 fC;
+    # other: 1 uA * 0.2 ns * (1 - exp(-2.5)) = 0.183583 fC
+    read, other = eq.clamp_charges(0.5e-9, 10e-6, 1e-6, 0.1e-9, 0.2e-9)
+    assert read == pytest.approx(2.543604e-15, rel=1e-6)
+    assert other == pytest.approx(0.183583e-15, rel=1e-5)
+
+
+def test_clamp_currents_are_the_charges_slopes():
+    times = np.linspace(0.0, 1e-9, 2001)
+    read, other = eq.clamp_currents(times, 10e-6, 1e-6, 0.1e-9, 0.2e-9)
+    charged = eq.clamp_charges(1e-9, 10e-6, 1e-6, 0.1e-9, 0.2e-9)
+    assert np.trapezoid(read, times) == pytest.approx(charged[0], rel=1e-5)
+    assert np.trapezoid(other, times) == pytest.approx(charged[1], rel=1e-5)
+    # the read clamp holds I_tail through the dead time, the other side falls from the wordline's rise
+    assert read[100] == pytest.approx(1e-6) and other[100] == pytest.approx(1e-6 * math.exp(-0.25))
+
+
 def test_latch_differential():
-    # t' = 0.4 ns; 0.4 ns - 0.2 ns * (1 - exp(-2)) = 0.227067 ns; times 10 uA / 20 fF
-    assert eq.latch_differential(0.5e-9, 10e-6, 20e-15, 0.1e-9, 0.2e-9, 1.0) == pytest.approx(0.1135335, rel=1e-6)
+    # (2.543604 fC - 0.183583 fC) / 20 fF
+    assert eq.latch_differential(0.5e-9, 10e-6, 1e-6, 20e-15, 0.1e-9, 0.2e-9, 1.0) == pytest.approx(0.1180010, rel=1e-6)
 
 
-def test_latch_differential_is_zero_in_the_dead_time():
-    assert eq.latch_differential(0.05e-9, 10e-6, 20e-15, 0.1e-9, 0.2e-9, 1.0) == 0
+def test_latch_differential_starts_at_zero():
+    assert eq.latch_differential(0.0, 10e-6, 1e-6, 20e-15, 0.1e-9, 0.2e-9, 1.0) == 0
 
 
 def test_latch_differential_clips():
-    assert eq.latch_differential(0.5e-9, 10e-6, 20e-15, 0.1e-9, 0.2e-9, 0.05) == pytest.approx(0.05)
+    assert eq.latch_differential(0.5e-9, 10e-6, 1e-6, 20e-15, 0.1e-9, 0.2e-9, 0.05) == pytest.approx(0.05)
 
 
 def test_clip_level():
@@ -97,43 +115,101 @@ def test_isolation_fit_needs_two_levels():
         eq.isolation_fit((0.7, 0.6, 20e-6), (0.8, 0.3, 40e-6))
 
 
+def test_pair_step():
+    # 3 fC and 1 fC: the common mode moves 4 fC / (2 * 10 fF) = 0.2 V, the difference 2 fC / 20 fF = 0.1 V
+    assert eq.pair_step(np.array([3e-15, 1e-15]), 10e-15, 20e-15) == pytest.approx([0.25, 0.15])
+    # equal capacitances: each node on its own charge
+    assert eq.pair_step(np.array([3e-15, 1e-15]), 20e-15, 20e-15) == pytest.approx([0.15, 0.05])
+
+
+# isolated_differential(t, i_cell, i_tail, c_sl, c_cm, c_x, c_xx, c_ds, c_bl, t0, tau_c, v_start, v_other, v_t, beta, clip)
 def test_isolated_differential_saturated():
     # A 1 mA clamp empties the 1 fF clamp-side node within a picosecond, so the isolation device is
     # saturated and the latch node follows C dV/dt = -beta / 2 (V - V_t)^2. Its overdrive falls from
     # 0.5 V to 0.5 / (1 + 1 mA/V^2 * 0.5 V * 0.4 ns / 40 fF) = 0.5 / 6 V, a drop of 0.41667 V.
-    dv = eq.isolated_differential(0.4e-9, 1e-3, 1e-9, 20e-15, 1e-15, 0.0, 1e-15, 1.0, 0.5, 1e-3, 1.0)
+    dv = eq.isolated_differential(0.4e-9, 1e-3, 1e-9, 20e-15, 20e-15, 1e-15, 0.0, 0.0, 20e-15, 0.0, 1e-15,
+                                  1.0, 1.0, 0.5, 1e-3, 1.0)
     assert dv == pytest.approx(0.5 - 0.5 / 6, rel=2e-3)
 
 
 def test_isolated_differential_with_a_stiff_isolation_device():
     # With a stiff isolation device and a clamp-side node of 1% of C_SL the latch node takes the
     # whole ramp, shared with C_X: latch_differential times 20 / 20.2 within the node's short lag.
-    free = eq.latch_differential(0.6e-9, 10e-6, 20e-15, 0.1e-9, 0.2e-9, 1.0)
-    dv = eq.isolated_differential(0.6e-9, 10e-6, 1e-6, 20e-15, 0.2e-15, 0.1e-9, 0.2e-9, 1.1, 0.3, 5e-3, 1.0)
+    free = eq.latch_differential(0.6e-9, 10e-6, 1e-6, 20e-15, 0.1e-9, 0.2e-9, 1.0)
+    dv = eq.isolated_differential(0.6e-9, 10e-6, 1e-6, 20e-15, 20e-15, 0.2e-15, 0.0, 0.0, 20e-15, 0.1e-9, 0.2e-9,
+                                  1.1, 1.1, 0.3, 5e-3, 1.0)
     assert dv == pytest.approx(free * 20 / 20.2, rel=5e-3)
 
 
+def test_isolated_nodes_fall_in_common_mode_on_their_own_capacitance():
+    # Stiff isolation device, clamp-side nodes of 0.2 fF: the pair's mean falls by the two clamps'
+    # charge over twice C_cm (10 fF) and its difference by their difference over C_SL (20 fF).
+    read, other = eq.clamp_charges(0.6e-9, 10e-6, 1e-6, 0.1e-9, 0.2e-9)
+    levels = eq.isolated_nodes(0.6e-9, 10e-6, 1e-6, 20e-15, 10e-15, 0.2e-15, 0.0, 0.0, 20e-15, 0.1e-9, 0.2e-9,
+                               1.1, 1.1, 0.3, 5e-3)
+    mean_fall = (read + other) / (2 * 10.2e-15)
+    half = (read - other) / (2 * 20.2e-15)
+    assert levels == pytest.approx([1.1 - mean_fall - half, 1.1 - mean_fall + half], abs=2e-3)
+
+
+def test_isolated_differential_with_the_clamp_drain_charge():
+    # Stiff isolation device: each latch node also gives up C_DS times its bitline's move, the read
+    # bitline moving by (Q_read - I_cell t) / C_BL and the other by Q_other / C_BL, so
+    # dV = ((Q_read - Q_other)(1 + C_DS / C_BL) - C_DS I_cell t / C_BL) / (C_SL + C_X).
+    read, other = eq.clamp_charges(0.6e-9, 10e-6, 1e-6, 0.1e-9, 0.2e-9)
+    expected = ((read - other) * (1 + 4 / 20) - 4e-15 * 10e-6 * 0.6e-9 / 20e-15) / 20.2e-15
+    dv = eq.isolated_differential(0.6e-9, 10e-6, 1e-6, 20e-15, 20e-15, 0.2e-15, 0.0, 4e-15, 20e-15, 0.1e-9, 0.2e-9,
+                                  1.1, 1.1, 0.3, 5e-3, 1.0)
+    assert dv == pytest.approx(expected, rel=5e-3)
+
+
+def test_isolated_differential_with_coupled_clamp_side_nodes():
+    # As the read side's node X falls, the coupling pulls the other node X down with it, and the other
+    # isolation device refills that node from its latch node, so the differential is smaller.
+    args = (10e-6, 1e-6, 20e-15, 20e-15, 4e-15)
+    rest = (0.0, 20e-15, 0.1e-9, 0.2e-9, 1.1, 1.1, 0.5, 1e-3, 1.0)
+    alone = eq.isolated_differential(0.6e-9, *args, 0.0, *rest)
+    coupled = eq.isolated_differential(0.6e-9, *args, 1e-15, *rest)
+    assert 0 < coupled < alone
+
+
 def test_isolated_differential_clips_and_starts_at_zero():
-    args = (10e-6, 1e-6, 20e-15, 4e-15, 0.1e-9, 0.2e-9, 1.1, 0.5, 1e-3)
-    # both sides carry I_tail in the dead time
+    args = (10e-6, 1e-6, 20e-15, 12e-15, 4e-15, 1e-15, 3e-15, 20e-15, 0.1e-9, 0.2e-9, 1.1, 1.1, 0.5, 1e-3)
     assert eq.isolated_differential(0.0, *args, 1.0) == 0
-    assert eq.isolated_differential(0.05e-9, *args, 1.0) == pytest.approx(0, abs=1e-9)
     assert eq.isolated_differential(2e-9, *args, 0.05) == pytest.approx(0.05)
     times = np.array([0.3e-9, 0.6e-9])
     assert eq.isolated_differential(times, *args, 1.0)[0] == pytest.approx(eq.isolated_differential(0.3e-9, *args, 1.0), rel=1e-3)
 
 
+def test_isolated_differential_starts_from_the_latch_nodes_own_levels():
+    # the other node 2 mV below the read one at the wordline's rise: -2 mV at t = 0, and with a stiff
+    # isolation device and nodes X of 0.2 fF that start carries on on top of the ramp
+    args = (10e-6, 1e-6, 20e-15, 20e-15, 0.2e-15, 0.0, 0.0, 20e-15, 0.1e-9, 0.2e-9, 1.1)
+    assert eq.isolated_differential(0.0, *args, 1.098, 0.3, 5e-3, 1.0) == pytest.approx(-2e-3)
+    even = eq.isolated_differential(0.6e-9, *args, 1.1, 0.3, 5e-3, 1.0)
+    assert eq.isolated_differential(0.6e-9, *args, 1.098, 0.3, 5e-3, 1.0) == pytest.approx(even - 2e-3, abs=2e-4)
+
+
 def test_isolated_differential_needs_the_tail_through_the_isolation_device():
     with pytest.raises(ValueError, match="restore tail"):
-        eq.isolated_differential(0.6e-9, 10e-6, 1e-6, 20e-15, 4e-15, 0.1e-9, 0.2e-9, 0.52, 0.5, 1e-3, 1.0)
+        eq.isolated_differential(0.6e-9, 10e-6, 1e-6, 20e-15, 20e-15, 4e-15, 0.0, 0.0, 20e-15, 0.1e-9, 0.2e-9,
+                                 0.52, 0.52, 0.5, 1e-3, 1.0)
+
+
+def test_isolated_differential_needs_the_coupling_below_the_node():
+    with pytest.raises(ValueError, match="coupling"):
+        eq.isolated_differential(0.6e-9, 10e-6, 1e-6, 20e-15, 20e-15, 4e-15, 4e-15, 0.0, 20e-15, 0.1e-9, 0.2e-9,
+                                 1.1, 1.1, 0.5, 1e-3, 1.0)
 
 
 def test_read_model_chains_the_equations():
     p = Parameters.from_mapping(GOOD)
     t0 = eq.dead_time(20e-15, 1.5, eq.thermal_voltage(27), 10e-6, 1e-6)
-    expected = eq.isolated_differential(0.6e-9, 10e-6, 1e-6, 20e-15, 4e-15, t0, 0.2e-9, 1.1, 0.5, 1e-3, 0.6)
+    expected = eq.isolated_differential(0.6e-9, 10e-6, 1e-6, 20e-15, 12e-15, 4e-15, 1e-15, 3e-15, 20e-15, t0, 0.2e-9,
+                                        1.1, 1.1, 0.5, 1e-3, 0.6)
     assert read_model.differential(p, 0.6e-9) == pytest.approx(expected)
-    assert read_model.free_differential(p, 0.6e-9) == pytest.approx(eq.latch_differential(0.6e-9, 10e-6, 20e-15, t0, 0.2e-9, 0.6))
+    assert read_model.free_differential(p, 0.6e-9) == pytest.approx(
+        eq.latch_differential(0.6e-9, 10e-6, 1e-6, 20e-15, t0, 0.2e-9, 0.6))
     assert read_model.error_probability(p, 0.6e-9) == pytest.approx(eq.error_probability(expected, 3e-3, 4e-3))
 
 
@@ -185,7 +261,7 @@ def test_parameters_reject_a_garbled_one_by_name(garbled):
         Parameters.from_mapping(dict(GOOD, c_sl=garbled))
 
 
-@pytest.mark.parametrize("name", ["i_cell", "c_bl", "g_m", "sigma_off", "c_x", "v_t_iso", "beta_iso", "v_start"])
+@pytest.mark.parametrize("name", ["i_cell", "c_bl", "g_m", "sigma_off", "c_x", "v_t_iso", "beta_iso", "v_start", "v_other", "c_cm", "c_ds"])
 def test_parameters_reject_zero_and_negative(name):
     for bad in (0.0, -1e-6):
         with pytest.raises(ParameterError, match=rf"\b{name}\b.*positive"):
@@ -199,6 +275,16 @@ def test_parameters_accept_a_negative_offset():
 def test_parameters_reject_a_threshold_above_the_start():
     with pytest.raises(ParameterError, match="v_t_iso"):
         Parameters.from_mapping(dict(GOOD, v_t_iso=1.2))
+    with pytest.raises(ParameterError, match="v_t_iso.*v_other"):
+        Parameters.from_mapping(dict(GOOD, v_other=0.45))
+
+
+def test_parameters_take_no_coupling_of_the_clamp_side_nodes_but_no_negative_one():
+    assert Parameters.from_mapping(dict(GOOD, c_xx=0.0)).c_xx == 0.0
+    with pytest.raises(ParameterError, match=r"\bc_xx\b.*negative"):
+        Parameters.from_mapping(dict(GOOD, c_xx=-1e-15))
+    with pytest.raises(ParameterError, match="c_xx.*below c_x"):
+        Parameters.from_mapping(dict(GOOD, c_xx=4e-15))
 
 
 def test_parameters_reject_a_tail_above_the_cell_current():
@@ -250,6 +336,8 @@ X2 xsa_xl VCLAMP bl VSS sg13_lv_nmos w=1u l=1u
 X3 sl xsa_iso xsa_xl VDD sg13_lv_pmos w=1u l=0.13u
 X4 xcell0_q WL0 bl VSS sg13_lv_nmos w=0.15u l=0.7u
 Cw1 bl VSS 1f
+Cw2 xsa_xl xsa_xr 1f
+Cw3 xsa_xr xsa_xl 0.5f
 .ends column_core
 """
 
@@ -260,6 +348,12 @@ def test_core_finds_every_finger():
     assert [device.name for device in core.isolation(0)] == ["X3"]
     assert [device.name for device in core.access(0, 0)] == ["X4"]
     assert core.clamp(0)[0].size("w") == pytest.approx(1e-6)
+
+
+def test_core_sums_the_capacitors_between_two_nets():
+    core = Core(CORE)
+    assert core.coupling("xsa_xl", "xsa_xr") == pytest.approx(1.5e-15)
+    assert core.coupling("sl", "slb") == 0
 
 
 def test_core_names_a_missing_device():

@@ -8,15 +8,34 @@ Time t is counted from the wordline's 50% point. When the wordline rises, the re
 
     t0 = C_BL * n * U_T * ln(I_cell / I_tail) / I_cell
 
-where n is the clamp's effective slope factor between the two currents. After it, the clamp's current approaches I_cell with the time constant tau_c = C_BL / g_m of the bitline and the clamp, and the latch node integrates it:
+where n is the clamp's effective slope factor between the two currents. After it, the read clamp's current approaches I_cell with the time constant tau_c = C_BL / g_m of the bitline and the clamp. The other side's bitline has no cell on it and only rises from the wordline's rise, so its clamp's current falls from I_tail with the same time constant:
 
-    dV(t) = I_cell / C_SL * (t' - tau_c * (1 - exp(-t' / tau_c))),   t' = t - t0
+    I_read(t)  = I_tail + (I_cell - I_tail) * (1 - exp(-t' / tau_c)),   t' = max(t - t0, 0)
+    I_other(t) = I_tail * exp(-t / tau_c)
 
-The clamp does not drive the latch node directly. Its drain is the clamp-side node X (xsa_xl for SL, xsa_xr for SLB), which reaches the latch node through the isolation PMOS, whose gate is at VSS while SAE is low. So each clamp draws its current from its node X, of capacitance C_X, and the isolation device refills X from the latch node with the current
+With each clamp's whole current on its latch node, the differential is the difference of their integrals over C_SL:
+
+    dV_free(t) = (Q_read(t) - Q_other(t)) / C_SL
+    Q_read(t)  = I_tail * t + (I_cell - I_tail) * (t' - tau_c * (1 - exp(-t' / tau_c)))
+    Q_other(t) = I_tail * tau_c * (1 - exp(-t / tau_c))
+
+The clamp does not drive the latch node directly. Its drain is the clamp-side node X (xsa_xl for SL, xsa_xr for SLB), which reaches the latch node through the isolation PMOS, whose gate is at VSS while SAE is low. So each clamp draws its current from its node X, and the isolation device refills X from the latch node with the current
 
     I_iso = beta_iso / 2 * (max(V_SL - V_T,iso, 0)^2 - max(V_X - V_T,iso, 0)^2)
 
-the square law of a device whose gate is at VSS, with the latch-node end as its source. The read clamp draws I_tail + (I_cell - I_tail) * (1 - exp(-t' / tau_c)) and the other clamp I_tail * exp(-t' / tau_c), so the difference of the two is the ramp above. The model integrates both sides, each with its latch node C_SL, its node X and its isolation device, from the latch nodes' level V_start at the wordline's 50% point, with each node X where its isolation device carries I_tail. dV is the other latch node less the read one. While the isolation device is stiff, X follows the latch node and dV is the ramp above shared between C_SL and C_X. At -40 C the device's threshold is high, so as the read latch node falls the device saturates, X falls away from the latch node and the latch node gets less than the clamp's current. The two sides are stepped explicitly, in at least 4000 steps and at least four to node X's shortest time constant.
+the square law of a device whose gate is at VSS, with the latch-node end as its source.
+
+Both pairs of nodes are coupled. SL and SLB carry the latch's cross-coupled gates and its floating head and tail, so a fall of both together sees the common-mode capacitance C_cm, about 18 fF, and a difference between them the differential-mode capacitance C_SL, about 30 fF. With charges q_r and q_o taken from the read and the other node,
+
+    dV_mean = -(q_r + q_o) / (2 * C_cm),   d(V_r - V_o) = -(q_r - q_o) / C_SL
+
+The two nodes X are coupled by the wire capacitance C_XX between them, about 1.3 fF in the extraction. C_X is the capacitance of one node X falling while the other is held, so the pair has C_X - C_XX in common mode and C_X + C_XX in differential mode, with the same two rules. The clamp's channel charge follows its gate-source voltage, and its drain's share of it makes the clamp take C_DS * dV_BL/dt more from node X than its channel current while its bitline moves, about 4.8 fF at sf. Each bitline moves on its clamp's current less its cell's over C_BL, so node X takes
+
+    I_iso - I_clamp - C_DS * (I_clamp - I_cell,side) / C_BL
+
+with I_cell,side the cell current on the read side and zero on the other. On the read side the falling bitline so gives node X some charge back, and on the other side the rising bitline takes some more.
+
+The model integrates the four nodes from the wordline's 50% point, the read latch node from its level V_start and the other from its own level V_other, each node X where its isolation device carries I_tail. dV is the other latch node less the read one. While the isolation devices are stiff, each node X follows its latch node. At -40 C their threshold is high, so as the read latch node falls its device saturates, X falls away from the latch node and the latch node gets less than the clamp's current. Both latch nodes fall together on the two clamps' current, and the lower they fall the earlier the read side's device limits, so the common-mode capacitance sets how much of the read's current gets through at the cold corners. The nodes are stepped explicitly, in at least 4000 steps and at least four to the shortest time constant of a node X.
 
 The read latch node cannot fall below V_BL plus the clamp's saturation voltage, so dV is clipped at VDD - V_BL - V_dsat.
 
@@ -38,9 +57,11 @@ The bench writes four decks into its run folder and runs them in ngspice, one th
 | I_tail | column | the read clamp's current at the wordline's 50% point |
 | n | column and static | the read bitline's step from the wordline's 50% point to its static level V_BL, over U_T ln(I_cell / I_tail) |
 | C_BL | column | charge balance of the restore: the read clamp's current integrated while the bitline rises from 0.2 VDD to its level at wordline rise |
-| V_start | column | the read latch node at the wordline's 50% point |
-| C_SL | column | differential-mode charge balance of the latch nodes from the release of PRE_N to sense enable, with the current of every channel on SL and SLB; each read takes the figure of the other read, so no prediction uses its own waveform |
+| V_start, V_other | column | the read latch node and the other latch node at the wordline's 50% point |
+| C_SL, C_cm | column | differential-mode and common-mode charge balance of the latch nodes from the release of PRE_N to sense enable, with the current of every channel on SL and SLB: the difference (for C_SL) or the sum (for C_cm) of the charge that leaves the two nodes over the difference or the sum of their falls; each read takes the figures of the other read, so no prediction uses its own waveform |
 | V_T,iso, beta_iso, C_X | static | after the two holds each wordline comes on again and the precharge lets its latch node go, which then falls through the isolation device on the clamp's current. Where the node passes 0.1 VDD and 0.2 VDD below V_start, the isolation device's current and the levels at both its ends give the square law's two constants. C_X is the charge that the clamp takes from node X beyond the isolation device's current between those two points, over the fall of X |
+| C_DS | column and static | while each wordline is first held on, its bitline falls to V_BL with the latch node precharged; from where the bitline passes its level at wordline rise in the column to the end of the hold, the charge that the clamp takes from node X beyond the isolation device's current and C_X times the fall of X, over the bitline's fall |
+| C_XX | extracted netlist | the sum of the capacitors that the extraction draws between xsa_xl and xsa_xr (zero in a netlist that has none) |
 | tau_latch | latch | growth of the latch-node differential after sense enable in a test-mode firing 2 mV (at the pads) over the trip point, between 4 and 16 times its value at sense enable |
 | sigma_off, V_os | latch | V_os is SL less SLB at sense enable at the trip point, found by a 12-step search of the pad differential. sigma_off is the root sum of squares of the offsets that one kit sigma of delvto and of factuo in each of the four latch devices gives, each from one run at the trip point compared with the gain run |
 | v_n (estimate) | noise | .noise of the latch-node differential with the precharge on, integrated from 1 kHz to 1 THz: the kT/C noise that SL and SLB keep when PRE_N releases them |
@@ -51,17 +72,17 @@ The noise figure is an estimate. The regenerating latch adds noise of the same o
 
 ## Agreement with the column
 
-The bench prints dv_error_pct, |model - column| / column * 100 at the column's own t_SAE, the worse of reading 0 and 1, which the row model_agreement holds to at most 10% at every corner. Each figure below is from `signoff sim signoff/datasensecolumn.toml model --corner CORNER -j 1 --out build/model_ber/CORNER`, as `make model-ber` runs it. At tt and ss the same command with `--out build/m3_CORNER` gave the same figures. Differentials are in mV, the sense time t_SAE in ns and the bench's ngspice time in CPU seconds. The column "without isolation" is the ramp with the whole clamp current on the latch node, which the bench also prints (dv_free). These runs were made before the write window's drawn gates went into the sequencer; the sign-off runs of ada4e9c, 5f8093f and b0ac073, with them, gave dv_error_pct 11.0% at tt, 18.5% at ss, 17.9% at ff, 2.4% at sf and 17.8% at fs. With the replica read path in clamp_bias, which holds the read side's bitline at 5/13 VDD, the model bench in the clean-clone sign-off run of 715db3d gives 3.4% at tt, 20.8% at ss, 7.8% at ff, 10.8% at sf and 11.8% at fs.
+The bench prints dv_error_pct, |model - column| / column * 100 at the column's own t_SAE, the worse of reading 0 and 1, which the row model_agreement holds to at most 10% at every corner. Each figure below is from `signoff sim signoff/datasensecolumn.toml model --corner CORNER -j 1`, one run folder a corner, on the commit that brought in the coupled node pairs and the clamp's drain charge (doc/attempts.md, attempt 4). Differentials are in mV, the sense time t_SAE in ns and the bench's ngspice time in CPU seconds. The column "without isolation" is dV_free, the ramp with each clamp's whole current on its latch node, which the bench also prints.
 
 | Corner | t_SAE | Column, read 0 | Model, read 0 | Column, read 1 | Model, read 1 | Without isolation, read 1 | dv_error_pct | Row | ngspice CPU s |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_1v20_27C | 0.584 | 163.2 | 145.5 | 161.4 | 142.9 | 174.6 | 11.5 | missed | 90 |
-| ss_1v08_m40C | 0.694 | 124.3 | 145.7 | 124.5 | 143.1 | 187.2 | 17.2 | missed | 86 |
-| ff_1v32_125C | 0.570 | 151.8 | 130.8 | 156.3 | 127.3 | 152.8 | 18.5 | missed | 101 |
-| sf_1v08_m40C | 0.627 | 155.8 | 158.8 | 154.1 | 155.5 | 189.8 | 1.9 | met | 104 |
-| fs_1v08_125C | 0.805 | 134.6 | 113.9 | 136.7 | 111.4 | 138.7 | 18.5 | missed | 86 |
+| tt_1v20_27C | 0.580 | 145.4 | 141.9 | 148.9 | 140.0 | 210.8 | 6.0 | met | 136 |
+| ss_1v08_m40C | 0.690 | 117.8 | 127.9 | 121.4 | 126.6 | 199.0 | 8.7 | met | 134 |
+| ff_1v32_125C | 0.566 | 132.7 | 136.0 | 142.3 | 135.4 | 199.9 | 4.9 | met | 114 |
+| sf_1v08_m40C | 0.623 | 137.2 | 141.4 | 140.0 | 139.4 | 205.3 | 3.1 | met | 126 |
+| fs_1v08_125C | 0.799 | 118.0 | 114.1 | 124.5 | 113.3 | 173.0 | 9.0 | met | 107 |
 
-The isolation term moves the model the right way at the cold corners, where the ramp alone was 50% high at ss, but the model is now low at the warm ones. There the isolation device is stiff and never limits, and the model's loss is the share of the clamp's charge that C_X takes (C_X is about 4.2 fF against C_SL of about 27 fF, so about 14%). The ramp alone agreed with the column to within 8% at those corners, which suggests that the column's clamp delivers more than I_cell during the read by about that share, so the clamp's current while its drain node falls is the term to look at next. At ss the model stays high. Its common-mode fall of the latch nodes carries only the restore tail, which is less than the column's, so its read latch node stays higher and its isolation device limits later. The bench prints c_x, v_t_iso and beta_iso for each read. doc/attempts.md keeps the attempts on the row.
+The measured quantities hardly move between corners: C_cm is 17.7 to 18.0 fF, C_DS 4.6 to 5.0 fF, C_X 6.1 to 6.2 fF and C_XX 1.31 fF. The column reads 1 with 2.8 to 9.6 mV more differential than 0 at every corner. About 1 to 2 mV of that is already there at the wordline's rise, which the model takes from V_other. The rest the model does not carry, so its worst read is read 0 at the cold corners, where it is high, and read 1 at the warm ones, where it is low; fs, read 1 is the closest to the limit at 9.0%. The model's read side also starts late: its read clamp holds I_tail through the dead time, while the column's clamp current already rises as its bitline starts to fall, and at fs, read 1 the model's differential trails the column's by 6 to 11 mV from 0.3 ns on (a scratch copy of the bench's column deck that writes out both latch nodes, the nodes X, the clamp and isolation currents and, through 0 V sources, the clamps' drain currents). The bench prints c_cm, c_x, c_xx, c_ds, v_t_iso and beta_iso for each read. doc/attempts.md keeps the attempts on the row.
 
 ## Bit-error probability
 
