@@ -40,7 +40,7 @@ In attempt 2 the one violation was the fanout of clock_buffer/X, 12 pins against
 
 ## model_agreement (at most 10% at every corner)
 
-All figures are dv_error_pct from `signoff sim signoff/datasensecolumn.toml model --corner CORNER -j 1`, each corner in its own run folder under build/, the worse of reading 0 and 1, on the extracted core. Attempt 3's figures are from the run of `make model-ber` (`--out build/model_ber/CORNER`), and its own runs at tt and ss gave the same. Attempt 3, again, is the model bench in the clean-clone sign-off run of 715db3d, and the bench on 431bfba gave the same 10.82% at sf. Attempt 4's figures are from the bench at each corner on the commit that brought it in.
+All figures are dv_error_pct from `signoff sim signoff/datasensecolumn.toml model --corner CORNER -j 1`, each corner in its own run folder under build/, the worse of reading 0 and 1, on the extracted core. Attempt 3's figures are from the run of `make model-ber` (`--out build/model_ber/CORNER`), and its own runs at tt and ss gave the same. Attempt 3, again, is the model bench in the clean-clone sign-off run of 715db3d, and the bench on 431bfba gave the same 10.82% at sf. Attempt 4's figures are from the bench at each corner on c634bac, and `make model-ber` gave the same.
 
 | Attempt | Change | tt_1v20_27C | ss_1v08_m40C | ff_1v32_125C | sf_1v08_m40C | fs_1v08_125C |
 |---|---|---|---|---|---|---|

@@ -72,7 +72,7 @@ The noise figure is an estimate. The regenerating latch adds noise of the same o
 
 ## Agreement with the column
 
-The bench prints dv_error_pct, |model - column| / column * 100 at the column's own t_SAE, the worse of reading 0 and 1, which the row model_agreement holds to at most 10% at every corner. Each figure below is from `signoff sim signoff/datasensecolumn.toml model --corner CORNER -j 1`, one run folder a corner, on the commit that brought in the coupled node pairs and the clamp's drain charge (doc/attempts.md, attempt 4). Differentials are in mV, the sense time t_SAE in ns and the bench's ngspice time in CPU seconds. The column "without isolation" is dV_free, the ramp with each clamp's whole current on its latch node, which the bench also prints.
+The bench prints dv_error_pct, |model - column| / column * 100 at the column's own t_SAE, the worse of reading 0 and 1, which the row model_agreement holds to at most 10% at every corner. Each figure below is from `signoff sim signoff/datasensecolumn.toml model --corner CORNER -j 1`, one run folder a corner, on c634bac (doc/attempts.md, attempt 4); `make model-ber` on the same code gave the same figures. Differentials are in mV, the sense time t_SAE in ns and the bench's ngspice time in CPU seconds. The column "without isolation" is dV_free, the ramp with each clamp's whole current on its latch node, which the bench also prints.
 
 | Corner | t_SAE | Column, read 0 | Model, read 0 | Column, read 1 | Model, read 1 | Without isolation, read 1 | dv_error_pct | Row | ngspice CPU s |
 |---|---|---|---|---|---|---|---|---|---|

@@ -6,12 +6,12 @@ The error probability is Phi(-(dV(t) - V_os) / sqrt(sigma_off^2 + v_n^2)), the w
 
 | Corner | Sense time (ns) | Model dV at it (mV) | Error probability at it | 1e-9 reached at (ns) | 1e-12 reached at (ns) | sigma_off (mV) | v_n (mV) | Model against column (%) |
 |---|---|---|---|---|---|---|---|---|
-| tt_1v20_27C | 0.584 | 142.9 | 1.1e-122 | 0.385 | 0.395 | 5.60 | 0.78 | 11.5 |
-| ss_1v08_m40C | 0.694 | 143.1 | 5.6e-137 | 0.415 | 0.435 | 5.63 | 0.69 | 17.2 |
-| ff_1v32_125C | 0.571 | 127.3 | 1.8e-105 | 0.385 | 0.400 | 5.14 | 1.02 | 18.5 |
-| sf_1v08_m40C | 0.627 | 155.5 | 7.4e-64 | 0.425 | 0.445 | 8.86 | 0.69 | 1.9 |
-| fs_1v08_125C | 0.805 | 111.4 | 2.5e-66 | 0.570 | 0.595 | 6.28 | 0.94 | 18.5 |
+| tt_1v20_27C | 0.580 | 140.0 | 2.1e-133 | 0.335 | 0.355 | 5.59 | 0.74 | 6.0 |
+| ss_1v08_m40C | 0.690 | 126.6 | 9.8e-71 | 0.440 | 0.465 | 6.97 | 0.65 | 8.7 |
+| ff_1v32_125C | 0.567 | 135.4 | 3.5e-156 | 0.300 | 0.315 | 4.96 | 0.94 | 4.9 |
+| sf_1v08_m40C | 0.623 | 139.4 | 8.6e-159 | 0.345 | 0.360 | 5.11 | 0.65 | 3.1 |
+| fs_1v08_125C | 0.799 | 113.3 | 3.2e-106 | 0.475 | 0.500 | 5.07 | 0.87 | 9.0 |
 
-The sense time is the column's own, from sense enable's 50% point less the wordline's, in the bench's sequencer run. The last column is the bench's dv_error_pct, the model's latch-node differential against the extracted column's at that time. Where it is over 10%, the model's dV and so its error probabilities are off: tt_1v20_27C (too low, pessimistic), ss_1v08_m40C (too high, optimistic), ff_1v32_125C (too low, pessimistic), fs_1v08_125C (too low, pessimistic).
+The sense time is the column's own, from sense enable's 50% point less the wordline's, in the bench's sequencer run. The last column is the bench's dv_error_pct, the model's latch-node differential against the extracted column's at that time. It is within 10% at every corner.
 
 ![Bit-error probability against sense timing](model_ber.png)
