@@ -128,7 +128,7 @@ Performance
 -----------
 
 Every figure below is from the sign-off run `signoff run signoff/datasensecolumn.toml` of
-2026-12-25, made by `make check` in a clean clone of commit adafc67, and the worst value is given
+2026-12-25, made by `make check` in a clean clone of commit d4c2b9a, and the worst value is given
 over the five corners (tt 1.20 V 27 C; ss 1.08 V -40 C with slow passives; ff 1.32 V 125 C with
 fast passives; sf 1.08 V -40 C; fs 1.08 V 125 C), and at both ends of temperature for the access
 time. "Extracted core" means the column benches ran with the drawn column core extracted whole,
@@ -232,11 +232,11 @@ from their SPICE netlists. The table is written by
      - met
    * - Model latch-node differential at sense enable against the extracted column
      - at most 10
-     - 20.809
+     - 9.0363
      - %
-     - ss_1v08_m40C
+     - fs_1v08_125C
      - model against the extracted core
-     - missed
+     - met
    * - Sequencer bench failures
      - at most 0
      - 0

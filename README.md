@@ -38,7 +38,7 @@ The read is current-mode. An NMOS common-gate pair holds the read side's bitline
 
 ## Results
 
-Figures from the sign-off run `signoff run signoff/datasensecolumn.toml` of 2026-12-25, made by `make check` through .ci/run with an empty HOME in a clean clone of commit adafc67, which ended SIGNOFF OPEN with make check exiting 0. Every column bench simulates the drawn column core extracted whole by Magic. The sequencer's kit cells, the row decoder, the clamp generator and the other fifteen columns' loads come from their SPICE netlists, so signoff's own status for those rows reads "on the schematic". The Netlist column says what each row was taken on, and the table is written by `python3 scripts/results_table.py build/signoff/datasensecolumn` from that run's table. In the same run signoff/column_core.toml gave SIGNOFF PASS for the drawn core (DRC, LVS, and its standby leakage row), and the kit's KLayout LVS matched and its antenna rules found no marker.
+Figures from the sign-off run `signoff run signoff/datasensecolumn.toml` of 2026-12-25, made by `make check` through .ci/run with an empty HOME in a clean clone of commit d4c2b9a, which ended SIGNOFF OPEN with make check exiting 0. Every column bench simulates the drawn column core extracted whole by Magic. The sequencer's kit cells, the row decoder, the clamp generator and the other fifteen columns' loads come from their SPICE netlists, so signoff's own status for those rows reads "on the schematic". The Netlist column says what each row was taken on, and the table is written by `python3 scripts/results_table.py build/signoff/datasensecolumn` from that run's table. In the same run signoff/column_core.toml gave SIGNOFF PASS for the drawn core (DRC, LVS, and its standby leakage row), and the kit's KLayout LVS matched and its antenna rules found no marker.
 
 | Row | Limit | Worst | Unit | Where | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -54,7 +54,7 @@ Figures from the sign-off run `signoff run signoff/datasensecolumn.toml` of 2026
 | Supply current, alternating read and write at 100 MHz | at most 140 | 181.8 | uA | tt_1v20_27C | extracted core | missed |
 | Phase margin of the clamp generator's feedback loop with its load | at least 60 | 78.662 | deg | sf_1v08_m40C | schematic | met |
 | Clamp generator settles within 1% after a 1 us supply ramp, bench current applied | at most 2 | 1.5977 | us | ss_1v08_m40C | schematic | met |
-| Model latch-node differential at sense enable against the extracted column | at most 10 | 20.809 | % | ss_1v08_m40C | model against the extracted core | missed |
+| Model latch-node differential at sense enable against the extracted column | at most 10 | 9.0363 | % | fs_1v08_125C | model against the extracted core | met |
 | Sequencer bench failures | at most 0 | 0 |  | tt_1v20_27C | RTL | met |
 | Unknown outputs after reset | at most 0 | 0 |  | tt_1v20_27C | RTL | met |
 | Worst setup slack of the routed sequencer | at least 0 | 0.145 | ns | tt_1v20_27C | routed sequencer | met |
@@ -72,9 +72,9 @@ Figures from the sign-off run `signoff run signoff/datasensecolumn.toml` of 2026
 | Sense enable to OUT at half of VDD, from 20 mV at the latch nodes | at most 800 | 682.02 | ps | ss_1v08_m40C | extracted core | met |
 | Static write margin: VDD less the wordline voltage at which the cell flips on a slow ramp, the smaller of writing 0 and 1 | at least 0 | 77.034 | mV | sf_1v08_m40C | extracted core | met |
 
-The clamp generator now biases its replica clamp with a copy of the cell's read current, so the read side's bitline sits at 5/13 of VDD at every corner and temperature instead of falling as the cell current rises (doc/clamp_bias.md, doc/design_notes.md). The read noise margin is met at every crossing of supply and temperature at tt, ss and ff (least 142.7 mV at ff, 1.08 V, -40 C, where it was 96.3 mV) and at fs (135.1 mV). The higher bitline level at -40 C costs margin elsewhere: the drop across the read side's isolation device rose to 124.3 mV at fs and 87.5 mV at ss, the supply current to 181.8 uA, the model's worst disagreement to 20.8% and the static write margin at sf to 77.0 mV. The write margin is still met there. The isolation drop, the supply current, the model's agreement and the flow's two changes to drawn cells on CLK stand on the open-items list with their reasons. Of the planted faults, the PMOS latch pair typed ten times too wide (sense_margin), the NMOS latch pair a tenth as wide (latch_resolve), the write strobe decoded without test mode (the logic testbench) and the layout slip of the core (LVS) were caught.
+The read model now treats the latch nodes and the clamp-side nodes each as a coupled pair, with a common-mode and a differential-mode capacitance, and carries the clamp's drain charge against its bitline (doc/model.md). Its latch-node differential at sense enable is within 10% of the extracted column's at every corner: 6.0% at tt, 8.7% at ss, 4.9% at ff, 3.1% at sf and 9.0% at fs, where the model with the isolation device alone was 20.8% off at ss and 10.8% at sf (doc/attempts.md). No circuit changed, and every other figure is the one of the run of adafc67 before it. The clamp generator biases its replica clamp with a copy of the cell's read current, so the read side's bitline sits at 5/13 of VDD at every corner and temperature (doc/clamp_bias.md). That costs margin at -40 C, where the drop across the read side's isolation device is 124.3 mV at fs and 87.5 mV at ss. The isolation drop, the supply current (181.8 uA) and the flow's two changes to drawn cells on CLK stand on the open-items list with their reasons. Of the planted faults, the PMOS latch pair typed ten times too wide (sense_margin), the NMOS latch pair a tenth as wide (latch_resolve), the write strobe decoded without test mode (the logic testbench) and the layout slip of the core (LVS) were caught.
 
-.ci/run took 42 minutes on 8 cores (2498 s), of which the two signoff runs took 2470 s, the column's spec phase 1940 s and its faults phase 509 s. For its first 12 minutes or so three single-thread ngspice runs of the read testbench's decks shared the machine with it (doc/design_notes.md, read waveforms with the replica read path). The benches' ngspice time was 214.1 CPU minutes (205.4 in spec, 8.6 in faults), the longest run the read at tt_1v20_27C_temp_-40, 645.2 s. The clean clone of 715db3d, the same column but for the clamp benches' bitline source, ran alone on the machine in 1960 s with 152.6 CPU minutes (145.0 and 7.7) and gave the same figures but for the clamp generator's phase margin (78.8 against 78.7 deg). The run before this work, of 067b02f, took 251.2 CPU minutes beside `make read-mismatch` in another session, and the same deck takes about twice as long on one machine as on another, so the two are not compared here (doc/ci_cost.md). The model, clamp and snm benches run ngspice from a control block or from their own scripts, which print no time line, so they are not in that total.
+.ci/run took 50 minutes on 8 cores (3012 s), of which the two signoff runs took 2974 s, the column's spec phase 2316 s and its faults phase 635 s, with nothing else running on the machine. The benches' ngspice time was 234.3 CPU minutes (223.5 in spec, 10.8 in faults), the longest run the read at tt_1v20_27C_temp_-40, 676.2 s. The clean clone of 715db3d, the same column, ran alone in an earlier session in 1960 s with 152.6 CPU minutes, and the clean clone of adafc67 took 2498 s and 214.1 CPU minutes with three waveform runs beside it; the same deck takes about twice as long on one machine as on another, so these are not compared here (doc/ci_cost.md). The model, clamp and snm benches run ngspice from a control block or from their own scripts, which print no time line, so they are not in that total; the model bench printed 107 to 136 CPU seconds of ngspice a corner in the runs of doc/model.md.
 
 ## Building and checking
 
