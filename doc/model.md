@@ -25,7 +25,7 @@ The clamp does not drive the latch node directly. Its drain is the clamp-side no
 
 the square law of a device whose gate is at VSS, with the latch-node end as its source.
 
-Both pairs of nodes are coupled. SL and SLB carry the latch's cross-coupled gates and its floating head and tail, so a fall of both together sees the common-mode capacitance C_cm, about 18 fF, and a difference between them the differential-mode capacitance C_SL, about 30 fF. With charges q_r and q_o taken from the read and the other node,
+Both pairs of nodes are coupled. SL and SLB are coupled to each other by 2.3 fF of wire in the extraction and by the latch devices, whose gates each take the other node and whose head and tail float while SAE is low. So a fall of both together sees the common-mode capacitance C_cm, about 18 fF in the bench at every corner, and a difference between them the differential-mode capacitance C_SL, about 30 fF. With charges q_r and q_o taken from the read and the other node,
 
     dV_mean = -(q_r + q_o) / (2 * C_cm),   d(V_r - V_o) = -(q_r - q_o) / C_SL
 
