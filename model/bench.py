@@ -93,24 +93,36 @@ def release_fall(folder, value):
     return static_window(folder, value, decks.release_window(value))[:5]
 
 
+def fall_time(time, signal, level):
+    """Time at which a falling signal first reaches level, interpolated; None where it never does after
+    its first sample."""
+    below = np.nonzero(signal <= level)[0]
+    if below.size == 0 or below[0] == 0:
+        return None
+    i = below[0]
+    return time[i - 1] + (signal[i - 1] - level) / (signal[i - 1] - signal[i]) * (time[i] - time[i - 1])
+
+
+def spill(time, clamp, through, start, stop, points):
+    """Charge that the clamp takes from its clamp-side node beyond the isolation device's current from start to stop."""
+    grid = np.linspace(start, stop, points)
+    return np.trapezoid(np.interp(grid, time, clamp) - np.interp(grid, time, through), grid)
+
+
 def drain_charge(folder, value, v_from, c_x):
     """The clamp's drain charge against its source level: while the wordline first comes on and the
     bitline falls from v_from (its level at wordline rise in the column) to its static level, the charge
     that the clamp takes from its clamp-side node beyond the isolation device's current and the node's
     own fall, over the bitline's fall."""
     time, _, inner, through, clamp, line = static_window(folder, value, decks.hold_window(value))
-    below = np.nonzero(line <= v_from)[0]
-    if below.size == 0 or below[0] == 0:
+    start = fall_time(time, line, v_from)
+    if start is None:
         raise BenchError(f"static: the bitline of the read of {value} did not fall through {v_from:.3f} V")
-    i = below[0]
-    start = time[i - 1] + (line[i - 1] - v_from) / (line[i - 1] - line[i]) * (time[i] - time[i - 1])
-    grid = np.linspace(start, time[-1], 2001)
-    spill = np.trapezoid(np.interp(grid, time, clamp) - np.interp(grid, time, through), grid)
     inner_fall = np.interp(start, time, inner) - inner[-1]
     line_fall = v_from - line[-1]
     if line_fall <= 0:
         raise BenchError(f"static: the bitline of the read of {value} ends above its level at wordline rise")
-    return (spill - c_x * inner_fall) / line_fall
+    return (spill(time, clamp, through, start, time[-1], 2001) - c_x * inner_fall) / line_fall
 
 
 def isolation_law(folder, value, v_start, vdd):
@@ -119,12 +131,10 @@ def isolation_law(folder, value, v_start, vdd):
     crossings = []
     for span in RELEASE_SPAN:
         level = v_start - span * vdd
-        below = np.nonzero(node <= level)[0]
-        if below.size == 0 or below[0] == 0:
+        at = fall_time(time, node, level)
+        if at is None:
             raise BenchError(f"static: the latch node of the read of {value} did not fall through {level:.3f} V on release")
-        i = below[0]
-        fraction = (node[i - 1] - level) / (node[i - 1] - node[i])
-        crossings.append((time[i - 1] + fraction * (time[i] - time[i - 1]), level))
+        crossings.append((at, level))
     points = []
     for at, level in crossings:
         points.append((level, float(np.interp(at, time, inner)), float(np.interp(at, time, through))))
@@ -133,9 +143,7 @@ def isolation_law(folder, value, v_start, vdd):
     except ValueError as error:
         raise BenchError(f"static: read of {value}: {error}") from None
     (first, _), (last, _) = crossings
-    grid = np.linspace(first, last, 401)
-    spill = np.trapezoid(np.interp(grid, time, clamp) - np.interp(grid, time, through), grid)
-    c_x = spill / (points[0][1] - points[1][1])
+    c_x = spill(time, clamp, through, first, last, 401) / (points[0][1] - points[1][1])
     return {"v_t_iso": v_t, "beta_iso": beta, "c_x": c_x}
 
 
