@@ -74,7 +74,7 @@ Figures from the sign-off run `signoff run signoff/datasensecolumn.toml` of 2026
 
 The read model now treats the latch nodes and the clamp-side nodes each as a coupled pair, with a common-mode and a differential-mode capacitance, and carries the clamp's drain charge against its bitline (doc/model.md). Its latch-node differential at sense enable is within 10% of the extracted column's at every corner: 6.0% at tt, 8.7% at ss, 4.9% at ff, 3.1% at sf and 9.0% at fs, where the model with the isolation device alone was 20.8% off at ss and 10.8% at sf (doc/attempts.md). No circuit changed, and every other figure is the one of the run of adafc67 before it. The clamp generator biases its replica clamp with a copy of the cell's read current, so the read side's bitline sits at 5/13 of VDD at every corner and temperature (doc/clamp_bias.md). That costs margin at -40 C, where the drop across the read side's isolation device is 124.3 mV at fs and 87.5 mV at ss. The isolation drop, the supply current (181.8 uA) and the flow's two changes to drawn cells on CLK stand on the open-items list with their reasons. Of the planted faults, the PMOS latch pair typed ten times too wide (sense_margin), the NMOS latch pair a tenth as wide (latch_resolve), the write strobe decoded without test mode (the logic testbench) and the layout slip of the core (LVS) were caught.
 
-.ci/run took 50 minutes on 8 cores (3012 s), of which the two signoff runs took 2974 s, the column's spec phase 2316 s and its faults phase 635 s, with nothing else running on the machine. The benches' ngspice time was 234.3 CPU minutes (223.5 in spec, 10.8 in faults), the longest run the read at tt_1v20_27C_temp_-40, 676.2 s. The clean clone of 715db3d, the same column, ran alone in an earlier session in 1960 s with 152.6 CPU minutes, and the clean clone of adafc67 took 2498 s and 214.1 CPU minutes with three waveform runs beside it; the same deck takes about twice as long on one machine as on another, so these are not compared here (doc/ci_cost.md). The model, clamp and snm benches run ngspice from a control block or from their own scripts, which print no time line, so they are not in that total; the model bench printed 107 to 136 CPU seconds of ngspice a corner in the runs of doc/model.md.
+.ci/run took 50 minutes on 8 cores (3012 s), of which the two signoff runs took 2974 s, the column's spec phase 2316 s and its faults phase 635 s, with nothing else running on the machine. The benches' ngspice time was 234.3 CPU minutes (223.5 in spec, 10.8 in faults), the longest run the read at tt_1v20_27C_temp_-40, 676.2 s. A second clean clone, of f5ff9d4 (the same circuit and model, one helper of the model bench shared), gave the same table in 3215 s with 245.2 CPU minutes, alone on the machine. The clean clone of 715db3d, the same column, ran alone in an earlier session in 1960 s with 152.6 CPU minutes, and the clean clone of adafc67 took 2498 s and 214.1 CPU minutes with three waveform runs beside it; the same deck takes about twice as long on one machine as on another, so these are not compared here (doc/ci_cost.md). The model, clamp and snm benches run ngspice from a control block or from their own scripts, which print no time line, so they are not in that total; the model bench printed 107 to 136 CPU seconds of ngspice a corner in the runs of doc/model.md.
 
 ## Building and checking
 
